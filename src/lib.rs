@@ -1,0 +1,29 @@
+pub mod draw;
+pub mod gds;
+pub mod lef;
+pub mod netlist;
+pub mod place;
+pub mod proof;
+pub mod route;
+pub mod rules;
+pub mod smt;
+pub mod template;
+
+use std::fmt;
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct Error(pub String);
+
+impl fmt::Display for Error {
+    fn fmt(&self, formatter: &mut fmt::Formatter) -> fmt::Result {
+        formatter.write_str(&self.0)
+    }
+}
+
+impl std::error::Error for Error {}
+
+pub type Result<T> = std::result::Result<T, Error>;
+
+pub fn error<T>(message: impl Into<String>) -> Result<T> {
+    Err(Error(message.into()))
+}

@@ -1,0 +1,54 @@
+mod common;
+
+use common::{kit_rules_with, pdk_root};
+use flatch::rules::Rules;
+use flatch::template::Template;
+use std::path::Path;
+
+#[test]
+fn rules_read_from_the_kit() {
+    let rules = Rules::load(&pdk_root(), "ihp-sg13g2").expect("kit rules");
+    assert_eq!(rules.nm("M1_b").unwrap(), 180);
+    assert_eq!(rules.nm2("M1_d").unwrap(), 90_000);
+}
+
+#[test]
+fn rules_missing_key_names_file_and_key() {
+    let rules = kit_rules_with("Cnt_f", None);
+    let problem = Template::derive(&rules).unwrap_err().to_string();
+    assert!(problem.contains("'Cnt_f'"), "{problem}");
+    assert!(problem.contains("sg13g2_tech_default.json"), "{problem}");
+}
+
+#[test]
+fn rules_garbled_file_fails() {
+    let path = Path::new("tests/cases/rules/garbled.json");
+    let problem = Rules::parse(path, &std::fs::read_to_string(path).unwrap()).unwrap_err().to_string();
+    assert!(problem.contains("garbled.json") && problem.contains("not a rule file"), "{problem}");
+}
+
+#[test]
+fn rules_empty_file_fails() {
+    let path = Path::new("tests/cases/rules/empty.json");
+    let problem = Rules::parse(path, &std::fs::read_to_string(path).unwrap()).unwrap_err().to_string();
+    assert!(problem.contains("empty.json"), "{problem}");
+}
+
+#[test]
+fn rules_without_table_fails() {
+    let problem = Rules::parse(Path::new("inline.json"), "{\"rules\": {}}").unwrap_err().to_string();
+    assert!(problem.contains("'drc_rules'"), "{problem}");
+}
+
+#[test]
+fn rules_other_kit_refused() {
+    let problem = Rules::load(&pdk_root(), "nokit").unwrap_err().to_string();
+    assert!(problem.contains("'nokit'") && problem.contains("not supported"), "{problem}");
+}
+
+#[test]
+fn rules_text_value_is_no_length() {
+    let rules = Rules::parse(Path::new("inline.json"), "{\"drc_rules\": {\"LBE_h\": \"No value\", \"M1_b\": -1}}").unwrap();
+    assert!(rules.nm("LBE_h").unwrap_err().to_string().contains("'LBE_h'"));
+    assert!(rules.nm("M1_b").unwrap_err().to_string().contains("'M1_b'"));
+}
