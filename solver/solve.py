@@ -1,0 +1,68 @@
+#!/usr/bin/env python3
+"""Solve one SMT-LIB2 model with z3 under a resource limit and print one JSON line."""
+import argparse
+import json
+import re
+import sys
+
+import z3
+
+DECLARATION = re.compile(r"^\(declare-const\s+(\S+)\s+(Int|Bool)\)\s*$", re.M)
+
+
+def reply(**fields):
+    print(json.dumps(fields, sort_keys=True))
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("model")
+    parser.add_argument("--rlimit", type=int, required=True)
+    parser.add_argument("--seed", type=int, default=1)
+    args = parser.parse_args()
+
+    try:
+        with open(args.model) as handle:
+            text = handle.read()
+    except OSError as problem:
+        reply(status="error", file=args.model, reason=str(problem))
+        return 2
+
+    if args.rlimit <= 0:
+        reply(status="error", file=args.model, reason="the resource limit must be positive")
+        return 2
+
+    z3.set_param("smt.random_seed", args.seed)
+    z3.set_param("sat.random_seed", args.seed)
+    optimising = "(minimize " in text or "(maximize " in text
+    solver = z3.Optimize() if optimising else z3.Solver()
+    solver.set("rlimit", args.rlimit)
+
+    try:
+        solver.from_string(text)
+        result = solver.check()
+    except z3.Z3Exception as problem:
+        reply(status="error", file=args.model, reason=str(problem))
+        return 2
+
+    used = solver.statistics().get_key_value("rlimit count") if "rlimit count" in solver.statistics().keys() else 0
+    if result == z3.unknown:
+        reply(status="unknown", file=args.model, reason=solver.reason_unknown(), rlimit=used)
+        return 3
+    if result == z3.unsat:
+        reply(status="unsat", file=args.model, rlimit=used)
+        return 0
+
+    # every declared constant, unconstrained ones included
+    model = solver.model()
+    values = {}
+    for name, sort in DECLARATION.findall(text):
+        constant = z3.Int(name) if sort == "Int" else z3.Bool(name)
+        value = model.eval(constant, model_completion=True)
+        values[name] = z3.is_true(value) if sort == "Bool" else value.as_long()
+    reply(status="sat", file=args.model, rlimit=used, model=values)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

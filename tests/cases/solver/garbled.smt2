@@ -1,0 +1,3 @@
+(set-logic ALL)
+(declare-const x Int)
+(assert (>= x

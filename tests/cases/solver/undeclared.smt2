@@ -1,0 +1,3 @@
+(set-logic ALL)
+(assert (>= x 3))
+(check-sat)

@@ -1,0 +1,5 @@
+(set-logic ALL)
+(declare-const x Int)
+(assert (>= x 3))
+(assert (< x 2))
+(check-sat)
