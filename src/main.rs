@@ -1,0 +1,305 @@
+use flatch::netlist::Cell;
+use flatch::place::Problem;
+use flatch::proof::{check_record, record_json, width_search, Record, Search, CELL_BUDGET};
+use flatch::route::routing_model;
+use flatch::rules::Rules;
+use flatch::smt::{Solver, Status};
+use flatch::template::Template;
+use flatch::{draw, error, gds, lef, Error, Result};
+use std::path::{Path, PathBuf};
+use std::time::Instant;
+
+const LIMITS: &str = "signoff/flatch.limits.toml";
+const KIT_LIBERTY: &str = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib";
+
+// KIT CELLS COMPARED
+const KIT_CELLS: &[(&str, &str)] = &[
+    ("fl_inv_1", "sg13g2_inv_1"),
+    ("fl_dlhq_1", "sg13g2_dlhq_1"),
+    ("fl_xnor2_1", "sg13g2_xnor2_1"),
+    ("fl_dly4_1", "sg13g2_dlygate4sd3_1"),
+    ("fl_buf_2", "sg13g2_buf_2"),
+    ("fl_fill_1", "sg13g2_fill_1"),
+    ("fl_dlclkp_1", "sg13g2_lgcp_1"),
+    ("fl_ckmux2_1", "sg13g2_mux2_1"),
+];
+
+const USAGE: &str = "usage:
+  flatch template [--lef FILE] [--tcl FILE]
+  flatch cells [CELL ...] [--build DIR] [--report FILE]
+  flatch check-proof FILE ...
+  flatch solve MODEL --rlimit N";
+
+fn main() {
+    let arguments: Vec<String> = std::env::args().skip(1).collect();
+    if let Err(problem) = run(&arguments) {
+        eprintln!("flatch: {problem}");
+        std::process::exit(1);
+    }
+}
+
+fn run(arguments: &[String]) -> Result<()> {
+    match arguments.first().map(String::as_str) {
+        Some("template") => template_command(&arguments[1..]),
+        Some("cells") => cells_command(&arguments[1..]),
+        Some("check-proof") => check_proof_command(&arguments[1..]),
+        Some("solve") => solve_command(&arguments[1..]),
+        _ => error(USAGE),
+    }
+}
+
+fn option(arguments: &[String], name: &str) -> Result<Option<String>> {
+    match arguments.iter().position(|argument| argument == name) {
+        Some(at) => arguments.get(at + 1).cloned().map(Some).ok_or_else(|| Error(format!("{name} needs a value"))),
+        None => Ok(None),
+    }
+}
+
+fn positional(arguments: &[String], options: &[&str]) -> Vec<String> {
+    let mut found = Vec::new();
+    let mut skip = false;
+    for argument in arguments {
+        if skip {
+            skip = false;
+        } else if options.contains(&argument.as_str()) {
+            skip = true;
+        } else {
+            found.push(argument.clone());
+        }
+    }
+    found
+}
+
+fn write(path: &Path, text: &str) -> Result<()> {
+    if let Some(folder) = path.parent() {
+        std::fs::create_dir_all(folder).map_err(|problem| Error(format!("{}: {problem}", folder.display())))?;
+    }
+    std::fs::write(path, text).map_err(|problem| Error(format!("{}: {problem}", path.display())))
+}
+
+// KIT AND TEMPLATE
+
+fn pdk_root() -> Result<PathBuf> {
+    std::env::var_os("PDK_ROOT").map(PathBuf::from).ok_or_else(|| Error("PDK_ROOT is not set".into()))
+}
+
+fn kit_name() -> Result<String> {
+    let text = std::fs::read_to_string(LIMITS).map_err(|problem| Error(format!("{LIMITS}: {problem}")))?;
+    let table: toml::Table = text.parse().map_err(|problem| Error(format!("{LIMITS}: {problem}")))?;
+    table
+        .get("kit")
+        .and_then(|value| value.as_str())
+        .map(str::to_string)
+        .ok_or_else(|| Error(format!("{LIMITS}: key 'kit' is missing")))
+}
+
+fn load_template() -> Result<Template> {
+    let rules = Rules::load(&pdk_root()?, &kit_name()?)?;
+    Template::derive(&rules)
+}
+
+fn template_command(arguments: &[String]) -> Result<()> {
+    let template = load_template()?;
+    if let Some(path) = option(arguments, "--lef")? {
+        write(Path::new(&path), &template.site_lef())?;
+    }
+    if let Some(path) = option(arguments, "--tcl")? {
+        write(Path::new(&path), &template.tracks_tcl())?;
+    }
+    print!("{}", template.table());
+    Ok(())
+}
+
+// CELLS
+
+struct Built {
+    name: String,
+    sites: i64,
+    area_um2: f64,
+    records: Vec<Record>,
+    narrower_status: &'static str,
+    spent: u64,
+}
+
+fn build_cell(name: &str, template: &Template, solver: &Solver, build: &Path) -> Result<Built> {
+    let cell = Cell::read(&PathBuf::from(format!("cells/{name}.spice")))?;
+    if cell.name != name {
+        return error(format!("cells/{name}.spice holds .subckt {}", cell.name));
+    }
+    let problem = Problem::new(&cell, template)?;
+    let proof_folder = build.join("proof").join(name);
+    let _ = std::fs::remove_dir_all(&proof_folder);
+    let mut search = Search::new(&problem, solver, &proof_folder)?;
+    let found = width_search(&mut search)?;
+
+    // DRAWING SOLVE
+    let routing = routing_model(&problem, found.sites, &found.order, true);
+    let left = CELL_BUDGET.saturating_sub(search.spent);
+    if left == 0 {
+        return error(format!("{name}: the resource budget ran out before the drawing solve"));
+    }
+    let path = proof_folder.join(format!("draw_w{}.smt2", found.sites));
+    let solution = solver.solve(&routing.model, &path, left)?;
+    if solution.status != Status::Sat {
+        return error(format!("{}: the drawing solve is unsat for a routed order", path.display()));
+    }
+    search.spent += solution.resources;
+    let drawing_record = Record { stage: "draw", sites: found.sites, solution: solution.clone() };
+
+    let drawing = draw::draw(&problem, &routing, &solution, found.sites)?;
+    let gds_path = build.join("gds").join(format!("{name}.gds"));
+    std::fs::create_dir_all(build.join("gds")).map_err(|problem| Error(format!("{}: {problem}", build.display())))?;
+    gds::write(&drawing, &gds_path)?;
+    write(&build.join("lef").join(format!("{name}.lef")), &lef::text(&drawing, &cell.ports)?)?;
+
+    let record = record_json(name, &found, &drawing_record, template.site, search.spent);
+    let text = serde_json::to_string_pretty(&record).map_err(|problem| Error(problem.to_string()))? + "\n";
+    check_record(&text)?;
+    write(&build.join("proof").join(format!("{name}.json")), &text)?;
+
+    let mut records = found.at_width.clone();
+    records.extend(found.narrower.iter().cloned());
+    records.push(drawing_record);
+    Ok(Built {
+        name: name.to_string(),
+        sites: found.sites,
+        area_um2: (found.sites * template.site) as f64 * template.height as f64 / 1.0e6,
+        records,
+        narrower_status: "unsat",
+        spent: search.spent,
+    })
+}
+
+fn cell_names(requested: Vec<String>) -> Result<Vec<String>> {
+    if !requested.is_empty() {
+        return Ok(requested);
+    }
+    let mut names: Vec<String> = std::fs::read_dir("cells")
+        .map_err(|problem| Error(format!("cells: {problem}")))?
+        .filter_map(|entry| entry.ok())
+        .filter_map(|entry| entry.file_name().to_str().and_then(|file| file.strip_suffix(".spice")).map(str::to_string))
+        .collect();
+    names.sort();
+    if names.is_empty() {
+        return error("cells: no schematics");
+    }
+    Ok(names)
+}
+
+fn cells_command(arguments: &[String]) -> Result<()> {
+    let started = Instant::now();
+    let template = load_template()?;
+    let build = PathBuf::from(option(arguments, "--build")?.unwrap_or_else(|| "build".into()));
+    let report = option(arguments, "--report")?;
+    let names = cell_names(positional(arguments, &["--build", "--report"]))?;
+    let solver = Solver::from_environment(Path::new("."));
+    let workers = std::thread::available_parallelism().map(|count| count.get()).unwrap_or(1).min(names.len()).max(1);
+
+    // one cell a worker, each solve single-threaded
+    let queue = std::sync::Mutex::new(names.clone().into_iter());
+    let results = std::sync::Mutex::new(Vec::new());
+    std::thread::scope(|scope| {
+        for _ in 0..workers {
+            scope.spawn(|| loop {
+                let next = queue.lock().expect("queue").next();
+                let Some(name) = next else { break };
+                let begun = Instant::now();
+                let outcome = build_cell(&name, &template, &solver, &build);
+                match &outcome {
+                    Ok(built) => println!("{}: {} sites, {} resources, {:.1} s", built.name, built.sites, built.spent, begun.elapsed().as_secs_f64()),
+                    Err(problem) => eprintln!("flatch: {problem}"),
+                }
+                results.lock().expect("results").push((name, outcome));
+            });
+        }
+    });
+    let mut results = results.into_inner().expect("results");
+    results.sort_by(|a, b| a.0.cmp(&b.0));
+    let wall = started.elapsed().as_secs_f64();
+    let failed: Vec<String> = results.iter().filter(|(_, outcome)| outcome.is_err()).map(|(name, _)| name.clone()).collect();
+    println!("flatch cells: {} built, {} failed, {wall:.1} s on {workers} workers", results.len() - failed.len(), failed.len());
+    if !failed.is_empty() {
+        return error(format!("cells failed: {}", failed.join(", ")));
+    }
+    if let Some(path) = report {
+        let built: Vec<Built> = results.into_iter().filter_map(|(_, outcome)| outcome.ok()).collect();
+        write(Path::new(&path), &cells_report(&built, &template, wall, workers)?)?;
+    }
+    Ok(())
+}
+
+fn kit_area(kit_cell: &str) -> Result<f64> {
+    let path = pdk_root()?.join(KIT_LIBERTY);
+    let text = std::fs::read_to_string(&path).map_err(|problem| Error(format!("{}: {problem}", path.display())))?;
+    let start = text
+        .find(&format!("cell ({kit_cell})"))
+        .ok_or_else(|| Error(format!("{}: no cell {kit_cell}", path.display())))?;
+    let rest = &text[start..];
+    let area = rest
+        .find("area :")
+        .map(|at| &rest[at + 6..])
+        .and_then(|value| value.split(';').next())
+        .and_then(|value| value.trim().parse::<f64>().ok())
+        .ok_or_else(|| Error(format!("{}: no area for {kit_cell}", path.display())))?;
+    Ok(area)
+}
+
+fn cells_report(built: &[Built], template: &Template, wall: f64, workers: usize) -> Result<String> {
+    let mut text = String::from("# Cells\n\n");
+    text.push_str(&format!(
+        "Generated by `flatch cells --report reports/cells.md` (the `report` target of the Makefile), \
+run on {}. The run took {wall:.1} s of wall time with {workers} workers, one cell a worker and one thread a z3 solve. \
+Widths are in {} um sites and areas are outline areas at the {} um cell height. \
+Resource counts are z3's deterministic `rlimit count`.\n\n",
+        chrono::Utc::now().format("%Y-%m-%d %H:%M UTC"),
+        template.site as f64 / 1000.0,
+        template.height as f64 / 1000.0
+    ));
+    text.push_str("| Cell | Sites | Area (um2) | Kit cell | Kit area (um2) | Status at W | Status at W - 1 | Resources |\n|---|---|---|---|---|---|---|---|\n");
+    for cell in built {
+        let (kit, kit_area) = match KIT_CELLS.iter().find(|(ours, _)| *ours == cell.name) {
+            Some((_, kit)) => (kit.to_string(), format!("{:.4}", kit_area(kit)?)),
+            None => ("none".into(), "".into()),
+        };
+        text.push_str(&format!(
+            "| `{}` | {} | {:.4} | {} | {} | sat | {} | {} |\n",
+            cell.name, cell.sites, cell.area_um2, kit, kit_area, cell.narrower_status, cell.spent
+        ));
+    }
+    text.push_str("\n## Solves\n\n| Cell | Model | Sites | Status | Resources |\n|---|---|---|---|---|\n");
+    for cell in built {
+        for record in &cell.records {
+            let file = record.solution.path.file_name().map(|name| name.to_string_lossy().to_string()).unwrap_or_default();
+            text.push_str(&format!("| `{}` | `{file}` | {} | {} | {} |\n", cell.name, record.sites, record.solution.status.name(), record.solution.resources));
+        }
+    }
+    Ok(text)
+}
+
+// PROOF RECORDS AND SOLVER
+
+fn check_proof_command(arguments: &[String]) -> Result<()> {
+    if arguments.is_empty() {
+        return error("check-proof needs at least one record");
+    }
+    for path in arguments {
+        let text = std::fs::read_to_string(path).map_err(|problem| Error(format!("{path}: {problem}")))?;
+        let sites = check_record(&text).map_err(|problem| Error(format!("{path}: {problem}")))?;
+        println!("{path}: {sites} sites, unsat at {}", sites - 1);
+    }
+    Ok(())
+}
+
+fn solve_command(arguments: &[String]) -> Result<()> {
+    let limit: u64 = option(arguments, "--rlimit")?
+        .ok_or_else(|| Error("solve needs --rlimit".into()))?
+        .parse()
+        .map_err(|_| Error("--rlimit takes a whole number".into()))?;
+    let files = positional(arguments, &["--rlimit"]);
+    let [model] = files.as_slice() else {
+        return error("solve takes one model");
+    };
+    let solution = Solver::from_environment(Path::new(".")).solve_file(Path::new(model), limit)?;
+    println!("{model}: {} with {} resources", solution.status.name(), solution.resources);
+    Ok(())
+}
