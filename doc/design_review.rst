@@ -1,0 +1,229 @@
+Design review
+=============
+
+The Flatch architecture was reviewed before any design work began. Three
+reviewers who had no part in the plan were given only the requirements and the
+plan, and each looked for one kind of failure: ordinary operation, limits and
+mode changes, and budgets. They reported only faults they could show, each
+with a failing case worked through in numbers. The plan was changed for every
+finding. The tables below name, for each change, the test or run that covers it
+where its part is built, and the planned test where it is not.
+
+In this first step we build ``fl_inv_1``, ``fl_tap``, the template, the rules
+reader, the solver driver and the width proof. Every other part is not built
+yet, so its row names the planned test together with the pending row that
+stands for it in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - A cell with no neighbour (a lone cell, the top row of a block, either end
+       of a row) has its P active 0.27 um below the top edge and 0.105 um in
+       from the sides. If NWell and pSD stop at the outline, NW.c (0.31 um),
+       pSD.c (0.18 um) and pSD.i (0.30 um) fail.
+     - high
+     - NWell is drawn 0.04 um above the top edge and 0.205 um past the sides,
+       and pSD 0.03 um and 0.075 um. The N tie of ``fl_tap`` is placed
+       0.105 um in from its sides. All of these are derived from the kit's rule
+       values.
+     - ``signoff run signoff/flatch.toml``, checks ``drc`` on each lone cell
+       and ``abutment``. The routed block is pending
+       (``todo:block:fifo4x4``).
+   * - 2
+     - A 39 um tap pitch given to ``tapcell -distance`` puts the first tap one
+       distance into each row and none at the row start. A core narrower than
+       39 um then gets no tap at all and fails LVS, LU.a and LU.b.
+     - high
+     - The template passes the largest distance from an active to a tie,
+       19.52 um (LU.a and LU.b less half of the 0.96 um tap), as
+       ``-distance``, and ``fl_tap`` is also the endcap.
+     - Rust test ``template_tap_distance_from_latch_up_rules`` in
+       ``tests/template.rs``. The ``routed`` check (DRC and LVS of the block)
+       is pending (``todo:block:fifo4x4``).
+   * - 3
+     - Each Metal1 VDD rail serves one pair of rows and nothing joins the
+       pairs, so the block extracts several VDD nets and LVS reports opens.
+     - high
+     - Vertical straps tie every rail and end in VDD and VSS block pins.
+     - ``signoff`` ``routed`` check (LVS of the block), pending
+       (``todo:block:fifo4x4``).
+   * - 4
+     - For ``fl_inv_1`` the lower bound (1.02 um, 3 sites) is already the
+       width, so W - 1 was never solved. Where routing sets the width,
+       blocking an order whose flips the routing model could not change is
+       unsound, and blocking whole assignments runs past 200 orders for
+       ``fl_dlhq_1``.
+     - high
+     - W - 1 is always solved and recorded. The routing model chooses flips,
+       diffusion sharing, contacts and positions for a given order, so
+       blocking by order is sound. The placement model keeps only constraints
+       that every routing implies, and a combined model decides once the
+       cell's resource budget is spent.
+     - Rust test ``proof_record_needs_unsat_one_site_narrower`` in
+       ``tests/proof.rs``, which reads ``build/proof/CELL.json``, and the
+       table in ``reports/cells.md``. The combined placement and routing
+       model is pending (``todo:model:combined``).
+   * - 5
+     - With positions taken from the routing model, either its own copy of
+       Cnt.f keeps the contacts legal or nothing pulls the columns tight.
+       The ``drop_cnt_f`` patch can then leave DRC clean by luck.
+     - medium
+     - One function writes the spacing constraints for both models. The
+       drawing solve minimises the sum of column positions before wire
+       length, so every limiting spacing is tight in the drawn cell.
+     - Fault ``drop_cnt_f`` (``tests/faults/drop_cnt_f.patch``) in the
+       ``faults`` check. It rebuilds ``fl_inv_1``, which must fail ``drc``.
+       The patched ``fl_inv_1`` does fail the kit's Cnt.f there, but the
+       check stays open while the nine unbuilt cells leave error items in the
+       clean run (pending row ``flatch:faults:drop_cnt_f``, reason
+       ``tool:``). Until then ``make fault-standin``, run by ``make test``,
+       builds the patched copy and measures every diffusion contact against
+       poly with ``tests/faults/contact_to_gate.py``: the clean cell must
+       have no contact nearer than Cnt.f, the patched one must have one.
+   * - 6
+     - The latch of ``fl_dlclkp_1`` loads GATE only while CLK is low, and an
+       empty stage 1 holds its enable, and so CLK, high. The clock gate keeps
+       its power-up X in Icarus and a freeze is never released.
+     - high
+     - A second ``fl_ckmux2_1`` holds CLK low during reset, a freeze is
+       released by reset, and every state element has a defined value after
+       reset.
+     - Icarus testbench ``tests/fifo/tb_fifo.v`` (power-up and reset, freeze,
+       reset, fresh push), pending (``todo:block:fifo4x4``,
+       ``todo:cell:fl_dlclkp_1``, ``todo:cell:fl_ckmux2_1``).
+   * - 7
+     - A measured period compared with ``cycle_ps`` (the slower edge) hides a
+       swapped edge. The chain's loop also differs from the formula by 11 to
+       30%, so no single tolerance passes the chain and fails the swap.
+     - high
+     - ``cycle_rise_ps`` and ``cycle_fall_ps`` are compared with the measured
+       ``period_rise_ps`` and ``period_fall_ps``, and the latch figures with
+       the Liberty D to Q tables.
+     - Comparison lines in ``benches/mousetrap.sp``, with a swapped-edge case
+       that must fail them, pending (``todo:bench:mousetrap``).
+   * - 8
+     - A static XNOR with true inputs reaches its output through one stage in
+       two loop events and through two in the other two (kit cell 48, 47, 68
+       and 71 ps, a 41% spread). A margin read on the first token sees only
+       the favourable edge.
+     - high
+     - The XNOR figures are the four loop events with their side states, and
+       each event's own devices are sized so that the four agree.
+       ``margin_ps`` is the smaller over both ``done_N`` edges.
+     - ``signoff`` spec rows ``xnor_skew``, ``margin`` and
+       ``margin_mismatch``, pending (``flatch:spec:xnor_skew``,
+       ``flatch:spec:margin``, ``flatch:spec:margin_mismatch``,
+       ``todo:cell:fl_xnor2_1``).
+   * - 9
+     - On two cores, setup and hold tables with 14-step bisections need about
+       618 runs a corner for each latch cell, 3.3 times the planned count.
+       With the fault copies rebuilt outside the budget, CI runs past
+       60 minutes.
+     - high
+     - Both D edges share a deck, each bracket starts from its neighbour's
+       result, one run a point measures both delay edges, and each fault
+       rebuilds one cell. Run counts and fault builds are in the CI budget.
+     - The characteriser prints its run count and fails above its limit,
+       pending (``todo:char:liberty``). ``.ci/run`` prints the elapsed time of
+       each stage and is built now.
+   * - 10
+     - Ratios of like edges miss a falling request with a rising data bit.
+       With the kit latch (20 ps between its edges) both ratios can read 1.05
+       while the request arrives 5 ps early at tt and 9 ps early at ss.
+     - medium
+     - One ratio per request edge, over the slowest data path across both
+       data edges and every XNOR side state.
+     - ``signoff`` spec rows ``ratio_rise`` and ``ratio_fall``, pending
+       (``flatch:spec:ratio_rise``, ``flatch:spec:ratio_fall``).
+   * - 11
+     - A setup or hold near zero bisected to 1 ps is written as 2 ps when the
+       true boundary is 1.2 ps. The ``arcs`` check then runs 30% short
+       (1.4 ps), the latch still captures, and the item fails.
+     - medium
+     - Bisection stops when the bracket is under a tenth of the value, with a
+       floor of 0.1 ps.
+     - ``signoff`` ``arcs`` check on ``fl_dlhq_1``, pending
+       (``todo:cell:fl_dlhq_1``, ``todo:char:liberty``).
+
+The review also showed that the FIFO cannot be reset with the central cells
+alone, so ``fl_tie`` and ``fl_ckmux2_1`` were moved into the block's step
+together with ``fl_fill_1`` and ``fl_buf_2``. On finding 2 one reviewer judged
+the 39 um pitch sound under checkerboard placement. The other two read how
+OpenROAD places taps and showed the small core that fails, and the plan
+follows them.
+
+Second review
+-------------
+
+A second review of the plan read the Flatch architecture and the specification
+and simulated nothing. None of the parts it concerns is built yet, so we have
+not simulated its cases either. We worked each case through the plan, and all
+three hold. The rules that the parts must keep when they are built are given
+in Rules for parts not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - Stage N-1 is closed with the next token at its inputs when its XNOR
+       rises. The request latch, enabled directly, opens at once, and the data
+       latches open one ``fl_buf_2`` delay later (about 40 ps into four EN
+       pins). The ratio rows time only D to Q through open latches. With a
+       108 ps latch, about 120 ps of logic and a ratio of 1.05, the request
+       lags by 11 ps and so reaches stage N about 29 ps ahead of its data.
+       Stage 4 has no delay cell, so after a stall ``req_out`` leads
+       ``data_out`` by the whole buffer delay, and a receiver that samples on
+       ``req_out`` takes the previous word.
+     - high
+     - Every latch of a stage takes its enable from the same buffered net,
+       the ratios are also timed from EN rising, and ``req_out`` has a matched
+       delay.
+     - Spec rows ``ratio_rise`` and ``ratio_fall`` with the EN-rising values,
+       and ``tests/fifo/tb_fifo.v`` sampling ``data_out`` on ``req_out``,
+       pending (``todo:case:request_latch_enable``).
+   * - 2
+     - Stage 1 holds a token, so the clock gate's CLK is low and its latch
+       follows ``run``. If ``run`` falls just as stage 2 takes the token and
+       the XNOR raises CLK, GATE misses its setup and GCLK can give a runt
+       pulse. The directly enabled request latch may pass the waiting request
+       while the buffered data latches stay closed, and stage 1 sends a new
+       request with the old word. The Verilog model resolves the latch
+       cleanly, so the freeze test in Icarus passes.
+     - high
+     - ``run`` may change only while reset is asserted, or while stage 1 is
+       empty and the sender withholds ``req_in``. The testbench fails on any
+       other change.
+     - ``tests/fifo/tb_fifo.v``, pending (``todo:case:run_change``).
+   * - 3
+     - ``fl_dlclkp_1`` is transparent while CLK is low and captures GATE when
+       CLK rises, but the plan gives it ``setup_falling`` and
+       ``hold_falling`` like the two latches. OpenSTA then checks GATE only at
+       CLK falling, where nothing is captured, and a GATE change 5 ps before
+       CLK rises is not reported. The delay arcs still re-simulate correctly.
+     - medium
+     - GATE is characterised against CLK rising and written with
+       ``setup_rising``, ``hold_rising`` and a minimum low pulse width on CLK.
+       ``fl_dlhq_1`` and ``fl_c2mos_1`` keep their falling constraints.
+     - ``signoff`` ``liberty`` and ``arcs`` checks on ``fl_dlclkp_1``,
+       pending (``todo:case:clock_gate_edge``).
+
+By the plan's timing, the lead of case 1 is mostly hidden inside the FIFO,
+because the receiving stage's data latches also close one buffer delay after
+its request latch. It shows at ``req_out``, where the receiver has no such
+delay, and the ratio rows cannot see it at all.
