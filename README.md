@@ -1,0 +1,59 @@
+# Flatch
+
+Flatch generates IHP SG13G2 standard cells for MOUSETRAP bundled-data
+pipelines from transistor netlists. Each cell is placed and routed by SMT
+models that Rust writes as SMT-LIB2 and z3 solves, and every cell carries a
+proof that it does not fit one site narrower. The template (track grid, device
+bands, well and implant edges, tap distance) is derived from the kit's own rule
+values, so no rule number is typed into the source.
+
+## Building and testing
+
+```
+make          # builds the library into build/ (GDS, LEF, proof records, site LEF, track Tcl)
+make test     # unit tests, the library, proof records, fault stand-in and signoff run
+```
+
+`make test` ends with `signoff run signoff/flatch.toml` and prints
+`signoff/pending`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN
+means that every failing item stands in `signoff/pending` with its reason, and
+`make test` fails on SIGNOFF FAIL or SIGNOFF ERROR. CI runs `.ci/run`, which
+installs what it uses and then calls `make test`.
+
+## Tools
+
+| Tool | Used for |
+|---|---|
+| `signoff` | the project's sign-off: DRC and LVS with the kit's decks, abutment, extraction, LEF and the specification's rows |
+| IHP SG13G2 under `$PDK_ROOT` | rule values, Liberty areas of the kit's cells |
+| Rust (cargo, stable) | the `flatch` generator; crates `gds21`, `lef21`, `toml`, `serde_json`, `sha2` and `chrono` from crates.io |
+| Python 3 with `venv` | `.venv` with `z3-solver` (pinned in `solver/requirements.txt`) and `klayout` (pinned in `tests/requirements.txt`) from PyPI |
+| GNU make, patch, git | build and the fault copy |
+
+## Status
+
+| Cell | State |
+|---|---|
+| `fl_inv_1` | 3 sites, below the kit's `sg13g2_inv_1` (5.44 um2); passes drc, abutment, lvs, pex, lef and original |
+| `fl_tap` | 2 sites, tap and endcap; passes drc, abutment, lvs, pex, lef and original |
+| `fl_dlhq_1`, `fl_xnor2_1`, `fl_dly4_1`, `fl_buf_2`, `fl_fill_1`, `fl_tie`, `fl_ckmux2_1`, `fl_c2mos_1`, `fl_dlclkp_1` | not built yet, listed in `signoff/pending` |
+
+Widths, areas and solver resource counts of the last recorded run are in
+`reports/cells.md` (`make report`). The fault `drop_cnt_f` is built and fails
+the kit's Cnt.f, but `signoff`'s fault check cannot count it while cells are
+missing. The row `flatch:faults:drop_cnt_f` gives the reason, and
+`make fault-standin` stands in.
+
+## Layout of the repository
+
+| Path | Contents |
+|---|---|
+| `src/` | rules reader, template, netlist, placement and routing models, SMT driver interface, GDS and LEF writers |
+| `cells/` | cell schematics (SPICE) |
+| `verilog/` | Verilog models of the cells |
+| `lef/` | committed LEF, rebuilt by `make views` and compared by `signoff` |
+| `solver/` | `solve.py`, the z3 driver |
+| `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `tests/` | Rust and Python tests, cases in `tests/cases/`, the fault patches in `tests/faults/` |
+| `doc/` | design review and rules for parts not built yet |
+| `reports/` | `cells.md`, written by `flatch cells --report` |
