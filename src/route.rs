@@ -40,6 +40,25 @@ impl Routing {
     }
 }
 
+/// A contact-wide Metal1 strip of one net that covers at least `span`.
+fn fixed_strip(model: &mut Model, name: String, kind: Kind, centre: &str, half_width: i64, span: (i64, i64), net: usize) -> Shape {
+    let y0 = model.int(&format!("{name}_y0"));
+    let y1 = model.int(&format!("{name}_y1"));
+    model.assert(le(&y0, &num(span.0)));
+    model.assert(ge(&y1, &num(span.1)));
+    Shape {
+        name,
+        kind,
+        x0: plus(centre, -half_width),
+        x1: plus(centre, half_width),
+        y0,
+        y1,
+        present: "true".into(),
+        nets: vec![net],
+        net: num(net as i64),
+    }
+}
+
 fn separated(a: &Shape, b: &Shape, space: i64) -> String {
     or(&[
         apart(&b.x0, &a.x1, space),
@@ -184,46 +203,18 @@ pub fn routing_model(problem: &Problem, sites: i64, order: &[usize], drawing: bo
     for column in 0..columns {
         let holder = (0..devices.len()).find(|&device| order[device] == column);
         let Some(holder) = holder else { continue };
-        let name = format!("gl_{column}");
-        let y0 = model.int(&format!("{name}_y0"));
-        let y1 = model.int(&format!("{name}_y1"));
-        model.assert(le(&y0, &num(gate_y - half_landing)));
-        model.assert(ge(&y1, &num(gate_y + half_landing)));
+        let span = (gate_y - half_landing, gate_y + half_landing);
         let net = index(&devices[holder].gate);
-        shapes.push(Shape {
-            name,
-            kind: Kind::Landing { column },
-            x0: plus(&vars.columns[column], -half_contact),
-            x1: plus(&vars.columns[column], half_contact),
-            y0,
-            y1,
-            present: "true".into(),
-            nets: vec![net],
-            net: num(net as i64),
-        });
+        shapes.push(fixed_strip(&mut model, format!("gl_{column}"), Kind::Landing { column }, &vars.columns[column], half_contact, span, net));
     }
 
     // TIES
     for (number, tie) in cell.ties.iter().enumerate() {
-        let name = format!("tie_{number}");
         let (bottom, top) = tie_span(problem, tie.row);
         let middle = u((bottom + top) / 2);
-        let y0 = model.int(&format!("{name}_y0"));
-        let y1 = model.int(&format!("{name}_y1"));
-        model.assert(le(&y0, &num(middle - half_contact - u(t.metal1_endcap))));
-        model.assert(ge(&y1, &num(middle + half_contact + u(t.metal1_endcap))));
+        let reach = half_contact + u(t.metal1_endcap);
         let net = index(&tie.net);
-        shapes.push(Shape {
-            name,
-            kind: Kind::Tie { tie: number },
-            x0: plus(&vars.ties[number], -half_contact),
-            x1: plus(&vars.ties[number], half_contact),
-            y0,
-            y1,
-            present: "true".into(),
-            nets: vec![net],
-            net: num(net as i64),
-        });
+        shapes.push(fixed_strip(&mut model, format!("tie_{number}"), Kind::Tie { tie: number }, &vars.ties[number], half_contact, (middle - reach, middle + reach), net));
     }
 
     // TRUNKS
