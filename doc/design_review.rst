@@ -1,13 +1,14 @@
 Design review
 =============
 
-The Flatch architecture was reviewed before any design work began. Three
-reviewers who had no part in the plan were given only the requirements and the
-plan, and each looked for one kind of failure: ordinary operation, limits and
-mode changes, and budgets. They reported only faults they could show, each
-with a failing case worked through in numbers. The plan was changed for every
-finding. The tables below name, for each change, the test or run that covers it
-where its part is built, and the planned test where it is not.
+The first review of the Flatch architecture is recorded in "Design review of
+the first plan". It was made before any design work by three reviewers who had
+only the requirements and the plan, each looking for one kind of failure:
+ordinary operation, limits and mode changes, and budgets. Each finding came
+with a failing case worked through in numbers, and the plan was changed for
+every one. The tables below give our own account of each finding and name the
+test or run that covers it where its part is built, and the planned test where
+it is not.
 
 In this first step we build ``fl_inv_1``, ``fl_tap``, the template, the rules
 reader, the solver driver and the width proof. Every other part is not built
