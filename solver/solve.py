@@ -45,7 +45,11 @@ def main():
         reply(status="error", file=args.model, reason=str(problem))
         return 2
 
-    used = solver.statistics().get_key_value("rlimit count") if "rlimit count" in solver.statistics().keys() else 0
+    statistics = solver.statistics()
+    if "rlimit count" not in statistics.keys():
+        reply(status="error", file=args.model, reason="z3 reported no rlimit count")
+        return 2
+    used = statistics.get_key_value("rlimit count")
     if result == z3.unknown:
         reply(status="unknown", file=args.model, reason=solver.reason_unknown(), rlimit=used)
         return 3

@@ -2,7 +2,7 @@ use crate::netlist::{Cell, Row, GROUND, POWER};
 use crate::place::{pair_share_name, sides, Problem};
 use crate::route::{active_span, tie_span, Kind, Routing};
 use crate::smt::Solution;
-use crate::Result;
+use crate::{Error, Result};
 
 #[derive(Debug, Clone, Copy, PartialEq, Eq, PartialOrd, Ord)]
 pub enum Layer {
@@ -172,7 +172,7 @@ pub fn draw(problem: &Problem, routing: &Routing, solution: &Solution, sites: i6
     }
 
     // METAL1 AND DIFFUSION CONTACTS
-    let mut metal: Vec<(usize, Rect)> = Vec::new();
+    let mut metal: Vec<(usize, bool, Rect)> = Vec::new();
     for shape in &routing.shapes {
         let present = match shape.kind {
             Kind::Rail => true,
@@ -219,7 +219,7 @@ pub fn draw(problem: &Problem, routing: &Routing, solution: &Solution, sites: i6
                 Rect::new(value(&format!("tr_{net}_x0"))?, y - half, value(&format!("tr_{net}_x1"))?, y + half)
             }
         };
-        metal.push((net, rect));
+        metal.push((net, matches!(shape.kind, Kind::Trunk { .. }), rect));
         shapes.push((Layer::Metal1, rect));
     }
 
@@ -227,7 +227,7 @@ pub fn draw(problem: &Problem, routing: &Routing, solution: &Solution, sites: i6
     let mut pins = Vec::new();
     let mut obstructions = Vec::new();
     for (net, name) in routing.nets.iter().enumerate() {
-        let rects: Vec<Rect> = metal.iter().filter(|(owner, _)| *owner == net).map(|(_, rect)| *rect).collect();
+        let rects: Vec<Rect> = metal.iter().filter(|(owner, _, _)| *owner == net).map(|(_, _, rect)| *rect).collect();
         if !cell.ports.contains(name) {
             obstructions.extend(rects);
             continue;
@@ -242,12 +242,14 @@ pub fn draw(problem: &Problem, routing: &Routing, solution: &Solution, sites: i6
             Direction::Power => (width / 2, height),
             Direction::Ground => (width / 2, 0),
             _ => {
-                let trunk = rects
+                let trunk = metal
                     .iter()
-                    .find(|rect| rect.y1 - rect.y0 == t.trunk_width)
-                    .copied()
-                    .unwrap_or(rects[0]);
-                let column = (0..sites).find(|&column| t.metal2_x(column) - t.pin_reach >= trunk.x0).unwrap_or(0);
+                    .find(|(owner, trunk, _)| *owner == net && *trunk)
+                    .map(|(_, _, rect)| *rect)
+                    .ok_or_else(|| Error(format!("{}: pin {name} has no trunk", cell.name)))?;
+                let column = (0..sites)
+                    .find(|&column| t.metal2_x(column) - t.pin_reach >= trunk.x0 && t.metal2_x(column) + t.pin_reach <= trunk.x1)
+                    .ok_or_else(|| Error(format!("{}: pin {name} covers no Metal2 crossing", cell.name)))?;
                 (t.metal2_x(column), (trunk.y0 + trunk.y1) / 2)
             }
         };

@@ -1,6 +1,6 @@
 use flatch::netlist::Cell;
 use flatch::place::Problem;
-use flatch::proof::{check_record, record_json, width_search, Record, Search, CELL_BUDGET};
+use flatch::proof::{check_record, record_json, width_search, Record, Search};
 use flatch::route::routing_model;
 use flatch::rules::Rules;
 use flatch::smt::{Solver, Status};
@@ -117,7 +117,6 @@ struct Built {
     sites: i64,
     area_um2: f64,
     records: Vec<Record>,
-    narrower_status: &'static str,
     spent: u64,
 }
 
@@ -134,17 +133,11 @@ fn build_cell(name: &str, template: &Template, solver: &Solver, build: &Path) ->
 
     // DRAWING SOLVE
     let routing = routing_model(&problem, found.sites, &found.order, true);
-    let left = CELL_BUDGET.saturating_sub(search.spent);
-    if left == 0 {
-        return error(format!("{name}: the resource budget ran out before the drawing solve"));
-    }
-    let path = proof_folder.join(format!("draw_w{}.smt2", found.sites));
-    let solution = solver.solve(&routing.model, &path, left)?;
+    let solution = search.run(&routing.model, "draw", found.sites, 0)?;
     if solution.status != Status::Sat {
-        return error(format!("{}: the drawing solve is unsat for a routed order", path.display()));
+        return error(format!("{}: the drawing solve is unsat for a routed order", solution.path.display()));
     }
-    search.spent += solution.resources;
-    let drawing_record = Record { stage: "draw", sites: found.sites, solution: solution.clone() };
+    let drawing_record = search.records.last().cloned().expect("the drawing solve is recorded");
 
     let drawing = draw::draw(&problem, &routing, &solution, found.sites)?;
     let gds_path = build.join("gds").join(format!("{name}.gds"));
@@ -165,7 +158,6 @@ fn build_cell(name: &str, template: &Template, solver: &Solver, build: &Path) ->
         sites: found.sites,
         area_um2: (found.sites * template.site) as f64 * template.height as f64 / 1.0e6,
         records,
-        narrower_status: "unsat",
         spent: search.spent,
     })
 }
@@ -244,6 +236,16 @@ fn kit_area(kit_cell: &str) -> Result<f64> {
     Ok(area)
 }
 
+/// The last solve one site narrower decides that width.
+fn narrower_status(cell: &Built) -> Result<&'static str> {
+    cell.records
+        .iter()
+        .rev()
+        .find(|record| record.sites == cell.sites - 1)
+        .map(|record| record.solution.status.name())
+        .ok_or_else(|| Error(format!("{}: no solve one site narrower", cell.name)))
+}
+
 fn cells_report(built: &[Built], template: &Template, wall: f64, workers: usize) -> Result<String> {
     let mut text = String::from("# Cells\n\n");
     text.push_str(&format!(
@@ -263,7 +265,7 @@ Resource counts are z3's deterministic `rlimit count`.\n\n",
         };
         text.push_str(&format!(
             "| `{}` | {} | {:.4} | {} | {} | sat | {} | {} |\n",
-            cell.name, cell.sites, cell.area_um2, kit, kit_area, cell.narrower_status, cell.spent
+            cell.name, cell.sites, cell.area_um2, kit, kit_area, narrower_status(cell)?, cell.spent
         ));
     }
     text.push_str("\n## Solves\n\n| Cell | Model | Sites | Status | Resources |\n|---|---|---|---|---|\n");

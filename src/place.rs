@@ -25,7 +25,8 @@ impl Problem {
 
     /// nanometres to model units
     pub fn units(&self, nanometres: i64) -> i64 {
-        debug_assert!(nanometres % self.unit == 0, "{nanometres} nm is off the rule grid");
+        // A number off the grid would be rounded down into a rule violation, so it stops the build.
+        assert!(nanometres % self.unit == 0, "{nanometres} nm is off the rule grid");
         nanometres.div_euclid(self.unit)
     }
 
@@ -290,7 +291,8 @@ pub fn placement_model(problem: &Problem, sites: i64, blocked: &[Vec<usize>]) ->
     spacing(&mut model, problem, &vars, &pairs, width);
 
     // ROUTING CAPACITY AT EACH COLUMN BOUNDARY
-    // A net with gates on both sides of a boundary crosses it on its own Metal1 track.
+    // A net with gates on both sides of a boundary crosses it on its own Metal1 track. This
+    // holds only while Metal1 is the one routing layer; Metal2 crossings must lift the bound.
     let tracks = crate::template::TRACKS - 1;
     let mut gate_nets: Vec<&str> = devices.iter().map(|device| device.gate.as_str()).filter(|net| !Cell::is_supply(net)).collect();
     gate_nets.sort();

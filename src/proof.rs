@@ -49,7 +49,7 @@ impl<'a> Search<'a> {
         Ok(Search { problem, solver, folder: folder.to_path_buf(), spent: 0, records: Vec::new() })
     }
 
-    fn run(&mut self, model: &crate::smt::Model, stage: &'static str, sites: i64, serial: usize) -> Result<Solution> {
+    pub fn run(&mut self, model: &crate::smt::Model, stage: &'static str, sites: i64, serial: usize) -> Result<Solution> {
         let left = CELL_BUDGET.saturating_sub(self.spent);
         if left == 0 {
             return error(format!(

@@ -92,7 +92,6 @@ pub struct Model {
     declarations: Vec<String>,
     assertions: Vec<String>,
     objectives: Vec<String>,
-    names: Vec<String>,
 }
 
 impl Model {
@@ -106,7 +105,6 @@ impl Model {
 
     fn declare(&mut self, name: &str, sort: &str) -> String {
         self.declarations.push(format!("(declare-const {name} {sort})"));
-        self.names.push(name.to_string());
         name.to_string()
     }
 
