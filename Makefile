@@ -7,8 +7,10 @@ FLATCH := target/release/flatch
 SIGNOFF ?= signoff
 CONFIG := signoff/flatch.toml
 CELLS := $(basename $(notdir $(wildcard cells/*.spice)))
+CASES_DIR := tests/cases/width
+CASES := $(basename $(notdir $(wildcard $(CASES_DIR)/*.spice)))
 
-.PHONY: all library venv flatch cells views report test unit proofs signoff pending fault-cell fault-standin clean
+.PHONY: all library venv flatch cells cases views report test unit proofs signoff pending fault-cell fault-standin clean
 
 all: library
 
@@ -29,6 +31,12 @@ cells: venv flatch
 
 build/lef/site.lef build/template/tracks.tcl &: flatch
 	$(FLATCH) template --lef build/lef/site.lef --tcl build/template/tracks.tcl > build/template.md
+
+# WIDTH CASES
+# Drawn by the same generator and held to the kit's drc, lvs and lef in a configuration of their own.
+cases: library
+	$(FLATCH) cells --source $(CASES_DIR) --build build/cases $(CASES)
+	$(SIGNOFF) run $(CASES_DIR)/signoff.toml --only drc,lvs,lef
 
 # COMMITTED VIEWS
 views: library
@@ -61,6 +69,7 @@ test:
 	set -e; \
 	$(MAKE) --no-print-directory unit; stage "unit tests"; \
 	$(MAKE) --no-print-directory library; stage "cells with proofs"; \
+	$(MAKE) --no-print-directory cases; stage "width cases"; \
 	$(MAKE) --no-print-directory proofs; stage "proof records"; \
 	$(MAKE) --no-print-directory fault-standin; stage "fault stand-in"; \
 	$(MAKE) --no-print-directory signoff; stage "signoff run"
@@ -70,8 +79,9 @@ unit: venv
 	$(FLATCH_PYTHON) tests/solver/test_solve.py -v
 	$(FLATCH_PYTHON) tests/faults/test_contact_to_gate.py -v
 
+# Every record replayed: hashes, the two base relaxations, fresh solves, and every order of a small cell.
 proofs:
-	$(FLATCH) check-proof $(addprefix build/proof/,$(addsuffix .json,$(CELLS)))
+	$(FLATCH) check-proof $(addprefix build/proof/,$(addsuffix .json,$(CELLS))) $(addprefix build/cases/proof/,$(addsuffix .json,$(CASES)))
 
 pending:
 	@echo "signoff/pending:"; grep -v '^\s*\(#\|$$\)' signoff/pending

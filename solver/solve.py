@@ -8,10 +8,18 @@ import sys
 import z3
 
 DECLARATION = re.compile(r"^\(declare-const\s+(\S+)\s+(Int|Bool)\)\s*$", re.M)
+RUN_OUT = ("max. resource limit exceeded", "canceled")
 
 
 def reply(**fields):
     print(json.dumps(fields, sort_keys=True))
+
+
+def count(solver):
+    statistics = solver.statistics()
+    if "rlimit count" not in statistics.keys():
+        return None
+    return statistics.get_key_value("rlimit count")
 
 
 def main():
@@ -40,18 +48,24 @@ def main():
 
     try:
         solver.from_string(text)
+        before = count(solver)
         result = solver.check()
+        after = count(solver)
     except z3.Z3Exception as problem:
         reply(status="error", file=args.model, reason=str(problem))
         return 2
 
-    statistics = solver.statistics()
-    if "rlimit count" not in statistics.keys():
+    # The limit applies to the check alone, so parsing is left out of the count.
+    if after is None:
         reply(status="error", file=args.model, reason="z3 reported no rlimit count")
         return 2
-    used = statistics.get_key_value("rlimit count")
+    used = after - (before or 0)
     if result == z3.unknown:
-        reply(status="unknown", file=args.model, reason=solver.reason_unknown(), rlimit=used)
+        reason = solver.reason_unknown()
+        if reason not in RUN_OUT:
+            reply(status="error", file=args.model, reason=f"undecided: {reason}", rlimit=used)
+            return 2
+        reply(status="unknown", file=args.model, reason=reason, rlimit=used)
         return 3
     if result == z3.unsat:
         reply(status="unsat", file=args.model, rlimit=used)

@@ -1,5 +1,5 @@
 use crate::netlist::{Cell, Row, GROUND, POWER};
-use crate::place::{pair_share_name, sides, Problem};
+use crate::place::Problem;
 use crate::route::{active_span, tie_span, Kind, Routing};
 use crate::smt::Solution;
 use crate::{Error, Result};
@@ -80,8 +80,9 @@ pub fn draw(problem: &Problem, routing: &Routing, solution: &Solution, sites: i6
     let t = &problem.template;
     let cell = &problem.cell;
     let grid = problem.unit;
-    let value = |name: &str| -> Result<i64> { Ok(solution.value(name)? * grid) };
-    let truth = |name: &str| solution.truth(name);
+    let at = |term: &str| -> Result<i64> { Ok(solution.term(term)? * grid) };
+    let holds = |term: &str| solution.holds(term);
+    let vars = &routing.vars;
     let width = sites * t.site;
     let height = t.height;
     let mut shapes: Vec<(Layer, Rect)> = Vec::new();
@@ -96,71 +97,88 @@ pub fn draw(problem: &Problem, routing: &Routing, solution: &Solution, sites: i6
     }
 
     // DIFFUSION
-    let shared_right = |device: usize| -> Result<Option<usize>> {
-        for &(left, right) in &routing.pairs {
-            if left == device && truth(&pair_share_name(left, right))? {
-                return Ok(Some(right));
-            }
+    let mut shared_left = vec![false; devices.len()];
+    let mut shared_right = vec![None; devices.len()];
+    for pair in &routing.pairs {
+        if holds(&pair.share)? {
+            shared_right[pair.left] = Some(pair.right);
+            shared_left[pair.right] = true;
         }
-        Ok(None)
-    };
-    let shared_left = |device: usize| -> Result<bool> {
-        for &(left, right) in &routing.pairs {
-            if right == device && truth(&pair_share_name(left, right))? {
-                return Ok(true);
-            }
-        }
-        Ok(false)
-    };
+    }
     let end = t.end_diffusion;
     for (number, device) in devices.iter().enumerate() {
-        let gate = value(&format!("g_{number}"))?;
+        let gate = at(&vars.gate[number])?;
         let half = device.length / 2;
         let (bottom, top) = active_span(problem, number);
         shapes.push((Layer::Activ, Rect::new(gate - half, bottom, gate + half, top)));
-        match shared_right(number)? {
+        match shared_right[number] {
             Some(next) => {
-                let next_gate = value(&format!("g_{next}"))?;
+                let next_gate = at(&vars.gate[next])?;
                 let (next_bottom, next_top) = active_span(problem, next);
-                let next_half = devices[next].length / 2;
-                shapes.push((Layer::Activ, Rect::new(gate + half, bottom.min(next_bottom), next_gate - next_half, top.max(next_top))));
+                let (from, to) = (gate + half, next_gate - devices[next].length / 2);
+                let narrow = (bottom.max(next_bottom), top.min(next_top));
+                shapes.push((Layer::Activ, Rect::new(from, narrow.0, to, narrow.1)));
+
+                // The wider active steps out Gat.d clear of the narrower finger's endcap.
+                let wider = device.width.cmp(&devices[next].width);
+                match wider {
+                    std::cmp::Ordering::Greater => shapes.push((Layer::Activ, Rect::new(from, bottom, to - t.poly_to_active, top))),
+                    std::cmp::Ordering::Less => shapes.push((Layer::Activ, Rect::new(from + t.poly_to_active, next_bottom, to, next_top))),
+                    std::cmp::Ordering::Equal => {}
+                }
             }
             None => {
-                let right = value(&format!("cr_{number}"))?;
+                let right = at(&vars.right[number])?;
                 shapes.push((Layer::Activ, Rect::new(gate + half, bottom, right + end, top)));
             }
         }
-        if !shared_left(number)? {
-            let left = value(&format!("cl_{number}"))?;
+        if !shared_left[number] {
+            let left = at(&vars.left[number])?;
             shapes.push((Layer::Activ, Rect::new(left - end, bottom, gate - half, top)));
         }
     }
 
-    // GATES AND GATE CONTACTS
-    let pad = t.gate_pad / 2;
+    // GATES, PADS AND STRAPS
+    // Every strapped run holds a pad, so every strap fills the pad band between its columns and
+    // no notch opens between a strap and a finger of the run.
+    let pad_half = t.gate_pad / 2;
     let half_contact = t.contact / 2;
-    for column in 0..routing.columns {
-        let x = value(&format!("x_{column}"))?;
-        let holders: Vec<usize> = (0..devices.len()).filter(|&device| value(&format!("g_{device}")).ok() == Some(x)).collect();
-        let half = holders.iter().map(|&device| devices[device].length / 2).max().unwrap_or(t.gate_length / 2);
-        let mut low = t.gate_y - pad;
-        let mut high = t.gate_y + pad;
-        for &device in &holders {
+    let pad_band = (t.gate_y - pad_half, t.gate_y + pad_half);
+    let columns = &vars.columns;
+    for (number, column) in columns.iter().enumerate() {
+        let x = at(&column.x)?;
+        let pad = holds(&column.pad)?;
+        let centre = x + at(&column.offset)?;
+        let joined = pad || holds(&column.strap)? || (number > 0 && holds(&columns[number - 1].strap)?);
+        let here = routing.devices_in(number);
+        let lower = here.iter().copied().find(|&device| devices[device].row == Row::N);
+        let upper = here.iter().copied().find(|&device| devices[device].row == Row::P);
+        if let Some(device) = lower {
             let (bottom, top) = active_span(problem, device);
-            match devices[device].row {
-                Row::N => low = low.min(bottom - t.poly_endcap),
-                Row::P => high = high.max(top + t.poly_endcap),
-            }
+            let reach = if upper.is_some() || joined { t.gate_y } else { top + t.poly_endcap };
+            let half = devices[device].length / 2;
+            shapes.push((Layer::GatPoly, Rect::new(x - half, bottom - t.poly_endcap, x + half, reach)));
         }
-        shapes.push((Layer::GatPoly, Rect::new(x - half, low, x + half, high)));
-        shapes.push((Layer::GatPoly, Rect::new(x - pad, t.gate_y - pad, x + pad, t.gate_y + pad)));
-        shapes.push((Layer::Cont, Rect::new(x - half_contact, t.gate_y - half_contact, x + half_contact, t.gate_y + half_contact)));
+        if let Some(device) = upper {
+            let (bottom, top) = active_span(problem, device);
+            let reach = if lower.is_some() || joined { t.gate_y } else { bottom - t.poly_endcap };
+            let half = devices[device].length / 2;
+            shapes.push((Layer::GatPoly, Rect::new(x - half, reach, x + half, top + t.poly_endcap)));
+        }
+        if pad {
+            let widest = here.iter().map(|&device| devices[device].length / 2).max().unwrap_or(0).max(pad_half);
+            shapes.push((Layer::GatPoly, Rect::new(centre - widest, pad_band.0, centre + widest, pad_band.1)));
+            shapes.push((Layer::Cont, Rect::new(centre - half_contact, t.gate_y - half_contact, centre + half_contact, t.gate_y + half_contact)));
+        }
+        if holds(&column.strap)? {
+            shapes.push((Layer::GatPoly, Rect::new(x, pad_band.0, at(&columns[number + 1].x)?, pad_band.1)));
+        }
     }
 
     // TIES
     let half_tie = t.tie_width / 2;
     for (number, tie) in cell.ties.iter().enumerate() {
-        let x = value(&format!("t_{number}"))?;
+        let x = at(&vars.ties[number])?;
         let (bottom, top) = tie_span(problem, tie.row);
         shapes.push((Layer::Activ, Rect::new(x - half_tie, bottom, x + half_tie, top)));
         let middle = (bottom + top) / 2;
@@ -174,53 +192,21 @@ pub fn draw(problem: &Problem, routing: &Routing, solution: &Solution, sites: i6
     // METAL1 AND DIFFUSION CONTACTS
     let mut metal: Vec<(usize, bool, Rect)> = Vec::new();
     for shape in &routing.shapes {
-        let present = match shape.kind {
-            Kind::Rail => true,
-            Kind::Node { .. } => truth(&format!("{}_on", shape.name))?,
-            Kind::Trunk { net } => truth(&format!("tr_{net}_on"))?,
-            _ => true,
-        };
-        if !present {
+        if !holds(&shape.present)? {
             continue;
         }
-        let net = match &shape.kind {
-            Kind::Node { device, right } => {
-                let (left_net, right_net) = sides(&devices[*device], truth(&format!("f_{device}"))?);
-                routing.net_index(if *right { right_net } else { left_net })
+        let net = solution.term(&shape.net)? as usize;
+        let rect = Rect::new(at(&shape.x0)?, at(&shape.y0)?, at(&shape.x1)?, at(&shape.y1)?);
+        if let Some((first, last)) = &shape.contacts {
+            for y in contact_rows(at(first)?, at(last)?, t.contact, t.contact_pitch, grid) {
+                shapes.push((Layer::Cont, Rect::new(rect.x0, y, rect.x1, y + t.contact)));
             }
-            _ => shape.nets[0],
-        };
-        let rect = match &shape.kind {
-            Kind::Rail => {
-                let rail = t.rail_width / 2;
-                let y = if routing.nets[net] == GROUND { 0 } else { height };
-                Rect::new(0, y - rail, width, y + rail)
-            }
-            Kind::Node { device, right } => {
-                let x = value(&format!("{}_{device}", if *right { "cr" } else { "cl" }))?;
-                let low = value(&format!("{}_q0", shape.name))?;
-                let high = value(&format!("{}_q1", shape.name))?;
-                for y in contact_rows(low, high, t.contact, t.contact_pitch, grid) {
-                    shapes.push((Layer::Cont, Rect::new(x - half_contact, y, x + half_contact, y + t.contact)));
-                }
-                Rect::new(x - half_contact, value(&format!("{}_y0", shape.name))?, x + half_contact, value(&format!("{}_y1", shape.name))?)
-            }
-            Kind::Landing { column } => {
-                let x = value(&format!("x_{column}"))?;
-                Rect::new(x - half_contact, value(&format!("{}_y0", shape.name))?, x + half_contact, value(&format!("{}_y1", shape.name))?)
-            }
-            Kind::Tie { tie } => {
-                let x = value(&format!("t_{tie}"))?;
-                Rect::new(x - half_contact, value(&format!("{}_y0", shape.name))?, x + half_contact, value(&format!("{}_y1", shape.name))?)
-            }
-            Kind::Trunk { net } => {
-                let y = value(&format!("tr_{net}_track"))? / grid * t.pitch;
-                let half = t.trunk_width / 2;
-                Rect::new(value(&format!("tr_{net}_x0"))?, y - half, value(&format!("tr_{net}_x1"))?, y + half)
-            }
-        };
+        }
         metal.push((net, matches!(shape.kind, Kind::Trunk { .. }), rect));
         shapes.push((Layer::Metal1, rect));
+    }
+    if let Some((net, _, _)) = metal.iter().find(|(net, _, _)| *net >= routing.nets.len()) {
+        return Err(Error(format!("{}: Metal1 on net number {net}, which the cell does not have", cell.name)));
     }
 
     // PINS

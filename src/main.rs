@@ -1,9 +1,9 @@
 use flatch::netlist::Cell;
 use flatch::place::Problem;
-use flatch::proof::{check_record, record_json, width_search, Record, Search};
+use flatch::proof::{check_record, record_json, replay, width_search, Record, Search, Source, CELL_BUDGET};
 use flatch::route::routing_model;
 use flatch::rules::Rules;
-use flatch::smt::{Solver, Status};
+use flatch::smt::{Answer, Solver, Status};
 use flatch::template::Template;
 use flatch::{draw, error, gds, lef, Error, Result};
 use std::path::{Path, PathBuf};
@@ -26,7 +26,7 @@ const KIT_CELLS: &[(&str, &str)] = &[
 
 const USAGE: &str = "usage:
   flatch template [--lef FILE] [--tcl FILE]
-  flatch cells [CELL ...] [--build DIR] [--report FILE]
+  flatch cells [CELL ...] [--source DIR] [--build DIR] [--budget N] [--report FILE]
   flatch check-proof FILE ...
   flatch solve MODEL --rlimit N";
 
@@ -120,20 +120,30 @@ struct Built {
     spent: u64,
 }
 
-fn build_cell(name: &str, template: &Template, solver: &Solver, build: &Path) -> Result<Built> {
-    let cell = Cell::read(&PathBuf::from(format!("cells/{name}.spice")))?;
+struct Setting<'a> {
+    template: &'a Template,
+    solver: &'a Solver,
+    source: &'a Path,
+    build: &'a Path,
+    budget: u64,
+}
+
+fn build_cell(name: &str, setting: &Setting) -> Result<Built> {
+    let (template, build) = (setting.template, setting.build);
+    let schematic = setting.source.join(format!("{name}.spice"));
+    let cell = Cell::read(&schematic)?;
     if cell.name != name {
-        return error(format!("cells/{name}.spice holds .subckt {}", cell.name));
+        return error(format!("{} holds .subckt {}", schematic.display(), cell.name));
     }
     let problem = Problem::new(&cell, template)?;
     let proof_folder = build.join("proof").join(name);
     let _ = std::fs::remove_dir_all(&proof_folder);
-    let mut search = Search::new(&problem, solver, &proof_folder)?;
+    let mut search = Search::new(&problem, setting.solver, &proof_folder, setting.budget)?;
     let found = width_search(&mut search)?;
 
     // DRAWING SOLVE
-    let routing = routing_model(&problem, found.sites, &found.order, true);
-    let solution = search.run(&routing.model, "draw", found.sites, 0)?;
+    let routing = routing_model(&problem, found.sites, &found.order, true)?;
+    let solution = search.run(&routing.model, "draw", found.sites, 0, &[], &found.order)?;
     if solution.status != Status::Sat {
         return error(format!("{}: the drawing solve is unsat for a routed order", solution.path.display()));
     }
@@ -143,9 +153,10 @@ fn build_cell(name: &str, template: &Template, solver: &Solver, build: &Path) ->
     let gds_path = build.join("gds").join(format!("{name}.gds"));
     std::fs::create_dir_all(build.join("gds")).map_err(|problem| Error(format!("{}: {problem}", build.display())))?;
     gds::write(&drawing, &gds_path)?;
-    write(&build.join("lef").join(format!("{name}.lef")), &lef::text(&drawing, &cell.ports)?)?;
+    write(&build.join("lef").join(format!("{name}.lef")), &lef::text(&drawing, &cell.ports, &schematic)?)?;
 
-    let record = record_json(name, &found, &drawing_record, template.site, search.spent);
+    let source = Source { cell: name, schematic: &schematic, folder: name };
+    let record = record_json(&source, &found, &drawing_record, template.site, search.budget, search.spent)?;
     let text = serde_json::to_string_pretty(&record).map_err(|problem| Error(problem.to_string()))? + "\n";
     check_record(&text)?;
     write(&build.join("proof").join(format!("{name}.json")), &text)?;
@@ -162,18 +173,18 @@ fn build_cell(name: &str, template: &Template, solver: &Solver, build: &Path) ->
     })
 }
 
-fn cell_names(requested: Vec<String>) -> Result<Vec<String>> {
+fn cell_names(requested: Vec<String>, source: &Path) -> Result<Vec<String>> {
     if !requested.is_empty() {
         return Ok(requested);
     }
-    let mut names: Vec<String> = std::fs::read_dir("cells")
-        .map_err(|problem| Error(format!("cells: {problem}")))?
+    let mut names: Vec<String> = std::fs::read_dir(source)
+        .map_err(|problem| Error(format!("{}: {problem}", source.display())))?
         .filter_map(|entry| entry.ok())
         .filter_map(|entry| entry.file_name().to_str().and_then(|file| file.strip_suffix(".spice")).map(str::to_string))
         .collect();
     names.sort();
     if names.is_empty() {
-        return error("cells: no schematics");
+        return error(format!("{}: no schematics", source.display()));
     }
     Ok(names)
 }
@@ -182,9 +193,15 @@ fn cells_command(arguments: &[String]) -> Result<()> {
     let started = Instant::now();
     let template = load_template()?;
     let build = PathBuf::from(option(arguments, "--build")?.unwrap_or_else(|| "build".into()));
+    let source = PathBuf::from(option(arguments, "--source")?.unwrap_or_else(|| "cells".into()));
     let report = option(arguments, "--report")?;
-    let names = cell_names(positional(arguments, &["--build", "--report"]))?;
+    let budget = match option(arguments, "--budget")? {
+        Some(text) => text.parse::<u64>().map_err(|_| Error("--budget takes a whole number".into()))?,
+        None => CELL_BUDGET,
+    };
+    let names = cell_names(positional(arguments, &["--build", "--source", "--budget", "--report"]), &source)?;
     let solver = Solver::from_environment(Path::new("."));
+    let setting = Setting { template: &template, solver: &solver, source: &source, build: &build, budget };
     let workers = std::thread::available_parallelism().map(|count| count.get()).unwrap_or(1).min(names.len()).max(1);
 
     // one cell a worker, each solve single-threaded
@@ -196,7 +213,7 @@ fn cells_command(arguments: &[String]) -> Result<()> {
                 let next = queue.lock().expect("queue").next();
                 let Some(name) = next else { break };
                 let begun = Instant::now();
-                let outcome = build_cell(&name, &template, &solver, &build);
+                let outcome = build_cell(&name, &setting);
                 match &outcome {
                     Ok(built) => println!("{}: {} sites, {} resources, {:.1} s", built.name, built.sites, built.spent, begun.elapsed().as_secs_f64()),
                     Err(problem) => eprintln!("flatch: {problem}"),
@@ -284,10 +301,16 @@ fn check_proof_command(arguments: &[String]) -> Result<()> {
     if arguments.is_empty() {
         return error("check-proof needs at least one record");
     }
+    let template = load_template()?;
+    let solver = Solver::from_environment(Path::new("."));
+    let problem_of = |schematic: &Path| -> Result<Problem> { Problem::new(&Cell::read(schematic)?, &template) };
     for path in arguments {
-        let text = std::fs::read_to_string(path).map_err(|problem| Error(format!("{path}: {problem}")))?;
-        let sites = check_record(&text).map_err(|problem| Error(format!("{path}: {problem}")))?;
-        println!("{path}: {sites} sites, unsat at {}", sites - 1);
+        let checked = replay(Path::new(path), &problem_of, &solver)?;
+        let orders = match checked.enumerated {
+            Some((orders, below, at)) => format!("; of {orders} orders {below} route at {} sites and {at} at {}", checked.sites - 1, checked.sites),
+            None => String::new(),
+        };
+        println!("{path}: {} sites, unsat at {} ({} unsat models solved again){orders}", checked.sites, checked.sites - 1, checked.resolved);
     }
     Ok(())
 }
@@ -301,7 +324,12 @@ fn solve_command(arguments: &[String]) -> Result<()> {
     let [model] = files.as_slice() else {
         return error("solve takes one model");
     };
-    let solution = Solver::from_environment(Path::new(".")).solve_file(Path::new(model), limit)?;
-    println!("{model}: {} with {} resources", solution.status.name(), solution.resources);
-    Ok(())
+    match Solver::from_environment(Path::new(".")).solve_file(Path::new(model), limit)? {
+        Answer::Decided(solution) => {
+            println!("{}", solution.status.name());
+            eprintln!("{model}: {} resources", solution.resources);
+            Ok(())
+        }
+        Answer::RunOut { resources, .. } => error(format!("{model}: undecided within a resource limit of {limit} ({resources} spent)")),
+    }
 }

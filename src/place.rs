@@ -1,5 +1,5 @@
 use crate::netlist::{Cell, Device, Row};
-use crate::smt::{add, and, apart, eq, implies, le, lt, not, num, or, Model};
+use crate::smt::{add, and, apart, eq, ge, implies, ite, le, lt, not, num, or, sub, Model};
 use crate::template::Template;
 use crate::{error, Result};
 
@@ -8,6 +8,7 @@ pub struct Problem {
     pub cell: Cell,
     pub template: Template,
     pub unit: i64,
+    pub nets: Vec<String>,
 }
 
 impl Problem {
@@ -20,7 +21,24 @@ impl Problem {
                 return error(format!("{}: {}: l = {} nm is below Gat.a or has no half on the grid", cell.name, device.name, device.length));
             }
         }
-        Ok(Problem { cell, template: template.clone(), unit: template.grid })
+
+        // A net of gates alone, and no port, floats.
+        let mut nets: Vec<String> = cell.ports.clone();
+        for device in &cell.devices {
+            for net in [&device.drain, &device.gate, &device.source] {
+                if !nets.contains(net) {
+                    nets.push(net.clone());
+                }
+            }
+        }
+        for net in &nets {
+            let port = cell.ports.contains(net);
+            let diffusion = cell.devices.iter().any(|device| &device.drain == net || &device.source == net);
+            if !port && !diffusion {
+                return error(format!("{}: net {net} reaches only gates and no port, so it floats", cell.name));
+            }
+        }
+        Ok(Problem { cell, template: template.clone(), unit: template.grid, nets })
     }
 
     /// nanometres to model units
@@ -38,7 +56,12 @@ impl Problem {
         (0..self.cell.devices.len()).filter(|&index| self.cell.devices[index].row == row).collect()
     }
 
-    /// Lowest number of sites: both device ends, and a gate pad pitch between columns.
+    pub fn net_index(&self, name: &str) -> usize {
+        self.nets.iter().position(|net| net == name).expect("net of the cell")
+    }
+
+    /// Lowest number of sites. Consecutive fingers of one row sit at least Gat.a + Gat.b apart
+    /// whatever the columns, and the outer fingers each need a diffusion contact outside them.
     pub fn lower_bound_sites(&self) -> i64 {
         let t = &self.template;
         if self.cell.devices.is_empty() {
@@ -46,8 +69,8 @@ impl Problem {
             return ((ties + t.site - 1) / t.site).max(1);
         }
         let end = t.active_side + t.end_diffusion + contact_offset(t, t.gate_length);
-        let columns = [Row::N, Row::P].iter().map(|&row| self.row_devices(row).len() as i64).max().unwrap_or(1);
-        let width = 2 * end + (columns - 1) * t.gate_pitch;
+        let fingers = [Row::N, Row::P].iter().map(|&row| self.row_devices(row).len() as i64).max().unwrap_or(1);
+        let width = 2 * end + (fingers - 1) * (t.gate_length + t.poly_space);
         ((width + t.site - 1) / t.site).max(1)
     }
 
@@ -72,20 +95,33 @@ pub fn contact_offset(t: &Template, length: i64) -> i64 {
 
 // SHARED VARIABLES
 
+/// One poly column. Terms are variables, or constants where the order fixes them.
+pub struct Column {
+    pub x: String,
+    pub pad: String,
+    pub offset: String,
+    pub half: String,   // half the widest finger length
+    pub used: String,
+    pub strap: String,  // poly strap to the next column
+}
+
 pub struct Vars {
+    pub width: String,
     pub gate: Vec<String>,
     pub flip: Vec<String>,
     pub left: Vec<String>,
     pub right: Vec<String>,
     pub contact_left: Vec<String>,
     pub contact_right: Vec<String>,
-    pub columns: Vec<String>,
+    pub columns: Vec<Column>,
     pub ties: Vec<String>,
 }
 
 impl Vars {
-    pub fn declare(model: &mut Model, problem: &Problem, columns: usize) -> Vars {
+    /// The width and every device and tie variable; each model adds its own columns.
+    pub fn declare(model: &mut Model, problem: &Problem, sites: i64) -> Vars {
         let count = problem.devices().len();
+        let width = model.constant("width", problem.units(sites * problem.template.site));
         let mut names = |prefix: &str, boolean: bool, total: usize| -> Vec<String> {
             (0..total)
                 .map(|index| {
@@ -99,29 +135,29 @@ impl Vars {
                 .collect()
         };
         Vars {
-            gate: names("g", false, count),
-            flip: names("f", true, count),
-            left: names("cl", false, count),
-            right: names("cr", false, count),
-            contact_left: names("kl", true, count),
-            contact_right: names("kr", true, count),
-            columns: names("x", false, columns),
-            ties: names("t", false, problem.cell.ties.len()),
+            width,
+            gate: names("gate", false, count),
+            flip: names("flip", true, count),
+            left: names("left", false, count),
+            right: names("right", false, count),
+            contact_left: names("left_contact", true, count),
+            contact_right: names("right_contact", true, count),
+            columns: Vec::new(),
+            ties: names("tie", false, problem.cell.ties.len()),
         }
     }
 }
 
-/// Two devices of one row, right after one another (adjacent) or with one empty slot between.
+/// Two devices of one row with no other device of that row between them.
 pub struct Pair {
     pub left: usize,
     pub right: usize,
-    pub adjacent: String,
-    pub gap: String,
+    pub consecutive: String,
     pub share: String,
 }
 
-pub fn pair_share_name(left: usize, right: usize) -> String {
-    format!("sh_{left}_{right}")
+pub fn share_name(left: usize, right: usize) -> String {
+    format!("share_{left}_{right}")
 }
 
 /// Flip choices under which the right net of one device meets the left net of the next.
@@ -147,14 +183,24 @@ fn literal(name: &str, value: bool) -> String {
     }
 }
 
+/// Edges of a column's poly at the N to P gap: the pad where there is one, else the widest finger.
+pub fn gap_edges(problem: &Problem, column: &Column) -> (String, String) {
+    let pad_half = problem.units(problem.template.gate_pad / 2);
+    let reach = ite(&ge(&column.half, &num(pad_half)), &column.half, &num(pad_half));
+    let centre = format!("(+ {} {})", column.x, column.offset);
+    let left = ite(&column.pad, &sub(&centre, &reach), &sub(&column.x, &column.half));
+    let right = ite(&column.pad, &format!("(+ {centre} {reach})"), &format!("(+ {} {})", column.x, column.half));
+    (left, right)
+}
+
 // SPACING
 // Every spacing that depends on the order, written once for both models.
-pub fn spacing(model: &mut Model, problem: &Problem, vars: &Vars, pairs: &[Pair], width: i64) {
+pub fn spacing(model: &mut Model, problem: &Problem, vars: &Vars, pairs: &[Pair]) {
     let t = &problem.template;
     let u = |nanometres: i64| problem.units(nanometres);
     let devices = problem.devices();
     let end = u(t.end_diffusion);
-    let pad = u(t.gate_pad / 2);
+    let width = &vars.width;
 
     // CONTACT TO GATE: Cnt.f
     for (index, device) in devices.iter().enumerate() {
@@ -165,17 +211,61 @@ pub fn spacing(model: &mut Model, problem: &Problem, vars: &Vars, pairs: &[Pair]
         model.assert(le(&vars.gate[index], &vars.right[index]));
     }
 
-    // CELL SIDES: Act.b, Gat.b
+    // DIFFUSION AT THE CELL SIDES: Act.b
     for index in 0..devices.len() {
         model.assert(implies(&vars.contact_left[index], &apart(&vars.left[index], &num(0), end + u(t.active_side))));
-        model.assert(implies(&vars.contact_right[index], &apart(&num(width), &vars.right[index], end + u(t.active_side))));
-        model.assert(apart(&vars.gate[index], &num(0), pad + u(t.poly_side)));
-        model.assert(apart(&num(width), &vars.gate[index], pad + u(t.poly_side)));
+        model.assert(implies(&vars.contact_right[index], &apart(width, &vars.right[index], end + u(t.active_side))));
     }
 
-    // GATE CONTACT PITCH: Cnt.a, Cnt.d, Gat.b
-    for column in 1..vars.columns.len() {
-        model.assert(apart(&vars.columns[column], &vars.columns[column - 1], u(t.gate_pitch)));
+    // GATE PADS: Cnt.a, Cnt.d
+    // A pad may sit off its finger's centre as long as it still covers the widest finger.
+    let pad_half = u(t.gate_pad / 2);
+    for column in &vars.columns {
+        let slack = ite(&le(&column.half, &num(pad_half)), &sub(&num(pad_half), &column.half), "0");
+        model.assert(le(&column.offset, &slack));
+        model.assert(le(&format!("(- {})", column.offset), &slack));
+    }
+
+    // POLY AT THE CELL SIDES: Gat.b
+    let edges: Vec<(String, String)> = vars.columns.iter().map(|column| gap_edges(problem, column)).collect();
+    for (column, (left, right)) in vars.columns.iter().zip(&edges) {
+        model.assert(implies(&column.used, &and(&[apart(left, "0", u(t.poly_side)), apart(width, right, u(t.poly_side))])));
+    }
+
+    // COLUMNS AT THE GAP: Gat.b, Cnt.b
+    // Strapped columns are one poly shape, filled between them, so only their fingers and
+    // their gate contacts are kept apart. A pad of a strapped run stays inside the run's outer
+    // edges, which the gap rule to the next run then covers.
+    for index in 1..vars.columns.len() {
+        let (before, after) = (&vars.columns[index - 1], &vars.columns[index]);
+        let gap = apart(&edges[index].0, &edges[index - 1].1, u(t.poly_space));
+        model.assert(implies(&not(&before.strap), &gap));
+        let fingers = format!("(>= (- {} {}) (+ {} {}))", after.x, before.x, after.half, before.half);
+        let inside = and(&[le(&edges[index - 1].1, &edges[index].1), le(&edges[index - 1].0, &edges[index].0)]);
+        model.assert(implies(&before.strap, &and(&[fingers, inside])));
+        let contacts = apart(&plus_term(&after.x, &after.offset), &plus_term(&before.x, &before.offset), u(t.contact + t.contact_space));
+        model.assert(implies(&and(&[before.strap.clone(), before.pad.clone(), after.pad.clone()]), &contacts));
+    }
+
+    // GATE CONNECTION
+    // Every run of strapped columns holds at least one pad, which joins it to Metal1.
+    let count = vars.columns.len();
+    let mut from_left: Vec<String> = Vec::new();
+    for index in 0..count {
+        let name = model.boolean(&format!("padded_leftward_{index}"));
+        let earlier = if index == 0 { "false".to_string() } else { and(&[vars.columns[index - 1].strap.clone(), from_left[index - 1].clone()]) };
+        model.assert(eq(&name, &or(&[vars.columns[index].pad.clone(), earlier])));
+        from_left.push(name);
+    }
+    let mut from_right: Vec<String> = vec![String::new(); count];
+    for index in (0..count).rev() {
+        let name = model.boolean(&format!("padded_rightward_{index}"));
+        let later = if index + 1 == count { "false".to_string() } else { and(&[vars.columns[index].strap.clone(), from_right[index + 1].clone()]) };
+        model.assert(eq(&name, &or(&[vars.columns[index].pad.clone(), later])));
+        from_right[index] = name;
+    }
+    for index in 0..count {
+        model.assert(implies(&vars.columns[index].used, &or(&[from_left[index].clone(), from_right[index].clone()])));
     }
 
     // SHARED AND BROKEN DIFFUSION: Gat.b, Act.b, Cnt.c
@@ -183,7 +273,7 @@ pub fn spacing(model: &mut Model, problem: &Problem, vars: &Vars, pairs: &[Pair]
         let (a, b) = (pair.left, pair.right);
         let share = &pair.share;
         let meets = meetings(problem, a, b);
-        model.assert(implies(share, &pair.adjacent));
+        model.assert(implies(share, &pair.consecutive));
         let allowed: Vec<String> = meets
             .iter()
             .map(|(flip_a, flip_b, _)| and(&[literal(&vars.flip[a], *flip_a), literal(&vars.flip[b], *flip_b)]))
@@ -199,8 +289,7 @@ pub fn spacing(model: &mut Model, problem: &Problem, vars: &Vars, pairs: &[Pair]
         let poly = u(devices[a].length / 2 + devices[b].length / 2 + t.poly_space);
         model.assert(implies(&and(&[share.clone(), not(&vars.contact_right[a])]), &apart(&vars.gate[b], &vars.gate[a], poly)));
         let broken = and(&[vars.contact_right[a].clone(), vars.contact_left[b].clone(), apart(&vars.left[b], &vars.right[a], 2 * end + u(t.active_space))]);
-        model.assert(implies(&and(&[pair.adjacent.clone(), not(share)]), &broken));
-        model.assert(implies(&pair.gap, &broken));
+        model.assert(implies(&and(&[pair.consecutive.clone(), not(share)]), &broken));
     }
 
     // A NODE WITHOUT CONTACT IS SHARED
@@ -216,8 +305,12 @@ pub fn spacing(model: &mut Model, problem: &Problem, vars: &Vars, pairs: &[Pair]
     for (index, tie) in problem.cell.ties.iter().enumerate() {
         let side = u(if tie.row == Row::P { t.ntie_side } else { t.ptie_side });
         model.assert(apart(&vars.ties[index], &num(0), half_tie + side));
-        model.assert(apart(&num(width), &vars.ties[index], half_tie + side));
+        model.assert(apart(width, &vars.ties[index], half_tie + side));
     }
+}
+
+fn plus_term(left: &str, right: &str) -> String {
+    format!("(+ {left} {right})")
 }
 
 // PLACEMENT RELAXATION
@@ -225,19 +318,33 @@ pub fn spacing(model: &mut Model, problem: &Problem, vars: &Vars, pairs: &[Pair]
 pub struct Placement {
     pub model: Model,
     pub slots: Vec<String>,
+    pub at: Vec<Vec<String>>,
 }
 
-/// Order, flips, sharing and column positions at a width, with the orders in blocked excluded.
+/// Order, flips, sharing, pads and column positions at a width, with the orders in blocked excluded.
 pub fn placement_model(problem: &Problem, sites: i64, blocked: &[Vec<usize>]) -> Placement {
+    let t = &problem.template;
     let mut model = Model::default();
     let devices = problem.devices();
     let count = devices.len();
     let columns = count;
-    let width = problem.units(sites * problem.template.site);
-    let vars = Vars::declare(&mut model, problem, columns);
+    let mut vars = Vars::declare(&mut model, problem, sites);
 
-    let at: Vec<Vec<String>> = (0..count).map(|index| (0..columns).map(|column| model.boolean(&format!("p_{index}_{column}"))).collect()).collect();
-    let slots: Vec<String> = (0..count).map(|index| model.int(&format!("s_{index}"))).collect();
+    let at: Vec<Vec<String>> = (0..count).map(|index| (0..columns).map(|column| model.boolean(&format!("in_{index}_{column}"))).collect()).collect();
+    let slots: Vec<String> = (0..count).map(|index| model.int(&format!("slot_{index}"))).collect();
+    let gate_net = |index: usize| problem.net_index(&devices[index].gate) as i64;
+
+    // COLUMNS
+    for column in 0..columns {
+        let x = model.int(&format!("column_{column}"));
+        let pad = model.boolean(&format!("pad_{column}"));
+        let offset = model.int(&format!("offset_{column}"));
+        let half = model.int(&format!("half_{column}"));
+        let used = model.boolean(&format!("used_{column}"));
+        let strap = if column + 1 < columns { model.boolean(&format!("strap_{column}")) } else { "false".to_string() };
+        vars.columns.push(Column { x, pad, offset, half, used, strap });
+    }
+    let nets: Vec<String> = (0..columns).map(|column| model.int(&format!("column_net_{column}"))).collect();
 
     // ONE SLOT A DEVICE
     for index in 0..count {
@@ -246,16 +353,22 @@ pub fn placement_model(problem: &Problem, sites: i64, blocked: &[Vec<usize>]) ->
             for second in first + 1..columns {
                 model.assert(not(&and(&[at[index][first].clone(), at[index][second].clone()])));
             }
-            model.assert(implies(&at[index][first], &and(&[eq(&slots[index], &num(first as i64)), eq(&vars.gate[index], &vars.columns[first])])));
+            let column = &vars.columns[first];
+            let placed = and(&[
+                eq(&slots[index], &num(first as i64)),
+                eq(&vars.gate[index], &column.x),
+                eq(&nets[first], &num(gate_net(index))),
+                ge(&column.half, &num(problem.units(devices[index].length / 2))),
+            ]);
+            model.assert(implies(&at[index][first], &placed));
         }
     }
 
-    // ONE DEVICE A ROW AND SLOT, SHARED POLY ONLY ON ONE GATE NET
+    // ONE FINGER A ROW AND COLUMN, ONE GATE NET A COLUMN
     for first in 0..count {
         for second in first + 1..count {
             let (a, b) = (&devices[first], &devices[second]);
-            let clash = a.row == b.row || a.gate != b.gate || a.length != b.length;
-            if clash {
+            if a.row == b.row || a.gate != b.gate {
                 for column in 0..columns {
                     model.assert(not(&and(&[at[first][column].clone(), at[second][column].clone()])));
                 }
@@ -263,14 +376,18 @@ pub fn placement_model(problem: &Problem, sites: i64, blocked: &[Vec<usize>]) ->
         }
     }
 
-    // USED COLUMNS FIRST
-    let occupied = |row: Row, column: usize| -> String {
-        or(&(0..count).filter(|&index| devices[index].row == row).map(|index| at[index][column].clone()).collect::<Vec<_>>())
-    };
-    for column in 1..columns {
-        let used = or(&[occupied(Row::N, column), occupied(Row::P, column)]);
-        let before = or(&[occupied(Row::N, column - 1), occupied(Row::P, column - 1)]);
-        model.assert(implies(&used, &before));
+    // USED COLUMNS FIRST, STRAPS ONLY BETWEEN COLUMNS OF ONE NET
+    for column in 0..columns {
+        let holders: Vec<String> = (0..count).map(|index| at[index][column].clone()).collect();
+        model.assert(eq(&vars.columns[column].used, &or(&holders)));
+        model.assert(ge(&vars.columns[column].half, &num(problem.units(t.gate_length / 2))));
+        if column > 0 {
+            model.assert(implies(&vars.columns[column].used, &vars.columns[column - 1].used));
+        }
+        if column + 1 < columns {
+            let same = and(&[vars.columns[column + 1].used.clone(), eq(&nets[column], &nets[column + 1])]);
+            model.assert(implies(&vars.columns[column].strap, &same));
+        }
     }
 
     // NEIGHBOURS IN A ROW
@@ -280,19 +397,21 @@ pub fn placement_model(problem: &Problem, sites: i64, blocked: &[Vec<usize>]) ->
             if a == b || devices[a].row != devices[b].row {
                 continue;
             }
-            let adjacent: Vec<String> = (0..columns.saturating_sub(1)).map(|column| and(&[at[a][column].clone(), at[b][column + 1].clone()])).collect();
-            let gap: Vec<String> = (0..columns.saturating_sub(2))
-                .map(|column| and(&[at[a][column].clone(), not(&occupied(devices[a].row, column + 1)), at[b][column + 2].clone()]))
-                .collect();
-            let share = model.boolean(&pair_share_name(a, b));
-            pairs.push(Pair { left: a, right: b, adjacent: or(&adjacent), gap: or(&gap), share });
+            let mut terms = vec![lt(&slots[a], &slots[b])];
+            for other in 0..count {
+                if other != a && other != b && devices[other].row == devices[a].row {
+                    terms.push(not(&and(&[lt(&slots[a], &slots[other]), lt(&slots[other], &slots[b])])));
+                }
+            }
+            let share = model.boolean(&share_name(a, b));
+            pairs.push(Pair { left: a, right: b, consecutive: and(&terms), share });
         }
     }
-    spacing(&mut model, problem, &vars, &pairs, width);
+    spacing(&mut model, problem, &vars, &pairs);
 
     // ROUTING CAPACITY AT EACH COLUMN BOUNDARY
-    // A net with gates on both sides of a boundary crosses it on its own Metal1 track. This
-    // holds only while Metal1 is the one routing layer; Metal2 crossings must lift the bound.
+    // A gate net with pads on both sides of a boundary crosses it on a Metal1 trunk of its own,
+    // unless a strap joins it there. This holds only while Metal1 is the one routing layer.
     let tracks = crate::template::TRACKS - 1;
     let mut gate_nets: Vec<&str> = devices.iter().map(|device| device.gate.as_str()).filter(|net| !Cell::is_supply(net)).collect();
     gate_nets.sort();
@@ -303,7 +422,8 @@ pub fn placement_model(problem: &Problem, sites: i64, blocked: &[Vec<usize>]) ->
             let holders: Vec<usize> = (0..count).filter(|&index| devices[index].gate == *net).collect();
             let before = or(&holders.iter().map(|&index| le(&slots[index], &num(boundary as i64))).collect::<Vec<_>>());
             let after = or(&holders.iter().map(|&index| lt(&num(boundary as i64), &slots[index])).collect::<Vec<_>>());
-            crossing.push(format!("(ite {} 1 0)", and(&[before, after])));
+            let strapped = and(&[vars.columns[boundary].strap.clone(), eq(&nets[boundary], &num(problem.net_index(net) as i64))]);
+            crossing.push(ite(&and(&[before, after, not(&strapped)]), "1", "0"));
         }
         if !crossing.is_empty() {
             model.assert(le(&add(&crossing), &num(tracks)));
@@ -312,9 +432,37 @@ pub fn placement_model(problem: &Problem, sites: i64, blocked: &[Vec<usize>]) ->
 
     // BLOCKED ORDERS
     for order in blocked {
-        let chosen: Vec<String> = order.iter().enumerate().map(|(index, &column)| at[index][column].clone()).collect();
-        model.assert(not(&and(&chosen)));
+        model.assert(blocking(&at, order));
     }
 
-    Placement { model, slots }
+    Placement { model, slots, at }
+}
+
+/// The clause that excludes one order from the relaxation.
+pub fn blocking(at: &[Vec<String>], order: &[usize]) -> String {
+    let chosen: Vec<String> = order.iter().enumerate().map(|(index, &column)| at[index][column].clone()).collect();
+    not(&and(&chosen))
+}
+
+/// Checks an order: one finger a row and column, one gate net a column, no empty column.
+pub fn check_order(problem: &Problem, order: &[usize]) -> Result<usize> {
+    let devices = problem.devices();
+    if order.len() != devices.len() {
+        return error(format!("{}: an order of {} devices for {}", problem.cell.name, order.len(), devices.len()));
+    }
+    let columns = order.iter().map(|slot| slot + 1).max().unwrap_or(0);
+    for column in 0..columns {
+        let holders: Vec<usize> = (0..devices.len()).filter(|&index| order[index] == column).collect();
+        if holders.is_empty() {
+            return error(format!("{}: column {column} of the order {order:?} is empty", problem.cell.name));
+        }
+        for &a in &holders {
+            for &b in &holders {
+                if a < b && (devices[a].row == devices[b].row || devices[a].gate != devices[b].gate) {
+                    return error(format!("{}: {} and {} can't share column {column}", problem.cell.name, devices[a].name, devices[b].name));
+                }
+            }
+        }
+    }
+    Ok(columns)
 }

@@ -1,32 +1,45 @@
+use crate::netlist::Row;
 use crate::place::{placement_model, Problem};
 use crate::route::routing_model;
-use crate::smt::{Solution, Solver, Status};
+use crate::smt::{sha256_of, Answer, Model, Solution, Solver, Status};
 use crate::{error, Error, Result};
 use serde_json::{json, Value};
 use std::path::{Path, PathBuf};
 
-/// Total z3 resource count one cell may spend on its width search.
+/// Total z3 resource count one cell may spend on its width search and drawing.
 pub const CELL_BUDGET: u64 = 400_000_000;
+/// No solve is started with less than this left of the budget.
+pub const SOLVE_MINIMUM: u64 = 10_000;
 /// Sites above the lower bound after which the search gives up.
 pub const SEARCH_SPAN: i64 = 12;
+/// Cells of up to this many devices after folding also have every order routed at W - 1 and W.
+pub const ENUMERATED_DEVICES: usize = 6;
 
 #[derive(Debug, Clone)]
 pub struct Record {
     pub stage: &'static str,
     pub sites: i64,
     pub solution: Solution,
+    pub blocked: Vec<Vec<usize>>, // relaxation: the orders it excludes
+    pub order: Vec<usize>,        // routing and drawing: the order routed
 }
 
 impl Record {
     fn json(&self) -> Value {
-        json!({
+        let mut entry = json!({
             "stage": self.stage,
             "sites": self.sites,
             "file": self.solution.path.file_name().map(|name| name.to_string_lossy().to_string()),
             "sha256": self.solution.sha256,
             "status": self.solution.status.name(),
             "resources": self.solution.resources,
-        })
+        });
+        if self.stage == "place" {
+            entry["blocked"] = json!(self.blocked);
+        } else {
+            entry["order"] = json!(self.order);
+        }
+        entry
     }
 }
 
@@ -39,43 +52,57 @@ pub struct Search<'a> {
     pub problem: &'a Problem,
     pub solver: &'a Solver,
     pub folder: PathBuf,
+    pub budget: u64,
     pub spent: u64,
     pub records: Vec<Record>,
 }
 
 impl<'a> Search<'a> {
-    pub fn new(problem: &'a Problem, solver: &'a Solver, folder: &Path) -> Result<Search<'a>> {
+    pub fn new(problem: &'a Problem, solver: &'a Solver, folder: &Path, budget: u64) -> Result<Search<'a>> {
         std::fs::create_dir_all(folder).map_err(|problem| Error(format!("{}: {problem}", folder.display())))?;
-        Ok(Search { problem, solver, folder: folder.to_path_buf(), spent: 0, records: Vec::new() })
+        Ok(Search { problem, solver, folder: folder.to_path_buf(), budget, spent: 0, records: Vec::new() })
     }
 
-    pub fn run(&mut self, model: &crate::smt::Model, stage: &'static str, sites: i64, serial: usize) -> Result<Solution> {
-        let left = CELL_BUDGET.saturating_sub(self.spent);
-        if left == 0 {
-            return error(format!(
-                "{}: the resource budget of {CELL_BUDGET} ran out at {sites} sites; the combined model that would decide is not built",
-                self.problem.cell.name
-            ));
+    fn budget_out(&self, sites: i64) -> Error {
+        Error(format!(
+            "{}: the resource budget of {} ran out at {sites} sites after {} were spent",
+            self.problem.cell.name, self.budget, self.spent
+        ))
+    }
+
+    /// Solves one model with what is left of the budget; a run-out stops the cell.
+    pub fn run(&mut self, model: &Model, stage: &'static str, sites: i64, serial: usize, blocked: &[Vec<usize>], order: &[usize]) -> Result<Solution> {
+        let left = self.budget.saturating_sub(self.spent);
+        if left < SOLVE_MINIMUM {
+            return Err(self.budget_out(sites));
         }
         let path = self.folder.join(format!("{stage}_w{sites}_{serial}.smt2"));
-        let solution = self.solver.solve(model, &path, left)?;
-        self.spent += solution.resources;
-        self.records.push(Record { stage, sites, solution: solution.clone() });
-        Ok(solution)
+        match self.solver.solve(model, &path, left)? {
+            Answer::Decided(solution) => {
+                self.spent += solution.resources;
+                let record = Record { stage, sites, solution: solution.clone(), blocked: blocked.to_vec(), order: order.to_vec() };
+                self.records.push(record);
+                Ok(solution)
+            }
+            Answer::RunOut { resources, .. } => {
+                self.spent += resources;
+                Err(self.budget_out(sites))
+            }
+        }
     }
 
-    /// Steps 1 and 2 of the width proof at one width: relax, route each order, block the unroutable.
+    /// Relax, route each proposed order, block the unroutable, until an order routes or none is left.
     pub fn decide(&mut self, sites: i64) -> Result<Verdict> {
         let mut blocked: Vec<Vec<usize>> = Vec::new();
         loop {
             let placement = placement_model(self.problem, sites, &blocked);
-            let relaxed = self.run(&placement.model, "place", sites, blocked.len())?;
+            let relaxed = self.run(&placement.model, "place", sites, blocked.len(), &blocked, &[])?;
             if relaxed.status == Status::Unsat {
                 return Ok(Verdict::Impossible);
             }
             let order: Vec<usize> = placement.slots.iter().map(|slot| relaxed.value(slot).map(|value| value as usize)).collect::<Result<_>>()?;
-            let routing = routing_model(self.problem, sites, &order, false);
-            let routed = self.run(&routing.model, "route", sites, blocked.len())?;
+            let routing = routing_model(self.problem, sites, &order, false)?;
+            let routed = self.run(&routing.model, "route", sites, blocked.len(), &[], &order)?;
             if routed.status == Status::Sat {
                 return Ok(Verdict::Possible(order));
             }
@@ -123,9 +150,18 @@ pub fn width_search(search: &mut Search) -> Result<Found> {
     }
 }
 
-pub fn record_json(cell: &str, found: &Found, drawing: &Record, site: i64, spent: u64) -> Value {
-    json!({
-        "cell": cell,
+pub struct Source<'a> {
+    pub cell: &'a str,
+    pub schematic: &'a Path,
+    pub folder: &'a str,
+}
+
+pub fn record_json(source: &Source, found: &Found, drawing: &Record, site: i64, budget: u64, spent: u64) -> Result<Value> {
+    Ok(json!({
+        "cell": source.cell,
+        "schematic": source.schematic.display().to_string(),
+        "schematic_sha256": sha256_of(source.schematic)?,
+        "folder": source.folder,
         "sites": found.sites,
         "width_um": found.sites as f64 * site as f64 / 1000.0,
         "lower_bound_sites": found.lower_bound,
@@ -141,34 +177,43 @@ pub fn record_json(cell: &str, found: &Found, drawing: &Record, site: i64, spent
             "models": found.narrower.iter().map(Record::json).collect::<Vec<_>>(),
         },
         "drawing": drawing.json(),
-        "budget": CELL_BUDGET,
+        "budget": budget,
         "resources": spent,
-    })
+    }))
 }
 
-// PROOF RECORD CHECK
+// PROOF RECORD: FORM
 // A record holds a width only with a routed order at W and a decided unsat at W - 1.
 pub fn check_record(text: &str) -> Result<i64> {
     let record: Value = serde_json::from_str(text).map_err(|problem| Error(format!("unreadable proof record: {problem}")))?;
     let cell = record.get("cell").and_then(Value::as_str).ok_or_else(|| Error("proof record without a cell".into()))?;
     let sites = record.get("sites").and_then(Value::as_i64).ok_or_else(|| Error(format!("{cell}: no width")))?;
     let part = |key: &str| record.get(key).ok_or_else(|| Error(format!("{cell}: no '{key}' section")));
+    let check_model = |model: &Value, key: &str| -> Result<()> {
+        let status = model.get("status").and_then(Value::as_str).unwrap_or("");
+        if status != "sat" && status != "unsat" {
+            return error(format!("{cell}: a model of '{key}' has status '{status}'"));
+        }
+        if model.get("sha256").and_then(Value::as_str).map_or(true, |hash| hash.len() != 64) {
+            return error(format!("{cell}: a model of '{key}' has no SHA-256"));
+        }
+        match model.get("resources").and_then(Value::as_u64) {
+            None => return error(format!("{cell}: a model of '{key}' has no resource count")),
+            Some(0) => return error(format!("{cell}: a model of '{key}' counts no resources")),
+            Some(_) => {}
+        }
+        if model.get("file").and_then(Value::as_str).is_none() {
+            return error(format!("{cell}: a model of '{key}' names no file"));
+        }
+        Ok(())
+    };
     let models = |section: &Value, key: &str| -> Result<Vec<Value>> {
         let list = section.get("models").and_then(Value::as_array).ok_or_else(|| Error(format!("{cell}: '{key}' lists no models")))?;
         if list.is_empty() {
             return error(format!("{cell}: '{key}' was never solved"));
         }
         for model in list {
-            let status = model.get("status").and_then(Value::as_str).unwrap_or("");
-            if status != "sat" && status != "unsat" {
-                return error(format!("{cell}: a model of '{key}' has status '{status}'"));
-            }
-            if model.get("sha256").and_then(Value::as_str).map_or(true, |hash| hash.len() != 64) {
-                return error(format!("{cell}: a model of '{key}' has no SHA-256"));
-            }
-            if model.get("resources").and_then(Value::as_u64).is_none() {
-                return error(format!("{cell}: a model of '{key}' has no resource count"));
-            }
+            check_model(model, key)?;
         }
         Ok(list.clone())
     };
@@ -200,5 +245,236 @@ pub fn check_record(text: &str) -> Result<i64> {
     if below_models.iter().any(|model| model.get("stage").and_then(Value::as_str) == Some("route") && model.get("status").and_then(Value::as_str) == Some("sat")) {
         return error(format!("{cell}: an order was routed at {} sites", sites - 1));
     }
+    check_model(part("drawing")?, "drawing")?;
     Ok(sites)
+}
+
+// PROOF RECORD: REPLAY
+// The models are opened, written again from the schematic and solved again.
+
+fn text_of(path: &Path) -> Result<String> {
+    std::fs::read_to_string(path).map_err(|problem| Error(format!("{}: {problem}", path.display())))
+}
+
+fn orders_of(value: Option<&Value>, what: &str) -> Result<Vec<Vec<usize>>> {
+    let list = value.and_then(Value::as_array).ok_or_else(|| Error(format!("{what} has no order list")))?;
+    list.iter()
+        .map(|order| {
+            order
+                .as_array()
+                .and_then(|slots| slots.iter().map(|slot| slot.as_u64().map(|value| value as usize)).collect::<Option<Vec<usize>>>())
+                .ok_or_else(|| Error(format!("{what} has an unreadable order")))
+        })
+        .collect()
+}
+
+fn order_of(model: &Value, what: &str) -> Result<Vec<usize>> {
+    Ok(orders_of(Some(&json!([model.get("order").cloned().unwrap_or(Value::Null)])), what)?.remove(0))
+}
+
+/// The assertion lines in which two models differ, each side in its own list.
+pub fn differing_lines(first: &str, second: &str) -> (Vec<String>, Vec<String>) {
+    let left: Vec<&str> = first.lines().collect();
+    let right: Vec<&str> = second.lines().collect();
+    let only = |one: &[&str], other: &[&str]| -> Vec<String> {
+        let mut rest: Vec<&str> = other.to_vec();
+        let mut found = Vec::new();
+        for line in one {
+            match rest.iter().position(|candidate| candidate == line) {
+                Some(at) => {
+                    rest.remove(at);
+                }
+                None => found.push(line.to_string()),
+            }
+        }
+        found
+    };
+    (only(&left, &right), only(&right, &left))
+}
+
+pub struct Replay {
+    pub sites: i64,
+    pub resolved: usize,
+    pub enumerated: Option<(usize, usize, usize)>, // orders, routable at W - 1, routable at W
+}
+
+/// Checks a record against its files, the schematic it names and fresh solves.
+pub fn replay(record_path: &Path, problem_of: &dyn Fn(&Path) -> Result<Problem>, solver: &Solver) -> Result<Replay> {
+    let name = record_path.display().to_string();
+    let text = text_of(record_path)?;
+    let sites = check_record(&text).map_err(|problem| Error(format!("{name}: {problem}")))?;
+    let record: Value = serde_json::from_str(&text).map_err(|problem| Error(format!("{name}: {problem}")))?;
+    let field = |key: &str| record.get(key).and_then(Value::as_str).ok_or_else(|| Error(format!("{name}: no '{key}'")));
+    let cell = field("cell")?;
+    let folder = record_path.parent().unwrap_or(Path::new(".")).join(field("folder")?);
+
+    // FILES AND HASHES
+    let all: Vec<Value> = ["at_width", "one_narrower"]
+        .iter()
+        .flat_map(|key| record[*key]["models"].as_array().cloned().unwrap_or_default())
+        .chain(std::iter::once(record["drawing"].clone()))
+        .collect();
+    for model in &all {
+        let file = folder.join(model["file"].as_str().unwrap_or(""));
+        let hash = sha256_of(&file).map_err(|problem| Error(format!("{name}: model missing: {problem}")))?;
+        if Some(hash.as_str()) != model["sha256"].as_str() {
+            return error(format!("{name}: {} does not have the recorded SHA-256", file.display()));
+        }
+    }
+    let schematic = PathBuf::from(field("schematic")?);
+    if Some(sha256_of(&schematic)?.as_str()) != record["schematic_sha256"].as_str() {
+        return error(format!("{name}: {} has changed since the proof was made", schematic.display()));
+    }
+    let problem = problem_of(&schematic)?;
+    if problem.cell.name != cell {
+        return error(format!("{name}: {} holds {}, not {cell}", schematic.display(), problem.cell.name));
+    }
+
+    // THE TWO BASE RELAXATIONS DIFFER IN THE WIDTH ALONE
+    let first_place = |key: &str| -> Result<PathBuf> {
+        let models = record[key]["models"].as_array().cloned().unwrap_or_default();
+        let model = models.iter().find(|model| model["stage"] == "place").ok_or_else(|| Error(format!("{name}: '{key}' has no relaxation")))?;
+        if orders_of(model.get("blocked"), &name)?.len() != 0 {
+            return error(format!("{name}: the first relaxation of '{key}' blocks orders"));
+        }
+        Ok(folder.join(model["file"].as_str().unwrap_or("")))
+    };
+    let wide = text_of(&first_place("at_width")?)?;
+    let narrow = text_of(&first_place("one_narrower")?)?;
+    let width_line = |sites: i64| format!("(assert (= width {}))", problem.units(sites * problem.template.site));
+    let (only_wide, only_narrow) = differing_lines(&wide, &narrow);
+    if only_wide != [width_line(sites)] || only_narrow != [width_line(sites - 1)] {
+        return error(format!(
+            "{name}: the relaxations at {sites} and {} sites differ in more than the width ({} and {} lines)",
+            sites - 1,
+            only_wide.len(),
+            only_narrow.len()
+        ));
+    }
+
+    // EVERY NARROWER MODEL WRITTEN AGAIN, EVERY UNSAT SOLVED AGAIN
+    let narrower = record["one_narrower"]["models"].as_array().cloned().unwrap_or_default();
+    let routed: Vec<Vec<usize>> = narrower.iter().filter(|model| model["stage"] == "route").map(|model| order_of(model, &name)).collect::<Result<_>>()?;
+    let closing = narrower.last().expect("checked by the form");
+    let blocked = orders_of(closing.get("blocked"), &name)?;
+    if blocked != routed {
+        return error(format!("{name}: the last relaxation at {} sites blocks other orders than the ones routed there", sites - 1));
+    }
+    let mut resolved = 0;
+    for model in &narrower {
+        let file = folder.join(model["file"].as_str().unwrap_or(""));
+        let written = match model["stage"].as_str() {
+            Some("place") => placement_model(&problem, sites - 1, &orders_of(model.get("blocked"), &name)?).model.text(),
+            Some("route") => routing_model(&problem, sites - 1, &order_of(model, &name)?, false)?.model.text(),
+            other => return error(format!("{name}: unknown stage {other:?}")),
+        };
+        if written != text_of(&file)? {
+            return error(format!("{name}: {} is not the model that the schematic gives", file.display()));
+        }
+        if model["status"] == "unsat" {
+            let again = solver.solve_file(&file, CELL_BUDGET)?.decided(CELL_BUDGET)?;
+            if again.status != Status::Unsat {
+                return error(format!("{name}: {} is {} when solved again", file.display(), again.status.name()));
+            }
+            resolved += 1;
+        }
+    }
+
+    // EVERY ORDER OF A SMALL CELL ROUTED AT W - 1 AND W
+    let enumerated = if problem.devices().len() <= ENUMERATED_DEVICES {
+        let scratch = folder.join("orders");
+        let orders = every_order(&problem);
+        let below = count_routable(&problem, sites - 1, &orders, solver, &scratch)?;
+        let at = count_routable(&problem, sites, &orders, solver, &scratch)?;
+        if below != 0 || at == 0 {
+            return error(format!(
+                "{name}: of {} orders, {below} route at {} sites and {at} at {sites}, where the search found none and some",
+                orders.len(),
+                sites - 1
+            ));
+        }
+        Some((orders.len(), below, at))
+    } else {
+        None
+    };
+    Ok(Replay { sites, resolved, enumerated })
+}
+
+// ORDERS OF A SMALL CELL
+
+/// Every order: each device in a column, one finger a row and column, one gate net a column, no empty column.
+pub fn every_order(problem: &Problem) -> Vec<Vec<usize>> {
+    let devices = problem.devices();
+    let count = devices.len();
+    let rows = [problem.row_devices(Row::N), problem.row_devices(Row::P)];
+    let fewest = rows.iter().map(Vec::len).max().unwrap_or(0);
+    let mut found = Vec::new();
+    for columns in fewest..=count {
+        let mut order = vec![0; count];
+        let mut taken = vec![[false; 2]; columns];
+        place_next(problem, &rows, 0, 0, columns, &mut order, &mut taken, &mut found);
+    }
+    found
+}
+
+#[allow(clippy::too_many_arguments)]
+fn place_next(problem: &Problem, rows: &[Vec<usize>; 2], row: usize, at: usize, columns: usize, order: &mut Vec<usize>, taken: &mut Vec<[bool; 2]>, found: &mut Vec<Vec<usize>>) {
+    if row == 2 {
+        let complete = taken.iter().all(|column| column[0] || column[1]);
+        let same_gate = (0..columns).all(|column| {
+            let here: Vec<usize> = (0..order.len()).filter(|&device| order[device] == column).collect();
+            here.windows(2).all(|pair| problem.devices()[pair[0]].gate == problem.devices()[pair[1]].gate)
+        });
+        if complete && same_gate {
+            found.push(order.clone());
+        }
+        return;
+    }
+    if at == rows[row].len() {
+        place_next(problem, rows, row + 1, 0, columns, order, taken, found);
+        return;
+    }
+    let device = rows[row][at];
+    for column in 0..columns {
+        if !taken[column][row] {
+            taken[column][row] = true;
+            order[device] = column;
+            place_next(problem, rows, row, at + 1, columns, order, taken, found);
+            taken[column][row] = false;
+        }
+    }
+}
+
+/// Routes every order at a width, one worker a core, and counts the routable ones.
+pub fn count_routable(problem: &Problem, sites: i64, orders: &[Vec<usize>], solver: &Solver, scratch: &Path) -> Result<usize> {
+    std::fs::create_dir_all(scratch).map_err(|problem| Error(format!("{}: {problem}", scratch.display())))?;
+    let workers = std::thread::available_parallelism().map(|count| count.get()).unwrap_or(1).min(orders.len()).max(1);
+    let next = std::sync::Mutex::new(0usize);
+    let outcome = std::sync::Mutex::new(Ok(0usize));
+    std::thread::scope(|scope| {
+        for _ in 0..workers {
+            scope.spawn(|| loop {
+                let number = {
+                    let mut next = next.lock().expect("queue");
+                    *next += 1;
+                    *next - 1
+                };
+                if number >= orders.len() || outcome.lock().expect("outcome").is_err() {
+                    break;
+                }
+                let path = scratch.join(format!("route_w{sites}_{number}.smt2"));
+                let result = routing_model(problem, sites, &orders[number], false)
+                    .and_then(|routing| solver.solve(&routing.model, &path, CELL_BUDGET))
+                    .and_then(|answer| answer.decided(CELL_BUDGET));
+                let _ = std::fs::remove_file(&path);
+                let mut outcome = outcome.lock().expect("outcome");
+                match (result, outcome.as_mut()) {
+                    (Ok(solution), Ok(count)) => *count += usize::from(solution.status == Status::Sat),
+                    (Err(problem), Ok(_)) => *outcome = Err(problem),
+                    _ => {}
+                }
+            });
+        }
+    });
+    outcome.into_inner().expect("outcome")
 }

@@ -1,7 +1,8 @@
 use crate::netlist::{Cell, Row, GROUND, POWER};
-use crate::place::{pair_share_name, spacing, Pair, Problem, Vars};
+use crate::place::{check_order, share_name, spacing, Column, Pair, Problem, Vars};
 use crate::smt::{add, and, apart, eq, ge, implies, ite, le, lt, not, num, or, plus, sub, Model};
 use crate::template::TRACKS;
+use crate::Result;
 
 #[derive(Debug, Clone, PartialEq)]
 pub enum Kind {
@@ -24,26 +25,33 @@ pub struct Shape {
     pub present: String,
     pub nets: Vec<usize>,
     pub net: String,
+    pub contacts: Option<(String, String)>, // lowest and highest contact edge of a diffusion strip
 }
 
 pub struct Routing {
     pub model: Model,
     pub nets: Vec<String>,
     pub shapes: Vec<Shape>,
-    pub columns: usize,
-    pub pairs: Vec<(usize, usize)>,
+    pub order: Vec<usize>,
+    pub vars: Vars,
+    pub pairs: Vec<Pair>,
 }
 
 impl Routing {
     pub fn net_index(&self, name: &str) -> usize {
         self.nets.iter().position(|net| net == name).expect("net of the cell")
     }
+
+    pub fn devices_in(&self, column: usize) -> Vec<usize> {
+        (0..self.order.len()).filter(|&device| self.order[device] == column).collect()
+    }
 }
 
 /// A contact-wide Metal1 strip of one net that covers at least `span`.
-fn fixed_strip(model: &mut Model, name: String, kind: Kind, centre: &str, half_width: i64, span: (i64, i64), net: usize) -> Shape {
-    let y0 = model.int(&format!("{name}_y0"));
-    let y1 = model.int(&format!("{name}_y1"));
+#[allow(clippy::too_many_arguments)]
+fn fixed_strip(model: &mut Model, name: String, kind: Kind, centre: &str, half_width: i64, span: (i64, i64), present: String, net: usize) -> Shape {
+    let y0 = model.int(&format!("{name}_bottom"));
+    let y1 = model.int(&format!("{name}_top"));
     model.assert(le(&y0, &num(span.0)));
     model.assert(ge(&y1, &num(span.1)));
     Shape {
@@ -53,9 +61,10 @@ fn fixed_strip(model: &mut Model, name: String, kind: Kind, centre: &str, half_w
         x1: plus(centre, half_width),
         y0,
         y1,
-        present: "true".into(),
+        present,
         nets: vec![net],
         net: num(net as i64),
+        contacts: None,
     }
 }
 
@@ -68,97 +77,95 @@ fn separated(a: &Shape, b: &Shape, space: i64) -> String {
     ])
 }
 
+fn overlapping(a: &Shape, b: &Shape) -> String {
+    and(&[lt(&a.x0, &b.x1), lt(&b.x0, &a.x1), lt(&a.y0, &b.y1), lt(&b.y0, &a.y1)])
+}
+
 /// Same-net rectangles join only where one spans the other across, so the union has no neck or notch.
 fn joined(a: &Shape, b: &Shape) -> String {
-    let overlap = and(&[lt(&a.x0, &b.x1), lt(&b.x0, &a.x1), lt(&a.y0, &b.y1), lt(&b.y0, &a.y1)]);
     let spans = or(&[
         and(&[le(&b.x0, &a.x0), le(&a.x1, &b.x1)]),
         and(&[le(&a.x0, &b.x0), le(&b.x1, &a.x1)]),
         and(&[le(&b.y0, &a.y0), le(&a.y1, &b.y1)]),
         and(&[le(&a.y0, &b.y0), le(&b.y1, &a.y1)]),
     ]);
-    and(&[overlap, spans])
+    and(&[overlapping(a, b), spans])
 }
 
-/// Flips, sharing, contacts, positions and Metal1 wiring for one order (device to slot).
-pub fn routing_model(problem: &Problem, sites: i64, order: &[usize], drawing: bool) -> Routing {
+fn lesser(a: &str, b: &str) -> String {
+    ite(&le(a, b), a, b)
+}
+
+fn greater(a: &str, b: &str) -> String {
+    ite(&ge(a, b), a, b)
+}
+
+/// Flips, sharing, contacts, pads, straps, positions and Metal1 wiring for one order (device to column).
+pub fn routing_model(problem: &Problem, sites: i64, order: &[usize], drawing: bool) -> Result<Routing> {
     let t = &problem.template;
     let u = |nanometres: i64| problem.units(nanometres);
     let devices = problem.devices();
     let cell = &problem.cell;
+    let columns = check_order(problem, order)?;
     let mut model = Model::default();
-    let width = u(sites * t.site);
     let height = u(t.height);
-    let columns = order.iter().map(|slot| slot + 1).max().unwrap_or(0);
-    let vars = Vars::declare(&mut model, problem, columns);
+    let mut vars = Vars::declare(&mut model, problem, sites);
+    let nets = problem.nets.clone();
+    let index = |name: &str| problem.net_index(name);
+    let holders = |column: usize| -> Vec<usize> { (0..devices.len()).filter(|&device| order[device] == column).collect() };
 
-    // NETS
-    let mut nets: Vec<String> = cell.ports.clone();
-    for device in devices {
-        for net in [&device.drain, &device.gate, &device.source] {
-            if !nets.contains(net) {
-                nets.push(net.clone());
-            }
-        }
+    // COLUMNS
+    for column in 0..columns {
+        let here = holders(column);
+        let half = here.iter().map(|&device| devices[device].length / 2).max().unwrap_or(t.gate_length / 2);
+        let net = &devices[here[0]].gate;
+        let next_same = column + 1 < columns && devices[holders(column + 1)[0]].gate == *net;
+        let x = model.int(&format!("column_{column}"));
+        let pad = model.boolean(&format!("pad_{column}"));
+        let offset = model.int(&format!("offset_{column}"));
+        let strap = if next_same { model.boolean(&format!("strap_{column}")) } else { "false".to_string() };
+        vars.columns.push(Column { x, pad, offset, half: num(u(half)), used: "true".into(), strap });
     }
-    let index = |name: &str| nets.iter().position(|net| net == name).expect("net of the cell");
 
     // ORDER
     for (device, &slot) in order.iter().enumerate() {
-        model.assert(eq(&vars.gate[device], &vars.columns[slot]));
+        model.assert(eq(&vars.gate[device], &vars.columns[slot].x));
     }
-    let occupied = |row: Row, slot: usize| (0..devices.len()).any(|device| devices[device].row == row && order[device] == slot);
     let mut pairs = Vec::new();
-    let mut pair_list = Vec::new();
-    for a in 0..devices.len() {
-        for b in 0..devices.len() {
-            if devices[a].row != devices[b].row {
-                continue;
-            }
-            let adjacent = order[b] == order[a] + 1;
-            let gap = order[b] == order[a] + 2 && !occupied(devices[a].row, order[a] + 1);
-            if adjacent || gap {
-                let share = model.boolean(&pair_share_name(a, b));
-                pairs.push(Pair { left: a, right: b, adjacent: adjacent.to_string(), gap: gap.to_string(), share });
-                pair_list.push((a, b));
-            }
+    for row in [Row::N, Row::P] {
+        let mut in_row = problem.row_devices(row);
+        in_row.sort_by_key(|&device| order[device]);
+        for window in in_row.windows(2) {
+            let share = model.boolean(&share_name(window[0], window[1]));
+            pairs.push(Pair { left: window[0], right: window[1], consecutive: "true".into(), share });
         }
     }
-    spacing(&mut model, problem, &vars, &pairs, width);
+    spacing(&mut model, problem, &vars, &pairs);
 
     // RAILS
     let rail = u(t.rail_width / 2);
-    let mut shapes = vec![
-        Shape {
-            name: "rail_vss".into(),
+    let mut shapes = Vec::new();
+    for (name, net, centre) in [("rail_ground", GROUND, 0), ("rail_power", POWER, height)] {
+        shapes.push(Shape {
+            name: name.into(),
             kind: Kind::Rail,
             x0: num(0),
-            x1: num(width),
-            y0: num(-rail),
-            y1: num(rail),
+            x1: vars.width.clone(),
+            y0: num(centre - rail),
+            y1: num(centre + rail),
             present: "true".into(),
-            nets: vec![index(GROUND)],
-            net: num(index(GROUND) as i64),
-        },
-        Shape {
-            name: "rail_vdd".into(),
-            kind: Kind::Rail,
-            x0: num(0),
-            x1: num(width),
-            y0: num(height - rail),
-            y1: num(height + rail),
-            present: "true".into(),
-            nets: vec![index(POWER)],
-            net: num(index(POWER) as i64),
-        },
-    ];
+            nets: vec![index(net)],
+            net: num(index(net) as i64),
+            contacts: None,
+        });
+    }
 
     // DIFFUSION NODES
     let half_contact = u(t.contact / 2);
     for (number, device) in devices.iter().enumerate() {
         let (bottom, top) = active_span(problem, number);
         for right in [false, true] {
-            let name = format!("n{}_{number}", if right { "r" } else { "l" });
+            let name = format!("node_{}_{number}", if right { "right" } else { "left" });
             let shared_left: Vec<String> = pairs.iter().filter(|pair| pair.right == number).map(|pair| pair.share.clone()).collect();
             let present = if right {
                 vars.contact_right[number].clone()
@@ -167,17 +174,26 @@ pub fn routing_model(problem: &Problem, sites: i64, order: &[usize], drawing: bo
             };
             let on = model.boolean(&format!("{name}_on"));
             model.assert(eq(&on, &present));
-            let present = on;
             let centre = if right { &vars.right[number] } else { &vars.left[number] };
-            let y0 = model.int(&format!("{name}_y0"));
-            let y1 = model.int(&format!("{name}_y1"));
-            let q0 = model.int(&format!("{name}_q0"));
-            let q1 = model.int(&format!("{name}_q1"));
-            model.assert(ge(&q0, &num(u(bottom + t.contact_in_active))));
-            model.assert(le(&q1, &num(u(top - t.contact_in_active))));
-            model.assert(apart(&q1, &q0, u(t.contact)));
-            model.assert(apart(&q0, &y0, u(t.metal1_endcap)));
-            model.assert(apart(&y1, &q1, u(t.metal1_endcap)));
+            let y0 = model.int(&format!("{name}_bottom"));
+            let y1 = model.int(&format!("{name}_top"));
+            let first = model.int(&format!("{name}_first"));
+            let last = model.int(&format!("{name}_last"));
+            model.assert(ge(&first, &num(u(bottom + t.contact_in_active))));
+            model.assert(le(&last, &num(u(top - t.contact_in_active))));
+            model.assert(apart(&last, &first, u(t.contact)));
+            model.assert(apart(&first, &y0, u(t.metal1_endcap)));
+            model.assert(apart(&y1, &last, u(t.metal1_endcap)));
+
+            // A contact shared with a narrower device stays inside both actives.
+            if right {
+                for pair in pairs.iter().filter(|pair| pair.left == number) {
+                    let (other_bottom, other_top) = active_span(problem, pair.right);
+                    let inside = and(&[ge(&first, &num(u(other_bottom + t.contact_in_active))), le(&last, &num(u(other_top - t.contact_in_active)))]);
+                    model.assert(implies(&pair.share, &inside));
+                }
+            }
+
             let net = model.int(&format!("{name}_net"));
             let (unflipped, flipped) = if right { (&device.drain, &device.source) } else { (&device.source, &device.drain) };
             model.assert(eq(&net, &ite(&vars.flip[number], &num(index(flipped) as i64), &num(index(unflipped) as i64))));
@@ -190,9 +206,10 @@ pub fn routing_model(problem: &Problem, sites: i64, order: &[usize], drawing: bo
                 x1: plus(centre, half_contact),
                 y0,
                 y1,
-                present,
+                present: on,
                 nets: choices,
                 net,
+                contacts: Some((first, last)),
             });
         }
     }
@@ -201,11 +218,11 @@ pub fn routing_model(problem: &Problem, sites: i64, order: &[usize], drawing: bo
     let gate_y = u(t.gate_y);
     let half_landing = u(t.landing / 2);
     for column in 0..columns {
-        let holder = (0..devices.len()).find(|&device| order[device] == column);
-        let Some(holder) = holder else { continue };
+        let net = index(&devices[holders(column)[0]].gate);
+        let centre = format!("(+ {} {})", vars.columns[column].x, vars.columns[column].offset);
         let span = (gate_y - half_landing, gate_y + half_landing);
-        let net = index(&devices[holder].gate);
-        shapes.push(fixed_strip(&mut model, format!("gl_{column}"), Kind::Landing { column }, &vars.columns[column], half_contact, span, net));
+        let present = vars.columns[column].pad.clone();
+        shapes.push(fixed_strip(&mut model, format!("landing_{column}"), Kind::Landing { column }, &centre, half_contact, span, present, net));
     }
 
     // TIES
@@ -214,7 +231,8 @@ pub fn routing_model(problem: &Problem, sites: i64, order: &[usize], drawing: bo
         let middle = u((bottom + top) / 2);
         let reach = half_contact + u(t.metal1_endcap);
         let net = index(&tie.net);
-        shapes.push(fixed_strip(&mut model, format!("tie_{number}"), Kind::Tie { tie: number }, &vars.ties[number], half_contact, (middle - reach, middle + reach), net));
+        let name = format!("tie_{number}");
+        shapes.push(fixed_strip(&mut model, name, Kind::Tie { tie: number }, &vars.ties[number], half_contact, (middle - reach, middle + reach), "true".into(), net));
     }
 
     // TRUNKS
@@ -233,10 +251,10 @@ pub fn routing_model(problem: &Problem, sites: i64, order: &[usize], drawing: bo
         if members.is_empty() && !port {
             continue;
         }
-        let trunk = format!("tr_{net}");
+        let trunk = format!("trunk_{net}");
         let track = model.int(&format!("{trunk}_track"));
-        let x0 = model.int(&format!("{trunk}_x0"));
-        let x1 = model.int(&format!("{trunk}_x1"));
+        let x0 = model.int(&format!("{trunk}_start"));
+        let x1 = model.int(&format!("{trunk}_end"));
         let present = model.boolean(&format!("{trunk}_on"));
         model.assert(ge(&track, &num(1)));
         model.assert(le(&track, &num(TRACKS - 1)));
@@ -258,6 +276,7 @@ pub fn routing_model(problem: &Problem, sites: i64, order: &[usize], drawing: bo
             present,
             nets: vec![net],
             net: num(net as i64),
+            contacts: None,
         });
     }
 
@@ -279,7 +298,8 @@ pub fn routing_model(problem: &Problem, sites: i64, order: &[usize], drawing: bo
     // INSIDE THE CELL: M1.b/2 at the sides
     let side = u(t.metal1_side);
     for shape in shapes.iter().filter(|shape| shape.kind != Kind::Rail) {
-        model.assert(implies(&shape.present, &and(&[apart(&shape.x0, "0", side), apart(&num(width), &shape.x1, side), ge(&shape.y0, &num(-rail)), le(&shape.y1, &num(height + rail))])));
+        let inside = and(&[apart(&shape.x0, "0", side), apart(&vars.width, &shape.x1, side), ge(&shape.y0, &num(-rail)), le(&shape.y1, &num(height + rail))]);
+        model.assert(implies(&shape.present, &inside));
     }
 
     // METAL1 SPACING: M1.b
@@ -296,26 +316,26 @@ pub fn routing_model(problem: &Problem, sites: i64, order: &[usize], drawing: bo
         }
     }
 
-    // METAL1 AREA: M1.d
+    // METAL1 AREA: M1.d on the merged shape of a net
+    // The union of a net's rectangles is at least their sum less every pairwise overlap.
     let area = (t.metal1_area + problem.unit * problem.unit - 1) / (problem.unit * problem.unit);
+    let strip = 2 * half_contact;
+    let trunk_height = 2 * half_trunk;
     for (net, name) in nets.iter().enumerate() {
         if Cell::is_supply(name) {
             continue;
         }
-        let mut enough = Vec::new();
-        let mut any = Vec::new();
-        for shape in shapes.iter().filter(|shape| shape.nets.contains(&net) && shape.kind != Kind::Rail) {
-            let guard = on_net(shape, net).expect("net of the shape");
-            let size = match shape.kind {
-                Kind::Trunk { .. } => format!("(* {} {})", 2 * half_trunk, sub(&shape.x1, &shape.x0)),
-                _ => format!("(* {} {})", 2 * half_contact, sub(&shape.y1, &shape.y0)),
-            };
-            enough.push(and(&[guard.clone(), ge(&size, &num(area))]));
-            any.push(guard);
+        let members: Vec<(&Shape, String)> = shapes
+            .iter()
+            .filter(|shape| shape.kind != Kind::Rail)
+            .filter_map(|shape| on_net(shape, net).map(|guard| (shape, guard)))
+            .collect();
+        if members.is_empty() {
+            continue;
         }
-        if !any.is_empty() {
-            model.assert(or(&[or(&enough), not(&or(&any))]));
-        }
+        let bound = area_bound(&members, strip, trunk_height);
+        let any = or(&members.iter().map(|(_, guard)| guard.clone()).collect::<Vec<_>>());
+        model.assert(implies(&any, &ge(&bound, &num(area))));
     }
 
     // PIN ACCESS
@@ -336,14 +356,41 @@ pub fn routing_model(problem: &Problem, sites: i64, order: &[usize], drawing: bo
         objectives(&mut model, problem, &vars, &shapes, &nets);
     }
 
-    Routing { model, nets, shapes, columns, pairs: pair_list }
+    Ok(Routing { model, nets, shapes, order: order.to_vec(), vars, pairs })
+}
+
+/// A lower bound on the area of the union of a net's rectangles: their sum less an upper bound
+/// on every pairwise overlap. Strips are `strip` wide and trunks `trunk_height` tall.
+pub fn area_bound(members: &[(&Shape, String)], strip: i64, trunk_height: i64) -> String {
+    let mut sizes = Vec::new();
+    for (shape, guard) in members {
+        let size = match shape.kind {
+            Kind::Trunk { .. } => format!("(* {trunk_height} {})", sub(&shape.x1, &shape.x0)),
+            _ => format!("(* {strip} {})", sub(&shape.y1, &shape.y0)),
+        };
+        sizes.push(ite(guard, &size, "0"));
+    }
+    let mut overlaps = Vec::new();
+    for first in 0..members.len() {
+        for second in first + 1..members.len() {
+            let ((a, guard_a), (b, guard_b)) = (&members[first], &members[second]);
+            let bound = if matches!(a.kind, Kind::Trunk { .. }) || matches!(b.kind, Kind::Trunk { .. }) {
+                num(strip * trunk_height)
+            } else {
+                format!("(* {strip} {})", sub(&lesser(&a.y1, &b.y1), &greater(&a.y0, &b.y0)))
+            };
+            overlaps.push(ite(&and(&[guard_a.clone(), guard_b.clone(), overlapping(a, b)]), &bound, "0"));
+        }
+    }
+    sub(&add(&sizes), &add(&overlaps))
 }
 
 // DRAWING OBJECTIVES
 // Tight columns first, so every limiting spacing is met with no slack; then matched lengths,
 // short diffusion, many contacts and short wires.
 fn objectives(model: &mut Model, problem: &Problem, vars: &Vars, shapes: &[Shape], nets: &[String]) {
-    model.minimize(add(&[add(&vars.columns), add(&vars.ties)]));
+    let positions: Vec<String> = vars.columns.iter().map(|column| column.x.clone()).collect();
+    model.minimize(add(&[add(&positions), add(&vars.ties)]));
 
     let length = |shape: &Shape| match shape.kind {
         Kind::Trunk { .. } => ite(&shape.present, &sub(&shape.x1, &shape.x0), "0"),
@@ -359,7 +406,7 @@ fn objectives(model: &mut Model, problem: &Problem, vars: &Vars, shapes: &[Shape
     let mut differences = Vec::new();
     for (number, (first, second)) in problem.cell.matched.iter().enumerate() {
         let (Some(a), Some(b)) = (nets.iter().position(|net| net == first), nets.iter().position(|net| net == second)) else { continue };
-        let difference = model.int(&format!("match_{number}"));
+        let difference = model.int(&format!("mismatch_{number}"));
         model.assert(ge(&difference, &sub(&wire(a), &wire(b))));
         model.assert(ge(&difference, &sub(&wire(b), &wire(a))));
         differences.push(difference);
@@ -375,8 +422,7 @@ fn objectives(model: &mut Model, problem: &Problem, vars: &Vars, shapes: &[Shape
 
     let spans: Vec<String> = shapes
         .iter()
-        .filter(|shape| matches!(shape.kind, Kind::Node { .. }))
-        .map(|shape| ite(&shape.present, &sub(&format!("{}_q1", shape.name), &format!("{}_q0", shape.name)), "0"))
+        .filter_map(|shape| shape.contacts.as_ref().map(|(first, last)| ite(&shape.present, &sub(last, first), "0")))
         .collect();
     model.maximize(add(&spans));
 

@@ -103,6 +103,13 @@ impl Model {
         self.declare(name, "Bool")
     }
 
+    /// An integer fixed by one assertion of its own, so two models that differ only in it differ in one line.
+    pub fn constant(&mut self, name: &str, value: i64) -> String {
+        let name = self.int(name);
+        self.assert(eq(&name, &num(value)));
+        name
+    }
+
     fn declare(&mut self, name: &str, sort: &str) -> String {
         self.declarations.push(format!("(declare-const {name} {sort})"));
         name.to_string()
@@ -128,6 +135,140 @@ impl Model {
         text.push_str("(check-sat)\n");
         text
     }
+}
+
+// EVALUATION
+// The drawing reads every edge back through the model's own terms.
+
+enum Token<'a> {
+    Open,
+    Close,
+    Atom(&'a str),
+}
+
+fn tokens(term: &str) -> Vec<Token<'_>> {
+    let mut found = Vec::new();
+    let mut start = None;
+    for (at, character) in term.char_indices() {
+        let boundary = character == '(' || character == ')' || character.is_whitespace();
+        if boundary {
+            if let Some(begin) = start.take() {
+                found.push(Token::Atom(&term[begin..at]));
+            }
+            match character {
+                '(' => found.push(Token::Open),
+                ')' => found.push(Token::Close),
+                _ => {}
+            }
+        } else if start.is_none() {
+            start = Some(at);
+        }
+    }
+    if let Some(begin) = start {
+        found.push(Token::Atom(&term[begin..]));
+    }
+    found
+}
+
+/// Value of a term under a solution; booleans are 0 and 1.
+pub fn evaluate(term: &str, values: &BTreeMap<String, i64>) -> Result<i64> {
+    let list = tokens(term);
+    let mut at = 0;
+    let value = evaluate_at(&list, &mut at, values).map_err(|problem| Error(format!("term {term}: {problem}")))?;
+    if at != list.len() {
+        return error(format!("term {term}: trailing tokens"));
+    }
+    Ok(value)
+}
+
+fn evaluate_at(list: &[Token], at: &mut usize, values: &BTreeMap<String, i64>) -> Result<i64> {
+    let token = list.get(*at).ok_or_else(|| Error("ends early".into()))?;
+    *at += 1;
+    match token {
+        Token::Close => error("unexpected ')'"),
+        Token::Atom("true") => Ok(1),
+        Token::Atom("false") => Ok(0),
+        Token::Atom(atom) => match atom.parse::<i64>() {
+            Ok(number) => Ok(number),
+            Err(_) => values.get(*atom).copied().ok_or_else(|| Error(format!("no value for {atom}"))),
+        },
+        Token::Open => {
+            let operator = match list.get(*at) {
+                Some(Token::Atom(name)) => *name,
+                _ => return error("an operator must follow '('"),
+            };
+            *at += 1;
+            let mut operands = Vec::new();
+            while !matches!(list.get(*at), Some(Token::Close)) {
+                if *at >= list.len() {
+                    return error("unbalanced '('");
+                }
+                operands.push(evaluate_at(list, at, values)?);
+            }
+            *at += 1;
+            apply(operator, &operands)
+        }
+    }
+}
+
+fn apply(operator: &str, operands: &[i64]) -> Result<i64> {
+    let truth = |value: bool| value as i64;
+    let pair = || -> Result<(i64, i64)> {
+        match operands {
+            [left, right] => Ok((*left, *right)),
+            _ => error(format!("'{operator}' takes two operands")),
+        }
+    };
+    Ok(match operator {
+        "+" => operands.iter().sum(),
+        "*" => operands.iter().product(),
+        "-" => match operands {
+            [only] => -only,
+            [first, rest @ ..] if !rest.is_empty() => first - rest.iter().sum::<i64>(),
+            _ => return error("'-' needs an operand"),
+        },
+        "and" => truth(operands.iter().all(|&value| value != 0)),
+        "or" => truth(operands.iter().any(|&value| value != 0)),
+        "not" => match operands {
+            [only] => truth(*only == 0),
+            _ => return error("'not' takes one operand"),
+        },
+        "=>" => {
+            let (premise, conclusion) = pair()?;
+            truth(premise == 0 || conclusion != 0)
+        }
+        "=" => {
+            let (left, right) = pair()?;
+            truth(left == right)
+        }
+        "<=" => {
+            let (left, right) = pair()?;
+            truth(left <= right)
+        }
+        ">=" => {
+            let (left, right) = pair()?;
+            truth(left >= right)
+        }
+        "<" => {
+            let (left, right) = pair()?;
+            truth(left < right)
+        }
+        ">" => {
+            let (left, right) = pair()?;
+            truth(left > right)
+        }
+        "ite" => match operands {
+            [condition, then, otherwise] => {
+                if *condition != 0 {
+                    *then
+                } else {
+                    *otherwise
+                }
+            }
+            _ => return error("'ite' takes three operands"),
+        },
+        _ => return error(format!("unknown operator '{operator}'")),
+    })
 }
 
 // SOLVING
@@ -164,9 +305,38 @@ impl Solution {
             .ok_or_else(|| Error(format!("{}: the solver gave no value for {name}", self.path.display())))
     }
 
-    pub fn truth(&self, name: &str) -> Result<bool> {
-        Ok(self.value(name)? != 0)
+    /// A term of the model under this solution.
+    pub fn term(&self, term: &str) -> Result<i64> {
+        evaluate(term, &self.values).map_err(|problem| Error(format!("{}: {problem}", self.path.display())))
     }
+
+    pub fn holds(&self, term: &str) -> Result<bool> {
+        Ok(self.term(term)? != 0)
+    }
+}
+
+/// What a solve under a resource limit gives: a decision, or the limit spent.
+#[derive(Debug, Clone)]
+pub enum Answer {
+    Decided(Solution),
+    RunOut { path: PathBuf, resources: u64 },
+}
+
+impl Answer {
+    /// The decision; a run-out is an error that names the model and the limit.
+    pub fn decided(self, limit: u64) -> Result<Solution> {
+        match self {
+            Answer::Decided(solution) => Ok(solution),
+            Answer::RunOut { path, resources } => {
+                error(format!("{}: undecided within a resource limit of {limit} ({resources} spent)", path.display()))
+            }
+        }
+    }
+}
+
+pub fn sha256_of(path: &Path) -> Result<String> {
+    let text = std::fs::read(path).map_err(|problem| Error(format!("{}: can't read: {problem}", path.display())))?;
+    Ok(format!("{:x}", Sha256::digest(&text)))
 }
 
 pub struct Solver {
@@ -181,14 +351,14 @@ impl Solver {
         Solver { python, driver: root.join("solver/solve.py"), seed: 1 }
     }
 
-    /// Writes the model to path and solves it within a z3 resource limit. Only sat and unsat come back.
-    pub fn solve(&self, model: &Model, path: &Path, limit: u64) -> Result<Solution> {
-        let text = model.text();
-        std::fs::write(path, &text).map_err(|problem| Error(format!("{}: can't write the model: {problem}", path.display())))?;
+    /// Writes the model to path and solves it within a z3 resource limit.
+    pub fn solve(&self, model: &Model, path: &Path, limit: u64) -> Result<Answer> {
+        std::fs::write(path, model.text()).map_err(|problem| Error(format!("{}: can't write the model: {problem}", path.display())))?;
         self.solve_file(path, limit)
     }
 
-    pub fn solve_file(&self, path: &Path, limit: u64) -> Result<Solution> {
+    /// Only sat, unsat and a spent limit come back; anything else fails and names the model.
+    pub fn solve_file(&self, path: &Path, limit: u64) -> Result<Answer> {
         let name = path.display().to_string();
         let text = std::fs::read(path).map_err(|problem| Error(format!("{name}: can't read the model: {problem}")))?;
         let sha256 = format!("{:x}", Sha256::digest(&text));
@@ -205,9 +375,14 @@ impl Solver {
             return error(format!("{name}: the solver printed no result ({})", stderr.trim()));
         };
         let reply: serde_json::Value = serde_json::from_str(line).map_err(|problem| Error(format!("{name}: unreadable solver reply: {problem}")))?;
+        let resources = reply.get("rlimit").and_then(|value| value.as_u64());
         let status = match reply.get("status").and_then(|value| value.as_str()) {
             Some("sat") => Status::Sat,
             Some("unsat") => Status::Unsat,
+            Some("unknown") => {
+                let resources = resources.ok_or_else(|| Error(format!("{name}: the solver reply has no resource count")))?;
+                return Ok(Answer::RunOut { path: path.to_path_buf(), resources });
+            }
             other => {
                 let reason = reply.get("reason").and_then(|value| value.as_str()).unwrap_or("");
                 return error(format!("{name}: the solver answered {} {reason}", other.unwrap_or("nothing")));
@@ -216,10 +391,10 @@ impl Solver {
         if !output.status.success() {
             return error(format!("{name}: the solver driver failed"));
         }
-        let resources = reply
-            .get("rlimit")
-            .and_then(|value| value.as_u64())
-            .ok_or_else(|| Error(format!("{name}: the solver reply has no resource count")))?;
+        let resources = resources.ok_or_else(|| Error(format!("{name}: the solver reply has no resource count")))?;
+        if resources == 0 {
+            return error(format!("{name}: the solver reply counts no resources"));
+        }
         let mut values = BTreeMap::new();
         if let Some(model) = reply.get("model").and_then(|value| value.as_object()) {
             for (key, value) in model {
@@ -234,6 +409,6 @@ impl Solver {
         if status == Status::Sat && values.is_empty() && text.windows(13).any(|window| window == b"declare-const") {
             return error(format!("{name}: sat with no model"));
         }
-        Ok(Solution { path: path.to_path_buf(), sha256, status, resources, values })
+        Ok(Answer::Decided(Solution { path: path.to_path_buf(), sha256, status, resources, values }))
     }
 }

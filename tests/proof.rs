@@ -1,8 +1,12 @@
+mod common;
+
+use common::{built, flatch};
 use flatch::proof::check_record;
 use serde_json::{json, Value};
+use std::path::{Path, PathBuf};
 
-fn recorded() -> Value {
-    serde_json::from_str(&std::fs::read_to_string("tests/cases/proof/fl_inv_1.json").unwrap()).unwrap()
+fn record_of(folder: &Path) -> Value {
+    serde_json::from_str(&std::fs::read_to_string(folder.join("proof/fl_inv_1.json")).unwrap()).unwrap()
 }
 
 fn refused(record: Value, expected: &str) {
@@ -10,8 +14,23 @@ fn refused(record: Value, expected: &str) {
     assert!(problem.contains(expected), "{problem}");
 }
 
+/// Writes a changed record beside the build's own and runs check-proof on it.
+fn replayed(folder: &Path, record: &Value) -> common::Run {
+    let path: PathBuf = folder.join("proof/forged.json");
+    std::fs::write(&path, record.to_string()).unwrap();
+    flatch(&["check-proof", path.to_str().unwrap()])
+}
+
+fn sha256(path: &Path) -> String {
+    flatch::smt::sha256_of(path).unwrap()
+}
+
+// FORM OF A RECORD
+
 #[test]
 fn proof_record_needs_unsat_one_site_narrower() {
+    let folder = built("proof_form", &["fl_inv_1"]);
+    let recorded = || record_of(&folder);
     assert_eq!(check_record(&recorded().to_string()).unwrap(), 3);
 
     let mut missing = recorded();
@@ -38,10 +57,7 @@ fn proof_record_needs_unsat_one_site_narrower() {
     let mut shifted = recorded();
     shifted["one_narrower"]["sites"] = json!(1);
     refused(shifted, "not at 2 sites");
-}
 
-#[test]
-fn proof_record_refuses_unknown_and_unrouted() {
     let mut unknown = recorded();
     unknown["one_narrower"]["models"][0]["status"] = json!("unknown");
     refused(unknown, "status 'unknown'");
@@ -58,6 +74,10 @@ fn proof_record_refuses_unknown_and_unrouted() {
     let mut uncounted = recorded();
     uncounted["at_width"]["models"][1].as_object_mut().unwrap().remove("resources");
     refused(uncounted, "no resource count");
+
+    let mut zero = recorded();
+    zero["drawing"]["resources"] = json!(0);
+    refused(zero, "counts no resources");
 }
 
 #[test]
@@ -65,4 +85,56 @@ fn proof_record_garbled_fails() {
     let problem = check_record(&std::fs::read_to_string("tests/cases/proof/garbled.json").unwrap()).unwrap_err().to_string();
     assert!(problem.contains("unreadable"), "{problem}");
     assert!(check_record("").is_err());
+}
+
+// REPLAY OF A RECORD
+
+#[test]
+fn proof_of_the_build_replays() {
+    let folder = built("proof_replay", &["fl_inv_1"]);
+    let run = flatch(&["check-proof", folder.join("proof/fl_inv_1.json").to_str().unwrap()]);
+    assert!(run.ok, "{}{}", run.stdout, run.stderr);
+    // one column, or N and P in two columns either way round
+    assert!(run.stdout.contains("3 sites, unsat at 2 (1 unsat models solved again); of 3 orders 0 route at 2 sites and"), "{}", run.stdout);
+}
+
+#[test]
+fn forged_records_are_refused() {
+    let folder = built("proof_forged", &["fl_inv_1"]);
+    let models = folder.join("proof/fl_inv_1");
+
+    let mut hash = record_of(&folder);
+    hash["at_width"]["models"][0]["sha256"] = json!("f".repeat(64));
+    let run = replayed(&folder, &hash);
+    assert!(!run.ok && run.stderr.contains("does not have the recorded SHA-256"), "{}", run.stderr);
+
+    let mut zero = record_of(&folder);
+    zero["one_narrower"]["models"][0]["resources"] = json!(0);
+    let run = replayed(&folder, &zero);
+    assert!(!run.ok && run.stderr.contains("counts no resources"), "{}", run.stderr);
+
+    let mut missing = record_of(&folder);
+    missing["at_width"]["models"][1]["file"] = json!("route_w3_9.smt2");
+    let run = replayed(&folder, &missing);
+    assert!(!run.ok && run.stderr.contains("model missing"), "{}", run.stderr);
+
+    let mut schematic = record_of(&folder);
+    schematic["schematic_sha256"] = json!("0".repeat(64));
+    let run = replayed(&folder, &schematic);
+    assert!(!run.ok && run.stderr.contains("has changed since the proof was made"), "{}", run.stderr);
+
+    // one more assertion in the narrower relaxation, with its hash made to match
+    let narrower = models.join("place_w2_0.smt2");
+    let widened = models.join("place_w2_forged.smt2");
+    let text = std::fs::read_to_string(&narrower).unwrap().replace("(check-sat)", "(assert (< column_0 0))\n(check-sat)");
+    std::fs::write(&widened, text).unwrap();
+    let mut more = record_of(&folder);
+    more["one_narrower"]["models"][0]["file"] = json!("place_w2_forged.smt2");
+    more["one_narrower"]["models"][0]["sha256"] = json!(sha256(&widened));
+    let run = replayed(&folder, &more);
+    assert!(!run.ok && run.stderr.contains("differ in more than the width (1 and 2 lines)"), "{}", run.stderr);
+
+    // the untouched record still replays after the forgeries
+    let run = flatch(&["check-proof", folder.join("proof/fl_inv_1.json").to_str().unwrap()]);
+    assert!(run.ok, "{}", run.stderr);
 }

@@ -1,29 +1,38 @@
 use std::process::Command;
 
-fn flatch(arguments: &[&str], python: Option<&str>) -> (bool, String) {
+fn run(arguments: &[&str], python: Option<&str>) -> (bool, String, String) {
     let mut command = Command::new(env!("CARGO_BIN_EXE_flatch"));
     command.args(arguments).current_dir(env!("CARGO_MANIFEST_DIR"));
     if let Some(python) = python {
         command.env("FLATCH_PYTHON", python);
     }
     let output = command.output().expect("flatch runs");
-    let text = String::from_utf8_lossy(&output.stdout).to_string() + &String::from_utf8_lossy(&output.stderr);
-    (output.status.success(), text)
+    (output.status.success(), String::from_utf8_lossy(&output.stdout).to_string(), String::from_utf8_lossy(&output.stderr).to_string())
+}
+
+fn flatch(arguments: &[&str], python: Option<&str>) -> (bool, String) {
+    let (ok, stdout, stderr) = run(arguments, python);
+    (ok, stdout + &stderr)
+}
+
+/// The status word alone on the first line of standard output.
+fn status(model: &str) -> String {
+    let (ok, stdout, stderr) = run(&["solve", model, "--rlimit", "1000000"], None);
+    assert!(ok, "{stdout}{stderr}");
+    stdout.lines().next().unwrap_or("").trim().to_string()
 }
 
 #[test]
 fn solver_answers_sat_and_unsat() {
-    let (ok, text) = flatch(&["solve", "tests/cases/solver/sat.smt2", "--rlimit", "1000000"], None);
-    assert!(ok && text.contains("sat with"), "{text}");
-    let (ok, text) = flatch(&["solve", "tests/cases/solver/unsat.smt2", "--rlimit", "1000000"], None);
-    assert!(ok && text.contains("unsat with"), "{text}");
+    assert_eq!(status("tests/cases/solver/sat.smt2"), "sat");
+    assert_eq!(status("tests/cases/solver/unsat.smt2"), "unsat");
 }
 
 #[test]
 fn solver_limit_of_one_fails_and_names_the_model() {
     let (ok, text) = flatch(&["solve", "tests/cases/solver/sat.smt2", "--rlimit", "1"], None);
     assert!(!ok, "{text}");
-    assert!(text.contains("tests/cases/solver/sat.smt2") && text.contains("answered unknown") && text.contains("resource limit"), "{text}");
+    assert!(text.contains("tests/cases/solver/sat.smt2") && text.contains("resource limit of 1"), "{text}");
 }
 
 #[test]

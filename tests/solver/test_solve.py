@@ -34,6 +34,19 @@ class DriverTest(unittest.TestCase):
         self.assertEqual(reply["status"], "unknown")
         self.assertEqual(reply["file"], path)
 
+    def test_count_is_the_check_alone(self):
+        needed = solve("sat.smt2")[1]["rlimit"]
+        code, reply, _ = solve("sat.smt2", limit=needed // 2)
+        self.assertEqual((code, reply["status"], reply["rlimit"]), (3, "unknown", needed // 2))
+        code, reply, _ = solve("sat.smt2", limit=needed)
+        self.assertEqual((code, reply["status"], reply["rlimit"]), (0, "sat", needed))
+
+    def test_undecided_without_run_out_fails(self):
+        code, reply, path = solve("undecided.smt2", limit=100_000_000)
+        self.assertEqual(code, 2)
+        self.assertEqual((reply["status"], reply["file"]), ("error", path))
+        self.assertIn("undecided", reply["reason"])
+
     def test_garbled_model_fails(self):
         for name in ("garbled.smt2", "undeclared.smt2"):
             code, reply, path = solve(name)

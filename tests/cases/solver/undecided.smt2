@@ -1,0 +1,6 @@
+(set-logic ALL)
+(declare-fun f (Int) Int)
+(declare-const a Int)
+(assert (forall ((x Int)) (> (f x) (f (+ x 1)))))
+(assert (> (f a) 0))
+(check-sat)

@@ -1,0 +1,7 @@
+* stack3_inverter
+.subckt stack3_inverter A Y VDD VSS
+MN0 Y A n1 VSS sg13_lv_nmos w=500n l=130n ng=1
+MN1 n1 A n2 VSS sg13_lv_nmos w=500n l=130n ng=1
+MN2 n2 A VSS VSS sg13_lv_nmos w=500n l=130n ng=1
+MP0 Y A VDD VDD sg13_lv_pmos w=800n l=130n ng=1
+.ends stack3_inverter
