@@ -115,7 +115,13 @@ impl Cell {
             let band = if device.row == Row::N { n_band } else { p_band };
             let fingers = (device.width + band - 1) / band;
             if device.width % (fingers * grid) != 0 {
-                return error(format!("{}: {} fingers of {} nm are off the {grid} nm grid", device.name, fingers, device.width));
+                return error(format!(
+                    "{}: {}: w = {} nm folds into {fingers} fingers of {} nm, off the {grid} nm grid",
+                    self.name,
+                    device.name,
+                    device.width,
+                    device.width as f64 / fingers as f64
+                ));
             }
             for finger in 0..fingers {
                 let mut part = device.clone();

@@ -16,9 +16,13 @@ impl Problem {
         let n_band = template.n_band.1 - template.n_band.0;
         let p_band = template.p_band.1 - template.p_band.0;
         let cell = cell.folded(n_band, p_band, template.grid)?;
+        let contacted = template.contact + 2 * template.contact_in_active;
         for device in &cell.devices {
             if device.length < template.gate_length || device.length % (2 * template.grid) != 0 {
                 return error(format!("{}: {}: l = {} nm is below Gat.a or has no half on the grid", cell.name, device.name, device.length));
+            }
+            if device.width < contacted {
+                return error(format!("{}: {}: w = {} nm is narrower than a diffusion contact with Cnt.c ({contacted} nm)", cell.name, device.name, device.width));
             }
         }
 
@@ -288,6 +292,14 @@ pub fn spacing(model: &mut Model, problem: &Problem, vars: &Vars, pairs: &[Pair]
         }
         let poly = u(devices[a].length / 2 + devices[b].length / 2 + t.poly_space);
         model.assert(implies(&and(&[share.clone(), not(&vars.contact_right[a])]), &apart(&vars.gate[b], &vars.gate[a], poly)));
+
+        // ACT.C AT A WIDTH STEP
+        // The wider device's diffusion ends Gat.d short of the narrower finger, and Act.c is measured
+        // from the wider gate to that edge.
+        if devices[a].width != devices[b].width {
+            let step = u(devices[a].length / 2 + devices[b].length / 2 + t.active_extension + t.poly_to_active);
+            model.assert(implies(share, &apart(&vars.gate[b], &vars.gate[a], step)));
+        }
         let broken = and(&[vars.contact_right[a].clone(), vars.contact_left[b].clone(), apart(&vars.left[b], &vars.right[a], 2 * end + u(t.active_space))]);
         model.assert(implies(&and(&[pair.consecutive.clone(), not(share)]), &broken));
     }

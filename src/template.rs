@@ -25,6 +25,7 @@ pub struct Template {
     pub poly_endcap: i64,
     pub poly_to_active: i64,
     pub active_space: i64,
+    pub active_extension: i64,
     pub contact: i64,
     pub contact_space: i64,
     pub contact_in_active: i64,
@@ -97,6 +98,7 @@ impl Template {
         let poly_endcap = rules.nm("Gat_c")?;
         let poly_to_active = rules.nm("Gat_d")?;
         let active_space = rules.nm("Act_b")?;
+        let active_extension = rules.nm("Act_c")?;
         let contact = rules.nm("Cnt_a")?;
         let contact_space = rules.nm("Cnt_b")?;
         let contact_in_active = rules.nm("Cnt_c")?;
@@ -199,6 +201,7 @@ impl Template {
             poly_endcap,
             poly_to_active,
             active_space,
+            active_extension,
             contact,
             contact_space,
             contact_in_active,

@@ -126,6 +126,22 @@ fn floating_gate_net_is_refused() {
     assert!(problem.contains("net G reaches only gates"), "{problem}");
 }
 
+#[test]
+fn device_too_narrow_for_a_contact_is_refused() {
+    // Cnt.a + 2 Cnt.c = 0.30 um; one grid step less fails, the limit itself passes
+    let cell = |width: &str| format!(".subckt x A Y VDD VSS\nMN0 Y A VSS VSS sg13_lv_nmos w={width} l=130n\nMP0 Y A VDD VDD sg13_lv_pmos w=1.12u l=130n\n.ends\n");
+    let narrow = Problem::new(&Cell::parse("inline", &cell("295n")).unwrap(), &kit_template()).err().unwrap().to_string();
+    assert!(narrow.contains("x: MN0: w = 295 nm is narrower than a diffusion contact"), "{narrow}");
+    assert!(Problem::new(&Cell::parse("inline", &cell("300n")).unwrap(), &kit_template()).is_ok());
+}
+
+#[test]
+fn fold_off_the_grid_names_cell_and_finger() {
+    let text = ".subckt x A Y VDD VSS\nMN0 Y A VSS VSS sg13_lv_nmos w=775n l=130n\nMP0 Y A VDD VDD sg13_lv_pmos w=1.12u l=130n\n.ends\n";
+    let problem = Problem::new(&Cell::parse("inline", text).unwrap(), &kit_template()).err().unwrap().to_string();
+    assert!(problem.contains("x: MN0: w = 775 nm folds into 2 fingers of 387.5 nm"), "{problem}");
+}
+
 // METAL1 AREA OF A MERGED NET
 
 fn rectangle(name: &str, kind: Kind) -> Shape {

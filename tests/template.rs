@@ -34,6 +34,7 @@ fn template_matches_hand_calculation() {
     assert_eq!((t.tie_width, t.tie_length), (300, 410));
     assert_eq!(t.ntie_side, 105);
     assert_eq!((t.gate_pitch, t.trunk_width, t.pin_reach), (480, 210, 145));
+    assert_eq!((t.active_extension, t.poly_to_active), (230, 70));
 }
 
 #[test]

@@ -4,3 +4,4 @@ unequal_inverter = 3
 long_gates = 5
 c2mos_stage = 4
 stack3_inverter = 4
+taper_stack = 4
