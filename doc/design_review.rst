@@ -228,3 +228,153 @@ By the plan's timing, the lead of case 1 is mostly hidden inside the FIFO,
 because the receiving stage's data latches also close one buffer delay after
 its request latch. It shows at ``req_out``, where the receiver has no such
 delay, and the ratio rows cannot see it at all.
+
+Review of the width proof
+-------------------------
+
+After ``fl_inv_1`` and ``fl_tap`` were built, the generator and its proof
+were reviewed as recorded in "Design review of the generator's width proof".
+The rows below are the findings that concern the models as they stand, with
+our fix and the test or run that covers each. Findings 7 to 10 of that review
+concern the cut-based search, Metal2 and the per-solver budgets, and stay
+open with ``todo:model:metal2`` and ``todo:model:combined``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - Stacked inverter (two PMOS and two NMOS in series, all on A): every
+       column took a gate contact at a 0.48 um pitch, so the model recorded
+       3 sites unsat while a 3-site layout with one contact and a strap passes
+       the kit's DRC.
+     - high
+     - Columns choose their pads, neighbours of one gate net may be strapped,
+       the pitch at the gap follows from pad or finger, and the lower bound
+       uses the bare-finger distance.
+     - Case ``stacked_inverter`` at 3 sites (4 before), with drc, lvs and lef
+       in ``tests/cases/width/signoff.toml``; its 52 orders routed by
+       ``make proofs``.
+   * - 2
+     - Inverter with NMOS L = 0.13 um and PMOS L = 0.15 um: unequal lengths
+       could not share a column, giving 4 sites where 3 pass the kit's DRC.
+     - high
+     - Each finger is drawn at its own length and unequal lengths share a
+       column.
+     - Case ``unequal_inverter`` at 3 sites (4 before).
+   * - 3
+     - NMOS on A and PMOS on B, both L = 0.5 um: the pitch ignored length and
+       the two polys merged at the gap, shorting A to B with no DRC marker.
+     - high
+     - The pitch at the gap is taken from max(pad, L) of the facing sides
+       plus Gat.b.
+     - Case ``long_gates`` at 5 sites with two GatPoly polygons, counted by
+       ``long_gates_keep_one_poly_polygon_per_gate_net`` in
+       ``tests/cases.rs``, and drc and lvs clean.
+   * - 4
+     - ``check-proof`` accepted a record with a hash of 64 'f', a resource
+       count of 0 and a missing model, and the proof test read a committed
+       copy.
+     - medium
+     - ``check-proof`` opens every model and checks its SHA-256, refuses a
+       zero count, compares the two base relaxations, writes every W - 1
+       model again from the schematic and solves every unsat one again. The
+       tests build their own records.
+     - ``forged_records_are_refused`` and ``proof_of_the_build_replays`` in
+       ``tests/proof.rs``; ``make proofs`` on every record.
+   * - 5
+     - ``tests/solver.rs`` asserted ``contains("sat with")``, which
+       "unsat with" also satisfies.
+     - medium
+     - ``flatch solve`` prints the status word alone, and the test compares
+       it whole.
+     - ``solver_answers_sat_and_unsat`` in ``tests/solver.rs``.
+   * - 6
+     - A pad need not be centred on its finger, so two contacted 0.13 um
+       gates may sit 0.31 um apart, which the C2MOS stack of the latch needs.
+     - high
+     - The pad offset is a variable within (pad - L)/2 and split columns are
+       listed as a restriction.
+     - Case ``c2mos_stage``. It reaches 5 sites, not 4, because one strip of
+       X must cross track 3 beside a landing with Metal1 alone. It stands as
+       ``todo:case:width:c2mos_stage``, and ``make proofs`` routed its
+       30 orders at 4 sites with none routable.
+   * - 11
+     - A budget that ran out gave "the solver answered unknown canceled"
+       instead of a budget message.
+     - low
+     - The driver counts the check alone, no solve starts with less than
+       10,000 units left, and a run-out stops the cell naming the cell, the
+       width and the count spent.
+     - ``budget_just_below_and_just_above_what_the_inverter_needs`` and
+       ``budget_left_under_the_minimum_starts_no_solve`` in
+       ``tests/budget.rs``.
+   * - 12
+     - Metal1 minimum area was required of single rectangles while DRC
+       judges a net's merged shape.
+     - low
+     - M1.d is held on a lower bound of the merged shape: the sum of a net's
+       rectangles less an upper bound on every pairwise overlap.
+     - ``metal1_area_bound_matches_a_hand_calculation`` in
+       ``tests/cases.rs``.
+
+Found while building the width models
+-------------------------------------
+
+Small netlists of our own (stacks, NAND, NOR, AOI and OAI gates,
+transmission gates, unequal lengths and widths, folded devices) were drawn and
+run through the kit's decks with ``signoff``. Each fault below was found that
+way, and the cases that show it are kept.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - A pad pushed past its strapped neighbour's finger faced the next
+       column at 0.14 um, since the gap rule saw only the neighbour's own
+       edge (Gat.b in ``c2mos_stage``).
+     - high
+     - A pad of a strapped run stays inside the run's outer gap edges.
+     - Case ``c2mos_stage``, drc.
+   * - 2
+     - A strap between two columns without pads was drawn low while the next
+       strap of the run filled the pad band, leaving a 0.115 um notch beside
+       a finger (Gat.b in a three-high stack).
+     - high
+     - Every strapped run holds a pad, so every strap fills the pad band.
+     - Case ``stack3_inverter``, drc.
+   * - 3
+     - Shared diffusion of unequal widths with no contact: the wider device's
+       diffusion ended Gat.d short of the narrower finger but only
+       0.11 to 0.18 um past its own gate, below Act.c (0.23 um).
+     - high
+     - Such neighbours keep L/2 + Act.c + Gat.d + L/2 between their gates,
+       with Act.c read from the kit.
+     - Case ``taper_stack``, drc.
+   * - 4
+     - A device narrower than 0.30 um searched every width up to the span
+       and failed after two minutes, since a diffusion contact needs
+       Cnt.a + 2 Cnt.c.
+     - low
+     - The generator refuses it at once and names the device. The missing
+       dog-bone contact is a listed restriction.
+     - ``device_too_narrow_for_a_contact_is_refused`` in ``tests/cases.rs``.
+   * - 5
+     - Where ``fl_tap`` sits diagonally to a logic cell across a mirrored
+       row boundary, the pSD overhangs of the two logic cells meet at a
+       corner only, a 0.15 by 0.06 um neck that fails pSD.a.
+     - high
+     - None yet. It is a matter of the template and the tap, and must be
+       mended before the block is placed.
+     - ``todo:case:tap_psd_corner`` in ``signoff/pending``.

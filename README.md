@@ -5,14 +5,22 @@ pipelines from transistor netlists. Each cell is placed and routed by SMT
 models that Rust writes as SMT-LIB2 and z3 solves, and every cell carries a
 proof that it does not fit one site narrower. The template (track grid, device
 bands, well and implant edges, tap distance) is derived from the kit's own rule
-values, so no rule number is typed into the source.
+values, so no rule number is typed into the source. The proof holds within the
+restrictions listed in the note Width proof (section Restrictions), which says
+where our models allow less than the kit's rules.
 
 ## Building and testing
 
 ```
 make          # builds the library into build/ (GDS, LEF, proof records, site LEF, track Tcl)
-make test     # unit tests, the library, proof records, fault stand-in and signoff run
+make test     # unit tests, the library, width cases, proof records, fault stand-in and signoff run
 ```
+
+The width cases in `tests/cases/width` are drawn by the same generator and
+held to the kit's drc, lvs and lef by `signoff` in a configuration of their
+own. `make proofs` replays every proof record: hashes, the two base
+relaxations, fresh solves of every unsat model, and for cells of up to six
+devices every order routed at W - 1 and W.
 
 `make test` ends with `signoff run signoff/flatch.toml` and prints
 `signoff/pending`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN
@@ -38,6 +46,11 @@ installs what it uses and then calls `make test`.
 | `fl_tap` | 2 sites, tap and endcap; passes drc, abutment, lvs, pex, lef and original |
 | `fl_dlhq_1`, `fl_xnor2_1`, `fl_dly4_1`, `fl_buf_2`, `fl_fill_1`, `fl_tie`, `fl_ckmux2_1`, `fl_c2mos_1`, `fl_dlclkp_1` | not built yet, listed in `signoff/pending` |
 
+The C2MOS input stage case reaches 5 sites against a hand count of 4 and
+stands in `signoff/pending` until Metal2 comes. A cell of the size of an OAI21
+can run out of the 400 M resource budget with whole orders blocked one at a
+time, so the larger central cells wait for the cut-based search.
+
 Widths, areas and solver resource counts of the last recorded run are in
 `reports/cells.md` (`make report`). The fault `drop_cnt_f` is built and fails
 the kit's Cnt.f, but `signoff`'s fault check cannot count it while cells are
@@ -54,6 +67,6 @@ missing. The row `flatch:faults:drop_cnt_f` gives the reason, and
 | `lef/` | committed LEF, rebuilt by `make views` and compared by `signoff` |
 | `solver/` | `solve.py`, the z3 driver |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `tests/` | Rust and Python tests, cases in `tests/cases/`, the fault patches in `tests/faults/` |
-| `doc/` | design review and rules for parts not built yet |
+| `tests/` | Rust and Python tests, cases in `tests/cases/` (width cases and their sign-off configuration in `tests/cases/width/`), the fault patches in `tests/faults/` |
+| `doc/` | design review, width proof, rules for parts not built yet |
 | `reports/` | `cells.md`, written by `flatch cells --report` |
