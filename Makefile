@@ -81,7 +81,8 @@ unit: venv
 
 # Every record replayed: hashes, the two base relaxations, fresh solves, and every order of a small cell.
 proofs:
-	$(FLATCH) check-proof $(addprefix build/proof/,$(addsuffix .json,$(CELLS))) $(addprefix build/cases/proof/,$(addsuffix .json,$(CASES)))
+	$(FLATCH) check-proof $(addprefix build/proof/,$(addsuffix .json,$(CELLS))) --source cells
+	$(FLATCH) check-proof $(addprefix build/cases/proof/,$(addsuffix .json,$(CASES))) --source $(CASES_DIR)
 
 pending:
 	@echo "signoff/pending:"; grep -v '^\s*\(#\|$$\)' signoff/pending

@@ -378,3 +378,58 @@ way, and the cases that show it are kept.
      - None yet. It is a matter of the template and the tap, and must be
        mended before the block is placed.
      - ``todo:case:tap_psd_corner`` in ``signoff/pending``.
+   * - 6
+     - Our LEF ended the MACRO line with a semicolon, as lef21 writes it.
+       OpenROAD discarded ``fl_inv_1.lef`` with LEFPARS-1, and lef21 could not
+       read its own output. The ``lef`` check of ``signoff`` passed it.
+     - high
+     - The MACRO line is written bare. OpenROAD then reads ``fl_inv_1``
+       (1.44 by 3.36 um, 4 pins) and ``fl_tap``.
+     - ``proof_of_the_build_replays`` in ``tests/proof.rs``, whose replay
+       reads the LEF back with lef21.
+
+Review of the width models
+--------------------------
+
+The change that made the models follow the kit (pads, offsets, straps, the
+gap pitch, merged Metal1 area and the replayed proofs) was given to one
+reviewer who had no part in it, with the requirements, the plan and the code.
+The reviewer drew ten netlists of their own, ran them through the kit's drc,
+lvs and lef with ``signoff`` and through ``check-proof``, and found no layout
+that the models accept and the kit rejects, and no relaxation constraint that
+some routing breaks. Abutment, extraction and cells over six devices were not
+part of that work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - On a 0.50 um gate the model fixed the gate contact at the finger's
+       centre. A contact moved 0.10 um along the finger, with Cnt.d kept,
+       passes the kit's drc and lvs, and the restriction was not listed.
+     - low
+     - On a finger longer than the pad the contact may move by up to
+       (L - pad)/2, and the pad is drawn as the finger.
+     - Case ``long_gates``, drc and lvs.
+   * - 2
+     - ``check-proof`` accepted a record of ``fl_inv_1`` made from another
+       schematic (4 sites), and compared no record width with the drawing,
+       and did not solve the routed order at W again.
+     - low
+     - ``check-proof`` takes ``--source`` and requires the cell's own
+       schematic there, compares the width with the GDS boundary and the LEF
+       SIZE, and writes and solves the routed order at W again.
+     - ``record_of_another_schematic_or_drawing_is_refused`` and
+       ``forged_records_are_refused`` in ``tests/proof.rs``.
+
+The reviewer also noted that every trunk is drawn at the Via1 landing width
+and that a column's poly at the gap is taken at its widest finger. Neither
+changes a width we know of, and both are now in the list of restrictions in
+Width proof. The plan's symmetry constraints are not built yet; the models
+are sound without them and the search is slower.

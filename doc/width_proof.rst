@@ -34,7 +34,9 @@ What the models allow
   length, so unequal lengths share a column.
 - Each column chooses whether it takes a gate contact on track 3. Its pad
   may sit off the finger's centre by up to (pad - L)/2, 0.085 um for a
-  0.13 um gate, as long as it covers the widest finger of the column.
+  0.13 um gate, as long as it covers the widest finger of the column. On a
+  finger longer than the pad (0.30 um), the pad is the finger itself and the
+  contact may move along it by up to (L - pad)/2 with Cnt.d kept.
 - Neighbouring columns of one gate net may be strapped in the N to P gap.
   Every strapped run holds at least one pad.
 - Unstrapped neighbours keep Gat.b at the gap between what each draws
@@ -81,9 +83,11 @@ is a defect of the models.
        side, at least the sum of their half lengths apart.
      - Keeps the column the unit of placement.
    * - At the gap, each unstrapped column's poly is taken to span the whole
-       gap, so facing poly of neighbours keeps Gat.b measured across, even
-       where one ends below the other (an N-only finger ends at 1.22 um, a
-       P-only finger at 1.48 um) or only their corners face.
+       gap at the width of its widest finger (or of its pad), so facing poly
+       of neighbours keeps Gat.b measured across, even where one ends below
+       the other (an N-only finger ends at 1.22 um, a P-only finger at
+       1.48 um), where the narrower finger faces it, or where only their
+       corners face.
      - One linear rule per gap. It is the same restriction as the split
        column seen from the poly.
    * - A pad of a strapped run stays inside the outer gap edges of the run.
@@ -98,6 +102,10 @@ is a defect of the models.
      - Model size. Metal2 crossings are the next step of the plan
        (``todo:model:metal2``), and the C2MOS input stage is the case that
        needs them (``todo:case:width:c2mos_stage``).
+   * - Every trunk is V1.a + 2 V1.c (0.21 um) tall, internal nets' trunks
+       too, where M1.a would allow 0.16 um.
+     - Any trunk can then take a Via1 with its enclosure, which pin access
+       needs now and Metal2 crossings will need on internal nets.
    * - Overlapping rectangles of one net must have one span the other across.
      - The union then has no neck or notch that M1.a or M1.b could flag.
    * - Metal1 area uses the lower bound above, which subtracts too much where
@@ -185,7 +193,11 @@ the cases) and checks each one three ways.
   last model there, no order routed at W - 1, every model with a SHA-256 and a
   non-zero resource count.
 - The files: every model's SHA-256 against its file, and the schematic's
-  against the one the record names. The two base relaxations, at W and at
+  against the one the record names, which must be the cell's own in the
+  folder that ``--source`` gives (``cells`` or ``tests/cases/width``). The
+  width must equal the drawn cell boundary in the GDS and the SIZE in the
+  LEF. The routed order at W is written again from the schematic, must equal
+  its file, and is solved again to sat. The two base relaxations, at W and at
   W - 1, must differ in exactly one line each, the line that fixes the width.
   Every model at W - 1 is written again from the schematic and must equal its
   file, the last relaxation must block exactly the orders routed at W - 1,
@@ -248,7 +260,8 @@ the cases) and checks each one three ways.
 
 The Rust tests hold the parts of this check to forged records (a wrong hash,
 a zero count, a missing model, a changed schematic, a narrower relaxation with
-one more line) and the order count to a hand count of 3 orders for the
+one more line, a routed order at W with one more line, a record made from
+another schematic folder, a two-site drawing under a three-site record) and the order count to a hand count of 3 orders for the
 inverter and 52 for the stacked inverter.
 
 Budget

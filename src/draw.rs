@@ -166,8 +166,9 @@ pub fn draw(problem: &Problem, routing: &Routing, solution: &Solution, sites: i6
             shapes.push((Layer::GatPoly, Rect::new(x - half, reach, x + half, top + t.poly_endcap)));
         }
         if pad {
-            let widest = here.iter().map(|&device| devices[device].length / 2).max().unwrap_or(0).max(pad_half);
-            shapes.push((Layer::GatPoly, Rect::new(centre - widest, pad_band.0, centre + widest, pad_band.1)));
+            let widest = here.iter().map(|&device| devices[device].length / 2).max().unwrap_or(0);
+            let (from, to) = if widest >= pad_half { (x - widest, x + widest) } else { (centre - pad_half, centre + pad_half) };
+            shapes.push((Layer::GatPoly, Rect::new(from, pad_band.0, to, pad_band.1)));
             shapes.push((Layer::Cont, Rect::new(centre - half_contact, t.gate_y - half_contact, centre + half_contact, t.gate_y + half_contact)));
         }
         if holds(&column.strap)? {

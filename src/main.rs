@@ -27,7 +27,7 @@ const KIT_CELLS: &[(&str, &str)] = &[
 const USAGE: &str = "usage:
   flatch template [--lef FILE] [--tcl FILE]
   flatch cells [CELL ...] [--source DIR] [--build DIR] [--budget N] [--report FILE]
-  flatch check-proof FILE ...
+  flatch check-proof FILE ... --source DIR
   flatch solve MODEL --rlimit N";
 
 fn main() {
@@ -298,14 +298,16 @@ Resource counts are the `rlimit count` that z3 spends on each check, parsing lef
 // PROOF RECORDS AND SOLVER
 
 fn check_proof_command(arguments: &[String]) -> Result<()> {
-    if arguments.is_empty() {
+    let source = PathBuf::from(option(arguments, "--source")?.ok_or_else(|| Error("check-proof needs --source, the folder of the schematics".into()))?);
+    let records = positional(arguments, &["--source"]);
+    if records.is_empty() {
         return error("check-proof needs at least one record");
     }
     let template = load_template()?;
     let solver = Solver::from_environment(Path::new("."));
     let problem_of = |schematic: &Path| -> Result<Problem> { Problem::new(&Cell::read(schematic)?, &template) };
-    for path in arguments {
-        let checked = replay(Path::new(path), &problem_of, &solver)?;
+    for path in &records {
+        let checked = replay(Path::new(path), &source, &problem_of, &solver)?;
         let orders = match checked.enumerated {
             Some((orders, below, at)) => format!("; of {orders} orders {below} route at {} sites and {at} at {}", checked.sites - 1, checked.sites),
             None => String::new(),

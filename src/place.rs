@@ -188,12 +188,13 @@ fn literal(name: &str, value: bool) -> String {
 }
 
 /// Edges of a column's poly at the N to P gap: the pad where there is one, else the widest finger.
+/// A pad narrower than the finger is the finger itself, and only its contact moves.
 pub fn gap_edges(problem: &Problem, column: &Column) -> (String, String) {
-    let pad_half = problem.units(problem.template.gate_pad / 2);
-    let reach = ite(&ge(&column.half, &num(pad_half)), &column.half, &num(pad_half));
+    let pad_half = num(problem.units(problem.template.gate_pad / 2));
+    let moved = and(&[column.pad.clone(), lt(&column.half, &pad_half)]);
     let centre = format!("(+ {} {})", column.x, column.offset);
-    let left = ite(&column.pad, &sub(&centre, &reach), &sub(&column.x, &column.half));
-    let right = ite(&column.pad, &format!("(+ {centre} {reach})"), &format!("(+ {} {})", column.x, column.half));
+    let left = ite(&moved, &sub(&centre, &pad_half), &sub(&column.x, &column.half));
+    let right = ite(&moved, &format!("(+ {centre} {pad_half})"), &format!("(+ {} {})", column.x, column.half));
     (left, right)
 }
 
@@ -222,10 +223,11 @@ pub fn spacing(model: &mut Model, problem: &Problem, vars: &Vars, pairs: &[Pair]
     }
 
     // GATE PADS: Cnt.a, Cnt.d
-    // A pad may sit off its finger's centre as long as it still covers the widest finger.
+    // A pad may sit off its finger's centre as long as it still covers the widest finger, and a
+    // contact on a finger wider than the pad may move along it as long as Cnt.d holds.
     let pad_half = u(t.gate_pad / 2);
     for column in &vars.columns {
-        let slack = ite(&le(&column.half, &num(pad_half)), &sub(&num(pad_half), &column.half), "0");
+        let slack = ite(&le(&column.half, &num(pad_half)), &sub(&num(pad_half), &column.half), &sub(&column.half, &num(pad_half)));
         model.assert(le(&column.offset, &slack));
         model.assert(le(&format!("(- {})", column.offset), &slack));
     }

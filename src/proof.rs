@@ -299,7 +299,7 @@ pub struct Replay {
 }
 
 /// Checks a record against its files, the schematic it names and fresh solves.
-pub fn replay(record_path: &Path, problem_of: &dyn Fn(&Path) -> Result<Problem>, solver: &Solver) -> Result<Replay> {
+pub fn replay(record_path: &Path, source: &Path, problem_of: &dyn Fn(&Path) -> Result<Problem>, solver: &Solver) -> Result<Replay> {
     let name = record_path.display().to_string();
     let text = text_of(record_path)?;
     let sites = check_record(&text).map_err(|problem| Error(format!("{name}: {problem}")))?;
@@ -322,12 +322,38 @@ pub fn replay(record_path: &Path, problem_of: &dyn Fn(&Path) -> Result<Problem>,
         }
     }
     let schematic = PathBuf::from(field("schematic")?);
+    if schematic != source.join(format!("{cell}.spice")) {
+        return error(format!("{name}: the record was made from {}, not from {}", schematic.display(), source.join(format!("{cell}.spice")).display()));
+    }
     if Some(sha256_of(&schematic)?.as_str()) != record["schematic_sha256"].as_str() {
         return error(format!("{name}: {} has changed since the proof was made", schematic.display()));
     }
     let problem = problem_of(&schematic)?;
     if problem.cell.name != cell {
         return error(format!("{name}: {} holds {}, not {cell}", schematic.display(), problem.cell.name));
+    }
+
+    // THE DRAWN WIDTH
+    let width = sites * problem.template.site;
+    let build = record_path.parent().and_then(Path::parent).unwrap_or(Path::new("."));
+    let drawn = drawn_width(&build.join("gds").join(format!("{cell}.gds")))?;
+    let abstract_width = lef_width(&build.join("lef").join(format!("{cell}.lef")))?;
+    if drawn != (width, problem.template.height) || abstract_width != width {
+        return error(format!(
+            "{name}: {sites} sites is {width} nm, but the GDS boundary is {} by {} nm and the LEF is {abstract_width} nm wide",
+            drawn.0, drawn.1
+        ));
+    }
+
+    // THE ROUTED ORDER AT W, WRITTEN AND SOLVED AGAIN
+    let routed_at = record["at_width"]["models"].as_array().cloned().unwrap_or_default();
+    let last = routed_at.last().expect("checked by the form");
+    let file = folder.join(last["file"].as_str().unwrap_or(""));
+    if routing_model(&problem, sites, &order_of(last, &name)?, false)?.model.text() != text_of(&file)? {
+        return error(format!("{name}: {} is not the model that the schematic gives", file.display()));
+    }
+    if solver.solve_file(&file, CELL_BUDGET)?.decided(CELL_BUDGET)?.status != Status::Sat {
+        return error(format!("{name}: {} is not sat when solved again", file.display()));
     }
 
     // THE TWO BASE RELAXATIONS DIFFER IN THE WIDTH ALONE
@@ -398,6 +424,29 @@ pub fn replay(record_path: &Path, problem_of: &dyn Fn(&Path) -> Result<Problem>,
         None
     };
     Ok(Replay { sites, resolved, enumerated })
+}
+
+/// Width and height of the cell boundary (layer 189/4) in a GDS file, in nanometres.
+fn drawn_width(path: &Path) -> Result<(i64, i64)> {
+    let library = gds21::GdsLibrary::load(path).map_err(|problem| Error(format!("{}: can't read GDS: {problem:?}", path.display())))?;
+    let boundary = library.structs.iter().flat_map(|cell| cell.elems.iter()).find_map(|element| match element {
+        gds21::GdsElement::GdsBoundary(shape) if (shape.layer, shape.datatype) == (189, 4) => Some(shape),
+        _ => None,
+    });
+    let shape = boundary.ok_or_else(|| Error(format!("{}: no cell boundary", path.display())))?;
+    let xs: Vec<i64> = shape.xy.iter().map(|point| point.x as i64).collect();
+    let ys: Vec<i64> = shape.xy.iter().map(|point| point.y as i64).collect();
+    let span = |values: &[i64]| values.iter().max().copied().unwrap_or(0) - values.iter().min().copied().unwrap_or(0);
+    Ok((span(&xs), span(&ys)))
+}
+
+/// Width of the one macro of a LEF file, in nanometres.
+fn lef_width(path: &Path) -> Result<i64> {
+    let library = lef21::LefLibrary::open(path).map_err(|problem| Error(format!("{}: can't read LEF: {problem:?}", path.display())))?;
+    let size = library.macros.first().and_then(|cell| cell.size).ok_or_else(|| Error(format!("{}: no macro size", path.display())))?;
+    let text = size.0.to_string();
+    let micrometres: f64 = text.parse().map_err(|_| Error(format!("{}: unreadable size {text}", path.display())))?;
+    Ok((micrometres * 1000.0).round() as i64)
 }
 
 // ORDERS OF A SMALL CELL

@@ -18,7 +18,7 @@ fn refused(record: Value, expected: &str) {
 fn replayed(folder: &Path, record: &Value) -> common::Run {
     let path: PathBuf = folder.join("proof/forged.json");
     std::fs::write(&path, record.to_string()).unwrap();
-    flatch(&["check-proof", path.to_str().unwrap()])
+    flatch(&["check-proof", path.to_str().unwrap(), "--source", "cells"])
 }
 
 fn sha256(path: &Path) -> String {
@@ -92,7 +92,7 @@ fn proof_record_garbled_fails() {
 #[test]
 fn proof_of_the_build_replays() {
     let folder = built("proof_replay", &["fl_inv_1"]);
-    let run = flatch(&["check-proof", folder.join("proof/fl_inv_1.json").to_str().unwrap()]);
+    let run = flatch(&["check-proof", folder.join("proof/fl_inv_1.json").to_str().unwrap(), "--source", "cells"]);
     assert!(run.ok, "{}{}", run.stdout, run.stderr);
     // one column, or N and P in two columns either way round
     assert!(run.stdout.contains("3 sites, unsat at 2 (1 unsat models solved again); of 3 orders 0 route at 2 sites and"), "{}", run.stdout);
@@ -134,7 +134,35 @@ fn forged_records_are_refused() {
     let run = replayed(&folder, &more);
     assert!(!run.ok && run.stderr.contains("differ in more than the width (1 and 2 lines)"), "{}", run.stderr);
 
+    // the routed order at W with one more assertion, its hash made to match
+    let routed = models.join("route_w3_0.smt2");
+    let pinned = models.join("route_w3_forged.smt2");
+    let text = std::fs::read_to_string(&routed).unwrap().replace("(check-sat)", "(assert (< column_0 0))\n(check-sat)");
+    std::fs::write(&pinned, text).unwrap();
+    let mut changed = record_of(&folder);
+    changed["at_width"]["models"][1]["file"] = json!("route_w3_forged.smt2");
+    changed["at_width"]["models"][1]["sha256"] = json!(sha256(&pinned));
+    let run = replayed(&folder, &changed);
+    assert!(!run.ok && run.stderr.contains("route_w3_forged.smt2 is not the model that the schematic gives"), "{}", run.stderr);
+
     // the untouched record still replays after the forgeries
-    let run = flatch(&["check-proof", folder.join("proof/fl_inv_1.json").to_str().unwrap()]);
+    let run = flatch(&["check-proof", folder.join("proof/fl_inv_1.json").to_str().unwrap(), "--source", "cells"]);
     assert!(run.ok, "{}", run.stderr);
+}
+
+#[test]
+fn record_of_another_schematic_or_drawing_is_refused() {
+    let folder = built("proof_elsewhere", &["--source", "tests/cases/width", "unequal_inverter"]);
+    let record = folder.join("proof/unequal_inverter.json");
+    let run = flatch(&["check-proof", record.to_str().unwrap(), "--source", "cells"]);
+    assert!(!run.ok && run.stderr.contains("made from tests/cases/width/unequal_inverter.spice, not from cells/unequal_inverter.spice"), "{}", run.stderr);
+
+    // a two-site drawing under a three-site record
+    let tap = built("proof_tap", &["fl_tap"]);
+    std::fs::copy(tap.join("gds/fl_tap.gds"), folder.join("gds/unequal_inverter.gds")).unwrap();
+    let run = flatch(&["check-proof", record.to_str().unwrap(), "--source", "tests/cases/width"]);
+    assert!(!run.ok && run.stderr.contains("3 sites is 1440 nm, but the GDS boundary is 960 by 3360 nm"), "{}", run.stderr);
+
+    let run = flatch(&["check-proof", record.to_str().unwrap()]);
+    assert!(!run.ok && run.stderr.contains("needs --source"), "{}", run.stderr);
 }
