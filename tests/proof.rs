@@ -21,8 +21,11 @@ fn replayed(folder: &Path, record: &Value) -> common::Run {
     flatch(&["check-proof", path.to_str().unwrap(), "--source", "cells"])
 }
 
-fn sha256(path: &Path) -> String {
-    flatch::smt::sha256_of(path).unwrap()
+/// A copy of a model with one more assertion; gives its SHA-256.
+fn with_one_more_line(models: &Path, from: &str, to: &str) -> String {
+    let text = std::fs::read_to_string(models.join(from)).unwrap().replace("(check-sat)", "(assert (< column_0 0))\n(check-sat)");
+    std::fs::write(models.join(to), text).unwrap();
+    flatch::smt::sha256_of(&models.join(to)).unwrap()
 }
 
 // FORM OF A RECORD
@@ -124,24 +127,16 @@ fn forged_records_are_refused() {
     assert!(!run.ok && run.stderr.contains("has changed since the proof was made"), "{}", run.stderr);
 
     // one more assertion in the narrower relaxation, with its hash made to match
-    let narrower = models.join("place_w2_0.smt2");
-    let widened = models.join("place_w2_forged.smt2");
-    let text = std::fs::read_to_string(&narrower).unwrap().replace("(check-sat)", "(assert (< column_0 0))\n(check-sat)");
-    std::fs::write(&widened, text).unwrap();
     let mut more = record_of(&folder);
     more["one_narrower"]["models"][0]["file"] = json!("place_w2_forged.smt2");
-    more["one_narrower"]["models"][0]["sha256"] = json!(sha256(&widened));
+    more["one_narrower"]["models"][0]["sha256"] = json!(with_one_more_line(&models, "place_w2_0.smt2", "place_w2_forged.smt2"));
     let run = replayed(&folder, &more);
     assert!(!run.ok && run.stderr.contains("differ in more than the width (1 and 2 lines)"), "{}", run.stderr);
 
     // the routed order at W with one more assertion, its hash made to match
-    let routed = models.join("route_w3_0.smt2");
-    let pinned = models.join("route_w3_forged.smt2");
-    let text = std::fs::read_to_string(&routed).unwrap().replace("(check-sat)", "(assert (< column_0 0))\n(check-sat)");
-    std::fs::write(&pinned, text).unwrap();
     let mut changed = record_of(&folder);
     changed["at_width"]["models"][1]["file"] = json!("route_w3_forged.smt2");
-    changed["at_width"]["models"][1]["sha256"] = json!(sha256(&pinned));
+    changed["at_width"]["models"][1]["sha256"] = json!(with_one_more_line(&models, "route_w3_0.smt2", "route_w3_forged.smt2"));
     let run = replayed(&folder, &changed);
     assert!(!run.ok && run.stderr.contains("route_w3_forged.smt2 is not the model that the schematic gives"), "{}", run.stderr);
 
