@@ -1,3 +1,6 @@
+// Each test binary uses only some of these helpers.
+#![allow(dead_code)]
+
 use flatch::rules::Rules;
 use std::path::PathBuf;
 
