@@ -206,14 +206,14 @@ pub fn draw(problem: &Problem, routing: &Routing, solution: &Solution, sites: i6
         metal.push((net, matches!(shape.kind, Kind::Trunk { .. }), rect));
         shapes.push((Layer::Metal1, rect));
     }
-    if let Some((net, _, _)) = metal.iter().find(|(net, _, _)| *net >= routing.nets.len()) {
+    if let Some((net, _, _)) = metal.iter().find(|(net, _, _)| *net >= problem.nets.len()) {
         return Err(Error(format!("{}: Metal1 on net number {net}, which the cell does not have", cell.name)));
     }
 
     // PINS
     let mut pins = Vec::new();
     let mut obstructions = Vec::new();
-    for (net, name) in routing.nets.iter().enumerate() {
+    for (net, name) in problem.nets.iter().enumerate() {
         let rects: Vec<Rect> = metal.iter().filter(|(owner, _, _)| *owner == net).map(|(_, _, rect)| *rect).collect();
         if !cell.ports.contains(name) {
             obstructions.extend(rects);

@@ -256,23 +256,23 @@ fn text_of(path: &Path) -> Result<String> {
     std::fs::read_to_string(path).map_err(|problem| Error(format!("{}: {problem}", path.display())))
 }
 
+fn order_from(value: &Value, what: &str) -> Result<Vec<usize>> {
+    value
+        .as_array()
+        .and_then(|slots| slots.iter().map(|slot| slot.as_u64().map(|number| number as usize)).collect::<Option<Vec<usize>>>())
+        .ok_or_else(|| Error(format!("{what} has an unreadable order")))
+}
+
 fn orders_of(value: Option<&Value>, what: &str) -> Result<Vec<Vec<usize>>> {
     let list = value.and_then(Value::as_array).ok_or_else(|| Error(format!("{what} has no order list")))?;
-    list.iter()
-        .map(|order| {
-            order
-                .as_array()
-                .and_then(|slots| slots.iter().map(|slot| slot.as_u64().map(|value| value as usize)).collect::<Option<Vec<usize>>>())
-                .ok_or_else(|| Error(format!("{what} has an unreadable order")))
-        })
-        .collect()
+    list.iter().map(|order| order_from(order, what)).collect()
 }
 
 fn order_of(model: &Value, what: &str) -> Result<Vec<usize>> {
-    Ok(orders_of(Some(&json!([model.get("order").cloned().unwrap_or(Value::Null)])), what)?.remove(0))
+    order_from(model.get("order").unwrap_or(&Value::Null), what)
 }
 
-/// The assertion lines in which two models differ, each side in its own list.
+/// The lines in which two models differ, each side in its own list.
 pub fn differing_lines(first: &str, second: &str) -> (Vec<String>, Vec<String>) {
     let left: Vec<&str> = first.lines().collect();
     let right: Vec<&str> = second.lines().collect();
@@ -307,6 +307,20 @@ pub fn replay(record_path: &Path, source: &Path, problem_of: &dyn Fn(&Path) -> R
     let field = |key: &str| record.get(key).and_then(Value::as_str).ok_or_else(|| Error(format!("{name}: no '{key}'")));
     let cell = field("cell")?;
     let folder = record_path.parent().unwrap_or(Path::new(".")).join(field("folder")?);
+    let file_of = |model: &Value| folder.join(model["file"].as_str().unwrap_or(""));
+    let as_written = |file: &Path, written: String| -> Result<()> {
+        if written != text_of(file)? {
+            return error(format!("{name}: {} is not the model that the schematic gives", file.display()));
+        }
+        Ok(())
+    };
+    let solved_again = |file: &Path, expected: Status| -> Result<()> {
+        let again = solver.solve_file(file, CELL_BUDGET)?.decided(CELL_BUDGET)?;
+        if again.status != expected {
+            return error(format!("{name}: {} is {} when solved again", file.display(), again.status.name()));
+        }
+        Ok(())
+    };
 
     // FILES AND HASHES
     let all: Vec<Value> = ["at_width", "one_narrower"]
@@ -315,7 +329,7 @@ pub fn replay(record_path: &Path, source: &Path, problem_of: &dyn Fn(&Path) -> R
         .chain(std::iter::once(record["drawing"].clone()))
         .collect();
     for model in &all {
-        let file = folder.join(model["file"].as_str().unwrap_or(""));
+        let file = file_of(model);
         let hash = sha256_of(&file).map_err(|problem| Error(format!("{name}: model missing: {problem}")))?;
         if Some(hash.as_str()) != model["sha256"].as_str() {
             return error(format!("{name}: {} does not have the recorded SHA-256", file.display()));
@@ -348,22 +362,17 @@ pub fn replay(record_path: &Path, source: &Path, problem_of: &dyn Fn(&Path) -> R
     // THE ROUTED ORDER AT W, WRITTEN AND SOLVED AGAIN
     let routed_at = record["at_width"]["models"].as_array().cloned().unwrap_or_default();
     let last = routed_at.last().expect("checked by the form");
-    let file = folder.join(last["file"].as_str().unwrap_or(""));
-    if routing_model(&problem, sites, &order_of(last, &name)?, false)?.model.text() != text_of(&file)? {
-        return error(format!("{name}: {} is not the model that the schematic gives", file.display()));
-    }
-    if solver.solve_file(&file, CELL_BUDGET)?.decided(CELL_BUDGET)?.status != Status::Sat {
-        return error(format!("{name}: {} is not sat when solved again", file.display()));
-    }
+    as_written(&file_of(last), routing_model(&problem, sites, &order_of(last, &name)?, false)?.model.text())?;
+    solved_again(&file_of(last), Status::Sat)?;
 
     // THE TWO BASE RELAXATIONS DIFFER IN THE WIDTH ALONE
     let first_place = |key: &str| -> Result<PathBuf> {
         let models = record[key]["models"].as_array().cloned().unwrap_or_default();
         let model = models.iter().find(|model| model["stage"] == "place").ok_or_else(|| Error(format!("{name}: '{key}' has no relaxation")))?;
-        if orders_of(model.get("blocked"), &name)?.len() != 0 {
+        if !orders_of(model.get("blocked"), &name)?.is_empty() {
             return error(format!("{name}: the first relaxation of '{key}' blocks orders"));
         }
-        Ok(folder.join(model["file"].as_str().unwrap_or("")))
+        Ok(file_of(model))
     };
     let wide = text_of(&first_place("at_width")?)?;
     let narrow = text_of(&first_place("one_narrower")?)?;
@@ -388,20 +397,14 @@ pub fn replay(record_path: &Path, source: &Path, problem_of: &dyn Fn(&Path) -> R
     }
     let mut resolved = 0;
     for model in &narrower {
-        let file = folder.join(model["file"].as_str().unwrap_or(""));
         let written = match model["stage"].as_str() {
             Some("place") => placement_model(&problem, sites - 1, &orders_of(model.get("blocked"), &name)?).model.text(),
             Some("route") => routing_model(&problem, sites - 1, &order_of(model, &name)?, false)?.model.text(),
             other => return error(format!("{name}: unknown stage {other:?}")),
         };
-        if written != text_of(&file)? {
-            return error(format!("{name}: {} is not the model that the schematic gives", file.display()));
-        }
+        as_written(&file_of(model), written)?;
         if model["status"] == "unsat" {
-            let again = solver.solve_file(&file, CELL_BUDGET)?.decided(CELL_BUDGET)?;
-            if again.status != Status::Unsat {
-                return error(format!("{name}: {} is {} when solved again", file.display(), again.status.name()));
-            }
+            solved_again(&file_of(model), Status::Unsat)?;
             resolved += 1;
         }
     }

@@ -30,7 +30,6 @@ pub struct Shape {
 
 pub struct Routing {
     pub model: Model,
-    pub nets: Vec<String>,
     pub shapes: Vec<Shape>,
     pub order: Vec<usize>,
     pub vars: Vars,
@@ -38,10 +37,6 @@ pub struct Routing {
 }
 
 impl Routing {
-    pub fn net_index(&self, name: &str) -> usize {
-        self.nets.iter().position(|net| net == name).expect("net of the cell")
-    }
-
     pub fn devices_in(&self, column: usize) -> Vec<usize> {
         (0..self.order.len()).filter(|&device| self.order[device] == column).collect()
     }
@@ -110,7 +105,7 @@ pub fn routing_model(problem: &Problem, sites: i64, order: &[usize], drawing: bo
     let mut model = Model::default();
     let height = u(t.height);
     let mut vars = Vars::declare(&mut model, problem, sites);
-    let nets = problem.nets.clone();
+    let nets = &problem.nets;
     let index = |name: &str| problem.net_index(name);
     let holders = |column: usize| -> Vec<usize> { (0..devices.len()).filter(|&device| order[device] == column).collect() };
 
@@ -353,10 +348,10 @@ pub fn routing_model(problem: &Problem, sites: i64, order: &[usize], drawing: bo
     }
 
     if drawing {
-        objectives(&mut model, problem, &vars, &shapes, &nets);
+        objectives(&mut model, problem, &vars, &shapes, nets);
     }
 
-    Ok(Routing { model, nets, shapes, order: order.to_vec(), vars, pairs })
+    Ok(Routing { model, shapes, order: order.to_vec(), vars, pairs })
 }
 
 /// A lower bound on the area of the union of a net's rectangles: their sum less an upper bound

@@ -5,26 +5,35 @@ fn values() -> BTreeMap<String, i64> {
     [("x".to_string(), 7), ("flag".to_string(), 1), ("low".to_string(), -3)].into_iter().collect()
 }
 
+fn check(cases: &[(&str, i64)]) {
+    let v = values();
+    for (term, expected) in cases {
+        assert_eq!(evaluate(term, &v).unwrap(), *expected, "{term}");
+    }
+}
+
 #[test]
 fn terms_evaluate_as_the_solver_reads_them() {
-    let v = values();
-    assert_eq!(evaluate("(+ x 3)", &v).unwrap(), 10);
-    assert_eq!(evaluate("(- x 3 1)", &v).unwrap(), 3);
-    assert_eq!(evaluate("(- low)", &v).unwrap(), 3);
-    assert_eq!(evaluate("(* 84 (- x 2))", &v).unwrap(), 420);
-    assert_eq!(evaluate("(ite flag x low)", &v).unwrap(), 7);
-    assert_eq!(evaluate("(ite (not flag) x low)", &v).unwrap(), -3);
-    assert_eq!(evaluate("(and flag (>= x 7) (< low 0))", &v).unwrap(), 1);
-    assert_eq!(evaluate("(=> flag (> x 7))", &v).unwrap(), 0);
+    check(&[
+        ("(+ x 3)", 10),
+        ("(- x 3 1)", 3),
+        ("(- low)", 3),
+        ("(* 84 (- x 2))", 420),
+        ("(ite flag x low)", 7),
+        ("(ite (not flag) x low)", -3),
+        ("(and flag (>= x 7) (< low 0))", 1),
+        ("(=> flag (> x 7))", 0),
+    ]);
 }
 
 #[test]
 fn lesser_and_greater_in_both_orders() {
-    let v = values();
-    assert_eq!(evaluate("(ite (<= x low) x low)", &v).unwrap(), -3);
-    assert_eq!(evaluate("(ite (<= low x) low x)", &v).unwrap(), -3);
-    assert_eq!(evaluate("(ite (>= x low) x low)", &v).unwrap(), 7);
-    assert_eq!(evaluate("(ite (>= low x) low x)", &v).unwrap(), 7);
+    check(&[
+        ("(ite (<= x low) x low)", -3),
+        ("(ite (<= low x) low x)", -3),
+        ("(ite (>= x low) x low)", 7),
+        ("(ite (>= low x) low x)", 7),
+    ]);
 }
 
 #[test]
