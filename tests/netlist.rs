@@ -1,4 +1,8 @@
+mod common;
+
+use common::kit_template;
 use flatch::netlist::{Cell, Row};
+use flatch::place::Problem;
 use std::path::Path;
 
 fn parse(body: &str) -> Result<Cell, String> {
@@ -22,6 +26,37 @@ fn netlist_folds_devices_wider_than_their_band() {
     let widths: Vec<(String, i64)> = folded.devices.iter().map(|device| (device.name.clone(), device.width)).collect();
     assert_eq!(widths, [("MN0_f0".into(), 740), ("MN0_f1".into(), 740), ("MP0_f0".into(), 1120), ("MP0_f1".into(), 1120)]);
     assert_eq!(folded.degree("Y"), 5);
+}
+
+#[test]
+fn netlist_scale_cases_fold_to_their_device_counts() {
+    let expected = [
+        ("tests/cases/scale/nand2.spice", 4),
+        ("tests/cases/scale/aoi21.spice", 6),
+        ("tests/cases/scale/buf4.spice", 8),
+        ("tests/cases/scale/mux2.spice", 12),
+        ("tests/cases/scale/ao222.spice", 16),
+        ("cells/fl_xnor2_1.spice", 12),
+    ];
+    let template = kit_template();
+    for (path, count) in expected {
+        let cell = Cell::read(Path::new(path)).unwrap();
+        let problem = Problem::new(&cell, &template).unwrap_or_else(|problem| panic!("{path}: {problem}"));
+        assert_eq!(problem.devices().len(), count, "{path}");
+    }
+
+    // A case added to the folder needs a row here.
+    for entry in std::fs::read_dir("tests/cases/scale").unwrap() {
+        let path = entry.unwrap().path();
+        if path.extension().is_some_and(|extension| extension == "spice") {
+            let name = path.to_str().unwrap().to_string();
+            assert!(expected.iter().any(|(listed, _)| *listed == name), "{name} has no expected device count");
+        }
+    }
+
+    let xnor = Cell::read(Path::new("cells/fl_xnor2_1.spice")).unwrap();
+    assert_eq!(xnor.ports, ["A", "B", "Y", "VDD", "VSS"]);
+    assert_eq!(xnor.matched, [("A".to_string(), "B".to_string())]);
 }
 
 #[test]

@@ -1,0 +1,99 @@
+#!/usr/bin/env python3
+import itertools
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[3]
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice"
+RUNS = Path("/tmp/flatch-logic")
+SUPPLY = 1.2
+STEP = 2.0  # ns a combination
+EDGE = 0.05  # ns
+LOAD = "5f"
+
+# CELLS UNDER TEST
+# Inputs are the ports ahead of the output, in port order, and the function takes them in that order.
+CELLS = {
+    "cells/fl_xnor2_1.spice": ("Y", lambda a, b: not (a ^ b)),
+    "tests/cases/scale/nand2.spice": ("Y", lambda a, b: not (a and b)),
+    "tests/cases/scale/aoi21.spice": ("Y", lambda a1, a2, b: not ((a1 and a2) or b)),
+    "tests/cases/scale/buf4.spice": ("X", lambda a: a),
+    "tests/cases/scale/mux2.spice": ("X", lambda a0, a1, s: a1 if s else a0),
+    "tests/cases/scale/ao222.spice": ("X", lambda a1, a2, b1, b2, c1, c2: (a1 and a2) or (b1 and b2) or (c1 and c2)),
+}
+
+SPICEINIT = f"""set num_threads=1
+setcs sourcepath = ( $sourcepath {KIT}/models )
+osdi '{KIT}/osdi/psp103.osdi'
+osdi '{KIT}/osdi/psp103_nqs.osdi'
+"""
+
+
+def subcircuit(path):
+    text = path.read_text()
+    ports = re.search(r"^\.subckt\s+(\S+)\s+(.*)$", text, re.MULTILINE | re.IGNORECASE)
+    # The kit's MOS models are subcircuits, so every device card becomes a subcircuit call.
+    body = re.sub(r"^(\s*)([Mm])", r"\1X\2", text, flags=re.MULTILINE)
+    return ports.group(1), ports.group(2).split(), body
+
+
+def deck(name, ports, body, inputs, output, combinations):
+    lines = [f"* logic check of {name}", ".lib cornerMOSlv.lib mos_tt", ".temp 25", body]
+    lines.append(f"X0 {' '.join(ports)} {name}")
+    lines.append(f"CL {output} 0 {LOAD}")
+    lines.append(f"VVDD VDD 0 {SUPPLY}")
+    lines.append("VVSS VSS 0 0")
+
+    # INPUT STEPS
+    for index, port in enumerate(inputs):
+        points = []
+        for step, levels in enumerate(combinations):
+            start = step * STEP
+            level = SUPPLY if levels[index] else 0.0
+            previous = SUPPLY if step and combinations[step - 1][index] else 0.0
+            points += [f"{start}n {previous}", f"{start + EDGE}n {level}"]
+        lines.append(f"V{port} {port} 0 PWL({' '.join(points)})")
+
+    # SAMPLES
+    # Each level is read 0.1 ns before the next input step.
+    for step in range(len(combinations)):
+        lines.append(f".meas tran s{step} find v({output}) at={(step + 1) * STEP - 0.1}n")
+    lines.append(f".tran 10p {len(combinations) * STEP}n")
+    lines.append(".end")
+    return "\n".join(lines) + "\n"
+
+
+def check(relative, output, function):
+    name, ports, body = subcircuit(ROOT / relative)
+    inputs = ports[: ports.index(output)]
+    combinations = list(itertools.product([0, 1], repeat=len(inputs)))
+
+    folder = RUNS / name
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    (folder / "deck.sp").write_text(deck(name, ports, body, inputs, output, combinations))
+    run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
+    (folder / "ngspice.log").write_text(run.stdout + run.stderr)
+    samples = {int(step): float(value) for step, value in re.findall(r"^s(\d+)\s*=\s*(\S+)", run.stdout, re.MULTILINE)}
+    if run.returncode or len(samples) != len(combinations):
+        print(f"{name}: ngspice failed, see {folder / 'ngspice.log'}")
+        return False
+
+    # LEVELS
+    passed = True
+    print(f"{name}  {' '.join(inputs)} -> {output}")
+    for step, levels in enumerate(combinations):
+        volts = samples[step]
+        expected = bool(function(*levels))
+        good = volts > 0.9 * SUPPLY if expected else volts < 0.1 * SUPPLY
+        passed &= good
+        print(f"  {' '.join(map(str, levels))}  {volts:7.4f} V  expected {int(expected)}  {'ok' if good else 'WRONG'}")
+    return passed
+
+
+if __name__ == "__main__":
+    results = [check(relative, output, function) for relative, (output, function) in CELLS.items()]
+    sys.exit(0 if all(results) else 1)
