@@ -25,8 +25,9 @@ def count(solver):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("model")
-    parser.add_argument("--rlimit", type=int, required=True)
+    parser.add_argument("--limit", type=int, required=True)
     parser.add_argument("--seed", type=int, default=1)
+    parser.add_argument("--assume", nargs="*", default=[])
     args = parser.parse_args()
 
     try:
@@ -36,20 +37,26 @@ def main():
         reply(status="error", file=args.model, reason=str(problem))
         return 2
 
-    if args.rlimit <= 0:
+    if args.limit <= 0:
         reply(status="error", file=args.model, reason="the resource limit must be positive")
         return 2
 
     z3.set_param("smt.random_seed", args.seed)
     z3.set_param("sat.random_seed", args.seed)
+    z3.set_param("smt.core.minimize", True)
     optimising = "(minimize " in text or "(maximize " in text
     solver = z3.Optimize() if optimising else z3.Solver()
-    solver.set("rlimit", args.rlimit)
+    solver.set("rlimit", args.limit)
 
     try:
         solver.from_string(text)
         before = count(solver)
-        result = solver.check()
+        literals = []
+        for literal in args.assume:
+            negated = literal.startswith("(not ")
+            name = literal[5:-1].strip() if negated else literal
+            literals.append(z3.Not(z3.Bool(name)) if negated else z3.Bool(name))
+        result = solver.check(*literals)
         after = count(solver)
     except z3.Z3Exception as problem:
         reply(status="error", file=args.model, reason=str(problem))
@@ -63,12 +70,13 @@ def main():
     if result == z3.unknown:
         reason = solver.reason_unknown()
         if reason not in RUN_OUT:
-            reply(status="error", file=args.model, reason=f"undecided: {reason}", rlimit=used)
+            reply(status="error", file=args.model, reason=f"undecided: {reason}", count=used, engine="z3")
             return 2
-        reply(status="unknown", file=args.model, reason=reason, rlimit=used)
+        reply(status="unknown", file=args.model, reason=reason, count=used, engine="z3")
         return 3
     if result == z3.unsat:
-        reply(status="unsat", file=args.model, rlimit=used)
+        core = [literal for literal in args.assume if any(str(item) == str(literals[args.assume.index(literal)]) for item in solver.unsat_core())]
+        reply(status="unsat", file=args.model, count=used, engine="z3", core=core)
         return 0
 
     # every declared constant, unconstrained ones included
@@ -78,7 +86,7 @@ def main():
         constant = z3.Int(name) if sort == "Int" else z3.Bool(name)
         value = model.eval(constant, model_completion=True)
         values[name] = z3.is_true(value) if sort == "Bool" else value.as_long()
-    reply(status="sat", file=args.model, rlimit=used, model=values)
+    reply(status="sat", file=args.model, count=used, engine="z3", model=values)
     return 0
 
 

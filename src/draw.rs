@@ -1,6 +1,6 @@
 use crate::netlist::{Cell, Row, GROUND, POWER};
 use crate::place::Problem;
-use crate::route::{active_span, tie_span, Kind, Routing};
+use crate::route::{active_span, free_crossing, tie_span, Kind, Routing};
 use crate::smt::Solution;
 use crate::{Error, Result};
 
@@ -11,6 +11,8 @@ pub enum Layer {
     Cont,
     Metal1,
     Metal1Pin,
+    Via1,
+    Metal2,
     PSd,
     NWell,
     Boundary,
@@ -25,6 +27,8 @@ impl Layer {
             Layer::Cont => (6, 0),
             Layer::Metal1 => (8, 0),
             Layer::Metal1Pin => (8, 2),
+            Layer::Via1 => (19, 0),
+            Layer::Metal2 => (10, 0),
             Layer::PSd => (14, 0),
             Layer::NWell => (31, 0),
             Layer::Boundary => (189, 4),
@@ -72,7 +76,7 @@ pub struct Drawing {
     pub tap: bool,
     pub shapes: Vec<(Layer, Rect)>,
     pub pins: Vec<Pin>,
-    pub obstructions: Vec<Rect>,
+    pub obstructions: Vec<(Layer, Rect)>,
 }
 
 /// Draws the cell from the routing model's solution at the found width.
@@ -82,7 +86,8 @@ pub fn draw(problem: &Problem, routing: &Routing, solution: &Solution, sites: i6
     let grid = problem.unit;
     let at = |term: &str| -> Result<i64> { Ok(solution.term(term)? * grid) };
     let holds = |term: &str| solution.holds(term);
-    let vars = &routing.vars;
+    let layout = &routing.layout;
+    let vars = &layout.vars;
     let width = sites * t.site;
     let height = t.height;
     let mut shapes: Vec<(Layer, Rect)> = Vec::new();
@@ -99,7 +104,7 @@ pub fn draw(problem: &Problem, routing: &Routing, solution: &Solution, sites: i6
     // DIFFUSION
     let mut shared_left = vec![false; devices.len()];
     let mut shared_right = vec![None; devices.len()];
-    for pair in &routing.pairs {
+    for pair in &layout.pairs {
         if holds(&pair.share)? {
             shared_right[pair.left] = Some(pair.right);
             shared_left[pair.right] = true;
@@ -146,11 +151,14 @@ pub fn draw(problem: &Problem, routing: &Routing, solution: &Solution, sites: i6
     let pad_band = (t.gate_y - pad_half, t.gate_y + pad_half);
     let columns = &vars.columns;
     for (number, column) in columns.iter().enumerate() {
+        if !holds(&column.used)? {
+            continue;
+        }
         let x = at(&column.x)?;
         let pad = holds(&column.pad)?;
         let centre = x + at(&column.offset)?;
         let joined = pad || holds(&column.strap)? || (number > 0 && holds(&columns[number - 1].strap)?);
-        let here = routing.devices_in(number);
+        let here = layout.devices_in(solution, number)?;
         let lower = here.iter().copied().find(|&device| devices[device].row == Row::N);
         let upper = here.iter().copied().find(|&device| devices[device].row == Row::P);
         if let Some(device) = lower {
@@ -166,7 +174,7 @@ pub fn draw(problem: &Problem, routing: &Routing, solution: &Solution, sites: i6
             shapes.push((Layer::GatPoly, Rect::new(x - half, reach, x + half, top + t.poly_endcap)));
         }
         if pad {
-            let widest = here.iter().map(|&device| devices[device].length / 2).max().unwrap_or(0);
+            let widest = at(&column.half)?;
             let (from, to) = if widest >= pad_half { (x - widest, x + widest) } else { (centre - pad_half, centre + pad_half) };
             shapes.push((Layer::GatPoly, Rect::new(from, pad_band.0, to, pad_band.1)));
             shapes.push((Layer::Cont, Rect::new(centre - half_contact, t.gate_y - half_contact, centre + half_contact, t.gate_y + half_contact)));
@@ -210,13 +218,29 @@ pub fn draw(problem: &Problem, routing: &Routing, solution: &Solution, sites: i6
         return Err(Error(format!("{}: Metal1 on net number {net}, which the cell does not have", cell.name)));
     }
 
+    // METAL2 CROSSINGS AND VIA1
+    let mut obstructions = Vec::new();
+    let half_via = t.via1 / 2;
+    let half_metal2 = t.metal2_width / 2;
+    for crossing in &routing.crossings {
+        if !holds(&crossing.present)? {
+            continue;
+        }
+        let x = at(&crossing.x)?;
+        let strip = Rect::new(x - half_metal2, at(&crossing.y0)?, x + half_metal2, at(&crossing.y1)?);
+        shapes.push((Layer::Metal2, strip));
+        obstructions.push((Layer::Metal2, strip));
+        for y in [at(&crossing.vias.0)?, at(&crossing.vias.1)?] {
+            shapes.push((Layer::Via1, Rect::new(x - half_via, y - half_via, x + half_via, y + half_via)));
+        }
+    }
+
     // PINS
     let mut pins = Vec::new();
-    let mut obstructions = Vec::new();
     for (net, name) in problem.nets.iter().enumerate() {
         let rects: Vec<Rect> = metal.iter().filter(|(owner, _, _)| *owner == net).map(|(_, _, rect)| *rect).collect();
         if !cell.ports.contains(name) {
-            obstructions.extend(rects);
+            obstructions.extend(rects.into_iter().map(|rect| (Layer::Metal1, rect)));
             continue;
         }
         let direction = match name.as_str() {
@@ -229,15 +253,17 @@ pub fn draw(problem: &Problem, routing: &Routing, solution: &Solution, sites: i6
             Direction::Power => (width / 2, height),
             Direction::Ground => (width / 2, 0),
             _ => {
-                let trunk = metal
-                    .iter()
-                    .find(|(owner, trunk, _)| *owner == net && *trunk)
-                    .map(|(_, _, rect)| *rect)
-                    .ok_or_else(|| Error(format!("{}: pin {name} has no trunk", cell.name)))?;
-                let column = (0..sites)
-                    .find(|&column| t.metal2_x(column) - t.pin_reach >= trunk.x0 && t.metal2_x(column) + t.pin_reach <= trunk.x1)
-                    .ok_or_else(|| Error(format!("{}: pin {name} covers no Metal2 crossing", cell.name)))?;
-                (t.metal2_x(column), (trunk.y0 + trunk.y1) / 2)
+                // the first free crossing of the pin, where the router can land a via
+                let mut found = None;
+                for shape in routing.shapes.iter().filter(|shape| matches!(shape.kind, Kind::Trunk { net: owner, .. } if owner == net)) {
+                    for site in 0..sites {
+                        if found.is_none() && holds(&free_crossing(problem, shape, site, &routing.crossings))? {
+                            let track = solution.term(shape.track.as_ref().expect("trunk track"))?;
+                            found = Some((t.metal2_x(site), track * t.pitch));
+                        }
+                    }
+                }
+                found.ok_or_else(|| Error(format!("{}: pin {name} has no free Metal1/Metal2 crossing", cell.name)))?
             }
         };
         for rect in &rects {

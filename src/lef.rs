@@ -1,4 +1,4 @@
-use crate::draw::{Direction, Drawing, Rect};
+use crate::draw::{Direction, Drawing, Layer, Rect};
 use crate::template::SITE_NAME;
 use crate::{Error, Result};
 use lef21::{
@@ -17,8 +17,12 @@ fn rectangle(rect: &Rect) -> LefGeometry {
     ))
 }
 
+fn on_layer(layer: &str, rects: &[Rect]) -> LefLayerGeometries {
+    LefLayerGeometries { layer_name: layer.into(), geometries: rects.iter().map(rectangle).collect(), ..Default::default() }
+}
+
 fn metal1(rects: &[Rect]) -> LefLayerGeometries {
-    LefLayerGeometries { layer_name: "Metal1".into(), geometries: rects.iter().map(rectangle).collect(), ..Default::default() }
+    on_layer("Metal1", rects)
 }
 
 /// The cell's abstract; pins follow the schematic's port order.
@@ -47,8 +51,14 @@ pub fn text(drawing: &Drawing, ports: &[String], schematic: &std::path::Path) ->
         entry.ports = vec![LefPort { class: None, layers: vec![metal1(&pin.metal)] }];
         cell.pins.push(entry);
     }
-    if !drawing.obstructions.is_empty() {
-        cell.obs = vec![metal1(&drawing.obstructions)];
+    for (layer, name) in [(Layer::Metal1, "Metal1"), (Layer::Metal2, "Metal2")] {
+        let rects: Vec<Rect> = drawing.obstructions.iter().filter(|(owner, _)| *owner == layer).map(|(_, rect)| *rect).collect();
+        if !rects.is_empty() {
+            cell.obs.push(on_layer(name, &rects));
+        }
+    }
+    if let Some((layer, _)) = drawing.obstructions.iter().find(|(layer, _)| ![Layer::Metal1, Layer::Metal2].contains(layer)) {
+        return Err(Error(format!("{}: no LEF layer for an obstruction on {layer:?}", drawing.name)));
     }
     let mut library = LefLibrary::new();
     library.version = Some(LefDecimal::new(58, 1));

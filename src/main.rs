@@ -1,9 +1,8 @@
 use flatch::netlist::Cell;
 use flatch::place::Problem;
-use flatch::proof::{check_record, record_json, replay, width_search, Record, Search, Source, CELL_BUDGET};
-use flatch::route::routing_model;
+use flatch::proof::{check_record, record_json, replay, width_search, Budget, Phase, Record, Search, Source};
 use flatch::rules::Rules;
-use flatch::smt::{Answer, Solver, Status};
+use flatch::smt::{Answer, Engine, Solver};
 use flatch::template::Template;
 use flatch::{draw, error, gds, lef, Error, Result};
 use std::path::{Path, PathBuf};
@@ -26,9 +25,9 @@ const KIT_CELLS: &[(&str, &str)] = &[
 
 const USAGE: &str = "usage:
   flatch template [--lef FILE] [--tcl FILE]
-  flatch cells [CELL ...] [--source DIR] [--build DIR] [--budget N] [--report FILE]
+  flatch cells [CELL ...] [--source DIR] [--build DIR] [--budget PHASE:SOLVER=COUNT ...] [--report FILE]
   flatch check-proof FILE ... --source DIR
-  flatch solve MODEL --rlimit N";
+  flatch solve MODEL --limit N [--assume LITERAL ...]";
 
 fn main() {
     let arguments: Vec<String> = std::env::args().skip(1).collect();
@@ -53,6 +52,16 @@ fn option(arguments: &[String], name: &str) -> Result<Option<String>> {
         Some(at) => arguments.get(at + 1).cloned().map(Some).ok_or_else(|| Error(format!("{name} needs a value"))),
         None => Ok(None),
     }
+}
+
+fn options(arguments: &[String], name: &str) -> Result<Vec<String>> {
+    let mut found = Vec::new();
+    for (at, argument) in arguments.iter().enumerate() {
+        if argument == name {
+            found.push(arguments.get(at + 1).cloned().ok_or_else(|| Error(format!("{name} needs a value")))?);
+        }
+    }
+    Ok(found)
 }
 
 fn positional(arguments: &[String], options: &[&str]) -> Vec<String> {
@@ -117,7 +126,9 @@ struct Built {
     sites: i64,
     area_um2: f64,
     records: Vec<Record>,
-    spent: u64,
+    spent: Vec<(Phase, Engine, u64)>,
+    cuts: usize,
+    seconds: f64,
 }
 
 struct Setting<'a> {
@@ -125,7 +136,7 @@ struct Setting<'a> {
     solver: &'a Solver,
     source: &'a Path,
     build: &'a Path,
-    budget: u64,
+    budget: Budget,
 }
 
 fn build_cell(name: &str, setting: &Setting) -> Result<Built> {
@@ -138,16 +149,11 @@ fn build_cell(name: &str, setting: &Setting) -> Result<Built> {
     let problem = Problem::new(&cell, template)?;
     let proof_folder = build.join("proof").join(name);
     let _ = std::fs::remove_dir_all(&proof_folder);
-    let mut search = Search::new(&problem, setting.solver, &proof_folder, setting.budget)?;
+    let begun = Instant::now();
+    let mut search = Search::new(&problem, setting.solver, &proof_folder, setting.budget.clone())?;
     let found = width_search(&mut search)?;
-
-    // DRAWING SOLVE
-    let routing = routing_model(&problem, found.sites, &found.order, true)?;
-    let solution = search.run(&routing.model, "draw", found.sites, 0, &[], &found.order)?;
-    if solution.status != Status::Sat {
-        return error(format!("{}: the drawing solve is unsat for a routed order", solution.path.display()));
-    }
-    let drawing_record = search.records.last().cloned().expect("the drawing solve is recorded");
+    let (routing, drawing_record) = search.draw(found.sites, &found.order, &found.routed)?;
+    let solution = drawing_record.solution.clone();
 
     let drawing = draw::draw(&problem, &routing, &solution, found.sites)?;
     let gds_path = build.join("gds").join(format!("{name}.gds"));
@@ -156,20 +162,23 @@ fn build_cell(name: &str, setting: &Setting) -> Result<Built> {
     write(&build.join("lef").join(format!("{name}.lef")), &lef::text(&drawing, &cell.ports, &schematic)?)?;
 
     let source = Source { cell: name, schematic: &schematic, folder: name };
-    let record = record_json(&source, &found, &drawing_record, template.site, search.budget, search.spent)?;
+    let record = record_json(&source, &found, &drawing_record, template.site, &search)?;
     let text = serde_json::to_string_pretty(&record).map_err(|problem| Error(problem.to_string()))? + "\n";
     check_record(&text)?;
     write(&build.join("proof").join(format!("{name}.json")), &text)?;
 
-    let mut records = found.at_width.clone();
-    records.extend(found.narrower.iter().cloned());
+    let mut records = found.narrower.records.clone();
+    records.extend(found.at_width.records.iter().cloned());
     records.push(drawing_record);
+    let cuts = search.widths.iter().flat_map(|width| &width.records).filter(|record| record.stage == "route" && record.solution.status == flatch::smt::Status::Unsat).count();
     Ok(Built {
         name: name.to_string(),
         sites: found.sites,
         area_um2: (found.sites * template.site) as f64 * template.height as f64 / 1.0e6,
         records,
-        spent: search.spent,
+        spent: search.spent.clone(),
+        cuts,
+        seconds: begun.elapsed().as_secs_f64(),
     })
 }
 
@@ -195,10 +204,10 @@ fn cells_command(arguments: &[String]) -> Result<()> {
     let build = PathBuf::from(option(arguments, "--build")?.unwrap_or_else(|| "build".into()));
     let source = PathBuf::from(option(arguments, "--source")?.unwrap_or_else(|| "cells".into()));
     let report = option(arguments, "--report")?;
-    let budget = match option(arguments, "--budget")? {
-        Some(text) => text.parse::<u64>().map_err(|_| Error("--budget takes a whole number".into()))?,
-        None => CELL_BUDGET,
-    };
+    let mut budget = Budget::default();
+    for text in options(arguments, "--budget")? {
+        budget.set(&text)?;
+    }
     let names = cell_names(positional(arguments, &["--build", "--source", "--budget", "--report"]), &source)?;
     let solver = Solver::from_environment(Path::new("."));
     let setting = Setting { template: &template, solver: &solver, source: &source, build: &build, budget };
@@ -215,7 +224,7 @@ fn cells_command(arguments: &[String]) -> Result<()> {
                 let begun = Instant::now();
                 let outcome = build_cell(&name, &setting);
                 match &outcome {
-                    Ok(built) => println!("{}: {} sites, {} resources, {:.1} s", built.name, built.sites, built.spent, begun.elapsed().as_secs_f64()),
+                    Ok(built) => println!("{}: {} sites, {}, {:.1} s", built.name, built.sites, spent_text(&built.spent), begun.elapsed().as_secs_f64()),
                     Err(problem) => eprintln!("flatch: {problem}"),
                 }
                 results.lock().expect("results").push((name, outcome));
@@ -235,6 +244,19 @@ fn cells_command(arguments: &[String]) -> Result<()> {
         write(Path::new(&path), &cells_report(&built, &template, wall, workers)?)?;
     }
     Ok(())
+}
+
+fn spent_text(spent: &[(Phase, Engine, u64)]) -> String {
+    let mut parts = Vec::new();
+    for phase in Phase::all() {
+        for engine in [Engine::Z3, Engine::CpSat] {
+            let count: u64 = spent.iter().filter(|(p, e, _)| *p == phase && *e == engine).map(|(_, _, count)| count).sum();
+            if count > 0 {
+                parts.push(format!("{} {} {count}", phase.key(), engine.name()));
+            }
+        }
+    }
+    parts.join(", ")
 }
 
 fn kit_area(kit_cell: &str) -> Result<f64> {
@@ -274,22 +296,30 @@ Resource counts are the `rlimit count` that z3 spends on each check, parsing lef
         template.site as f64 / 1000.0,
         template.height as f64 / 1000.0
     ));
-    text.push_str("| Cell | Sites | Area (um2) | Kit cell | Kit area (um2) | Status at W | Status at W - 1 | Resources |\n|---|---|---|---|---|---|---|---|\n");
+    text.push_str("| Cell | Sites | Area (um2) | Kit cell | Kit area (um2) | Status at W | Status at W - 1 | Cuts | Spent | Seconds |\n|---|---|---|---|---|---|---|---|---|---|\n");
     for cell in built {
         let (kit, kit_area) = match KIT_CELLS.iter().find(|(ours, _)| *ours == cell.name) {
             Some((_, kit)) => (kit.to_string(), format!("{:.4}", kit_area(kit)?)),
             None => ("none".into(), "".into()),
         };
         text.push_str(&format!(
-            "| `{}` | {} | {:.4} | {} | {} | sat | {} | {} |\n",
-            cell.name, cell.sites, cell.area_um2, kit, kit_area, narrower_status(cell)?, cell.spent
+            "| `{}` | {} | {:.4} | {} | {} | sat | {} | {} | {} | {:.1} |\n",
+            cell.name,
+            cell.sites,
+            cell.area_um2,
+            kit,
+            kit_area,
+            narrower_status(cell)?,
+            cell.cuts,
+            spent_text(&cell.spent),
+            cell.seconds
         ));
     }
-    text.push_str("\n## Solves\n\n| Cell | Model | Sites | Status | Resources |\n|---|---|---|---|---|\n");
+    text.push_str("\n## Solves\n\n| Cell | Model | Sites | Solver | Status | Count |\n|---|---|---|---|---|---|\n");
     for cell in built {
         for record in &cell.records {
             let file = record.solution.path.file_name().map(|name| name.to_string_lossy().to_string()).unwrap_or_default();
-            text.push_str(&format!("| `{}` | `{file}` | {} | {} | {} |\n", cell.name, record.sites, record.solution.status.name(), record.solution.resources));
+            text.push_str(&format!("| `{}` | `{file}` | {} | {} | {} | {} |\n", cell.name, record.sites, record.solution.engine.name(), record.solution.status.name(), record.solution.resources));
         }
     }
     Ok(text)
@@ -312,24 +342,30 @@ fn check_proof_command(arguments: &[String]) -> Result<()> {
             Some((orders, below, at)) => format!("; of {orders} orders {below} route at {} sites and {at} at {}", checked.sites - 1, checked.sites),
             None => String::new(),
         };
-        println!("{path}: {} sites, unsat at {} ({} unsat models solved again){orders}", checked.sites, checked.sites - 1, checked.resolved);
+        println!("{path}: {} sites, unsat at {} ({} models solved again, {} cuts){orders}", checked.sites, checked.sites - 1, checked.resolved, checked.cuts);
     }
     Ok(())
 }
 
 fn solve_command(arguments: &[String]) -> Result<()> {
-    let limit: u64 = option(arguments, "--rlimit")?
-        .ok_or_else(|| Error("solve needs --rlimit".into()))?
+    let limit: u64 = option(arguments, "--limit")?
+        .ok_or_else(|| Error("solve needs --limit".into()))?
         .parse()
-        .map_err(|_| Error("--rlimit takes a whole number".into()))?;
-    let files = positional(arguments, &["--rlimit"]);
+        .map_err(|_| Error("--limit takes a whole number".into()))?;
+    let (files, assumptions) = match arguments.iter().position(|argument| argument == "--assume") {
+        Some(at) => (positional(&arguments[..at], &["--limit"]), arguments[at + 1..].to_vec()),
+        None => (positional(arguments, &["--limit"]), Vec::new()),
+    };
     let [model] = files.as_slice() else {
         return error("solve takes one model");
     };
-    match Solver::from_environment(Path::new(".")).solve_file(Path::new(model), limit)? {
+    match Solver::from_environment(Path::new(".")).solve_file(Path::new(model), limit, &assumptions)? {
         Answer::Decided(solution) => {
             println!("{}", solution.status.name());
-            eprintln!("{model}: {} resources", solution.resources);
+            if !solution.core.is_empty() {
+                println!("core {}", solution.core.join(" "));
+            }
+            eprintln!("{model}: {} {}", solution.resources, solution.engine.unit());
             Ok(())
         }
         Answer::RunOut { resources, .. } => error(format!("{model}: undecided within a resource limit of {limit} ({resources} spent)")),

@@ -1,5 +1,5 @@
 use crate::netlist::{Cell, Device, Row};
-use crate::smt::{add, and, apart, eq, ge, implies, ite, le, lt, not, num, or, sub, Model};
+use crate::smt::{add, and, apart, eq, ge, implies, ite, le, lt, not, num, or, sub, Model, Solution};
 use crate::template::Template;
 use crate::{error, Result};
 
@@ -327,22 +327,46 @@ fn plus_term(left: &str, right: &str) -> String {
     format!("(+ {left} {right})")
 }
 
-// PLACEMENT RELAXATION
+// LAYOUT
+// The order, the columns and every spacing at a width, with the order as variables. The
+// relaxation and the routing model both start from it, so they share every name.
 
-pub struct Placement {
-    pub model: Model,
+pub struct Layout {
+    pub vars: Vars,
+    pub at: Vec<Vec<String>>, // device in column
     pub slots: Vec<String>,
-    pub at: Vec<Vec<String>>,
+    pub column_nets: Vec<String>,
+    pub pairs: Vec<Pair>,
 }
 
-/// Order, flips, sharing, pads and column positions at a width, with the orders in blocked excluded.
-pub fn placement_model(problem: &Problem, sites: i64, blocked: &[Vec<usize>]) -> Placement {
+impl Layout {
+    /// The literals that state an order: each device in its column.
+    pub fn literals(&self, order: &[usize]) -> Vec<String> {
+        order.iter().enumerate().map(|(device, &column)| self.at[device][column].clone()).collect()
+    }
+
+    pub fn order(&self, solution: &Solution) -> Result<Vec<usize>> {
+        self.slots.iter().map(|slot| solution.value(slot).map(|value| value as usize)).collect()
+    }
+
+    /// Devices in a column under a solution.
+    pub fn devices_in(&self, solution: &Solution, column: usize) -> Result<Vec<usize>> {
+        let mut found = Vec::new();
+        for (device, row) in self.at.iter().enumerate() {
+            if solution.holds(&row[column])? {
+                found.push(device);
+            }
+        }
+        Ok(found)
+    }
+}
+
+pub fn layout(model: &mut Model, problem: &Problem, sites: i64, reduced: bool) -> Layout {
     let t = &problem.template;
-    let mut model = Model::default();
     let devices = problem.devices();
     let count = devices.len();
     let columns = count;
-    let mut vars = Vars::declare(&mut model, problem, sites);
+    let mut vars = Vars::declare(model, problem, sites);
 
     let at: Vec<Vec<String>> = (0..count).map(|index| (0..columns).map(|column| model.boolean(&format!("in_{index}_{column}"))).collect()).collect();
     let slots: Vec<String> = (0..count).map(|index| model.int(&format!("slot_{index}"))).collect();
@@ -390,17 +414,23 @@ pub fn placement_model(problem: &Problem, sites: i64, blocked: &[Vec<usize>]) ->
         }
     }
 
-    // USED COLUMNS FIRST, STRAPS ONLY BETWEEN COLUMNS OF ONE NET
+    // USED COLUMNS FIRST, HALF THE WIDEST FINGER, STRAPS ONLY BETWEEN COLUMNS OF ONE NET
+    let narrowest = num(problem.units(t.gate_length / 2));
     for column in 0..columns {
         let holders: Vec<String> = (0..count).map(|index| at[index][column].clone()).collect();
-        model.assert(eq(&vars.columns[column].used, &or(&holders)));
-        model.assert(ge(&vars.columns[column].half, &num(problem.units(t.gate_length / 2))));
+        let here = &vars.columns[column];
+        model.assert(eq(&here.used, &or(&holders)));
+        let mut widest: Vec<String> = (0..count)
+            .map(|index| and(&[at[index][column].clone(), eq(&here.half, &num(problem.units(devices[index].length / 2)))]))
+            .collect();
+        widest.push(and(&[not(&here.used), eq(&here.half, &narrowest)]));
+        model.assert(or(&widest));
         if column > 0 {
-            model.assert(implies(&vars.columns[column].used, &vars.columns[column - 1].used));
+            model.assert(implies(&here.used, &vars.columns[column - 1].used));
         }
         if column + 1 < columns {
             let same = and(&[vars.columns[column + 1].used.clone(), eq(&nets[column], &nets[column + 1])]);
-            model.assert(implies(&vars.columns[column].strap, &same));
+            model.assert(implies(&here.strap, &same));
         }
     }
 
@@ -421,22 +451,89 @@ pub fn placement_model(problem: &Problem, sites: i64, blocked: &[Vec<usize>]) ->
             pairs.push(Pair { left: a, right: b, consecutive: and(&terms), share });
         }
     }
-    spacing(&mut model, problem, &vars, &pairs);
+    spacing(model, problem, &vars, &pairs);
+
+    let layout = Layout { vars, at, slots, column_nets: nets, pairs };
+    if reduced {
+        symmetry(model, problem, &layout);
+    }
+    layout
+}
+
+// SYMMETRY
+// Interchangeable devices keep their index order from left to right, and of a layout and its
+// mirror image only the one whose chosen devices lean left is kept. The mirror test reads the
+// leftmost and rightmost slot of one gate net's devices, which no swap of interchangeable
+// devices changes, so the two together keep one layout of every class.
+
+/// Same row, length, width and nets, drain and source taken either way round.
+pub fn interchangeable(first: &Device, second: &Device) -> bool {
+    let ends = |device: &Device| {
+        let mut pair = [device.drain.clone(), device.source.clone()];
+        pair.sort();
+        pair
+    };
+    first.row == second.row && first.length == second.length && first.width == second.width && first.gate == second.gate && ends(first) == ends(second)
+}
+
+fn symmetry(model: &mut Model, problem: &Problem, layout: &Layout) {
+    let devices = problem.devices();
+    let slots = &layout.slots;
+    for first in 0..devices.len() {
+        if let Some(second) = (first + 1..devices.len()).find(|&second| interchangeable(&devices[first], &devices[second])) {
+            model.assert(lt(&slots[first], &slots[second]));
+        }
+    }
+
+    let Some(anchor) = devices.first() else { return };
+    let chosen: Vec<usize> = (0..devices.len()).filter(|&index| devices[index].gate == anchor.gate).collect();
+    let leftmost = model.int("mirror_leftmost");
+    let rightmost = model.int("mirror_rightmost");
+    for &index in &chosen {
+        model.assert(le(&leftmost, &slots[index]));
+        model.assert(ge(&rightmost, &slots[index]));
+    }
+    model.assert(or(&chosen.iter().map(|&index| eq(&leftmost, &slots[index])).collect::<Vec<_>>()));
+    model.assert(or(&chosen.iter().map(|&index| eq(&rightmost, &slots[index])).collect::<Vec<_>>()));
+    let used: Vec<String> = layout.vars.columns.iter().map(|column| ite(&column.used, "1", "0")).collect();
+    model.assert(le(&add(&[leftmost, rightmost]), &sub(&add(&used), "1")));
+}
+
+// PLACEMENT RELAXATION
+
+pub struct Placement {
+    pub model: Model,
+    pub layout: Layout,
+}
+
+/// The layout at a width with the capacity cut, less every order that a cut excludes.
+pub fn placement_model(problem: &Problem, sites: i64, cuts: &[Vec<String>], reduced: bool) -> Placement {
+    let mut model = Model::default();
+    let layout = layout(&mut model, problem, sites, reduced);
+    let devices = problem.devices();
+    let count = devices.len();
+    let slots = &layout.slots;
 
     // ROUTING CAPACITY AT EACH COLUMN BOUNDARY
-    // A gate net with pads on both sides of a boundary crosses it on a Metal1 trunk of its own,
-    // unless a strap joins it there. This holds only while Metal1 is the one routing layer.
+    // A net of gates alone, with pads on both sides of a boundary and no strap across it, crosses
+    // it on Metal1, because poly joins only neighbouring columns and Metal2 runs only vertically.
+    // A net that also reaches diffusion may cross in a diffusion region of the other row, so it
+    // is not counted.
     let tracks = crate::template::TRACKS - 1;
-    let mut gate_nets: Vec<&str> = devices.iter().map(|device| device.gate.as_str()).filter(|net| !Cell::is_supply(net)).collect();
+    let mut gate_nets: Vec<&str> = devices
+        .iter()
+        .map(|device| device.gate.as_str())
+        .filter(|net| !Cell::is_supply(net) && !devices.iter().any(|device| device.drain == *net || device.source == *net))
+        .collect();
     gate_nets.sort();
     gate_nets.dedup();
-    for boundary in 0..columns.saturating_sub(1) {
+    for boundary in 0..count.saturating_sub(1) {
         let mut crossing = Vec::new();
         for net in &gate_nets {
             let holders: Vec<usize> = (0..count).filter(|&index| devices[index].gate == *net).collect();
             let before = or(&holders.iter().map(|&index| le(&slots[index], &num(boundary as i64))).collect::<Vec<_>>());
             let after = or(&holders.iter().map(|&index| lt(&num(boundary as i64), &slots[index])).collect::<Vec<_>>());
-            let strapped = and(&[vars.columns[boundary].strap.clone(), eq(&nets[boundary], &num(problem.net_index(net) as i64))]);
+            let strapped = and(&[layout.vars.columns[boundary].strap.clone(), eq(&layout.column_nets[boundary], &num(problem.net_index(net) as i64))]);
             crossing.push(ite(&and(&[before, after, not(&strapped)]), "1", "0"));
         }
         if !crossing.is_empty() {
@@ -444,18 +541,17 @@ pub fn placement_model(problem: &Problem, sites: i64, blocked: &[Vec<usize>]) ->
         }
     }
 
-    // BLOCKED ORDERS
-    for order in blocked {
-        model.assert(blocking(&at, order));
+    // CUTS
+    for core in cuts {
+        model.assert(cut(core));
     }
 
-    Placement { model, slots, at }
+    Placement { model, layout }
 }
 
-/// The clause that excludes one order from the relaxation.
-pub fn blocking(at: &[Vec<String>], order: &[usize]) -> String {
-    let chosen: Vec<String> = order.iter().enumerate().map(|(index, &column)| at[index][column].clone()).collect();
-    not(&and(&chosen))
+/// The clause that excludes every order holding all the literals of a core.
+pub fn cut(core: &[String]) -> String {
+    or(&core.iter().map(|literal| not(literal)).collect::<Vec<_>>())
 }
 
 /// Checks an order: one finger a row and column, one gate net a column, no empty column.

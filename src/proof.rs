@@ -1,27 +1,107 @@
 use crate::netlist::Row;
 use crate::place::{placement_model, Problem};
-use crate::route::routing_model;
-use crate::smt::{sha256_of, Answer, Model, Solution, Solver, Status};
+use crate::route::{drawing_model, routing_model};
+use crate::smt::{sha256_of, Answer, Engine, Model, Solution, Solver, Status};
 use crate::{error, Error, Result};
 use serde_json::{json, Value};
 use std::path::{Path, PathBuf};
 
-/// Total z3 resource count one cell may spend on its width search and drawing.
-pub const CELL_BUDGET: u64 = 400_000_000;
-/// No solve is started with less than this left of the budget.
+/// No solve is started with less than this left of its budget.
 pub const SOLVE_MINIMUM: u64 = 10_000;
 /// Sites above the lower bound after which the search gives up.
 pub const SEARCH_SPAN: i64 = 12;
 /// Cells of up to this many devices after folding also have every order routed at W - 1 and W.
 pub const ENUMERATED_DEVICES: usize = 6;
+/// The solver of each model kind, chosen by measurement (reports/cells.md).
+pub const RELAXATION_ENGINE: Engine = Engine::Z3;
+pub const ROUTING_ENGINE: Engine = Engine::Z3;
+
+// BUDGETS
+// Each phase of a cell has a budget in each solver's own unit, since z3's resource count and
+// CP-SAT's deterministic time cannot be added.
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Phase {
+    Cuts,
+    Combined,
+    Drawing,
+}
+
+impl Phase {
+    pub fn name(self) -> &'static str {
+        match self {
+            Phase::Cuts => "cut loop",
+            Phase::Combined => "combined model",
+            Phase::Drawing => "drawing solve",
+        }
+    }
+
+    pub fn key(self) -> &'static str {
+        match self {
+            Phase::Cuts => "cuts",
+            Phase::Combined => "combined",
+            Phase::Drawing => "drawing",
+        }
+    }
+
+    pub fn all() -> [Phase; 3] {
+        [Phase::Cuts, Phase::Combined, Phase::Drawing]
+    }
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct Budget {
+    limits: Vec<(Phase, Engine, u64)>,
+}
+
+impl Default for Budget {
+    fn default() -> Budget {
+        Budget {
+            limits: vec![
+                (Phase::Cuts, Engine::Z3, 300_000_000),
+                (Phase::Cuts, Engine::CpSat, 300_000_000),
+                (Phase::Combined, Engine::Z3, 300_000_000),
+                (Phase::Combined, Engine::CpSat, 300_000_000),
+                (Phase::Drawing, Engine::Z3, 100_000_000),
+            ],
+        }
+    }
+}
+
+impl Budget {
+    pub fn limit(&self, phase: Phase, engine: Engine) -> u64 {
+        self.limits.iter().find(|(p, e, _)| *p == phase && *e == engine).map_or(0, |(_, _, limit)| *limit)
+    }
+
+    /// Sets one part from PHASE:ENGINE=COUNT, for example cuts:z3=1000.
+    pub fn set(&mut self, text: &str) -> Result<()> {
+        let wrong = || Error(format!("--budget {text}: expected PHASE:SOLVER=COUNT with PHASE cuts, combined or drawing and SOLVER z3 or cp-sat"));
+        let (part, count) = text.split_once('=').ok_or_else(wrong)?;
+        let (phase, engine) = part.split_once(':').ok_or_else(wrong)?;
+        let phase = Phase::all().into_iter().find(|candidate| candidate.key() == phase).ok_or_else(wrong)?;
+        let engine = [Engine::Z3, Engine::CpSat].into_iter().find(|candidate| candidate.name() == engine).ok_or_else(wrong)?;
+        let count: u64 = count.parse().map_err(|_| wrong())?;
+        self.limits.retain(|(p, e, _)| !(*p == phase && *e == engine));
+        self.limits.push((phase, engine, count));
+        Ok(())
+    }
+
+    pub fn json(&self) -> Value {
+        let mut table = serde_json::Map::new();
+        for (phase, engine, limit) in &self.limits {
+            table.insert(format!("{}:{}", phase.key(), engine.name()), json!(limit));
+        }
+        Value::Object(table)
+    }
+}
 
 #[derive(Debug, Clone)]
 pub struct Record {
-    pub stage: &'static str,
+    pub stage: &'static str, // place, route, combined or draw
     pub sites: i64,
     pub solution: Solution,
-    pub blocked: Vec<Vec<usize>>, // relaxation: the orders it excludes
-    pub order: Vec<usize>,        // routing and drawing: the order routed
+    pub cuts: usize,              // relaxation: the cuts it holds
+    pub assumptions: Vec<String>, // route: the order's literals
 }
 
 impl Record {
@@ -31,92 +111,192 @@ impl Record {
             "sites": self.sites,
             "file": self.solution.path.file_name().map(|name| name.to_string_lossy().to_string()),
             "sha256": self.solution.sha256,
+            "engine": self.solution.engine.name(),
             "status": self.solution.status.name(),
-            "resources": self.solution.resources,
+            "count": self.solution.resources,
         });
-        if self.stage == "place" {
-            entry["blocked"] = json!(self.blocked);
-        } else {
-            entry["order"] = json!(self.order);
+        match self.stage {
+            "place" => entry["cuts"] = json!(self.cuts),
+            "route" => {
+                entry["assumptions"] = json!(self.assumptions);
+                if self.solution.status == Status::Unsat {
+                    entry["core"] = json!(self.solution.core);
+                }
+            }
+            _ => {}
         }
         entry
     }
 }
 
 pub enum Verdict {
-    Possible(Vec<usize>),
+    Possible(Vec<usize>, Solution), // the order and the routing model's solution for it
     Impossible,
+}
+
+/// What one width's search did.
+#[derive(Debug, Clone)]
+pub struct Width {
+    pub sites: i64,
+    pub records: Vec<Record>,
+    pub budget_out: Option<(&'static str, Engine, u64)>, // where the cut loop ran out, and its count
 }
 
 pub struct Search<'a> {
     pub problem: &'a Problem,
     pub solver: &'a Solver,
     pub folder: PathBuf,
-    pub budget: u64,
-    pub spent: u64,
-    pub records: Vec<Record>,
+    pub budget: Budget,
+    pub reduced: bool,
+    pub spent: Vec<(Phase, Engine, u64)>,
+    pub widths: Vec<Width>,
+}
+
+fn extension(engine: Engine) -> &'static str {
+    match engine {
+        Engine::Z3 => "smt2",
+        Engine::CpSat => "pbtxt",
+    }
+}
+
+enum Outcome {
+    Decided(Solution),
+    Out,
 }
 
 impl<'a> Search<'a> {
-    pub fn new(problem: &'a Problem, solver: &'a Solver, folder: &Path, budget: u64) -> Result<Search<'a>> {
+    pub fn new(problem: &'a Problem, solver: &'a Solver, folder: &Path, budget: Budget) -> Result<Search<'a>> {
         std::fs::create_dir_all(folder).map_err(|problem| Error(format!("{}: {problem}", folder.display())))?;
-        Ok(Search { problem, solver, folder: folder.to_path_buf(), budget, spent: 0, records: Vec::new() })
+        Ok(Search { problem, solver, folder: folder.to_path_buf(), budget, reduced: true, spent: Vec::new(), widths: Vec::new() })
     }
 
-    fn budget_out(&self, sites: i64) -> Error {
+    pub fn spent(&self, phase: Phase, engine: Engine) -> u64 {
+        self.spent.iter().filter(|(p, e, _)| *p == phase && *e == engine).map(|(_, _, count)| count).sum()
+    }
+
+    fn left(&self, phase: Phase, engine: Engine) -> u64 {
+        self.budget.limit(phase, engine).saturating_sub(self.spent(phase, engine))
+    }
+
+    pub fn budget_message(&self, phase: Phase, engine: Engine, sites: i64) -> Error {
         Error(format!(
-            "{}: the resource budget of {} ran out at {sites} sites after {} were spent",
-            self.problem.cell.name, self.budget, self.spent
+            "{}: the {} budget of {} {} for {} ran out at {sites} sites after {} were spent",
+            self.problem.cell.name,
+            phase.name(),
+            self.budget.limit(phase, engine),
+            engine.unit(),
+            engine.name(),
+            self.spent(phase, engine)
         ))
     }
 
-    /// Solves one model with what is left of the budget; a run-out stops the cell.
-    pub fn run(&mut self, model: &Model, stage: &'static str, sites: i64, serial: usize, blocked: &[Vec<usize>], order: &[usize]) -> Result<Solution> {
-        let left = self.budget.saturating_sub(self.spent);
+    fn file(&self, stage: &str, sites: i64, serial: usize, engine: Engine) -> PathBuf {
+        self.folder.join(format!("{stage}_w{sites}_{serial}.{}", extension(engine)))
+    }
+
+    /// One solve of a written model under what is left of its phase's budget.
+    fn solve(&mut self, phase: Phase, path: &Path, assumptions: &[String]) -> Result<Outcome> {
+        let engine = Engine::of(path)?;
+        let left = self.left(phase, engine);
         if left < SOLVE_MINIMUM {
-            return Err(self.budget_out(sites));
+            return Ok(Outcome::Out);
         }
-        let path = self.folder.join(format!("{stage}_w{sites}_{serial}.smt2"));
-        match self.solver.solve(model, &path, left)? {
+        match self.solver.solve_file(path, left, assumptions)? {
             Answer::Decided(solution) => {
-                self.spent += solution.resources;
-                let record = Record { stage, sites, solution: solution.clone(), blocked: blocked.to_vec(), order: order.to_vec() };
-                self.records.push(record);
-                Ok(solution)
+                self.spent.push((phase, engine, solution.resources));
+                Ok(Outcome::Decided(solution))
             }
             Answer::RunOut { resources, .. } => {
-                self.spent += resources;
-                Err(self.budget_out(sites))
+                self.spent.push((phase, engine, resources));
+                Ok(Outcome::Out)
             }
         }
     }
 
-    /// Relax, route each proposed order, block the unroutable, until an order routes or none is left.
+    fn write(&self, model: &Model, path: &Path) -> Result<()> {
+        let text = match Engine::of(path)? {
+            Engine::Z3 => model.text(),
+            Engine::CpSat => crate::cpsat::text(model)?,
+        };
+        std::fs::write(path, text).map_err(|problem| Error(format!("{}: can't write the model: {problem}", path.display())))
+    }
+
+    /// Relax, route each proposed order under its literals, cut by each core, until an order
+    /// routes or none is left. A run-out of the loop's budget hands the width to the combined model.
     pub fn decide(&mut self, sites: i64) -> Result<Verdict> {
-        let mut blocked: Vec<Vec<usize>> = Vec::new();
-        loop {
-            let placement = placement_model(self.problem, sites, &blocked);
-            let relaxed = self.run(&placement.model, "place", sites, blocked.len(), &blocked, &[])?;
+        let mut width = Width { sites, records: Vec::new(), budget_out: None };
+        let routing = routing_model(self.problem, sites, self.reduced);
+        let route_file = self.file("route", sites, 0, ROUTING_ENGINE);
+        self.write(&routing.model, &route_file)?;
+        let mut cuts: Vec<Vec<String>> = Vec::new();
+        let verdict = loop {
+            let placement = placement_model(self.problem, sites, &cuts, self.reduced);
+            let place_file = self.file("place", sites, cuts.len(), RELAXATION_ENGINE);
+            self.write(&placement.model, &place_file)?;
+            let relaxed = match self.solve(Phase::Cuts, &place_file, &[])? {
+                Outcome::Decided(solution) => solution,
+                Outcome::Out => break None,
+            };
+            width.records.push(Record { stage: "place", sites, solution: relaxed.clone(), cuts: cuts.len(), assumptions: Vec::new() });
             if relaxed.status == Status::Unsat {
-                return Ok(Verdict::Impossible);
+                break Some(Verdict::Impossible);
             }
-            let order: Vec<usize> = placement.slots.iter().map(|slot| relaxed.value(slot).map(|value| value as usize)).collect::<Result<_>>()?;
-            let routing = routing_model(self.problem, sites, &order, false)?;
-            let routed = self.run(&routing.model, "route", sites, blocked.len(), &[], &order)?;
+            let order = placement.layout.order(&relaxed)?;
+            let literals = routing.layout.literals(&order);
+            let routed = match self.solve(Phase::Cuts, &route_file, &literals)? {
+                Outcome::Decided(solution) => solution,
+                Outcome::Out => break None,
+            };
+            width.records.push(Record { stage: "route", sites, solution: routed.clone(), cuts: 0, assumptions: literals });
             if routed.status == Status::Sat {
-                return Ok(Verdict::Possible(order));
+                break Some(Verdict::Possible(order, routed));
             }
-            blocked.push(order);
+            cuts.push(routed.core.clone());
+        };
+        let verdict = match verdict {
+            Some(verdict) => verdict,
+            None => {
+                let engine = ROUTING_ENGINE;
+                width.budget_out = Some(("cuts", engine, self.spent(Phase::Cuts, engine)));
+                let combined = match self.solve(Phase::Combined, &route_file, &[])? {
+                    Outcome::Decided(solution) => solution,
+                    Outcome::Out => return Err(self.budget_message(Phase::Combined, ROUTING_ENGINE, sites)),
+                };
+                width.records.push(Record { stage: "combined", sites, solution: combined.clone(), cuts: 0, assumptions: Vec::new() });
+                match combined.status {
+                    Status::Sat => Verdict::Possible(routing.layout.order(&combined)?, combined),
+                    Status::Unsat => Verdict::Impossible,
+                }
+            }
+        };
+        self.widths.push(width);
+        Ok(verdict)
+    }
+
+    /// The drawing solve: the routed order with its routing's topology and the drawing objectives.
+    pub fn draw(&mut self, sites: i64, order: &[usize], routed: &Solution) -> Result<(crate::route::Routing, Record)> {
+        let routing = drawing_model(self.problem, sites, order, routed)?;
+        let path = self.file("draw", sites, 0, Engine::Z3);
+        self.write(&routing.model, &path)?;
+        let solution = match self.solve(Phase::Drawing, &path, &[])? {
+            Outcome::Decided(solution) => solution,
+            Outcome::Out => return Err(self.budget_message(Phase::Drawing, Engine::Z3, sites)),
+        };
+        if solution.status != Status::Sat {
+            return error(format!("{}: the drawing solve is unsat for a routed order", path.display()));
         }
+        let record = Record { stage: "draw", sites, solution, cuts: 0, assumptions: Vec::new() };
+        Ok((routing, record))
     }
 }
 
 pub struct Found {
     pub sites: i64,
     pub order: Vec<usize>,
+    pub routed: Solution,
     pub lower_bound: i64,
-    pub narrower: Vec<Record>,
-    pub at_width: Vec<Record>,
+    pub narrower: Width,
+    pub at_width: Width,
 }
 
 /// Rises from the lower bound one site at a time; one site narrower is always decided and kept.
@@ -127,24 +307,21 @@ pub fn width_search(search: &mut Search) -> Result<Found> {
         if sites > lower_bound + SEARCH_SPAN {
             return error(format!("{}: no layout up to {} sites", search.problem.cell.name, sites - 1));
         }
-        let first = search.records.len();
         match search.decide(sites)? {
             Verdict::Impossible => sites += 1,
-            Verdict::Possible(order) => {
-                let at_width: Vec<Record> = search.records[first..].to_vec();
-                let below: Vec<Record> = search.records[..first].iter().filter(|record| record.sites == sites - 1).cloned().collect();
-                let narrower = if below.is_empty() {
-                    let start = search.records.len();
-                    match search.decide(sites - 1)? {
-                        Verdict::Impossible => search.records[start..].to_vec(),
-                        Verdict::Possible(_) => {
+            Verdict::Possible(order, routed) => {
+                let at_width = search.widths.last().cloned().expect("the width just decided");
+                let below = search.widths.iter().find(|width| width.sites == sites - 1).cloned();
+                let narrower = match below {
+                    Some(width) => width,
+                    None => match search.decide(sites - 1)? {
+                        Verdict::Impossible => search.widths.last().cloned().expect("the width just decided"),
+                        Verdict::Possible(..) => {
                             return error(format!("{}: routable at {} sites, below the lower bound", search.problem.cell.name, sites - 1));
                         }
-                    }
-                } else {
-                    below
+                    },
                 };
-                return Ok(Found { sites, order, lower_bound, narrower, at_width });
+                return Ok(Found { sites, order, routed, lower_bound, narrower, at_width });
             }
         }
     }
@@ -156,7 +333,28 @@ pub struct Source<'a> {
     pub folder: &'a str,
 }
 
-pub fn record_json(source: &Source, found: &Found, drawing: &Record, site: i64, budget: u64, spent: u64) -> Result<Value> {
+fn width_json(width: &Width, status: &str) -> Value {
+    let mut entry = json!({
+        "sites": width.sites,
+        "status": status,
+        "models": width.records.iter().map(Record::json).collect::<Vec<_>>(),
+    });
+    if let Some((stage, engine, count)) = width.budget_out {
+        entry["budget_out"] = json!({"phase": stage, "engine": engine.name(), "count": count});
+    }
+    entry
+}
+
+pub fn record_json(source: &Source, found: &Found, drawing: &Record, site: i64, search: &Search) -> Result<Value> {
+    let mut spent = serde_json::Map::new();
+    for phase in Phase::all() {
+        for engine in [Engine::Z3, Engine::CpSat] {
+            let count = search.spent(phase, engine);
+            if count > 0 {
+                spent.insert(format!("{}:{}", phase.key(), engine.name()), json!(count));
+            }
+        }
+    }
     Ok(json!({
         "cell": source.cell,
         "schematic": source.schematic.display().to_string(),
@@ -166,44 +364,51 @@ pub fn record_json(source: &Source, found: &Found, drawing: &Record, site: i64, 
         "width_um": found.sites as f64 * site as f64 / 1000.0,
         "lower_bound_sites": found.lower_bound,
         "order": found.order,
-        "at_width": {
-            "sites": found.sites,
-            "status": "sat",
-            "models": found.at_width.iter().map(Record::json).collect::<Vec<_>>(),
-        },
-        "one_narrower": {
-            "sites": found.sites - 1,
-            "status": "unsat",
-            "models": found.narrower.iter().map(Record::json).collect::<Vec<_>>(),
-        },
+        "at_width": width_json(&found.at_width, "sat"),
+        "one_narrower": width_json(&found.narrower, "unsat"),
         "drawing": drawing.json(),
-        "budget": budget,
-        "resources": spent,
+        "budget": search.budget.json(),
+        "spent": Value::Object(spent),
     }))
 }
 
 // PROOF RECORD: FORM
 // A record holds a width only with a routed order at W and a decided unsat at W - 1.
+
+fn stage_of(model: &Value) -> &str {
+    model.get("stage").and_then(Value::as_str).unwrap_or("")
+}
+
+fn status_of(model: &Value) -> &str {
+    model.get("status").and_then(Value::as_str).unwrap_or("")
+}
+
 pub fn check_record(text: &str) -> Result<i64> {
     let record: Value = serde_json::from_str(text).map_err(|problem| Error(format!("unreadable proof record: {problem}")))?;
     let cell = record.get("cell").and_then(Value::as_str).ok_or_else(|| Error("proof record without a cell".into()))?;
     let sites = record.get("sites").and_then(Value::as_i64).ok_or_else(|| Error(format!("{cell}: no width")))?;
     let part = |key: &str| record.get(key).ok_or_else(|| Error(format!("{cell}: no '{key}' section")));
     let check_model = |model: &Value, key: &str| -> Result<()> {
-        let status = model.get("status").and_then(Value::as_str).unwrap_or("");
+        let status = status_of(model);
         if status != "sat" && status != "unsat" {
             return error(format!("{cell}: a model of '{key}' has status '{status}'"));
+        }
+        if !["place", "route", "combined", "draw"].contains(&stage_of(model)) {
+            return error(format!("{cell}: a model of '{key}' has the unknown stage '{}'", stage_of(model)));
         }
         if model.get("sha256").and_then(Value::as_str).map_or(true, |hash| hash.len() != 64) {
             return error(format!("{cell}: a model of '{key}' has no SHA-256"));
         }
-        match model.get("resources").and_then(Value::as_u64) {
-            None => return error(format!("{cell}: a model of '{key}' has no resource count")),
-            Some(0) => return error(format!("{cell}: a model of '{key}' counts no resources")),
+        match model.get("count").and_then(Value::as_u64) {
+            None => return error(format!("{cell}: a model of '{key}' has no count")),
+            Some(0) => return error(format!("{cell}: a model of '{key}' counts nothing spent")),
             Some(_) => {}
         }
         if model.get("file").and_then(Value::as_str).is_none() {
             return error(format!("{cell}: a model of '{key}' names no file"));
+        }
+        if stage_of(model) == "route" && status == "unsat" && model.get("core").and_then(Value::as_array).is_none() {
+            return error(format!("{cell}: an unroutable order of '{key}' has no core"));
         }
         Ok(())
     };
@@ -221,7 +426,7 @@ pub fn check_record(text: &str) -> Result<i64> {
     let at = part("at_width")?;
     let at_models = models(at, "at_width")?;
     let last = at_models.last().expect("checked above");
-    if at.get("sites").and_then(Value::as_i64) != Some(sites) || last.get("stage").and_then(Value::as_str) != Some("route") || last.get("status").and_then(Value::as_str) != Some("sat") {
+    if at.get("sites").and_then(Value::as_i64) != Some(sites) || !["route", "combined"].contains(&stage_of(last)) || status_of(last) != "sat" {
         return error(format!("{cell}: no routed order at {sites} sites"));
     }
 
@@ -239,10 +444,12 @@ pub fn check_record(text: &str) -> Result<i64> {
         }
     }
     let closing = below_models.last().expect("checked above");
-    if closing.get("stage").and_then(Value::as_str) != Some("place") || closing.get("status").and_then(Value::as_str) != Some("unsat") {
-        return error(format!("{cell}: the narrower search does not end in an unsat relaxation"));
+    let by_cuts = stage_of(closing) == "place" && status_of(closing) == "unsat";
+    let by_combined = stage_of(closing) == "combined" && status_of(closing) == "unsat" && below.get("budget_out").is_some();
+    if !by_cuts && !by_combined {
+        return error(format!("{cell}: the narrower search ends neither in an unsat relaxation nor in an unsat combined model after its cut loop ran out"));
     }
-    if below_models.iter().any(|model| model.get("stage").and_then(Value::as_str) == Some("route") && model.get("status").and_then(Value::as_str) == Some("sat")) {
+    if below_models.iter().any(|model| ["route", "combined"].contains(&stage_of(model)) && status_of(model) == "sat") {
         return error(format!("{cell}: an order was routed at {} sites", sites - 1));
     }
     check_model(part("drawing")?, "drawing")?;
@@ -256,20 +463,11 @@ fn text_of(path: &Path) -> Result<String> {
     std::fs::read_to_string(path).map_err(|problem| Error(format!("{}: {problem}", path.display())))
 }
 
-fn order_from(value: &Value, what: &str) -> Result<Vec<usize>> {
+fn strings_of(value: Option<&Value>, what: &str) -> Result<Vec<String>> {
     value
-        .as_array()
-        .and_then(|slots| slots.iter().map(|slot| slot.as_u64().map(|number| number as usize)).collect::<Option<Vec<usize>>>())
-        .ok_or_else(|| Error(format!("{what} has an unreadable order")))
-}
-
-fn orders_of(value: Option<&Value>, what: &str) -> Result<Vec<Vec<usize>>> {
-    let list = value.and_then(Value::as_array).ok_or_else(|| Error(format!("{what} has no order list")))?;
-    list.iter().map(|order| order_from(order, what)).collect()
-}
-
-fn order_of(model: &Value, what: &str) -> Result<Vec<usize>> {
-    order_from(model.get("order").unwrap_or(&Value::Null), what)
+        .and_then(Value::as_array)
+        .and_then(|list| list.iter().map(|item| item.as_str().map(str::to_string)).collect::<Option<Vec<String>>>())
+        .ok_or_else(|| Error(format!("{what} has an unreadable list of literals")))
 }
 
 /// The lines in which two models differ, each side in its own list.
@@ -295,7 +493,16 @@ pub fn differing_lines(first: &str, second: &str) -> (Vec<String>, Vec<String>) 
 pub struct Replay {
     pub sites: i64,
     pub resolved: usize,
+    pub cuts: usize,
     pub enumerated: Option<(usize, usize, usize)>, // orders, routable at W - 1, routable at W
+}
+
+/// Model text as the search writes it for the engine of the file.
+fn written(model: &Model, file: &Path) -> Result<String> {
+    match Engine::of(file)? {
+        Engine::Z3 => Ok(model.text()),
+        Engine::CpSat => crate::cpsat::text(model),
+    }
 }
 
 /// Checks a record against its files, the schematic it names and fresh solves.
@@ -308,16 +515,18 @@ pub fn replay(record_path: &Path, source: &Path, problem_of: &dyn Fn(&Path) -> R
     let cell = field("cell")?;
     let folder = record_path.parent().unwrap_or(Path::new(".")).join(field("folder")?);
     let file_of = |model: &Value| folder.join(model["file"].as_str().unwrap_or(""));
-    let as_written = |file: &Path, written: String| -> Result<()> {
-        if written != text_of(file)? {
+    let as_written = |file: &Path, model: &Model| -> Result<()> {
+        if written(model, file)? != text_of(file)? {
             return error(format!("{name}: {} is not the model that the schematic gives", file.display()));
         }
         Ok(())
     };
-    let solved_again = |file: &Path, expected: Status| -> Result<()> {
-        let again = solver.solve_file(file, CELL_BUDGET)?.decided(CELL_BUDGET)?;
+    let limit = Budget::default().limits.iter().map(|(_, _, limit)| *limit).max().unwrap_or(0);
+    let solved_again = |file: &Path, assumptions: &[String], expected: Status| -> Result<()> {
+        let again = solver.solve_file(file, limit, assumptions)?.decided(limit)?;
         if again.status != expected {
-            return error(format!("{name}: {} is {} when solved again", file.display(), again.status.name()));
+            let under = if assumptions.is_empty() { String::new() } else { format!(" under {}", assumptions.join(" ")) };
+            return error(format!("{name}: {}{under} is {} when solved again", file.display(), again.status.name()));
         }
         Ok(())
     };
@@ -359,18 +568,12 @@ pub fn replay(record_path: &Path, source: &Path, problem_of: &dyn Fn(&Path) -> R
         ));
     }
 
-    // THE ROUTED ORDER AT W, WRITTEN AND SOLVED AGAIN
-    let routed_at = record["at_width"]["models"].as_array().cloned().unwrap_or_default();
-    let last = routed_at.last().expect("checked by the form");
-    as_written(&file_of(last), routing_model(&problem, sites, &order_of(last, &name)?, false)?.model.text())?;
-    solved_again(&file_of(last), Status::Sat)?;
-
     // THE TWO BASE RELAXATIONS DIFFER IN THE WIDTH ALONE
     let first_place = |key: &str| -> Result<PathBuf> {
         let models = record[key]["models"].as_array().cloned().unwrap_or_default();
-        let model = models.iter().find(|model| model["stage"] == "place").ok_or_else(|| Error(format!("{name}: '{key}' has no relaxation")))?;
-        if !orders_of(model.get("blocked"), &name)?.is_empty() {
-            return error(format!("{name}: the first relaxation of '{key}' blocks orders"));
+        let model = models.iter().find(|model| stage_of(model) == "place").ok_or_else(|| Error(format!("{name}: '{key}' has no relaxation")))?;
+        if model.get("cuts").and_then(Value::as_u64) != Some(0) {
+            return error(format!("{name}: the first relaxation of '{key}' holds cuts"));
         }
         Ok(file_of(model))
     };
@@ -387,24 +590,56 @@ pub fn replay(record_path: &Path, source: &Path, problem_of: &dyn Fn(&Path) -> R
         ));
     }
 
-    // EVERY NARROWER MODEL WRITTEN AGAIN, EVERY UNSAT SOLVED AGAIN
-    let narrower = record["one_narrower"]["models"].as_array().cloned().unwrap_or_default();
-    let routed: Vec<Vec<usize>> = narrower.iter().filter(|model| model["stage"] == "route").map(|model| order_of(model, &name)).collect::<Result<_>>()?;
-    let closing = narrower.last().expect("checked by the form");
-    let blocked = orders_of(closing.get("blocked"), &name)?;
-    if blocked != routed {
-        return error(format!("{name}: the last relaxation at {} sites blocks other orders than the ones routed there", sites - 1));
-    }
+    // BOTH WIDTHS: EVERY MODEL WRITTEN AGAIN, EVERY CUT SOLVED AGAIN UNDER ITS CORE ALONE
     let mut resolved = 0;
-    for model in &narrower {
-        let written = match model["stage"].as_str() {
-            Some("place") => placement_model(&problem, sites - 1, &orders_of(model.get("blocked"), &name)?).model.text(),
-            Some("route") => routing_model(&problem, sites - 1, &order_of(model, &name)?, false)?.model.text(),
-            other => return error(format!("{name}: unknown stage {other:?}")),
-        };
-        as_written(&file_of(model), written)?;
-        if model["status"] == "unsat" {
-            solved_again(&file_of(model), Status::Unsat)?;
+    let mut cut_count = 0;
+    for (key, at) in [("at_width", sites), ("one_narrower", sites - 1)] {
+        let models = record[key]["models"].as_array().cloned().unwrap_or_default();
+        let routing = routing_model(&problem, at, true);
+        let mut cuts: Vec<Vec<String>> = Vec::new();
+        for model in &models {
+            let file = file_of(model);
+            match stage_of(model) {
+                "place" => {
+                    if model.get("cuts").and_then(Value::as_u64) != Some(cuts.len() as u64) {
+                        return error(format!("{name}: {} does not hold the {} cuts recorded before it", file.display(), cuts.len()));
+                    }
+                    as_written(&file, &placement_model(&problem, at, &cuts, true).model)?;
+                }
+                "route" => {
+                    as_written(&file, &routing.model)?;
+                    let assumptions = strings_of(model.get("assumptions"), &name)?;
+                    if status_of(model) == "unsat" {
+                        let core = strings_of(model.get("core"), &name)?;
+                        if let Some(stray) = core.iter().find(|literal| !assumptions.contains(literal)) {
+                            return error(format!("{name}: the core of a cut holds {stray}, which the order did not assume"));
+                        }
+                        solved_again(&file, &core, Status::Unsat)?;
+                        resolved += 1;
+                        cuts.push(core);
+                    } else {
+                        solved_again(&file, &assumptions, Status::Sat)?;
+                    }
+                }
+                "combined" => {
+                    as_written(&file, &routing.model)?;
+                    solved_again(&file, &[], if status_of(model) == "sat" { Status::Sat } else { Status::Unsat })?;
+                    resolved += 1;
+                }
+                other => return error(format!("{name}: stage '{other}' at {at} sites")),
+            }
+        }
+        cut_count += cuts.len();
+
+        // THE FINAL RELAXATION AT W - 1 IS THE BASE AND EXACTLY THE CUTS, AND IS UNSAT
+        let closing = models.last().expect("checked by the form");
+        if at == sites - 1 && stage_of(closing) == "place" {
+            let (extra, missing) = differing_lines(&text_of(&file_of(closing))?, &narrow);
+            let expected: Vec<String> = cuts.iter().map(|core| format!("(assert {})", crate::place::cut(core))).collect();
+            if !missing.is_empty() || extra != expected {
+                return error(format!("{name}: the last relaxation at {at} sites is not the base with exactly the {} recorded cuts", cuts.len()));
+            }
+            solved_again(&file_of(closing), &[], Status::Unsat)?;
             resolved += 1;
         }
     }
@@ -426,7 +661,7 @@ pub fn replay(record_path: &Path, source: &Path, problem_of: &dyn Fn(&Path) -> R
     } else {
         None
     };
-    Ok(Replay { sites, resolved, enumerated })
+    Ok(Replay { sites, resolved, cuts: cut_count, enumerated })
 }
 
 /// Width and height of the cell boundary (layer 189/4) in a GDS file, in nanometres.
@@ -497,9 +732,14 @@ fn place_next(problem: &Problem, rows: &[Vec<usize>; 2], row: usize, at: usize, 
     }
 }
 
-/// Routes every order at a width, one worker a core, and counts the routable ones.
+/// Routes every order at a width under its literals in the routing model without the symmetry
+/// reduction, one worker a core, and counts the routable ones.
 pub fn count_routable(problem: &Problem, sites: i64, orders: &[Vec<usize>], solver: &Solver, scratch: &Path) -> Result<usize> {
     std::fs::create_dir_all(scratch).map_err(|problem| Error(format!("{}: {problem}", scratch.display())))?;
+    let routing = routing_model(problem, sites, false);
+    let path = scratch.join(format!("route_w{sites}.{}", extension(ROUTING_ENGINE)));
+    std::fs::write(&path, written(&routing.model, &path)?).map_err(|problem| Error(format!("{}: {problem}", path.display())))?;
+    let limit = Budget::default().limit(Phase::Cuts, ROUTING_ENGINE);
     let workers = std::thread::available_parallelism().map(|count| count.get()).unwrap_or(1).min(orders.len()).max(1);
     let next = std::sync::Mutex::new(0usize);
     let outcome = std::sync::Mutex::new(Ok(0usize));
@@ -514,11 +754,9 @@ pub fn count_routable(problem: &Problem, sites: i64, orders: &[Vec<usize>], solv
                 if number >= orders.len() || outcome.lock().expect("outcome").is_err() {
                     break;
                 }
-                let path = scratch.join(format!("route_w{sites}_{number}.smt2"));
-                let result = routing_model(problem, sites, &orders[number], false)
-                    .and_then(|routing| solver.solve(&routing.model, &path, CELL_BUDGET))
-                    .and_then(|answer| answer.decided(CELL_BUDGET));
-                let _ = std::fs::remove_file(&path);
+                let result = crate::place::check_order(problem, &orders[number])
+                    .and_then(|_| solver.solve_file(&path, limit, &routing.layout.literals(&orders[number])))
+                    .and_then(|answer| answer.decided(limit));
                 let mut outcome = outcome.lock().expect("outcome");
                 match (result, outcome.as_mut()) {
                     (Ok(solution), Ok(count)) => *count += usize::from(solution.status == Status::Sat),
@@ -528,5 +766,6 @@ pub fn count_routable(problem: &Problem, sites: i64, orders: &[Vec<usize>], solv
             });
         }
     });
+    let _ = std::fs::remove_file(&path);
     outcome.into_inner().expect("outcome")
 }

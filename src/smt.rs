@@ -115,6 +115,11 @@ impl Model {
         name.to_string()
     }
 
+    /// Names of the declared booleans.
+    pub fn booleans(&self) -> Vec<String> {
+        self.declarations.iter().filter_map(|line| line.strip_prefix("(declare-const ")?.strip_suffix(" Bool)").map(str::to_string)).collect()
+    }
+
     pub fn assert(&mut self, term: String) {
         self.assertions.push(format!("(assert {term})"));
     }
@@ -288,6 +293,36 @@ impl Status {
     }
 }
 
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Engine {
+    Z3,
+    CpSat,
+}
+
+impl Engine {
+    pub fn of(path: &Path) -> Result<Engine> {
+        match path.extension().and_then(|extension| extension.to_str()) {
+            Some("smt2") => Ok(Engine::Z3),
+            Some("pbtxt") => Ok(Engine::CpSat),
+            _ => error(format!("{}: no solver for this kind of file", path.display())),
+        }
+    }
+
+    pub fn name(self) -> &'static str {
+        match self {
+            Engine::Z3 => "z3",
+            Engine::CpSat => "cp-sat",
+        }
+    }
+
+    pub fn unit(self) -> &'static str {
+        match self {
+            Engine::Z3 => "resource units",
+            Engine::CpSat => "micro deterministic seconds",
+        }
+    }
+}
+
 #[derive(Debug, Clone)]
 pub struct Solution {
     pub path: PathBuf,
@@ -295,6 +330,8 @@ pub struct Solution {
     pub status: Status,
     pub resources: u64,
     pub values: BTreeMap<String, i64>,
+    pub core: Vec<String>,
+    pub engine: Engine,
 }
 
 impl Solution {
@@ -319,7 +356,7 @@ impl Solution {
 #[derive(Debug, Clone)]
 pub enum Answer {
     Decided(Solution),
-    RunOut { path: PathBuf, resources: u64 },
+    RunOut { path: PathBuf, resources: u64, engine: Engine },
 }
 
 impl Answer {
@@ -327,7 +364,7 @@ impl Answer {
     pub fn decided(self, limit: u64) -> Result<Solution> {
         match self {
             Answer::Decided(solution) => Ok(solution),
-            Answer::RunOut { path, resources } => {
+            Answer::RunOut { path, resources, .. } => {
                 error(format!("{}: undecided within a resource limit of {limit} ({resources} spent)", path.display()))
             }
         }
@@ -352,20 +389,22 @@ impl Solver {
     }
 
     /// Writes the model to path and solves it within a z3 resource limit.
-    pub fn solve(&self, model: &Model, path: &Path, limit: u64) -> Result<Answer> {
+    pub fn solve(&self, model: &Model, path: &Path, limit: u64, assumptions: &[String]) -> Result<Answer> {
         std::fs::write(path, model.text()).map_err(|problem| Error(format!("{}: can't write the model: {problem}", path.display())))?;
-        self.solve_file(path, limit)
+        self.solve_file(path, limit, assumptions)
     }
 
     /// Only sat, unsat and a spent limit come back; anything else fails and names the model.
-    pub fn solve_file(&self, path: &Path, limit: u64) -> Result<Answer> {
+    pub fn solve_file(&self, path: &Path, limit: u64, assumptions: &[String]) -> Result<Answer> {
         let name = path.display().to_string();
+        let engine = Engine::of(path)?;
         let text = std::fs::read(path).map_err(|problem| Error(format!("{name}: can't read the model: {problem}")))?;
         let sha256 = format!("{:x}", Sha256::digest(&text));
         let output = Command::new(&self.python)
             .arg(&self.driver)
             .arg(path)
-            .args(["--rlimit", &limit.to_string(), "--seed", &self.seed.to_string()])
+            .args(["--limit", &limit.to_string(), "--seed", &self.seed.to_string()])
+            .args(if assumptions.is_empty() { Vec::new() } else { std::iter::once("--assume").chain(assumptions.iter().map(String::as_str)).collect() })
             .output()
             .map_err(|problem| Error(format!("{name}: can't start the solver driver {}: {problem}", self.driver.display())))?;
         let stdout = String::from_utf8_lossy(&output.stdout);
@@ -375,13 +414,13 @@ impl Solver {
             return error(format!("{name}: the solver printed no result ({})", stderr.trim()));
         };
         let reply: serde_json::Value = serde_json::from_str(line).map_err(|problem| Error(format!("{name}: unreadable solver reply: {problem}")))?;
-        let resources = reply.get("rlimit").and_then(|value| value.as_u64());
+        let resources = reply.get("count").and_then(|value| value.as_u64());
         let status = match reply.get("status").and_then(|value| value.as_str()) {
             Some("sat") => Status::Sat,
             Some("unsat") => Status::Unsat,
             Some("unknown") => {
                 let resources = resources.ok_or_else(|| Error(format!("{name}: the solver reply has no resource count")))?;
-                return Ok(Answer::RunOut { path: path.to_path_buf(), resources });
+                return Ok(Answer::RunOut { path: path.to_path_buf(), resources, engine });
             }
             other => {
                 let reason = reply.get("reason").and_then(|value| value.as_str()).unwrap_or("");
@@ -409,6 +448,10 @@ impl Solver {
         if status == Status::Sat && values.is_empty() && text.windows(13).any(|window| window == b"declare-const") {
             return error(format!("{name}: sat with no model"));
         }
-        Ok(Answer::Decided(Solution { path: path.to_path_buf(), sha256, status, resources, values }))
+        let core: Vec<String> = reply.get("core").and_then(|value| value.as_array()).map(|list| list.iter().filter_map(|item| item.as_str().map(str::to_string)).collect()).unwrap_or_default();
+        if let Some(stray) = core.iter().find(|literal| !assumptions.contains(literal)) {
+            return error(format!("{name}: the core holds {stray}, which was not assumed"));
+        }
+        Ok(Answer::Decided(Solution { path: path.to_path_buf(), sha256, status, resources, values, core, engine }))
     }
 }

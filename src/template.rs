@@ -39,6 +39,13 @@ pub struct Template {
     pub via1: i64,
     pub via1_enclosure: i64,
     pub via1_endcap: i64,
+    pub via1_space: i64,
+    pub metal2_width: i64,
+    pub metal2_space: i64,
+    pub metal2_enclosure: i64,
+    pub metal2_area: i64,
+    pub metal2_length: i64,
+    pub metal2_endcap: i64,
 
     // derived
     pub rail_width: i64,
@@ -112,6 +119,11 @@ impl Template {
         let via1 = rules.nm("V1_a")?;
         let via1_enclosure = rules.nm("V1_c")?;
         let via1_endcap = rules.nm("V1_c1")?;
+        let via1_space = rules.nm("V1_b")?;
+        let metal2_width = rules.nm("Mn_a")?;
+        let metal2_space = rules.nm("Mn_b")?;
+        let metal2_enclosure = rules.nm("Mn_c")?;
+        let metal2_area = rules.nm2("Mn_d")?;
 
         // RAIL WIDTH: V1.a, V1.c, M1.b
         // A Via1 landing on track 1 keeps M1.b to the rail.
@@ -169,6 +181,18 @@ impl Template {
         // PIN ACCESS: V1.a, V1.c, V1.c1
         let trunk_width = up(via1 + 2 * via1_enclosure);
         let pin_reach = up(half(via1) + via1_endcap);
+
+        // METAL2 CROSSINGS: Mn.a, Mn.c, Mn.d, Mn.b, V1.b
+        // A crossing is one Mn.a wide segment on a site centre. Two crossings of different nets on
+        // one site keep Mn.b, which must keep their vias V1.b apart.
+        if metal2_width < via1 + 2 * metal2_enclosure {
+            return error(format!("{}: Mn.a does not enclose V1.a by Mn.c", rules.path.display()));
+        }
+        if metal2_space + 2 * metal2_enclosure < via1_space {
+            return error(format!("{}: Mn.b and Mn.c do not keep Via1 on one site V1.b apart", rules.path.display()));
+        }
+        let metal2_length = up((metal2_area + metal2_width - 1) / metal2_width);
+        let metal2_endcap = rules.deck_nm("M2.c1")?;
 
         // TAP TIES: Act.d, Cnt.a, Cnt.c
         let tie_width = contact + 2 * contact_in_active;
@@ -238,6 +262,13 @@ impl Template {
             landing,
             trunk_width,
             pin_reach,
+            via1_space,
+            metal2_width,
+            metal2_space,
+            metal2_enclosure,
+            metal2_area,
+            metal2_length,
+            metal2_endcap,
             tie_width,
             tie_length,
             ntie_side,
@@ -282,6 +313,9 @@ impl Template {
             ("Gate contact pitch", "Cnt.a + 2 Cnt.d + Gat.b", um(self.gate_pitch)),
             ("Trunk width", "V1.a + 2 V1.c", um(self.trunk_width)),
             ("Pin reach past a crossing", "V1.a/2 + V1.c1", um(self.pin_reach)),
+            ("Metal2 crossing width", "Mn.a", um(self.metal2_width)),
+            ("Metal2 crossing length at least", "Mn.d / Mn.a", um(self.metal2_length)),
+            ("Metal2 endcap over Via1", "M2.c1, from the full deck", um(self.metal2_endcap)),
             ("Tie active", "Cnt.a + 2 Cnt.c by Act.d over that", format!("{} by {}", um(self.tie_width), um(self.tie_length))),
             ("N tie from the tap sides", "pSD side overhang + pSD.d1", um(self.ntie_side)),
             ("N tie top", "NWell top - NW.e", um(self.ntie_top)),

@@ -1,39 +1,98 @@
 mod common;
 
 use common::{built, flatch, scratch};
-use flatch::proof::SOLVE_MINIMUM;
 use serde_json::Value;
+use std::path::Path;
 
-fn spent(folder: &std::path::Path) -> (u64, u64) {
-    let record: Value = serde_json::from_str(&std::fs::read_to_string(folder.join("proof/fl_inv_1.json")).unwrap()).unwrap();
-    (record["resources"].as_u64().unwrap(), record["drawing"]["resources"].as_u64().unwrap())
+fn record(folder: &Path) -> Value {
+    serde_json::from_str(&std::fs::read_to_string(folder.join("proof/fl_inv_1.json")).unwrap()).unwrap()
 }
 
-fn with_budget(name: &str, budget: u64) -> common::Run {
+fn spent(folder: &Path, part: &str) -> u64 {
+    record(folder)["spent"][part].as_u64().unwrap_or(0)
+}
+
+fn with_budgets(name: &str, budgets: &[String]) -> (common::Run, std::path::PathBuf) {
     let folder = scratch(name);
-    flatch(&["cells", "fl_inv_1", "--build", folder.to_str().unwrap(), "--budget", &budget.to_string()])
+    let mut arguments = vec!["cells".to_string(), "fl_inv_1".into(), "--build".into(), folder.to_str().unwrap().into()];
+    for budget in budgets {
+        arguments.extend(["--budget".to_string(), budget.clone()]);
+    }
+    let arguments: Vec<&str> = arguments.iter().map(String::as_str).collect();
+    (flatch(&arguments), folder)
 }
 
+fn replays(folder: &Path) {
+    let run = flatch(&["check-proof", folder.join("proof/fl_inv_1.json").to_str().unwrap(), "--source", "cells"]);
+    assert!(run.ok, "{}{}", run.stdout, run.stderr);
+}
+
+fn budget_outs(folder: &Path) -> Vec<String> {
+    let record = record(folder);
+    ["at_width", "one_narrower"].iter().filter(|key| record[**key].get("budget_out").is_some()).map(|key| key.to_string()).collect()
+}
+
+// CUT LOOP
+
 #[test]
-fn budget_just_below_and_just_above_what_the_inverter_needs() {
-    let (needed, _) = spent(&built("budget_needed", &["fl_inv_1"]));
+fn cut_loop_run_out_hands_the_width_to_the_combined_model() {
+    let needed = spent(&built("budget_loop_needed", &["fl_inv_1"]), "cuts:z3");
 
-    let below = with_budget("budget_below", needed - 1);
-    assert!(!below.ok);
-    let message = format!("fl_inv_1: the resource budget of {} ran out at 3 sites after {} were spent", needed - 1, needed - 1);
-    assert!(below.stderr.contains(&message), "{}", below.stderr);
+    // just below: the last relaxation, at 2 sites, runs out and the combined model decides it
+    let (below, folder) = with_budgets("budget_loop_below", &[format!("cuts:z3={}", needed - 1)]);
+    assert!(below.ok, "{}", below.stderr);
+    assert_eq!(budget_outs(&folder), ["one_narrower"]);
+    let closing = record(&folder)["one_narrower"]["models"].as_array().unwrap().last().cloned().unwrap();
+    assert_eq!((closing["stage"].as_str(), closing["status"].as_str()), (Some("combined"), Some("unsat")));
+    replays(&folder);
 
-    let above = with_budget("budget_above", needed + 1);
+    // just above: no run-out and no combined model
+    let (above, folder) = with_budgets("budget_loop_above", &[format!("cuts:z3={}", needed + 1)]);
     assert!(above.ok, "{}", above.stderr);
+    assert!(budget_outs(&folder).is_empty());
+    assert_eq!(spent(&folder, "combined:z3"), 0);
 }
 
 #[test]
-fn budget_left_under_the_minimum_starts_no_solve() {
-    let (needed, drawing) = spent(&built("budget_minimum_needed", &["fl_inv_1"]));
-    assert!(drawing > SOLVE_MINIMUM);
-    let before_drawing = needed - drawing;
-    let short = with_budget("budget_minimum", before_drawing + SOLVE_MINIMUM - 1);
+fn cut_loop_left_under_the_minimum_starts_no_solve() {
+    let (run, folder) = with_budgets("budget_loop_minimum", &[format!("cuts:z3={}", flatch::proof::SOLVE_MINIMUM - 1)]);
+    assert!(run.ok, "{}", run.stderr);
+    assert_eq!(spent(&folder, "cuts:z3"), 0);
+    assert_eq!(budget_outs(&folder), ["at_width", "one_narrower"]);
+    replays(&folder);
+}
+
+// COMBINED MODEL AND DRAWING SOLVE
+
+#[test]
+fn combined_model_run_out_fails_the_cell() {
+    let no_loop = format!("cuts:z3={}", 1);
+    let (run, folder) = with_budgets("budget_combined_needed", &[no_loop.clone()]);
+    assert!(run.ok, "{}", run.stderr);
+    let needed = spent(&folder, "combined:z3");
+
+    let (short, _) = with_budgets("budget_combined_short", &[no_loop, format!("combined:z3={}", needed - 1)]);
     assert!(!short.ok);
-    let message = format!("ran out at 3 sites after {before_drawing} were spent");
+    let message = format!("fl_inv_1: the combined model budget of {} resource units for z3 ran out at 2 sites after {} were spent", needed - 1, needed - 1);
     assert!(short.stderr.contains(&message), "{}", short.stderr);
+}
+
+#[test]
+fn drawing_solve_run_out_fails_the_cell() {
+    let needed = spent(&built("budget_drawing_needed", &["fl_inv_1"]), "drawing:z3");
+    let (short, _) = with_budgets("budget_drawing_short", &[format!("drawing:z3={}", needed - 1)]);
+    assert!(!short.ok);
+    let message = format!("fl_inv_1: the drawing solve budget of {} resource units for z3 ran out at 3 sites after {} were spent", needed - 1, needed - 1);
+    assert!(short.stderr.contains(&message), "{}", short.stderr);
+
+    let (enough, _) = with_budgets("budget_drawing_enough", &[format!("drawing:z3={needed}")]);
+    assert!(enough.ok, "{}", enough.stderr);
+}
+
+#[test]
+fn garbled_budget_is_refused() {
+    for text in ["cuts=5", "cuts:z3=", "loop:z3=5", "cuts:yices=5", "cuts:z3=-1"] {
+        let (run, _) = with_budgets("budget_garbled", &[text.to_string()]);
+        assert!(!run.ok && run.stderr.contains("expected PHASE:SOLVER=COUNT"), "{text}: {}", run.stderr);
+    }
 }

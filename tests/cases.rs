@@ -156,6 +156,7 @@ fn rectangle(name: &str, kind: Kind) -> Shape {
         nets: vec![0],
         net: "0".into(),
         contacts: None,
+        track: None,
     }
 }
 
@@ -173,7 +174,7 @@ fn bound_of(placed: &[(&Shape, [i64; 4])]) -> i64 {
 
 #[test]
 fn metal1_area_bound_matches_a_hand_calculation() {
-    let trunk = rectangle("trunk", Kind::Trunk { net: 0 });
+    let trunk = rectangle("trunk", Kind::Trunk { net: 0, index: 0 });
     let left = rectangle("left", Kind::Node { device: 0, right: false });
     let right = rectangle("right", Kind::Node { device: 1, right: true });
 

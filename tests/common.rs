@@ -25,7 +25,8 @@ pub fn kit_rules_with(key: &str, value: Option<f64>) -> Rules {
             table.remove(key);
         }
     }
-    Rules::parse(&kit_rule_file(), &root.to_string()).expect("edited rules")
+    let deck = kit_rule_file().with_file_name("sg13g2_maximal.drc");
+    Rules::parse(&kit_rule_file(), &root.to_string()).expect("edited rules").with_deck(&deck, &std::fs::read_to_string(&deck).expect("the kit's full deck"))
 }
 
 pub struct Run {
