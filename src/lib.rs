@@ -1,3 +1,4 @@
+pub mod cpsat;
 pub mod draw;
 pub mod gds;
 pub mod lef;

@@ -140,13 +140,13 @@ impl Model {
 // EVALUATION
 // The drawing reads every edge back through the model's own terms.
 
-enum Token<'a> {
+pub(crate) enum Token<'a> {
     Open,
     Close,
     Atom(&'a str),
 }
 
-fn tokens(term: &str) -> Vec<Token<'_>> {
+pub(crate) fn tokens(term: &str) -> Vec<Token<'_>> {
     let mut found = Vec::new();
     let mut start = None;
     for (at, character) in term.char_indices() {
