@@ -1,85 +1,266 @@
 #!/usr/bin/env python3
-"""Solve one SMT-LIB2 model with z3 under a resource limit and print one JSON line."""
+"""Solve one model with z3 (.smt2) or CP-SAT (.pbtxt) under a limit and print one JSON line."""
 import argparse
 import json
+import os
 import re
 import sys
 
 import z3
 
+ENGINES = {".smt2": "z3", ".pbtxt": "cp-sat"}
 DECLARATION = re.compile(r"^\(declare-const\s+(\S+)\s+(Int|Bool)\)\s*$", re.M)
+LITERAL = re.compile(r"^\(\s*not\s+([^\s()]+)\s*\)$|^([^\s()]+)$")
 RUN_OUT = ("max. resource limit exceeded", "canceled")
+
+
+class Failure(Exception):
+    pass
+
+
+class RunOut(Exception):
+    pass
 
 
 def reply(**fields):
     print(json.dumps(fields, sort_keys=True))
 
 
-def count(solver):
-    statistics = solver.statistics()
-    if "rlimit count" not in statistics.keys():
-        return None
-    return statistics.get_key_value("rlimit count")
+# Z3
+
+class Z3:
+    name = "z3"
+
+    def __init__(self, text, seed):
+        z3.set_param("smt.random_seed", seed)
+        z3.set_param("sat.random_seed", seed)
+        z3.set_param("smt.core.minimize", True)
+        optimising = "(minimize " in text or "(maximize " in text
+        self.solver = z3.Optimize() if optimising else z3.Solver()
+        self.declared = DECLARATION.findall(text)
+        try:
+            self.solver.from_string(text)
+        except z3.Z3Exception as problem:
+            raise Failure(str(problem))
+
+    def booleans(self):
+        return {name for name, sort in self.declared if sort == "Bool"}
+
+    # Optimize shows no rlimit count before its first check.
+    def count(self, before=False):
+        statistics = self.solver.statistics()
+        if "rlimit count" not in statistics.keys():
+            if before:
+                return 0
+            raise Failure("z3 reported no rlimit count")
+        return statistics.get_key_value("rlimit count")
+
+    def check(self, literals, allowance):
+        terms = [z3.Not(z3.Bool(name)) if negated else z3.Bool(name) for name, negated in literals]
+        self.solver.set("rlimit", allowance)
+        try:
+            before = self.count(before=True)
+            result = self.solver.check(*terms)
+            used = self.count() - before
+        except z3.Z3Exception as problem:
+            raise Failure(str(problem))
+        if result == z3.unknown:
+            reason = self.solver.reason_unknown()
+            if reason not in RUN_OUT:
+                raise Failure(f"undecided: {reason}", used)
+            return "unknown", used, None
+        if result == z3.unsat:
+            core = self.solver.unsat_core()
+            return "unsat", used, [literal for literal, term in zip(literals, terms) if any(term.eq(found) for found in core)]
+        return "sat", used, None
+
+    # every declared constant, unconstrained ones included
+    def values(self):
+        model = self.solver.model()
+        values = {}
+        for name, sort in self.declared:
+            constant = z3.Int(name) if sort == "Int" else z3.Bool(name)
+            value = model.eval(constant, model_completion=True)
+            values[name] = z3.is_true(value) if sort == "Bool" else value.as_long()
+        return values
+
+
+# CP-SAT
+# Declared variables carry a name and auxiliary ones none; a named variable of domain [0, 1] is a boolean.
+
+class CpSat:
+    name = "cp-sat"
+
+    def __init__(self, text, seed):
+        # ortools takes most of a second to import, so only CP-SAT runs load it.
+        from google.protobuf import text_format
+        from ortools.sat import cp_model_pb2
+        from ortools.sat.python import cp_model, cp_model_helper
+
+        self.cp_model = cp_model
+        self.seed = seed
+        self.model = cp_model.CpModel()
+
+        # CP-SAT's own parser reads the model, because text_format takes 20 times as long on a
+        # routing model (0.6 s for 490 kB). text_format is run only to locate a fault.
+        if not self.model.proto.parse_text_format(text):
+            try:
+                text_format.Parse(text, cp_model_pb2.CpModelProto())
+            except text_format.ParseError as problem:
+                raise Failure(str(problem))
+            raise Failure("CP-SAT can't read the model")
+        if self.model.proto.has_objective() or self.model.proto.has_floating_point_objective():
+            raise Failure("CP-SAT models carry no objective here")
+        invalid = cp_model_helper.CpSatHelper.validate_model(self.model.proto)
+        if invalid:
+            raise Failure(f"invalid model: {invalid}")
+
+        self.index = {}
+        self.boolean = set()
+        for number, variable in enumerate(self.model.proto.variables):
+            if not variable.name:
+                continue
+            if variable.name in self.index:
+                raise Failure(f"variable {variable.name} is declared twice")
+            self.index[variable.name] = number
+            if list(variable.domain) == [0, 1]:
+                self.boolean.add(variable.name)
+        self.solver = None
+
+    def booleans(self):
+        return self.boolean
+
+    def check(self, literals, allowance):
+        cp_model = self.cp_model
+        numbers = [-self.index[name] - 1 if negated else self.index[name] for name, negated in literals]
+        self.model.clear_assumptions()
+        self.model.add_assumptions([self.literal(number) for number in numbers])
+        solver = cp_model.CpSolver()
+        solver.parameters.num_workers = 1
+        solver.parameters.random_seed = self.seed
+        solver.parameters.max_deterministic_time = allowance / 1e6
+        status = solver.solve(self.model)
+        used = round(solver.deterministic_time * 1e6)
+        if status in (cp_model.OPTIMAL, cp_model.FEASIBLE):
+            self.solver = solver
+            return "sat", used, None
+        if status == cp_model.INFEASIBLE:
+            core = set(solver.sufficient_assumptions_for_infeasibility())
+            return "unsat", used, [literal for literal, number in zip(literals, numbers) if number in core]
+        if status == cp_model.UNKNOWN and solver.deterministic_time >= allowance / 1e6:
+            return "unknown", used, None
+        detail = solver.response_proto.solution_info
+        raise Failure(f"undecided: {solver.status_name(status)} {detail}".strip(), used)
+
+    def literal(self, number):
+        if number < 0:
+            return self.model.get_bool_var_from_proto_index(-number - 1).Not()
+        return self.model.get_bool_var_from_proto_index(number)
+
+    def values(self):
+        values = {}
+        for name, number in self.index.items():
+            value = self.solver.value(self.model.get_int_var_from_proto_index(number))
+            values[name] = bool(value) if name in self.boolean else int(value)
+        return values
+
+
+# CHECKS UNDER A SHARED LIMIT
+
+class Budget:
+    def __init__(self, engine, limit):
+        self.engine = engine
+        self.limit = limit
+        self.spent = 0
+        self.stage = "limit reached"
+
+    def check(self, literals):
+        if self.spent >= self.limit:
+            raise RunOut(self.stage)
+        try:
+            outcome, used, core = self.engine.check(literals, self.limit - self.spent)
+        except Failure as failure:
+            if len(failure.args) > 1:
+                self.spent += failure.args[1]
+            raise
+        self.spent += used
+        if outcome == "unknown":
+            raise RunOut(self.stage)
+        return outcome, core
+
+
+def minimal_core(budget, core):
+    # Deletion: a literal stays once the check without it is sat, and an unsat check
+    # without it gives the engine's smaller core. Neither engine promises a minimal core.
+    needed = []
+    while True:
+        rest = [literal for literal in core if literal not in needed]
+        if not rest:
+            return core
+        trial = [literal for literal in core if literal != rest[0]]
+        outcome, smaller = budget.check(trial)
+        if outcome == "sat":
+            needed.append(rest[0])
+        else:
+            core = [literal for literal in trial if literal in smaller]
+
+
+def parse_literal(text, booleans):
+    match = LITERAL.match(text.strip())
+    name = match and (match.group(1) or match.group(2))
+    if not name or name not in booleans:
+        raise Failure(f"assumption {text} is not a declared boolean or its negation")
+    return name, match.group(1) is not None
 
 
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("model")
-    parser.add_argument("--rlimit", type=int, required=True)
+    parser.add_argument("--limit", type=int, required=True)
     parser.add_argument("--seed", type=int, default=1)
+    parser.add_argument("--assume", action="extend", nargs="+", default=[], metavar="LIT")
     args = parser.parse_args()
 
+    engine_name = ENGINES.get(os.path.splitext(args.model)[1])
+    answer = {"file": args.model, "engine": engine_name}
+    if engine_name is None:
+        reply(status="error", reason="the file name must end in .smt2 (z3) or .pbtxt (CP-SAT)", **answer)
+        return 2
+    if args.limit <= 0:
+        reply(status="error", reason="the limit must be positive", **answer)
+        return 2
     try:
         with open(args.model) as handle:
             text = handle.read()
     except OSError as problem:
-        reply(status="error", file=args.model, reason=str(problem))
+        reply(status="error", reason=str(problem), **answer)
         return 2
 
-    if args.rlimit <= 0:
-        reply(status="error", file=args.model, reason="the resource limit must be positive")
-        return 2
-
-    z3.set_param("smt.random_seed", args.seed)
-    z3.set_param("sat.random_seed", args.seed)
-    optimising = "(minimize " in text or "(maximize " in text
-    solver = z3.Optimize() if optimising else z3.Solver()
-    solver.set("rlimit", args.rlimit)
-
+    budget = None
     try:
-        solver.from_string(text)
-        before = count(solver)
-        result = solver.check()
-        after = count(solver)
-    except z3.Z3Exception as problem:
-        reply(status="error", file=args.model, reason=str(problem))
-        return 2
+        engine = (Z3 if engine_name == "z3" else CpSat)(text, args.seed)
+        given = {}
+        for written in args.assume:
+            given.setdefault(parse_literal(written, engine.booleans()), written)
+        literals = list(given)
 
-    # The limit applies to the check alone, so parsing is left out of the count.
-    if after is None:
-        reply(status="error", file=args.model, reason="z3 reported no rlimit count")
-        return 2
-    used = after - (before or 0)
-    if result == z3.unknown:
-        reason = solver.reason_unknown()
-        if reason not in RUN_OUT:
-            reply(status="error", file=args.model, reason=f"undecided: {reason}", rlimit=used)
-            return 2
-        reply(status="unknown", file=args.model, reason=reason, rlimit=used)
-        return 3
-    if result == z3.unsat:
-        reply(status="unsat", file=args.model, rlimit=used)
+        budget = Budget(engine, args.limit)
+        outcome, core = budget.check(literals)
+        if outcome == "sat":
+            reply(status="sat", count=budget.spent, model=engine.values(), **answer)
+            return 0
+        budget.stage = "limit reached while minimising the core"
+        core = minimal_core(budget, core)
+        reply(status="unsat", count=budget.spent, core=[given[literal] for literal in core], **answer)
         return 0
-
-    # every declared constant, unconstrained ones included
-    model = solver.model()
-    values = {}
-    for name, sort in DECLARATION.findall(text):
-        constant = z3.Int(name) if sort == "Int" else z3.Bool(name)
-        value = model.eval(constant, model_completion=True)
-        values[name] = z3.is_true(value) if sort == "Bool" else value.as_long()
-    reply(status="sat", file=args.model, rlimit=used, model=values)
-    return 0
+    except RunOut as run_out:
+        reply(status="unknown", count=budget.spent, reason=str(run_out), **answer)
+        return 3
+    except Failure as failure:
+        if budget is not None:
+            answer["count"] = budget.spent
+        reply(status="error", reason=failure.args[0], **answer)
+        return 2
 
 
 if __name__ == "__main__":

@@ -3,7 +3,7 @@ use flatch::place::Problem;
 use flatch::proof::{check_record, record_json, replay, width_search, Record, Search, Source, CELL_BUDGET};
 use flatch::route::routing_model;
 use flatch::rules::Rules;
-use flatch::smt::{Answer, Solver, Status};
+use flatch::smt::{Solver, Status};
 use flatch::template::Template;
 use flatch::{draw, error, gds, lef, Error, Result};
 use std::path::{Path, PathBuf};
@@ -28,7 +28,7 @@ const USAGE: &str = "usage:
   flatch template [--lef FILE] [--tcl FILE]
   flatch cells [CELL ...] [--source DIR] [--build DIR] [--budget N] [--report FILE]
   flatch check-proof FILE ... --source DIR
-  flatch solve MODEL --rlimit N";
+  flatch solve MODEL --limit N [--assume LITERAL ...]";
 
 fn main() {
     let arguments: Vec<String> = std::env::args().skip(1).collect();
@@ -318,20 +318,25 @@ fn check_proof_command(arguments: &[String]) -> Result<()> {
 }
 
 fn solve_command(arguments: &[String]) -> Result<()> {
-    let limit: u64 = option(arguments, "--rlimit")?
-        .ok_or_else(|| Error("solve needs --rlimit".into()))?
+    let limit: u64 = option(arguments, "--limit")?
+        .ok_or_else(|| Error("solve needs --limit".into()))?
         .parse()
-        .map_err(|_| Error("--rlimit takes a whole number".into()))?;
-    let files = positional(arguments, &["--rlimit"]);
+        .map_err(|_| Error("--limit takes a whole number".into()))?;
+    let mut assumptions = Vec::new();
+    for (at, argument) in arguments.iter().enumerate() {
+        if argument == "--assume" {
+            assumptions.push(arguments.get(at + 1).cloned().ok_or_else(|| Error("--assume needs a literal".into()))?);
+        }
+    }
+    let files = positional(arguments, &["--limit", "--assume"]);
     let [model] = files.as_slice() else {
         return error("solve takes one model");
     };
-    match Solver::from_environment(Path::new(".")).solve_file(Path::new(model), limit)? {
-        Answer::Decided(solution) => {
-            println!("{}", solution.status.name());
-            eprintln!("{model}: {} resources", solution.resources);
-            Ok(())
-        }
-        Answer::RunOut { resources, .. } => error(format!("{model}: undecided within a resource limit of {limit} ({resources} spent)")),
+    let solution = Solver::from_environment(Path::new(".")).solve_file(Path::new(model), limit, &assumptions)?.decided(limit)?;
+    println!("{}", solution.status.name());
+    for literal in &solution.core {
+        println!("{literal}");
     }
+    eprintln!("{model}: {} {} spent by {}", solution.resources, solution.engine.unit(), solution.engine.name());
+    Ok(())
 }

@@ -77,7 +77,7 @@ impl<'a> Search<'a> {
             return Err(self.budget_out(sites));
         }
         let path = self.folder.join(format!("{stage}_w{sites}_{serial}.smt2"));
-        match self.solver.solve(model, &path, left)? {
+        match self.solver.solve(model, &path, left, &[])? {
             Answer::Decided(solution) => {
                 self.spent += solution.resources;
                 let record = Record { stage, sites, solution: solution.clone(), blocked: blocked.to_vec(), order: order.to_vec() };
@@ -315,7 +315,7 @@ pub fn replay(record_path: &Path, source: &Path, problem_of: &dyn Fn(&Path) -> R
         Ok(())
     };
     let solved_again = |file: &Path, expected: Status| -> Result<()> {
-        let again = solver.solve_file(file, CELL_BUDGET)?.decided(CELL_BUDGET)?;
+        let again = solver.solve_file(file, CELL_BUDGET, &[])?.decided(CELL_BUDGET)?;
         if again.status != expected {
             return error(format!("{name}: {} is {} when solved again", file.display(), again.status.name()));
         }
@@ -516,7 +516,7 @@ pub fn count_routable(problem: &Problem, sites: i64, orders: &[Vec<usize>], solv
                 }
                 let path = scratch.join(format!("route_w{sites}_{number}.smt2"));
                 let result = routing_model(problem, sites, &orders[number], false)
-                    .and_then(|routing| solver.solve(&routing.model, &path, CELL_BUDGET))
+                    .and_then(|routing| solver.solve(&routing.model, &path, CELL_BUDGET, &[]))
                     .and_then(|answer| answer.decided(CELL_BUDGET));
                 let _ = std::fs::remove_file(&path);
                 let mut outcome = outcome.lock().expect("outcome");

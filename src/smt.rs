@@ -274,6 +274,38 @@ fn apply(operator: &str, operands: &[i64]) -> Result<i64> {
 // SOLVING
 
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Engine {
+    Z3,
+    CpSat,
+}
+
+impl Engine {
+    /// The engine a model file is for, by its extension.
+    pub fn of(path: &Path) -> Result<Engine> {
+        match path.extension().and_then(|extension| extension.to_str()) {
+            Some("smt2") => Ok(Engine::Z3),
+            Some("pbtxt") => Ok(Engine::CpSat),
+            _ => error(format!("{}: a model file ends in .smt2 for z3 or .pbtxt for CP-SAT", path.display())),
+        }
+    }
+
+    pub fn name(self) -> &'static str {
+        match self {
+            Engine::Z3 => "z3",
+            Engine::CpSat => "cp-sat",
+        }
+    }
+
+    /// What the driver's count and limit are measured in.
+    pub fn unit(self) -> &'static str {
+        match self {
+            Engine::Z3 => "resource units",
+            Engine::CpSat => "micro deterministic seconds",
+        }
+    }
+}
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
 pub enum Status {
     Sat,
     Unsat,
@@ -292,9 +324,11 @@ impl Status {
 pub struct Solution {
     pub path: PathBuf,
     pub sha256: String,
+    pub engine: Engine,
     pub status: Status,
     pub resources: u64,
     pub values: BTreeMap<String, i64>,
+    pub core: Vec<String>, // unsat: a minimal set of the assumptions, as they were given
 }
 
 impl Solution {
@@ -315,11 +349,11 @@ impl Solution {
     }
 }
 
-/// What a solve under a resource limit gives: a decision, or the limit spent.
+/// What a solve under a limit gives: a decision, or the limit spent.
 #[derive(Debug, Clone)]
 pub enum Answer {
     Decided(Solution),
-    RunOut { path: PathBuf, resources: u64 },
+    RunOut { path: PathBuf, engine: Engine, resources: u64 },
 }
 
 impl Answer {
@@ -327,9 +361,12 @@ impl Answer {
     pub fn decided(self, limit: u64) -> Result<Solution> {
         match self {
             Answer::Decided(solution) => Ok(solution),
-            Answer::RunOut { path, resources } => {
-                error(format!("{}: undecided within a resource limit of {limit} ({resources} spent)", path.display()))
-            }
+            Answer::RunOut { path, engine, resources } => error(format!(
+                "{}: undecided within a {} limit of {limit} {} ({resources} spent)",
+                path.display(),
+                engine.name(),
+                engine.unit()
+            )),
         }
     }
 }
@@ -337,6 +374,64 @@ impl Answer {
 pub fn sha256_of(path: &Path) -> Result<String> {
     let text = std::fs::read(path).map_err(|problem| Error(format!("{}: can't read: {problem}", path.display())))?;
     Ok(format!("{:x}", Sha256::digest(&text)))
+}
+
+/// Names a model file declares: SMT-LIB2 constants, or the named variables of a CP-SAT model.
+fn declared_names(text: &str, engine: Engine) -> Vec<String> {
+    match engine {
+        Engine::Z3 => {
+            let list = tokens(text);
+            list.windows(3)
+                .filter_map(|window| match window {
+                    [Token::Open, Token::Atom("declare-const"), Token::Atom(name)] => Some(name.to_string()),
+                    _ => None,
+                })
+                .collect()
+        }
+        Engine::CpSat => proto_variable_names(text),
+    }
+}
+
+/// The name fields of the top-level variables blocks of a protobuf text.
+fn proto_variable_names(text: &str) -> Vec<String> {
+    let mut names = Vec::new();
+    let mut blocks: Vec<String> = Vec::new();
+    let (mut word, mut field) = (String::new(), String::new());
+    let mut characters = text.chars();
+    while let Some(character) = characters.next() {
+        if character.is_alphanumeric() || character == '_' {
+            word.push(character);
+            continue;
+        }
+        if !word.is_empty() {
+            field = std::mem::take(&mut word);
+        }
+        match character {
+            '{' => blocks.push(std::mem::take(&mut field)),
+            '}' => {
+                blocks.pop();
+            }
+            '#' => {
+                characters.by_ref().find(|&next| next == '\n');
+            }
+            '"' | '\'' => {
+                let mut string = String::new();
+                while let Some(next) = characters.next() {
+                    match next {
+                        '\\' => string.extend(characters.next()),
+                        _ if next == character => break,
+                        _ => string.push(next),
+                    }
+                }
+                if field == "name" && blocks == ["variables"] {
+                    names.push(string);
+                }
+                field.clear();
+            }
+            _ => {}
+        }
+    }
+    names
 }
 
 pub struct Solver {
@@ -351,21 +446,28 @@ impl Solver {
         Solver { python, driver: root.join("solver/solve.py"), seed: 1 }
     }
 
-    /// Writes the model to path and solves it within a z3 resource limit.
-    pub fn solve(&self, model: &Model, path: &Path, limit: u64) -> Result<Answer> {
-        std::fs::write(path, model.text()).map_err(|problem| Error(format!("{}: can't write the model: {problem}", path.display())))?;
-        self.solve_file(path, limit)
+    /// Writes the model for the engine its path names, then solves it under the assumption literals.
+    pub fn solve(&self, model: &Model, path: &Path, limit: u64, assumptions: &[String]) -> Result<Answer> {
+        let text = match Engine::of(path)? {
+            Engine::Z3 => model.text(),
+            Engine::CpSat => crate::cpsat::text(model).map_err(|problem| Error(format!("{}: {problem}", path.display())))?,
+        };
+        std::fs::write(path, text).map_err(|problem| Error(format!("{}: can't write the model: {problem}", path.display())))?;
+        self.solve_file(path, limit, assumptions)
     }
 
     /// Only sat, unsat and a spent limit come back; anything else fails and names the model.
-    pub fn solve_file(&self, path: &Path, limit: u64) -> Result<Answer> {
+    pub fn solve_file(&self, path: &Path, limit: u64, assumptions: &[String]) -> Result<Answer> {
         let name = path.display().to_string();
+        let engine = Engine::of(path)?;
         let text = std::fs::read(path).map_err(|problem| Error(format!("{name}: can't read the model: {problem}")))?;
         let sha256 = format!("{:x}", Sha256::digest(&text));
-        let output = Command::new(&self.python)
-            .arg(&self.driver)
-            .arg(path)
-            .args(["--rlimit", &limit.to_string(), "--seed", &self.seed.to_string()])
+        let mut command = Command::new(&self.python);
+        command.arg(&self.driver).arg(path).args(["--limit", &limit.to_string(), "--seed", &self.seed.to_string()]);
+        for literal in assumptions {
+            command.args(["--assume", literal]);
+        }
+        let output = command
             .output()
             .map_err(|problem| Error(format!("{name}: can't start the solver driver {}: {problem}", self.driver.display())))?;
         let stdout = String::from_utf8_lossy(&output.stdout);
@@ -375,26 +477,33 @@ impl Solver {
             return error(format!("{name}: the solver printed no result ({})", stderr.trim()));
         };
         let reply: serde_json::Value = serde_json::from_str(line).map_err(|problem| Error(format!("{name}: unreadable solver reply: {problem}")))?;
-        let resources = reply.get("rlimit").and_then(|value| value.as_u64());
+        let resources = reply.get("count").and_then(|value| value.as_u64());
+        let answered = reply.get("engine").and_then(|value| value.as_str());
         let status = match reply.get("status").and_then(|value| value.as_str()) {
-            Some("sat") => Status::Sat,
-            Some("unsat") => Status::Unsat,
-            Some("unknown") => {
-                let resources = resources.ok_or_else(|| Error(format!("{name}: the solver reply has no resource count")))?;
-                return Ok(Answer::RunOut { path: path.to_path_buf(), resources });
-            }
+            Some("sat") => Some(Status::Sat),
+            Some("unsat") => Some(Status::Unsat),
+            Some("unknown") => None,
             other => {
                 let reason = reply.get("reason").and_then(|value| value.as_str()).unwrap_or("");
                 return error(format!("{name}: the solver answered {} {reason}", other.unwrap_or("nothing")));
             }
         };
+        if answered != Some(engine.name()) {
+            return error(format!("{name}: the reply is from {}, not {}", answered.unwrap_or("no engine"), engine.name()));
+        }
+        let resources = resources.ok_or_else(|| Error(format!("{name}: the solver reply has no count")))?;
+        let Some(status) = status else {
+            return Ok(Answer::RunOut { path: path.to_path_buf(), engine, resources });
+        };
         if !output.status.success() {
             return error(format!("{name}: the solver driver failed"));
         }
-        let resources = resources.ok_or_else(|| Error(format!("{name}: the solver reply has no resource count")))?;
-        if resources == 0 {
+        // CP-SAT reports no deterministic time for a model that its presolve decides, so only z3 must count.
+        if resources == 0 && engine == Engine::Z3 {
             return error(format!("{name}: the solver reply counts no resources"));
         }
+
+        // VALUES
         let mut values = BTreeMap::new();
         if let Some(model) = reply.get("model").and_then(|value| value.as_object()) {
             for (key, value) in model {
@@ -406,9 +515,25 @@ impl Solver {
                 values.insert(key.clone(), number);
             }
         }
-        if status == Status::Sat && values.is_empty() && text.windows(13).any(|window| window == b"declare-const") {
-            return error(format!("{name}: sat with no model"));
+        if status == Status::Sat {
+            let declared = declared_names(&String::from_utf8_lossy(&text), engine);
+            if let Some(missing) = declared.iter().find(|declared| !values.contains_key(*declared)) {
+                return error(format!("{name}: sat with no value for {missing}"));
+            }
         }
-        Ok(Answer::Decided(Solution { path: path.to_path_buf(), sha256, status, resources, values }))
+
+        // CORE
+        let mut core = Vec::new();
+        if status == Status::Unsat {
+            let list = reply.get("core").and_then(|value| value.as_array()).ok_or_else(|| Error(format!("{name}: unsat with no core")))?;
+            for literal in list {
+                let literal = literal.as_str().ok_or_else(|| Error(format!("{name}: an unreadable core literal {literal}")))?;
+                if !assumptions.iter().any(|assumed| assumed == literal) {
+                    return error(format!("{name}: the core holds {literal}, which was not assumed"));
+                }
+                core.push(literal.to_string());
+            }
+        }
+        Ok(Answer::Decided(Solution { path: path.to_path_buf(), sha256, engine, status, resources, values, core }))
     }
 }

@@ -7,39 +7,121 @@ import unittest
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 DRIVER = os.path.join(ROOT, "solver", "solve.py")
 CASES = os.path.join(ROOT, "tests", "cases", "solver")
+ENGINES = {"smt2": "z3", "pbtxt": "cp-sat"}
+
+sys.path.insert(0, os.path.dirname(DRIVER))
+import solve as driver  # noqa: E402
 
 
-def solve(name, limit=1_000_000, seed=1):
+def solve(name, limit=1_000_000, seed=1, assume=()):
     path = os.path.join(CASES, name)
-    run = subprocess.run([sys.executable, DRIVER, path, "--rlimit", str(limit), "--seed", str(seed)], capture_output=True, text=True)
+    command = [sys.executable, DRIVER, path, "--limit", str(limit), "--seed", str(seed)]
+    if assume:
+        command += ["--assume", *assume]
+    run = subprocess.run(command, capture_output=True, text=True)
     lines = run.stdout.strip().splitlines()
     return run.returncode, json.loads(lines[-1]) if lines else None, path
 
 
-class DriverTest(unittest.TestCase):
+# BOTH ENGINES
+
+class EngineTest(unittest.TestCase):
+    def each(self, stem):
+        for extension, engine in ENGINES.items():
+            with self.subTest(engine=engine):
+                yield f"{stem}.{extension}", engine
+
     def test_sat_gives_every_declared_value(self):
+        for name, engine in self.each("sat"):
+            code, reply, path = solve(name)
+            self.assertEqual((code, reply["status"], reply["engine"], reply["file"]), (0, "sat", engine, path))
+            model = reply["model"]
+            self.assertEqual(set(model), {"x", "y", "flipped"})
+            self.assertIsInstance(model["flipped"], bool)
+            self.assertGreaterEqual(model["x"], 3)
+            self.assertEqual(model["y"], model["x"] + 2)
+            self.assertTrue(not model["flipped"] or model["x"] > 5)
+            self.assertIsInstance(reply["count"], int)
+
+    def test_unsat_without_assumptions_has_an_empty_core(self):
+        for name, _ in self.each("unsat"):
+            code, reply, _ = solve(name)
+            self.assertEqual((code, reply["status"], reply["core"]), (0, "unsat", []))
+
+    def test_unsat_core_is_minimal(self):
+        # wide and narrow conflict, positive follows from wide and conflicts with nothing
+        for name, _ in self.each("core"):
+            for order in (["positive", "wide", "narrow"], ["narrow", "positive", "wide"]):
+                code, reply, _ = solve(name, assume=order)
+                self.assertEqual((code, reply["status"]), (0, "unsat"), order)
+                self.assertEqual(reply["core"], [literal for literal in order if literal != "positive"])
+            for rest in (["positive", "wide"], ["positive", "narrow"]):
+                self.assertEqual(solve(name, assume=rest)[1]["status"], "sat", rest)
+
+    def test_core_names_literals_as_given(self):
+        for name, _ in self.each("core"):
+            code, reply, _ = solve(name, assume=["wide", "(not   wide)", "narrow"])
+            self.assertEqual((code, reply["core"]), (0, ["wide", "(not   wide)"]))
+            code, reply, _ = solve(name, assume=["wide", "(not narrow)"])
+            self.assertEqual((code, reply["status"]), (0, "sat"))
+            self.assertEqual((reply["model"]["wide"], reply["model"]["narrow"]), (True, False))
+
+    def test_assumption_that_is_no_declared_boolean_fails(self):
+        for name, _ in self.each("core"):
+            for literal in ("x", "ghost", "(not (not wide))"):
+                code, reply, path = solve(name, assume=[literal])
+                self.assertEqual((code, reply["status"], reply["file"]), (2, "error", path), literal)
+                self.assertIn(literal, reply["reason"])
+
+    def test_tiny_limit_runs_out(self):
+        for name, assume in (("sat.smt2", []), ("pigeons.pbtxt", []), ("core.pbtxt", ["positive", "wide", "narrow"])):
+            code, reply, path = solve(name, limit=1, assume=assume)
+            self.assertEqual((code, reply["status"], reply["file"]), (3, "unknown", path), name)
+            self.assertGreaterEqual(reply["count"], 1)
+
+    def test_garbled_model_fails(self):
+        for name in ("garbled.smt2", "undeclared.smt2", "garbled.pbtxt", "objective.pbtxt"):
+            code, reply, path = solve(name)
+            self.assertEqual((code, reply["status"], reply["file"]), (2, "error", path), name)
+
+    def test_missing_model_fails(self):
+        for name, engine in self.each("absent"):
+            code, reply, _ = solve(name)
+            self.assertEqual((code, reply["status"], reply["engine"]), (2, "error", engine))
+
+    def test_unknown_extension_fails(self):
+        code, reply, _ = solve("sat.lp")
+        self.assertEqual((code, reply["status"], reply["engine"]), (2, "error", None))
+        self.assertIn(".pbtxt", reply["reason"])
+
+    def test_same_seed_same_count(self):
+        for name, assume in (("sat.smt2", []), ("core.pbtxt", ["positive", "wide", "narrow"])):
+            first, second = solve(name, assume=assume)[1], solve(name, assume=assume)[1]
+            self.assertEqual(first["count"], second["count"], name)
+
+
+# Z3
+
+class Z3Test(unittest.TestCase):
+    def test_objective_gives_the_optimum(self):
         code, reply, _ = solve("sat.smt2")
-        self.assertEqual(code, 0)
-        self.assertEqual(reply["status"], "sat")
         self.assertEqual(reply["model"], {"x": 3, "y": 5, "flipped": False})
-        self.assertGreater(reply["rlimit"], 0)
-
-    def test_unsat(self):
-        code, reply, _ = solve("unsat.smt2")
-        self.assertEqual((code, reply["status"]), (0, "unsat"))
-
-    def test_limit_of_one_fails_and_names_the_model(self):
-        code, reply, path = solve("sat.smt2", limit=1)
-        self.assertNotEqual(code, 0)
-        self.assertEqual(reply["status"], "unknown")
-        self.assertEqual(reply["file"], path)
+        self.assertGreater(reply["count"], 0)
 
     def test_count_is_the_check_alone(self):
-        needed = solve("sat.smt2")[1]["rlimit"]
+        needed = solve("sat.smt2")[1]["count"]
         code, reply, _ = solve("sat.smt2", limit=needed // 2)
-        self.assertEqual((code, reply["status"], reply["rlimit"]), (3, "unknown", needed // 2))
+        self.assertEqual((code, reply["status"], reply["count"]), (3, "unknown", needed // 2))
         code, reply, _ = solve("sat.smt2", limit=needed)
-        self.assertEqual((code, reply["status"], reply["rlimit"]), (0, "sat", needed))
+        self.assertEqual((code, reply["status"], reply["count"]), (0, "sat", needed))
+
+    def test_core_checks_count_within_the_limit(self):
+        assume = ["positive", "wide", "narrow"]
+        needed = solve("core.smt2", assume=assume)[1]["count"]
+        code, reply, _ = solve("core.smt2", limit=needed - 1, assume=assume)
+        self.assertEqual((code, reply["status"], reply["count"]), (3, "unknown", needed - 1))
+        code, reply, _ = solve("core.smt2", limit=needed, assume=assume)
+        self.assertEqual((code, reply["status"], reply["count"]), (0, "unsat", needed))
 
     def test_undecided_without_run_out_fails(self):
         code, reply, path = solve("undecided.smt2", limit=100_000_000)
@@ -47,20 +129,37 @@ class DriverTest(unittest.TestCase):
         self.assertEqual((reply["status"], reply["file"]), ("error", path))
         self.assertIn("undecided", reply["reason"])
 
-    def test_garbled_model_fails(self):
-        for name in ("garbled.smt2", "undeclared.smt2"):
-            code, reply, path = solve(name)
-            self.assertNotEqual(code, 0, name)
-            self.assertEqual((reply["status"], reply["file"]), ("error", path))
 
-    def test_missing_model_fails(self):
-        code, reply, _ = solve("absent.smt2")
-        self.assertNotEqual(code, 0)
-        self.assertEqual(reply["status"], "error")
+# CORE BY DELETION
+# An engine that names every assumption in its core, so the driver alone must make it minimal.
 
-    def test_same_seed_same_count(self):
-        first, second = solve("sat.smt2")[1], solve("sat.smt2")[1]
-        self.assertEqual(first["rlimit"], second["rlimit"])
+class Wasteful:
+    def __init__(self, conflict, cost):
+        self.conflict = conflict
+        self.cost = cost
+        self.checks = 0
+
+    def check(self, literals, allowance):
+        self.checks += 1
+        if self.cost > allowance:
+            return "unknown", allowance, None
+        if self.conflict <= set(literals):
+            return "unsat", self.cost, list(literals)
+        return "sat", self.cost, None
+
+
+class DeletionTest(unittest.TestCase):
+    def test_deletion_leaves_a_minimal_core(self):
+        engine = Wasteful({"b", "d"}, cost=7)
+        budget = driver.Budget(engine, limit=1000)
+        self.assertEqual(driver.minimal_core(budget, ["a", "b", "c", "d", "e"]), ["b", "d"])
+        self.assertEqual(budget.spent, 7 * engine.checks)
+
+    def test_deletion_stops_at_the_limit(self):
+        budget = driver.Budget(Wasteful({"b", "d"}, cost=7), limit=20)
+        with self.assertRaises(driver.RunOut):
+            driver.minimal_core(budget, ["a", "b", "c", "d", "e"])
+        self.assertEqual(budget.spent, 20)
 
 
 if __name__ == "__main__":

@@ -35,7 +35,7 @@ installs what it uses and then calls `make test`.
 | `signoff` | the project's sign-off: DRC and LVS with the kit's decks, abutment, extraction, LEF and the specification's rows |
 | IHP SG13G2 under `$PDK_ROOT` | rule values, Liberty areas of the kit's cells |
 | Rust (cargo, stable) | the `flatch` generator; crates `gds21`, `lef21`, `toml`, `serde_json`, `sha2` and `chrono` from crates.io |
-| Python 3 with `venv` | `.venv` with `z3-solver` (pinned in `solver/requirements.txt`) and `klayout` (pinned in `tests/requirements.txt`) from PyPI |
+| Python 3 with `venv` | `.venv` with `z3-solver` and `ortools` (pinned in `solver/requirements.txt`) and `klayout` (pinned in `tests/requirements.txt`) from PyPI |
 | GNU make, patch, git | build and the fault copy |
 
 ## Status
@@ -61,12 +61,13 @@ missing. The row `flatch:faults:drop_cnt_f` gives the reason, and
 
 | Path | Contents |
 |---|---|
-| `src/` | rules reader, template, netlist, placement and routing models, SMT driver interface, GDS and LEF writers |
+| `src/` | rules reader, template, netlist, placement and routing models, SMT driver interface, CP-SAT translation, GDS and LEF writers |
 | `cells/` | cell schematics (SPICE) |
 | `verilog/` | Verilog models of the cells |
 | `lef/` | committed LEF, rebuilt by `make views` and compared by `signoff` |
-| `solver/` | `solve.py`, the z3 driver |
+| `solver/` | `solve.py`, the driver for z3 (`.smt2`) and OR-Tools CP-SAT (`.pbtxt`) |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `tests/` | Rust and Python tests, cases in `tests/cases/` (width cases and their sign-off configuration in `tests/cases/width/`), the fault patches in `tests/faults/` |
 | `doc/` | design review, width proof, rules for parts not built yet |
 | `reports/` | `cells.md`, written by `flatch cells --report` |
+| `benches/solver/` | z3 and CP-SAT on the same placement and routing models (`cargo bench --bench solver`) |
