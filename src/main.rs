@@ -2,7 +2,7 @@ use flatch::netlist::Cell;
 use flatch::place::Problem;
 use flatch::proof::{check_record, record_json, replay, width_search, Budget, Phase, Record, Search, Source};
 use flatch::rules::Rules;
-use flatch::smt::{Answer, Engine, Solver};
+use flatch::smt::{Engine, Solver};
 use flatch::template::Template;
 use flatch::{draw, error, gds, lef, Error, Result};
 use std::path::{Path, PathBuf};
@@ -352,22 +352,21 @@ fn solve_command(arguments: &[String]) -> Result<()> {
         .ok_or_else(|| Error("solve needs --limit".into()))?
         .parse()
         .map_err(|_| Error("--limit takes a whole number".into()))?;
-    let (files, assumptions) = match arguments.iter().position(|argument| argument == "--assume") {
-        Some(at) => (positional(&arguments[..at], &["--limit"]), arguments[at + 1..].to_vec()),
-        None => (positional(arguments, &["--limit"]), Vec::new()),
-    };
+    let mut assumptions = Vec::new();
+    for (at, argument) in arguments.iter().enumerate() {
+        if argument == "--assume" {
+            assumptions.push(arguments.get(at + 1).cloned().ok_or_else(|| Error("--assume needs a literal".into()))?);
+        }
+    }
+    let files = positional(arguments, &["--limit", "--assume"]);
     let [model] = files.as_slice() else {
         return error("solve takes one model");
     };
-    match Solver::from_environment(Path::new(".")).solve_file(Path::new(model), limit, &assumptions)? {
-        Answer::Decided(solution) => {
-            println!("{}", solution.status.name());
-            if !solution.core.is_empty() {
-                println!("core {}", solution.core.join(" "));
-            }
-            eprintln!("{model}: {} {}", solution.resources, solution.engine.unit());
-            Ok(())
-        }
-        Answer::RunOut { resources, .. } => error(format!("{model}: undecided within a resource limit of {limit} ({resources} spent)")),
+    let solution = Solver::from_environment(Path::new(".")).solve_file(Path::new(model), limit, &assumptions)?.decided(limit)?;
+    println!("{}", solution.status.name());
+    for literal in &solution.core {
+        println!("{literal}");
     }
+    eprintln!("{model}: {} {} spent by {}", solution.resources, solution.engine.unit(), solution.engine.name());
+    Ok(())
 }

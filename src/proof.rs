@@ -148,6 +148,8 @@ pub struct Search<'a> {
     pub folder: PathBuf,
     pub budget: Budget,
     pub reduced: bool,
+    pub relaxation_engine: Engine,
+    pub routing_engine: Engine,
     pub spent: Vec<(Phase, Engine, u64)>,
     pub widths: Vec<Width>,
 }
@@ -167,7 +169,7 @@ enum Outcome {
 impl<'a> Search<'a> {
     pub fn new(problem: &'a Problem, solver: &'a Solver, folder: &Path, budget: Budget) -> Result<Search<'a>> {
         std::fs::create_dir_all(folder).map_err(|problem| Error(format!("{}: {problem}", folder.display())))?;
-        Ok(Search { problem, solver, folder: folder.to_path_buf(), budget, reduced: true, spent: Vec::new(), widths: Vec::new() })
+        Ok(Search { problem, solver, folder: folder.to_path_buf(), budget, reduced: true, relaxation_engine: RELAXATION_ENGINE, routing_engine: ROUTING_ENGINE, spent: Vec::new(), widths: Vec::new() })
     }
 
     pub fn spent(&self, phase: Phase, engine: Engine) -> u64 {
@@ -226,12 +228,12 @@ impl<'a> Search<'a> {
     pub fn decide(&mut self, sites: i64) -> Result<Verdict> {
         let mut width = Width { sites, records: Vec::new(), budget_out: None };
         let routing = routing_model(self.problem, sites, self.reduced);
-        let route_file = self.file("route", sites, 0, ROUTING_ENGINE);
+        let route_file = self.file("route", sites, 0, self.routing_engine);
         self.write(&routing.model, &route_file)?;
         let mut cuts: Vec<Vec<String>> = Vec::new();
         let verdict = loop {
             let placement = placement_model(self.problem, sites, &cuts, self.reduced);
-            let place_file = self.file("place", sites, cuts.len(), RELAXATION_ENGINE);
+            let place_file = self.file("place", sites, cuts.len(), self.relaxation_engine);
             self.write(&placement.model, &place_file)?;
             let relaxed = match self.solve(Phase::Cuts, &place_file, &[])? {
                 Outcome::Decided(solution) => solution,
@@ -256,11 +258,11 @@ impl<'a> Search<'a> {
         let verdict = match verdict {
             Some(verdict) => verdict,
             None => {
-                let engine = ROUTING_ENGINE;
+                let engine = self.routing_engine;
                 width.budget_out = Some(("cuts", engine, self.spent(Phase::Cuts, engine)));
                 let combined = match self.solve(Phase::Combined, &route_file, &[])? {
                     Outcome::Decided(solution) => solution,
-                    Outcome::Out => return Err(self.budget_message(Phase::Combined, ROUTING_ENGINE, sites)),
+                    Outcome::Out => return Err(self.budget_message(Phase::Combined, self.routing_engine, sites)),
                 };
                 width.records.push(Record { stage: "combined", sites, solution: combined.clone(), cuts: 0, assumptions: Vec::new() });
                 match combined.status {
@@ -399,10 +401,12 @@ pub fn check_record(text: &str) -> Result<i64> {
         if model.get("sha256").and_then(Value::as_str).map_or(true, |hash| hash.len() != 64) {
             return error(format!("{cell}: a model of '{key}' has no SHA-256"));
         }
-        match model.get("count").and_then(Value::as_u64) {
-            None => return error(format!("{cell}: a model of '{key}' has no count")),
-            Some(0) => return error(format!("{cell}: a model of '{key}' counts nothing spent")),
-            Some(_) => {}
+        // CP-SAT counts no deterministic time where its presolve decides a model.
+        match (model.get("count").and_then(Value::as_u64), model.get("engine").and_then(Value::as_str)) {
+            (None, _) => return error(format!("{cell}: a model of '{key}' has no count")),
+            (_, None) => return error(format!("{cell}: a model of '{key}' names no solver")),
+            (Some(0), Some("z3")) => return error(format!("{cell}: a model of '{key}' counts nothing spent")),
+            _ => {}
         }
         if model.get("file").and_then(Value::as_str).is_none() {
             return error(format!("{cell}: a model of '{key}' names no file"));
@@ -569,25 +573,31 @@ pub fn replay(record_path: &Path, source: &Path, problem_of: &dyn Fn(&Path) -> R
     }
 
     // THE TWO BASE RELAXATIONS DIFFER IN THE WIDTH ALONE
-    let first_place = |key: &str| -> Result<PathBuf> {
+    // A width that the combined model decided without a relaxation is held by the rewrite below.
+    let first_place = |key: &str| -> Result<Option<PathBuf>> {
         let models = record[key]["models"].as_array().cloned().unwrap_or_default();
-        let model = models.iter().find(|model| stage_of(model) == "place").ok_or_else(|| Error(format!("{name}: '{key}' has no relaxation")))?;
+        let Some(model) = models.iter().find(|model| stage_of(model) == "place") else { return Ok(None) };
         if model.get("cuts").and_then(Value::as_u64) != Some(0) {
             return error(format!("{name}: the first relaxation of '{key}' holds cuts"));
         }
-        Ok(file_of(model))
+        Ok(Some(file_of(model)))
     };
-    let wide = text_of(&first_place("at_width")?)?;
-    let narrow = text_of(&first_place("one_narrower")?)?;
-    let width_line = |sites: i64| format!("(assert (= width {}))", problem.units(sites * problem.template.site));
-    let (only_wide, only_narrow) = differing_lines(&wide, &narrow);
-    if only_wide != [width_line(sites)] || only_narrow != [width_line(sites - 1)] {
-        return error(format!(
-            "{name}: the relaxations at {sites} and {} sites differ in more than the width ({} and {} lines)",
-            sites - 1,
-            only_wide.len(),
-            only_narrow.len()
-        ));
+    let narrow = match first_place("one_narrower")? {
+        Some(file) => Some(text_of(&file)?),
+        None => None,
+    };
+    if let (Some(wide), Some(narrow)) = (first_place("at_width")?, &narrow) {
+        let wide = text_of(&wide)?;
+        let width_line = |sites: i64| format!("(assert (= width {}))", problem.units(sites * problem.template.site));
+        let (only_wide, only_narrow) = differing_lines(&wide, narrow);
+        if only_wide != [width_line(sites)] || only_narrow != [width_line(sites - 1)] {
+            return error(format!(
+                "{name}: the relaxations at {sites} and {} sites differ in more than the width ({} and {} lines)",
+                sites - 1,
+                only_wide.len(),
+                only_narrow.len()
+            ));
+        }
     }
 
     // BOTH WIDTHS: EVERY MODEL WRITTEN AGAIN, EVERY CUT SOLVED AGAIN UNDER ITS CORE ALONE
@@ -619,6 +629,7 @@ pub fn replay(record_path: &Path, source: &Path, problem_of: &dyn Fn(&Path) -> R
                         cuts.push(core);
                     } else {
                         solved_again(&file, &assumptions, Status::Sat)?;
+                        resolved += 1;
                     }
                 }
                 "combined" => {
@@ -633,8 +644,8 @@ pub fn replay(record_path: &Path, source: &Path, problem_of: &dyn Fn(&Path) -> R
 
         // THE FINAL RELAXATION AT W - 1 IS THE BASE AND EXACTLY THE CUTS, AND IS UNSAT
         let closing = models.last().expect("checked by the form");
-        if at == sites - 1 && stage_of(closing) == "place" {
-            let (extra, missing) = differing_lines(&text_of(&file_of(closing))?, &narrow);
+        if let (true, "place", Some(narrow)) = (at == sites - 1, stage_of(closing), &narrow) {
+            let (extra, missing) = differing_lines(&text_of(&file_of(closing))?, narrow);
             let expected: Vec<String> = cuts.iter().map(|core| format!("(assert {})", crate::place::cut(core))).collect();
             if !missing.is_empty() || extra != expected {
                 return error(format!("{name}: the last relaxation at {at} sites is not the base with exactly the {} recorded cuts", cuts.len()));

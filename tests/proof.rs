@@ -51,7 +51,7 @@ fn proof_record_needs_unsat_one_site_narrower() {
     let mut routed = recorded();
     routed["one_narrower"]["models"][0]["stage"] = json!("route");
     routed["one_narrower"]["models"][0]["status"] = json!("sat");
-    refused(routed, "does not end in an unsat relaxation");
+    refused(routed, "ends neither in an unsat relaxation nor in an unsat combined model");
 
     let mut elsewhere = recorded();
     elsewhere["one_narrower"]["models"][0]["sites"] = json!(1);
@@ -75,12 +75,20 @@ fn proof_record_needs_unsat_one_site_narrower() {
     refused(unhashed, "no SHA-256");
 
     let mut uncounted = recorded();
-    uncounted["at_width"]["models"][1].as_object_mut().unwrap().remove("resources");
-    refused(uncounted, "no resource count");
+    uncounted["at_width"]["models"][1].as_object_mut().unwrap().remove("count");
+    refused(uncounted, "no count");
 
     let mut zero = recorded();
-    zero["drawing"]["resources"] = json!(0);
-    refused(zero, "counts no resources");
+    zero["drawing"]["count"] = json!(0);
+    refused(zero, "counts nothing spent");
+
+    let mut coreless = recorded();
+    coreless["one_narrower"]["models"][0]["stage"] = json!("route");
+    refused(coreless, "has no core");
+
+    let mut combined = recorded();
+    combined["one_narrower"]["models"][0]["stage"] = json!("combined");
+    refused(combined, "ends neither in an unsat relaxation nor in an unsat combined model after its cut loop ran out");
 }
 
 #[test]
@@ -98,7 +106,7 @@ fn proof_of_the_build_replays() {
     let run = flatch(&["check-proof", folder.join("proof/fl_inv_1.json").to_str().unwrap(), "--source", "cells"]);
     assert!(run.ok, "{}{}", run.stdout, run.stderr);
     // one column, or N and P in two columns either way round
-    assert!(run.stdout.contains("3 sites, unsat at 2 (1 unsat models solved again); of 3 orders 0 route at 2 sites and"), "{}", run.stdout);
+    assert!(run.stdout.contains("3 sites, unsat at 2 (2 models solved again, 0 cuts); of 3 orders 0 route at 2 sites and"), "{}", run.stdout);
 }
 
 #[test]
@@ -112,9 +120,9 @@ fn forged_records_are_refused() {
     assert!(!run.ok && run.stderr.contains("does not have the recorded SHA-256"), "{}", run.stderr);
 
     let mut zero = record_of(&folder);
-    zero["one_narrower"]["models"][0]["resources"] = json!(0);
+    zero["one_narrower"]["models"][0]["count"] = json!(0);
     let run = replayed(&folder, &zero);
-    assert!(!run.ok && run.stderr.contains("counts no resources"), "{}", run.stderr);
+    assert!(!run.ok && run.stderr.contains("counts nothing spent"), "{}", run.stderr);
 
     let mut missing = record_of(&folder);
     missing["at_width"]["models"][1]["file"] = json!("route_w3_9.smt2");
@@ -160,4 +168,68 @@ fn record_of_another_schematic_or_drawing_is_refused() {
 
     let run = flatch(&["check-proof", record.to_str().unwrap()]);
     assert!(!run.ok && run.stderr.contains("needs --source"), "{}", run.stderr);
+}
+
+// CUTS
+
+fn case_record(folder: &Path, name: &str) -> Value {
+    serde_json::from_str(&std::fs::read_to_string(folder.join(format!("proof/{name}.json"))).unwrap()).unwrap()
+}
+
+fn replayed_case(folder: &Path, record: &Value) -> common::Run {
+    let path: PathBuf = folder.join("proof/forged.json");
+    std::fs::write(&path, record.to_string()).unwrap();
+    flatch(&["check-proof", path.to_str().unwrap(), "--source", "tests/cases/proof"])
+}
+
+/// Index of the first unroutable order of a section.
+fn first_cut(record: &Value, key: &str) -> usize {
+    let models = record[key]["models"].as_array().unwrap();
+    models.iter().position(|model| model["stage"] == "route" && model["status"] == "unsat").expect("a cut")
+}
+
+#[test]
+fn cut_with_a_literal_dropped_is_refused() {
+    let folder = built("proof_cut_dropped", &["--source", "tests/cases/proof", "off_nmos"]);
+    let record = case_record(&folder, "off_nmos");
+    let run = replayed_case(&folder, &record);
+    assert!(run.ok && run.stdout.contains("1 cuts"), "{}{}", run.stdout, run.stderr);
+
+    // the core of the cut at W is one literal; without it the routing model routes
+    let at = first_cut(&record, "at_width");
+    assert_eq!(record["at_width"]["models"][at]["core"], json!(["in_0_2"]));
+    let mut dropped = record.clone();
+    dropped["at_width"]["models"][at]["core"] = json!([]);
+    let run = replayed_case(&folder, &dropped);
+    assert!(!run.ok && run.stderr.contains("route_w4_0.smt2 is sat when solved again"), "{}", run.stderr);
+
+    // a core literal that the order did not assume
+    let mut stray = record.clone();
+    stray["at_width"]["models"][at]["core"] = json!(["in_0_2", "in_1_0"]);
+    let run = replayed_case(&folder, &stray);
+    assert!(!run.ok && run.stderr.contains("holds in_1_0, which the order did not assume"), "{}", run.stderr);
+}
+
+#[test]
+fn final_relaxation_must_hold_exactly_the_recorded_cuts() {
+    let folder = built("proof_cut_missing", &["--source", "tests/cases/proof", "transmission_gate"]);
+    let record = case_record(&folder, "transmission_gate");
+    let run = replayed_case(&folder, &record);
+    assert!(run.ok, "{}{}", run.stdout, run.stderr);
+
+    // the routing model at W - 1 is unsat whatever the order, so the cut is empty
+    let at = first_cut(&record, "one_narrower");
+    assert_eq!(record["one_narrower"]["models"][at]["core"], json!([]));
+
+    // the cut left out of the record
+    let mut missing = record.clone();
+    missing["one_narrower"]["models"].as_array_mut().unwrap().remove(at);
+    let run = replayed_case(&folder, &missing);
+    assert!(!run.ok && run.stderr.contains("does not hold the 0 cuts recorded before it"), "{}", run.stderr);
+
+    // a literal added to the empty core no longer gives the relaxation on file
+    let mut widened = record.clone();
+    widened["one_narrower"]["models"][at]["core"] = widened["one_narrower"]["models"][at]["assumptions"].as_array().unwrap()[..1].to_vec().into();
+    let run = replayed_case(&folder, &widened);
+    assert!(!run.ok && run.stderr.contains("is not the model that the schematic gives"), "{}", run.stderr);
 }
