@@ -6,11 +6,16 @@ export FLATCH_PYTHON := $(abspath $(VENV))/bin/python
 FLATCH := target/release/flatch
 SIGNOFF ?= signoff
 CONFIG := signoff/flatch.toml
-CELLS := $(basename $(notdir $(wildcard cells/*.spice)))
+# A schematic whose cell stands in signoff/pending as todo:cell is not built into the library.
+UNBUILT := $(shell sed -n 's/^todo:cell:\([^ ]*\).*/\1/p' signoff/pending)
+SCHEMATICS := $(basename $(notdir $(wildcard cells/*.spice)))
+CELLS := $(filter-out $(UNBUILT),$(SCHEMATICS))
+ATTEMPTS := $(filter $(UNBUILT),$(SCHEMATICS))
 CASES_DIR := tests/cases/width
 CASES := $(basename $(notdir $(wildcard $(CASES_DIR)/*.spice)))
+SCALE_DIR := tests/cases/scale
 
-.PHONY: all library venv flatch cells cases views report test unit proofs signoff pending fault-cell fault-standin clean
+.PHONY: all library venv flatch cells cases views report scale test unit proofs signoff pending fault-cell fault-standin clean
 
 all: library
 
@@ -43,8 +48,25 @@ views: library
 	mkdir -p lef
 	cp build/lef/*.lef lef/
 
+# REPORT
+# The library, the schematics not built yet, the scale cases and both solvers on the same models.
+# A cell that the search does not decide is a row of the scale tables, so those runs may fail.
+REPORT := build/report
 report: venv flatch
-	$(FLATCH) cells $(CELLS) --report reports/cells.md
+	rm -rf $(REPORT) && mkdir -p $(REPORT)
+	$(FLATCH) cells $(CELLS) --build $(REPORT)/library --report $(REPORT)/cells.md
+	-$(FLATCH) cells $(ATTEMPTS) --build $(REPORT)/attempts --scale-report $(REPORT)/attempts.md
+	-$(FLATCH) cells --source $(SCALE_DIR) --build $(REPORT)/scale --scale-report $(REPORT)/scale.md
+	FLATCH_BENCH=$(abspath $(REPORT))/solvers cargo bench --locked --bench solver > /dev/null
+	{ cat $(REPORT)/cells.md; \
+	  printf '\n## Schematics not built yet\n\n'; cat $(REPORT)/attempts.md; \
+	  printf '\n## Scale\n\nThe cases of `tests/cases/scale`, each searched with the cell budget on one core.\n\n'; cat $(REPORT)/scale.md; \
+	  printf '\n## Solvers\n\nEach model solved by both solvers through the driver, wall time included (`cargo bench --bench solver`).\n\n'; cat $(REPORT)/solvers/table.md; } > reports/cells.md
+
+# SCALE CASES
+# A benchmark, not part of make test.
+scale: venv flatch
+	$(FLATCH) cells --source $(SCALE_DIR) --build build/scale --scale-report build/scale/scale.md
 
 # ONE CELL, FOR A FAULT BUILD
 fault-cell: venv flatch

@@ -433,3 +433,123 @@ and that a column's poly at the gap is taken at its widest finger. Neither
 changes a width we know of, and both are now in the list of restrictions in
 Width proof. The plan's symmetry constraints are not built yet; the models
 are sound without them and the search is slower.
+
+Metal2, cuts and the combined model
+-----------------------------------
+
+This change wrote the routing model once with the order as variables, added
+Metal2 crossings and pin access under Metal2, the cut loop from unsat cores,
+the combined model, budgets per solver, the symmetry reduction and the CP-SAT
+translation. Rows 7 to 10 of "Design review of the generator's width proof"
+are covered as follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 56
+
+   * - Row
+     - Fix
+     - Covered by
+   * - 7
+     - ``check-proof`` solves every cut again under its core alone, checks
+       that every core holds only assumed literals, and compares the final
+       relaxation with the base and exactly the recorded cuts.
+     - ``cut_with_a_literal_dropped_is_refused`` and
+       ``final_relaxation_must_hold_exactly_the_recorded_cuts`` in
+       ``tests/proof.rs``.
+   * - 8
+     - A pin's crossing counts only with no cell Metal2 on its site within a
+       Via1 landing plus Mn.b, and every pin keeps two such crossings.
+     - ``metal2_on_a_pin_site_takes_that_crossing_away`` in
+       ``tests/search.rs`` (just clear and one unit inside), and the LEF OBS
+       of ``c2mos_stage`` read by OpenROAD.
+   * - 9
+     - Budgets by phase and solver, each in its own unit.
+     - ``tests/budget.rs``: the z3 part of the cut loop just below and just
+       above what ``fl_inv_1`` needs, the CP-SAT part at 1, a part under the
+       solve minimum, and a garbled ``--budget``.
+   * - 10
+     - A run-out in the cut loop is recorded as ``budget_out`` and hands the
+       width to the combined model; a run-out of the combined model or the
+       drawing fails the cell with the cell, width, solver and count.
+     - ``cut_loop_run_out_hands_the_width_to_the_combined_model``,
+       ``relaxation_run_out_on_cp_sat_hands_both_widths_to_the_combined_model``,
+       ``combined_model_run_out_fails_the_cell`` and
+       ``drawing_solve_run_out_fails_the_cell``.
+
+Found while building the search
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - A first driver, which took z3's core as z3 named it with its core
+       minimisation on, returned the core ``in_1_2`` for an order of a NOR3
+       at 5 sites. Solved under that literal alone, the
+       routing model is sat, so the cut excluded routable orders and the
+       NOR3 came out at 6 sites instead of 5.
+     - high
+     - The driver checks the solver's core alone before it takes it, and
+       minimises by deletion with a check of every smaller set. A core that
+       comes back is always unsat alone. ``check-proof`` solves every cut
+       again.
+     - ``test_engine_core_that_is_sat_alone_is_not_taken`` in
+       ``tests/solver/test_solve.py``; every cut in ``make proofs``.
+   * - 2
+     - The capacity cut counted every gate net with pads on both sides of a
+       column boundary. A net that also reaches diffusion (an inverter output
+       that gates another device) can cross the boundary in a diffusion
+       region of the other row, so the cut could exclude a real layout.
+     - high
+     - Only nets of gates alone are counted.
+     - Reasoned from the model; no netlist of ours is narrower for it, so
+       no case shows it.
+   * - 3
+     - With the order as variables the drawing solve over a free topology
+       cost z3 300 M on ``c2mos_stage`` (the whole drawing budget), of which
+       the Metal1 length objective took 300 M alone.
+     - medium
+     - The drawing keeps the topology of a routing solve (booleans, trunk
+       tracks, crossing sites) and optimises positions and lengths within
+       it: 3 M on ``c2mos_stage``.
+     - ``make cases``, drc and lvs of every case.
+   * - 4
+     - The first drawn ``fl_inv_1`` carried a Metal2 crossing it did not
+       need, which the LEF gives as an obstruction.
+     - medium
+     - Before drawing, the order is routed again with every second trunk
+       assumed absent, and that topology is drawn where it routes.
+     - Metal2 counted in the GDS of every cell; only ``c2mos_stage`` has
+       any.
+   * - 5
+     - M2.c1 (Metal2 endcap over Via1, 0.05 um) is not in the kit's JSON
+       table, and crossings drawn with Mn.c at their ends failed the kit's
+       drc on three cases.
+     - medium
+     - The value is read from the text of the full deck's M2.c1 output, and a
+       missing rule names the deck and the rule.
+     - ``make cases``, drc.
+   * - 6
+     - z3 gives its ``rlimit count`` as a floating-point number above 2^32,
+       and the reply was refused as having no count.
+     - low
+     - The driver writes the count as an integer.
+     - A 4 G limit on ``fl_xnor2_1`` in the scale run.
+   * - 7
+     - The 12- and 16-device cells, ``fl_xnor2_1`` among them, are not
+       decided within the cell budget. A routing solve of one order of
+       ``fl_xnor2_1`` at 9 sites costs z3 about 10 M, and minimising its core
+       by deletion about 200 M more, so the cut loop reaches few orders, and
+       the combined model runs out at 8 or 9 sites.
+     - high
+     - None in this change. The rows ``todo:cell:fl_xnor2_1`` and
+       ``todo:case:scale:*`` stand in ``signoff/pending`` with the counts
+       reached.
+     - ``reports/cells.md``, sections Schematics not built yet and Scale.

@@ -7,6 +7,29 @@ W - 1. The claim is about our placement and routing models. Where the models
 allow less than the kit's rules, a narrower layout may still exist in the
 kit, and the restrictions below say where. Within them the proof holds.
 
+The models
+----------
+
+One function, ``layout()`` in ``src/place.rs``, writes the part that every
+model shares: each device's slot as a variable (``in_DEVICE_COLUMN`` and
+``slot_DEVICE``), the columns with their pads, offsets, straps and finger
+lengths, neighbours in a row, diffusion sharing and every spacing that
+depends on the order (``spacing()``). On top of it:
+
+- the relaxation adds the capacity cut and the cuts found so far;
+- the routing model (``src/route/``) adds the Metal1 strips, trunks and rails
+  (``metal1.rs``), the Metal2 crossings with their vias (``metal2.rs``) and
+  pin access (``pins.rs``);
+- the drawing model is the routing model with one order asserted, its
+  topology fixed and the drawing objectives.
+
+The routing model is written once a width with the order as variables.
+Routing one order solves it with that order's literals assumed, and the
+combined model is the same file solved with nothing assumed. The relaxation
+is solved by OR-Tools CP-SAT and the routing model by z3, chosen by the
+measurement in ``reports/cells.md`` (section Solvers): CP-SAT decides the
+hard unsat relaxations several times faster, z3 routes faster.
+
 How a width is decided
 ----------------------
 
@@ -15,20 +38,55 @@ bound takes the row with more fingers: consecutive fingers of a row sit at
 least Gat.a + Gat.b (0.31 um) apart whatever the columns, and each outer
 finger needs a diffusion contact outside it, 0.51 um from the cell edge.
 
-At each width the placement relaxation proposes an order (every device in a
-column, with its flip), the routing model routes that order, and an order
-that does not route is blocked in the relaxation. An unsat relaxation means
-that no order routes at that width. W - 1 always goes through the same steps,
-even where it lies below the lower bound, and its models are kept.
+At each width:
 
-Both models take every spacing that depends on the order from one function,
-``spacing()`` in ``src/place.rs``. In the relaxation the columns' pads,
-offsets, straps and finger lengths are free variables, so it only ever asks
-for less than the routing model.
+1. The relaxation proposes an order, or is unsat, which means that no layout
+   of that width exists.
+2. The routing model is solved under the order's literals (each device in
+   its column). Sat ends the search at this width.
+3. Unsat gives a core, a subset of the literals under which the routing
+   model is still unsat. The relaxation then excludes every order that holds
+   the whole core, and the loop returns to step 1.
+4. When the cut loop's budget runs out, the combined model decides the
+   width.
+
+W - 1 always goes through the same steps, even where it lies below the lower
+bound, and its models are kept. The flips are not assumed. The routing model
+chooses them for the order, as it chooses sharing, contacts, pads, straps,
+positions and wiring, so one cut excludes an order with every flip. A flip
+literal in the core would make each cut exclude one assignment of flips at a
+time, while the routing solve settles them within one call.
+
+The driver returns a core only after checking it. It starts from the core
+that the solver names, keeps it if a check of the core alone is unsat, and
+then drops literals one at a time, keeping a literal where the check without
+it is sat or is not decided within twice the count of the first check. The
+core that comes back is therefore always unsat on its own, and minimal except
+where a check hit that cap. z3's own core minimisation was seen to return a
+core that was sat on its own (``in_1_2`` of a NOR3 at 5 sites), which is why
+no solver's core is taken unchecked.
+
+Symmetry reduction
+------------------
+
+Interchangeable devices (the same row, length, width, gate and pair of
+drain and source nets, either way round) keep their index order from left to
+right. A layout and its mirror image differ in slots only, since the
+template, the track grid, the site-centre Metal2 tracks and the pin rule are
+symmetric about the cell's centre line. Of the two, only the one whose
+devices gated by the first device's gate net lean left is kept: the sum of
+their leftmost and rightmost slots is at most the number of used columns less
+one. No swap of interchangeable devices changes those two slots, so the two
+reductions together keep one layout of every class. Both the relaxation and
+the routing model hold them, and the second computation below routes every
+order in a routing model without them.
 
 What the models allow
 ---------------------
 
+- Each device's active sits against the inner or the outer edge of its
+  band, a choice of the models. A narrow device beside its rail leaves the
+  tracks over the rest of the band free of its supply strip.
 - A column holds at most one finger in each row, and an N and a P finger
   share a column only on one gate net. Each finger is drawn at its own
   length, so unequal lengths share a column.
@@ -45,9 +103,19 @@ What the models allow
   nets agree, with or without a contact, and also across a column that holds
   only a finger of the other row. Shared diffusion of unequal widths keeps
   Act.c from the wider gate to its width step and Gat.d from the step to the
-  narrower finger, 0.43 um between 0.13 um gates with no contact.
-- Metal1 minimum area is judged on a net's merged shape, bounded from below
-  by the sum of its rectangles less an upper bound on every pairwise overlap.
+  narrower finger.
+- A net may have a second Metal1 trunk on another track, joined to its first
+  by a Metal2 crossing: an Mn.a wide segment on a site centre with a Via1 on
+  each trunk. The trunks take the vias with V1.c and V1.c1, the Metal2 keeps
+  M2.c1 past each via, Mn.d in area and Mn.b to a crossing of another net on
+  the same site.
+- A pin's crossing of a Metal2 site track counts for access only if no
+  Metal2 of the cell lies on that site within a Via1 landing
+  (V1.a/2 + V1.c1) plus Mn.b, because the LEF gives the cell's Metal2 as an
+  obstruction.
+- Metal1 minimum area is judged on the merged shape of a trunk and the
+  strips that join it, bounded from below by the sum of the rectangles less
+  an upper bound on every pairwise overlap.
 
 Restrictions
 ------------
@@ -61,10 +129,11 @@ is a defect of the models.
 
    * - Restriction
      - Reason
-   * - Active sits against the inner edge of its band: N against the top of
-       the N band, P against the bottom of the P band.
-     - The gate contact track and the well and implant edges stay fixed, and
-       a shared node of unequal widths has one straight edge.
+   * - Active sits against one edge of its band, the inner edge (beside the
+       N to P gap) or the outer edge (beside its rail), never between, and
+       devices that share diffusion sit against the same edge.
+     - Model size, and a shared node of unequal widths then has one straight
+       edge.
    * - A device wider than its band is folded into the fewest equal fingers.
        The finger count is not a choice of the models.
      - Keeps the device count of the models fixed.
@@ -85,54 +154,84 @@ is a defect of the models.
    * - At the gap, each unstrapped column's poly is taken to span the whole
        gap at the width of its widest finger (or of its pad), so facing poly
        of neighbours keeps Gat.b measured across, even where one ends below
-       the other (an N-only finger ends at 1.22 um, a P-only finger at
-       1.48 um), where the narrower finger faces it, or where only their
+       the other, where the narrower finger faces it, or where only their
        corners face.
      - One linear rule per gap. It is the same restriction as the split
        column seen from the poly.
    * - A pad of a strapped run stays inside the outer gap edges of the run.
-     - The gap rule to the next run then covers the whole run. Without it a
-       pad pushed past a strapped neighbour's finger faced the next column at
-       0.14 um (found in ``c2mos_stage``, now a case).
-   * - Metal1 runs horizontally only as one trunk a net, on one of tracks 1
-       to 7, and vertically only as contact-wide strips over diffusion
-       contacts, gate contacts and tap ties, each strip reaching its net's
-       trunk or rail. A diffusion strip holds one column of contacts. There
-       is no other vertical Metal1 and no Metal2 yet.
-     - Model size. Metal2 crossings are the next step of the plan
-       (``todo:model:metal2``), and the C2MOS input stage is the case that
-       needs them (``todo:case:width:c2mos_stage``).
+     - The gap rule to the next run then covers the whole run.
+   * - Metal1 runs horizontally only as trunks on tracks 1 to 7, at most two
+       a net, and vertically only as contact-wide strips over diffusion
+       contacts, gate contacts and tap ties, each strip reaching a trunk of
+       its net or its rail. A diffusion strip holds one column of contacts.
+     - Model size. Two trunks a net were enough for every case that Metal2
+       made narrower (``c2mos_stage``).
+   * - Metal2 runs only as one vertical crossing on a site centre between a
+       net's two trunks. It never joins a strip directly, never carries a
+       net past the cell's top or bottom, and keeps Mn.b/2 from the top and
+       bottom edges.
+     - Model size, and mirrored rows then keep Mn.b between their Metal2.
+   * - Two trunks of a net are on different tracks and joined only by their
+       crossing, and each trunk with the strips that join it must meet M1.d
+       by itself, even where a strip touches both trunks.
+     - The area bound is written per trunk. A strip that joins both makes
+       one polygon of the two, which only adds area.
    * - Every trunk is V1.a + 2 V1.c (0.21 um) tall, internal nets' trunks
        too, where M1.a would allow 0.16 um.
-     - Any trunk can then take a Via1 with its enclosure, which pin access
-       needs now and Metal2 crossings will need on internal nets.
+     - Any trunk can then take a Via1 with its enclosure, for pin access and
+       for a crossing.
    * - Overlapping rectangles of one net must have one span the other across.
      - The union then has no neck or notch that M1.a or M1.b could flag.
    * - Metal1 area uses the lower bound above, which subtracts too much where
        three rectangles of a net overlap.
      - A linear term the solver can carry. It is exact where no three
        rectangles of a net overlap, the usual case of strips on one trunk.
-   * - The relaxation counts gate nets crossing each column boundary against
-       the seven Metal1 tracks.
-     - Holds only while every net has one trunk on Metal1 (the restriction
-       above). It must be lifted when Metal2 comes.
+   * - A pin's Via1 landing on Metal2 is taken as V1.a/2 + V1.c1 past the
+       crossing, the Metal1 endcap of Via1. The kit's JSON table gives no
+       Metal2 endcap, and M2.c1 of the full deck is the same 0.05 um.
+     - One value for the landing on both metals.
    * - Diffusion, poly and Metal1 keep Act.b/2, Gat.b/2 and M1.b/2 from the
        cell sides, the rails are 0.27 um wide at the cell's full width, and
-       every signal pin's trunk covers two Metal1/Metal2 crossings.
+       every signal pin covers two free Metal1/Metal2 crossings.
      - The template's rules for abutment and pin access. The proof is about
        cells in this template.
    * - One row of diffusion in each band, with no stacked rows of fingers.
      - Model size.
 
+The relaxation's capacity cut is no restriction, since it only holds what
+every routing implies. It counts, at each column boundary, the nets of gates
+alone that have pads on both sides and no strap across the boundary, against
+the seven free Metal1 tracks. Such a net must cross there on Metal1, because
+poly joins only neighbouring columns and Metal2 runs only vertically. A net
+that also reaches diffusion is left out, since a diffusion region of the
+other row may carry it across the boundary. Until this change the cut counted
+those nets too, which could make the relaxation unsat where a layout existed.
+
 Restrictions removed
 --------------------
+
+Until this change every active sat against the inner edge of its band. A
+narrow device's strip to its rail then crossed most of the band: a 0.56 um
+PMOS's VDD strip covered tracks 4 to 7 and a 0.37 um NMOS's VSS strip tracks
+1 and 2, so beside a gate pad on track 3 no trunk could pass the column. With
+the outer edge as a choice, ``cross_coupled`` (two inverters of 0.42 um and
+0.64 um in a loop) comes down from 5 sites to its hand count of 4. The 38
+probe netlists of earlier reviews were built again with the choice, none
+wider than before, and every one is clean in the kit's drc, lvs and lef
+(``signoff run`` on 2026-12-22).
+
+Metal2 crossings removed the restriction to one trunk a net with no Metal2.
+The C2MOS input stage, which missed its hand count of 4 sites because one
+strip of X had to cross track 3 beside a landing, now reaches 4 sites and
+passes the kit's drc, lvs and lef (``make cases`` on 2026-12-22). Its layout
+carries two Metal2 crossings. Every other case and library cell is drawn
+without Metal2, because the drawing first tries the routed order with no
+second trunk.
 
 The models of the first cells forced a pad on every column at 0.48 um,
 forbade unequal lengths in a column, ignored gate length in the column pitch
 and broke diffusion across a column of the other row. The cases in
-``tests/cases/width`` show what each change does. The old widths come from the
-generator at commit af8c84a run on the same schematics, the new ones from
-``make cases`` on 2026-12-22.
+``tests/cases/width`` show what each change did.
 
 .. list-table::
    :header-rows: 1
@@ -140,8 +239,8 @@ generator at commit af8c84a run on the same schematics, the new ones from
 
    * - Case
      - Change it shows
-     - Old
-     - New
+     - First models
+     - Now
      - Hand count
    * - ``stacked_inverter``
      - pads by choice, straps
@@ -169,42 +268,57 @@ generator at commit af8c84a run on the same schematics, the new ones from
      - 4
      - 4
    * - ``c2mos_stage``
-     - pads off centre
+     - pads off centre and Metal2 crossings
      - 5
+     - 4
+     - 4
+   * - ``cross_coupled``
+     - actives against the outer edge
      - 5
-     - 4, a listed miss
+     - 4
+     - 4
 
-No case gets narrower from sharing diffusion across a column of the other row.
-A copy of the generator with that sharing forbidden gave the same width on the
-45 netlists that both copies built (the cases and the probe cells, run before
-the Act.c change), so the change stands without a case
-(``todo:case:shared_across_column``). The C2MOS stage misses 4 sites because
-one of its X strips must cross track 3 beside a landing, which pushes that
-pad inward. Its 30 orders were each routed at 4 sites by ``make proofs`` and
-none routed.
+No case gets narrower from sharing diffusion across a column of the other row
+alone (``todo:case:shared_across_column``).
 
 How each proof is checked
 -------------------------
 
 ``flatch check-proof`` runs on every record of ``make test`` (the library and
-the cases) and checks each one three ways.
+the width cases, and in the Rust tests the cases of ``tests/cases/proof``).
 
-- The record's form: a routed order at W, an unsat relaxation at W - 1 as the
-  last model there, no order routed at W - 1, every model with a SHA-256 and a
-  non-zero resource count.
+- The record's form: a routed order at W (by the cut loop or the combined
+  model), at W - 1 an unsat relaxation as the last model, or an unsat
+  combined model after a recorded run-out of the cut loop, no order routed at
+  W - 1, every unroutable order with its core, every model with a SHA-256, a
+  solver and a count, and no count of zero from z3. CP-SAT reports a
+  deterministic time of zero where its presolve decides a model.
 - The files: every model's SHA-256 against its file, and the schematic's
   against the one the record names, which must be the cell's own in the
-  folder that ``--source`` gives (``cells`` or ``tests/cases/width``). The
-  width must equal the drawn cell boundary in the GDS and the SIZE in the
-  LEF. The routed order at W is written again from the schematic, must equal
-  its file, and is solved again to sat. The two base relaxations, at W and at
-  W - 1, must differ in exactly one line each, the line that fixes the width.
-  Every model at W - 1 is written again from the schematic and must equal its
-  file, the last relaxation must block exactly the orders routed at W - 1,
-  and every unsat model there is solved again.
+  folder that ``--source`` gives. The width must equal the drawn cell
+  boundary in the GDS and the SIZE in the LEF. Where both widths start with a
+  relaxation, the two base relaxations must differ in exactly one line each,
+  the one that fixes the width.
+- Both widths, model by model: every relaxation is written again from the
+  schematic with the cuts recorded before it and must equal its file; every
+  routing and combined model likewise. Every cut is solved again under its
+  core alone and must be unsat, and every core may hold only literals that
+  its order assumed. The routed order at W is solved again under its
+  literals and must be sat, and a combined model again with nothing assumed.
+- The final relaxation at W - 1 is the base relaxation plus exactly the
+  recorded cuts, compared line by line in the SMT-LIB form that its file was
+  checked against, and it is solved again to unsat.
 - For a cell of up to six devices after folding, every order is routed at
-  W - 1 and at W, with no relaxation involved. The count must be zero at
-  W - 1 and at least one at W.
+  W - 1 and at W in the routing model without the symmetry reduction, with no
+  relaxation involved. The count must be zero at W - 1 and at least one at W.
+
+A cut with a literal dropped from its core fails in one of two ways. At W the
+routing model usually turns sat under the smaller core. At W - 1 every core
+stays unsat, because the routing model there is unsat whatever is assumed,
+and the next relaxation's file then no longer matches the relaxation that the
+recorded cuts give. The Rust tests hold both (``narrow_nand2`` with one
+literal dropped from its cut at 4 sites, ``transmission_gate`` with its cut at
+3 sites left out or widened).
 
 ``make proofs`` on 2026-12-22 gave these counts.
 
@@ -253,24 +367,39 @@ the cases) and checks each one three ways.
      - 0
      - 10
    * - ``c2mos_stage``
-     - 5
+     - 4
      - 30
      - 0
-     - 18
-
-The Rust tests hold the parts of this check to forged records (a wrong hash,
-a zero count, a missing model, a changed schematic, a narrower relaxation with
-one more line, a routed order at W with one more line, a record made from
-another schematic folder, a two-site drawing under a three-site record) and the order count to a hand count of 3 orders for the
-inverter and 52 for the stacked inverter.
+     - 10
 
 Budget
 ------
 
-A cell may spend 400 M z3 resource units on its search and drawing. The
-driver counts the check alone, so the counts add up exactly. No solve starts
-with less than 10,000 units left, and a run-out stops the cell with a message
-that names the cell, the width and the count spent. The probes found that an
-ordinary OAI21 needs 480 M with whole orders blocked one at a time, so the
-cut-based search of the next step is needed before cells of that size
-(``todo:model:combined``).
+A cell has a budget for the cut loop and one for the combined model, each
+with a z3 part in resource units and a CP-SAT part in micro deterministic
+seconds, and a z3 budget for the drawing solves.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Phase
+     - z3
+     - CP-SAT
+   * - Cut loop
+     - 300 M
+     - 100 M
+   * - Combined model
+     - 300 M
+     - 100 M
+   * - Drawing
+     - 100 M
+     -
+
+The driver counts the check alone, so z3's counts add up exactly. CP-SAT can
+pass its deterministic limit, so its part of a budget is not a hard bound on
+small limits. No solve starts with less than 10,000 of its part left. A
+run-out in the cut loop is recorded as ``budget_out`` with the solver and its
+count, and hands the width to the combined model. A run-out of the combined
+model or the drawing solves stops the cell with a message that names the
+cell, the width, the solver and the count spent.

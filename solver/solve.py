@@ -35,11 +35,12 @@ class Z3:
         z3.set_param("smt.random_seed", seed)
         z3.set_param("sat.random_seed", seed)
         z3.set_param("smt.core.minimize", True)
-        optimising = "(minimize " in text or "(maximize " in text
-        self.solver = z3.Optimize() if optimising else z3.Solver()
+        self.optimising = "(minimize " in text or "(maximize " in text
+        self.solver = z3.Optimize() if self.optimising else z3.Solver()
         self.declared = DECLARATION.findall(text)
         try:
             self.solver.from_string(text)
+            self.assertions = None if self.optimising else self.solver.assertions()
         except z3.Z3Exception as problem:
             raise Failure(str(problem))
 
@@ -57,10 +58,22 @@ class Z3:
 
     def check(self, literals, allowance):
         terms = [z3.Not(z3.Bool(name)) if negated else z3.Bool(name) for name, negated in literals]
+
+        # Literals are asserted in a fresh solver rather than assumed: z3's preprocessing then
+        # simplifies the model under them, which decided an order of fl_xnor2_1 in 88 M where the
+        # assumed literals took over 2 G. The unsat core is then all the literals, and the
+        # deletion below makes it smaller.
+        if terms and not self.optimising:
+            self.solver = z3.Solver()
+            self.solver.add(self.assertions)
+            self.solver.add(*terms)
+            fresh = True
+        else:
+            fresh = False
         self.solver.set("rlimit", allowance)
         try:
             before = self.count(before=True)
-            result = self.solver.check(*terms)
+            result = self.solver.check() if fresh else self.solver.check(*terms)
             used = self.count() - before
         except z3.Z3Exception as problem:
             raise Failure(str(problem))
@@ -70,6 +83,8 @@ class Z3:
                 raise Failure(f"undecided: {reason}", used)
             return "unknown", used, None
         if result == z3.unsat:
+            if fresh:
+                return "unsat", used, list(literals)
             core = self.solver.unsat_core()
             return "unsat", used, [literal for literal, term in zip(literals, terms) if any(term.eq(found) for found in core)]
         return "sat", used, None
@@ -196,23 +211,27 @@ class Budget:
 def minimal_core(budget, literals, core, cap=None):
     # Deletion: a literal stays once the check without it is sat, or undecided within the cap.
     # The engine's core from an unsat check is taken only after a check of its own, because
-    # z3's core minimisation has returned cores that were sat on their own.
+    # z3's core minimisation has returned cores that were sat on their own. A limit reached on
+    # the way gives the last set checked unsat, which is a core if not a minimal one.
     verified = list(literals)
-    if len(core) < len(verified):
-        outcome, _ = budget.check(core, cap)
-        if outcome == "unsat":
-            verified = list(core)
-    needed = []
-    while True:
-        rest = [literal for literal in verified if literal not in needed]
-        if not rest:
-            return verified
-        trial = [literal for literal in verified if literal != rest[0]]
-        outcome, _ = budget.check(trial, cap)
-        if outcome == "unsat":
-            verified = trial
-        else:
-            needed.append(rest[0])
+    try:
+        if len(core) < len(verified):
+            outcome, _ = budget.check(core, cap)
+            if outcome == "unsat":
+                verified = list(core)
+        needed = []
+        while True:
+            rest = [literal for literal in verified if literal not in needed]
+            if not rest:
+                return verified, True
+            trial = [literal for literal in verified if literal != rest[0]]
+            outcome, _ = budget.check(trial, cap)
+            if outcome == "unsat":
+                verified = trial
+            else:
+                needed.append(rest[0])
+    except RunOut:
+        return verified, False
 
 
 def parse_literal(text, booleans):
@@ -229,6 +248,7 @@ def main():
     parser.add_argument("--limit", type=int, required=True)
     parser.add_argument("--seed", type=int, default=1)
     parser.add_argument("--assume", action="extend", nargs="+", default=[], metavar="LIT")
+    parser.add_argument("--no-core", action="store_true", help="answer unsat with every assumption as its core")
     args = parser.parse_args()
 
     engine_name = ENGINES.get(os.path.splitext(args.model)[1])
@@ -259,11 +279,14 @@ def main():
         if outcome == "sat":
             reply(status="sat", count=budget.spent, model=engine.values(), **answer)
             return 0
+        if args.no_core:
+            reply(status="unsat", count=budget.spent, core=list(args.assume), minimal=False, **answer)
+            return 0
+
         # Each deletion check may spend twice the first check, so a sub-order that is slow to
         # decide keeps its literal and the core stays unsat, if not minimal.
-        budget.stage = "limit reached while minimising the core"
-        core = minimal_core(budget, literals, core, cap=2 * budget.spent + CAP_FLOOR)
-        reply(status="unsat", count=budget.spent, core=[given[literal] for literal in core], **answer)
+        core, minimal = minimal_core(budget, literals, core, cap=2 * budget.spent + CAP_FLOOR)
+        reply(status="unsat", count=budget.spent, core=[given[literal] for literal in core], minimal=minimal, **answer)
         return 0
     except RunOut as run_out:
         reply(status="unknown", count=budget.spent, reason=str(run_out), **answer)

@@ -111,15 +111,16 @@ pub fn draw(problem: &Problem, routing: &Routing, solution: &Solution, sites: i6
         }
     }
     let end = t.end_diffusion;
+    let outer: Vec<bool> = vars.outer.iter().map(|name| holds(name)).collect::<Result<_>>()?;
     for (number, device) in devices.iter().enumerate() {
         let gate = at(&vars.gate[number])?;
         let half = device.length / 2;
-        let (bottom, top) = active_span(problem, number);
+        let (bottom, top) = active_span(problem, number, outer[number]);
         shapes.push((Layer::Activ, Rect::new(gate - half, bottom, gate + half, top)));
         match shared_right[number] {
             Some(next) => {
                 let next_gate = at(&vars.gate[next])?;
-                let (next_bottom, next_top) = active_span(problem, next);
+                let (next_bottom, next_top) = active_span(problem, next, outer[next]);
                 let (from, to) = (gate + half, next_gate - devices[next].length / 2);
                 let narrow = (bottom.max(next_bottom), top.min(next_top));
                 shapes.push((Layer::Activ, Rect::new(from, narrow.0, to, narrow.1)));
@@ -162,13 +163,13 @@ pub fn draw(problem: &Problem, routing: &Routing, solution: &Solution, sites: i6
         let lower = here.iter().copied().find(|&device| devices[device].row == Row::N);
         let upper = here.iter().copied().find(|&device| devices[device].row == Row::P);
         if let Some(device) = lower {
-            let (bottom, top) = active_span(problem, device);
+            let (bottom, top) = active_span(problem, device, outer[device]);
             let reach = if upper.is_some() || joined { t.gate_y } else { top + t.poly_endcap };
             let half = devices[device].length / 2;
             shapes.push((Layer::GatPoly, Rect::new(x - half, bottom - t.poly_endcap, x + half, reach)));
         }
         if let Some(device) = upper {
-            let (bottom, top) = active_span(problem, device);
+            let (bottom, top) = active_span(problem, device, outer[device]);
             let reach = if lower.is_some() || joined { t.gate_y } else { bottom - t.poly_endcap };
             let half = devices[device].length / 2;
             shapes.push((Layer::GatPoly, Rect::new(x - half, reach, x + half, top + t.poly_endcap)));

@@ -25,7 +25,7 @@ const KIT_CELLS: &[(&str, &str)] = &[
 
 const USAGE: &str = "usage:
   flatch template [--lef FILE] [--tcl FILE]
-  flatch cells [CELL ...] [--source DIR] [--build DIR] [--budget PHASE:SOLVER=COUNT ...] [--report FILE]
+  flatch cells [CELL ...] [--source DIR] [--build DIR] [--budget PHASE:SOLVER=COUNT ...] [--report FILE] [--scale-report FILE]
   flatch check-proof FILE ... --source DIR
   flatch solve MODEL --limit N [--assume LITERAL ...]";
 
@@ -139,7 +139,17 @@ struct Setting<'a> {
     budget: Budget,
 }
 
-fn build_cell(name: &str, setting: &Setting) -> Result<Built> {
+/// What a cell's search spent, kept for the scale report whether or not the cell was built.
+#[derive(Default)]
+struct Attempt {
+    devices: usize,
+    spent: Vec<(Phase, Engine, u64)>,
+    seconds: f64,
+    cuts: usize,
+    decided: Vec<(i64, &'static str)>, // widths decided, with sat or unsat
+}
+
+fn build_cell(name: &str, setting: &Setting, attempt: &mut Attempt) -> Result<Built> {
     let (template, build) = (setting.template, setting.build);
     let schematic = setting.source.join(format!("{name}.spice"));
     let cell = Cell::read(&schematic)?;
@@ -147,12 +157,24 @@ fn build_cell(name: &str, setting: &Setting) -> Result<Built> {
         return error(format!("{} holds .subckt {}", schematic.display(), cell.name));
     }
     let problem = Problem::new(&cell, template)?;
+    attempt.devices = problem.devices().len();
     let proof_folder = build.join("proof").join(name);
     let _ = std::fs::remove_dir_all(&proof_folder);
     let begun = Instant::now();
     let mut search = Search::new(&problem, setting.solver, &proof_folder, setting.budget.clone())?;
-    let found = width_search(&mut search)?;
-    let (routing, drawing_record) = search.draw(found.sites, &found.order, &found.routed)?;
+    let searched = width_search(&mut search).and_then(|found| {
+        let (routing, drawing_record) = search.draw(found.sites, &found.order, &found.routed)?;
+        Ok((found, routing, drawing_record))
+    });
+    attempt.spent = search.spent.clone();
+    attempt.seconds = begun.elapsed().as_secs_f64();
+    attempt.cuts = search.widths.iter().flat_map(|width| &width.records).filter(|record| record.stage == "route" && record.solution.status == flatch::smt::Status::Unsat).count();
+    for width in &search.widths {
+        let closing = width.records.last().map(|record| record.solution.status.name()).unwrap_or("none");
+        let closing = if width.budget_out.is_some() && width.records.last().map_or(true, |record| record.stage != "combined") { "undecided" } else { closing };
+        attempt.decided.push((width.sites, closing));
+    }
+    let (found, routing, drawing_record) = searched?;
     let solution = drawing_record.solution.clone();
 
     let drawing = draw::draw(&problem, &routing, &solution, found.sites)?;
@@ -170,14 +192,13 @@ fn build_cell(name: &str, setting: &Setting) -> Result<Built> {
     let mut records = found.narrower.records.clone();
     records.extend(found.at_width.records.iter().cloned());
     records.push(drawing_record);
-    let cuts = search.widths.iter().flat_map(|width| &width.records).filter(|record| record.stage == "route" && record.solution.status == flatch::smt::Status::Unsat).count();
     Ok(Built {
         name: name.to_string(),
         sites: found.sites,
         area_um2: (found.sites * template.site) as f64 * template.height as f64 / 1.0e6,
         records,
         spent: search.spent.clone(),
-        cuts,
+        cuts: attempt.cuts,
         seconds: begun.elapsed().as_secs_f64(),
     })
 }
@@ -204,14 +225,15 @@ fn cells_command(arguments: &[String]) -> Result<()> {
     let build = PathBuf::from(option(arguments, "--build")?.unwrap_or_else(|| "build".into()));
     let source = PathBuf::from(option(arguments, "--source")?.unwrap_or_else(|| "cells".into()));
     let report = option(arguments, "--report")?;
+    let scale_report = option(arguments, "--scale-report")?;
     let mut budget = Budget::default();
     for text in options(arguments, "--budget")? {
         budget.set(&text)?;
     }
-    let names = cell_names(positional(arguments, &["--build", "--source", "--budget", "--report"]), &source)?;
+    let names = cell_names(positional(arguments, &["--build", "--source", "--budget", "--report", "--scale-report"]), &source)?;
     let solver = Solver::from_environment(Path::new("."));
     let setting = Setting { template: &template, solver: &solver, source: &source, build: &build, budget };
-    let workers = std::thread::available_parallelism().map(|count| count.get()).unwrap_or(1).min(names.len()).max(1);
+    let workers = flatch::proof::workers().min(names.len()).max(1);
 
     // one cell a worker, each solve single-threaded
     let queue = std::sync::Mutex::new(names.clone().into_iter());
@@ -222,25 +244,29 @@ fn cells_command(arguments: &[String]) -> Result<()> {
                 let next = queue.lock().expect("queue").next();
                 let Some(name) = next else { break };
                 let begun = Instant::now();
-                let outcome = build_cell(&name, &setting);
+                let mut attempt = Attempt::default();
+                let outcome = build_cell(&name, &setting, &mut attempt);
                 match &outcome {
                     Ok(built) => println!("{}: {} sites, {}, {:.1} s", built.name, built.sites, spent_text(&built.spent), begun.elapsed().as_secs_f64()),
                     Err(problem) => eprintln!("flatch: {problem}"),
                 }
-                results.lock().expect("results").push((name, outcome));
+                results.lock().expect("results").push((name, outcome, attempt));
             });
         }
     });
     let mut results = results.into_inner().expect("results");
     results.sort_by(|a, b| a.0.cmp(&b.0));
     let wall = started.elapsed().as_secs_f64();
-    let failed: Vec<String> = results.iter().filter(|(_, outcome)| outcome.is_err()).map(|(name, _)| name.clone()).collect();
+    let failed: Vec<String> = results.iter().filter(|(_, outcome, _)| outcome.is_err()).map(|(name, _, _)| name.clone()).collect();
     println!("flatch cells: {} built, {} failed, {wall:.1} s on {workers} workers", results.len() - failed.len(), failed.len());
+    if let Some(path) = scale_report {
+        write(Path::new(&path), &scale_table(&results, &source)?)?;
+    }
     if !failed.is_empty() {
         return error(format!("cells failed: {}", failed.join(", ")));
     }
     if let Some(path) = report {
-        let built: Vec<Built> = results.into_iter().filter_map(|(_, outcome)| outcome.ok()).collect();
+        let built: Vec<Built> = results.into_iter().filter_map(|(_, outcome, _)| outcome.ok()).collect();
         write(Path::new(&path), &cells_report(&built, &template, wall, workers)?)?;
     }
     Ok(())
@@ -257,6 +283,33 @@ fn spent_text(spent: &[(Phase, Engine, u64)]) -> String {
         }
     }
     parts.join(", ")
+}
+
+/// One row a cell: its width and one site narrower where the search decided them, or how far it got.
+fn scale_table(results: &[(String, Result<Built>, Attempt)], source: &Path) -> Result<String> {
+    let mut text = format!(
+        "| Case in `{}` | Devices | Sites | W - 1 | Cuts | Spent | Seconds | Outcome |\n|---|---|---|---|---|---|---|---|\n",
+        source.display()
+    );
+    for (name, outcome, attempt) in results {
+        let (sites, narrower, result) = match outcome {
+            Ok(built) => (built.sites.to_string(), narrower_status(built)?.to_string(), "drawn".to_string()),
+            Err(problem) => {
+                let last = attempt.decided.iter().map(|(sites, status)| format!("{status} at {sites}")).collect::<Vec<_>>().join(", ");
+                let message = problem.to_string();
+                let reason = message.split_once(": ").map_or(message.as_str(), |(_, rest)| rest).to_string();
+                ("not decided".into(), if last.is_empty() { "none".into() } else { last }, reason)
+            }
+        };
+        text.push_str(&format!(
+            "| `{name}` | {} | {sites} | {narrower} | {} | {} | {:.1} | {result} |\n",
+            attempt.devices,
+            attempt.cuts,
+            spent_text(&attempt.spent),
+            attempt.seconds
+        ));
+    }
+    Ok(text)
 }
 
 fn kit_area(kit_cell: &str) -> Result<f64> {
@@ -288,13 +341,17 @@ fn narrower_status(cell: &Built) -> Result<&'static str> {
 fn cells_report(built: &[Built], template: &Template, wall: f64, workers: usize) -> Result<String> {
     let mut text = String::from("# Cells\n\n");
     text.push_str(&format!(
-        "Generated by `flatch cells --report reports/cells.md` (the `report` target of the Makefile), \
-run on {}. The run took {wall:.1} s of wall time with {workers} workers, one cell a worker and one thread a z3 solve. \
+        "Generated by `make report` (its first step is `flatch cells --report`), run on {}. \
+The library took {wall:.1} s of wall time with {workers} workers, one cell a worker and one thread a solve. \
 Widths are in {} um sites and areas are outline areas at the {} um cell height. \
-Resource counts are the `rlimit count` that z3 spends on each check, parsing left out, which is the unit of the cell budget.\n\n",
+The relaxation runs on {} and the routing model on {}, chosen by the measurement in the section Solvers. \
+Counts are z3's `rlimit count` of each check, parsing left out, and CP-SAT's deterministic time in micro-units, \
+each the unit of its own part of the cell budget. Spent gives the count by phase (cut loop, combined model, drawing) and solver.\n\n",
         chrono::Utc::now().format("%Y-%m-%d %H:%M UTC"),
         template.site as f64 / 1000.0,
-        template.height as f64 / 1000.0
+        template.height as f64 / 1000.0,
+        flatch::proof::RELAXATION_ENGINE.name(),
+        flatch::proof::ROUTING_ENGINE.name()
     ));
     text.push_str("| Cell | Sites | Area (um2) | Kit cell | Kit area (um2) | Status at W | Status at W - 1 | Cuts | Spent | Seconds |\n|---|---|---|---|---|---|---|---|---|---|\n");
     for cell in built {

@@ -117,6 +117,7 @@ pub struct Vars {
     pub right: Vec<String>,
     pub contact_left: Vec<String>,
     pub contact_right: Vec<String>,
+    pub outer: Vec<String>, // active against the band's outer edge
     pub columns: Vec<Column>,
     pub ties: Vec<String>,
 }
@@ -146,6 +147,7 @@ impl Vars {
             right: names("right", false, count),
             contact_left: names("left_contact", true, count),
             contact_right: names("right_contact", true, count),
+            outer: names("outer", true, count),
             columns: Vec::new(),
             ties: names("tie", false, problem.cell.ties.len()),
         }
@@ -206,6 +208,15 @@ pub fn spacing(model: &mut Model, problem: &Problem, vars: &Vars, pairs: &[Pair]
     let devices = problem.devices();
     let end = u(t.end_diffusion);
     let width = &vars.width;
+
+    // ACTIVE EDGE
+    // A device as wide as its band has one place, and the other choice is left out.
+    for (index, device) in devices.iter().enumerate() {
+        let band = if device.row == Row::N { t.n_band.1 - t.n_band.0 } else { t.p_band.1 - t.p_band.0 };
+        if device.width >= band {
+            model.assert(not(&vars.outer[index]));
+        }
+    }
 
     // CONTACT TO GATE: Cnt.f
     for (index, device) in devices.iter().enumerate() {
@@ -280,6 +291,7 @@ pub fn spacing(model: &mut Model, problem: &Problem, vars: &Vars, pairs: &[Pair]
         let share = &pair.share;
         let meets = meetings(problem, a, b);
         model.assert(implies(share, &pair.consecutive));
+        model.assert(implies(share, &eq(&vars.outer[a], &vars.outer[b])));
         let allowed: Vec<String> = meets
             .iter()
             .map(|(flip_a, flip_b, _)| and(&[literal(&vars.flip[a], *flip_a), literal(&vars.flip[b], *flip_b)]))

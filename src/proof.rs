@@ -13,8 +13,14 @@ pub const SEARCH_SPAN: i64 = 12;
 /// Cells of up to this many devices after folding also have every order routed at W - 1 and W.
 pub const ENUMERATED_DEVICES: usize = 6;
 /// The solver of each model kind, chosen by measurement (reports/cells.md).
-pub const RELAXATION_ENGINE: Engine = Engine::Z3;
+pub const RELAXATION_ENGINE: Engine = Engine::CpSat;
 pub const ROUTING_ENGINE: Engine = Engine::Z3;
+
+/// Cells or orders solved at once: FLATCH_JOBS, or one a core.
+pub fn workers() -> usize {
+    let cores = std::thread::available_parallelism().map(|count| count.get()).unwrap_or(1);
+    std::env::var("FLATCH_JOBS").ok().and_then(|text| text.parse::<usize>().ok()).filter(|&count| count > 0).unwrap_or(cores)
+}
 
 // BUDGETS
 // Each phase of a cell has a budget in each solver's own unit, since z3's resource count and
@@ -59,9 +65,9 @@ impl Default for Budget {
         Budget {
             limits: vec![
                 (Phase::Cuts, Engine::Z3, 300_000_000),
-                (Phase::Cuts, Engine::CpSat, 300_000_000),
+                (Phase::Cuts, Engine::CpSat, 100_000_000),
                 (Phase::Combined, Engine::Z3, 300_000_000),
-                (Phase::Combined, Engine::CpSat, 300_000_000),
+                (Phase::Combined, Engine::CpSat, 100_000_000),
                 (Phase::Drawing, Engine::Z3, 100_000_000),
             ],
         }
@@ -198,12 +204,22 @@ impl<'a> Search<'a> {
 
     /// One solve of a written model under what is left of its phase's budget.
     fn solve(&mut self, phase: Phase, path: &Path, assumptions: &[String]) -> Result<Outcome> {
+        self.solve_as(phase, path, assumptions, false)
+    }
+
+    /// A solve whose unsat needs no core.
+    fn check(&mut self, phase: Phase, path: &Path, assumptions: &[String]) -> Result<Outcome> {
+        self.solve_as(phase, path, assumptions, true)
+    }
+
+    fn solve_as(&mut self, phase: Phase, path: &Path, assumptions: &[String], plain: bool) -> Result<Outcome> {
         let engine = Engine::of(path)?;
         let left = self.left(phase, engine);
         if left < SOLVE_MINIMUM {
             return Ok(Outcome::Out);
         }
-        match self.solver.solve_file(path, left, assumptions)? {
+        let answer = if plain { self.solver.check_file(path, left, assumptions)? } else { self.solver.solve_file(path, left, assumptions)? };
+        match answer {
             Answer::Decided(solution) => {
                 self.spent.push((phase, engine, solution.resources));
                 Ok(Outcome::Decided(solution))
@@ -231,13 +247,17 @@ impl<'a> Search<'a> {
         let route_file = self.file("route", sites, 0, self.routing_engine);
         self.write(&routing.model, &route_file)?;
         let mut cuts: Vec<Vec<String>> = Vec::new();
+        let mut ran_out = self.routing_engine;
         let verdict = loop {
             let placement = placement_model(self.problem, sites, &cuts, self.reduced);
             let place_file = self.file("place", sites, cuts.len(), self.relaxation_engine);
             self.write(&placement.model, &place_file)?;
             let relaxed = match self.solve(Phase::Cuts, &place_file, &[])? {
                 Outcome::Decided(solution) => solution,
-                Outcome::Out => break None,
+                Outcome::Out => {
+                    ran_out = self.relaxation_engine;
+                    break None;
+                }
             };
             width.records.push(Record { stage: "place", sites, solution: relaxed.clone(), cuts: cuts.len(), assumptions: Vec::new() });
             if relaxed.status == Status::Unsat {
@@ -258,11 +278,14 @@ impl<'a> Search<'a> {
         let verdict = match verdict {
             Some(verdict) => verdict,
             None => {
-                let engine = self.routing_engine;
-                width.budget_out = Some(("cuts", engine, self.spent(Phase::Cuts, engine)));
+                width.budget_out = Some(("cuts", ran_out, self.spent(Phase::Cuts, ran_out)));
                 let combined = match self.solve(Phase::Combined, &route_file, &[])? {
                     Outcome::Decided(solution) => solution,
-                    Outcome::Out => return Err(self.budget_message(Phase::Combined, self.routing_engine, sites)),
+                    Outcome::Out => {
+                        let message = self.budget_message(Phase::Combined, self.routing_engine, sites);
+                        self.widths.push(width);
+                        return Err(message);
+                    }
                 };
                 width.records.push(Record { stage: "combined", sites, solution: combined.clone(), cuts: 0, assumptions: Vec::new() });
                 match combined.status {
@@ -276,8 +299,20 @@ impl<'a> Search<'a> {
     }
 
     /// The drawing solve: the routed order with its routing's topology and the drawing objectives.
+    /// The order is first routed again without a second trunk on any net, and where that routes,
+    /// its topology is drawn, so Metal2 appears only where the cell needs it.
     pub fn draw(&mut self, sites: i64, order: &[usize], routed: &Solution) -> Result<(crate::route::Routing, Record)> {
-        let routing = drawing_model(self.problem, sites, order, routed)?;
+        let routing = routing_model(self.problem, sites, self.reduced);
+        let route_file = self.file("route", sites, 0, self.routing_engine);
+        self.write(&routing.model, &route_file)?;
+        let mut literals = routing.layout.literals(order);
+        literals.extend(routing.shapes.iter().filter(|shape| matches!(shape.kind, crate::route::Kind::Trunk { index, .. } if index > 0)).map(|shape| crate::smt::not(&shape.present)));
+        let plain = match self.check(Phase::Drawing, &route_file, &literals)? {
+            Outcome::Decided(solution) if solution.status == Status::Sat => Some(solution),
+            Outcome::Decided(_) => None,
+            Outcome::Out => return Err(self.budget_message(Phase::Drawing, self.routing_engine, sites)),
+        };
+        let routing = drawing_model(self.problem, sites, order, plain.as_ref().unwrap_or(routed))?;
         let path = self.file("draw", sites, 0, Engine::Z3);
         self.write(&routing.model, &path)?;
         let solution = match self.solve(Phase::Drawing, &path, &[])? {
@@ -401,15 +436,16 @@ pub fn check_record(text: &str) -> Result<i64> {
         if model.get("sha256").and_then(Value::as_str).map_or(true, |hash| hash.len() != 64) {
             return error(format!("{cell}: a model of '{key}' has no SHA-256"));
         }
+        let file = model.get("file").and_then(Value::as_str).ok_or_else(|| Error(format!("{cell}: a model of '{key}' names no file")))?;
+        let engine = Engine::of(Path::new(file)).map_err(|problem| Error(format!("{cell}: {problem}")))?;
+
         // CP-SAT counts no deterministic time where its presolve decides a model.
         match (model.get("count").and_then(Value::as_u64), model.get("engine").and_then(Value::as_str)) {
             (None, _) => return error(format!("{cell}: a model of '{key}' has no count")),
             (_, None) => return error(format!("{cell}: a model of '{key}' names no solver")),
-            (Some(0), Some("z3")) => return error(format!("{cell}: a model of '{key}' counts nothing spent")),
+            (_, Some(named)) if named != engine.name() => return error(format!("{cell}: {file} is a model for {}, not {named}", engine.name())),
+            (Some(0), _) if engine == Engine::Z3 => return error(format!("{cell}: a model of '{key}' counts nothing spent")),
             _ => {}
-        }
-        if model.get("file").and_then(Value::as_str).is_none() {
-            return error(format!("{cell}: a model of '{key}' names no file"));
         }
         if stage_of(model) == "route" && status == "unsat" && model.get("core").and_then(Value::as_array).is_none() {
             return error(format!("{cell}: an unroutable order of '{key}' has no core"));
@@ -525,9 +561,11 @@ pub fn replay(record_path: &Path, source: &Path, problem_of: &dyn Fn(&Path) -> R
         }
         Ok(())
     };
-    let limit = Budget::default().limits.iter().map(|(_, _, limit)| *limit).max().unwrap_or(0);
+    // the largest part of the budget that the record was made with
+    let recorded: Vec<u64> = record.get("budget").and_then(Value::as_object).map(|table| table.values().filter_map(Value::as_u64).collect()).unwrap_or_default();
+    let limit = recorded.iter().copied().max().ok_or_else(|| Error(format!("{name}: no budget recorded")))?;
     let solved_again = |file: &Path, assumptions: &[String], expected: Status| -> Result<()> {
-        let again = solver.solve_file(file, limit, assumptions)?.decided(limit)?;
+        let again = solver.check_file(file, limit, assumptions)?.decided(limit)?;
         if again.status != expected {
             let under = if assumptions.is_empty() { String::new() } else { format!(" under {}", assumptions.join(" ")) };
             return error(format!("{name}: {}{under} is {} when solved again", file.display(), again.status.name()));
@@ -560,6 +598,30 @@ pub fn replay(record_path: &Path, source: &Path, problem_of: &dyn Fn(&Path) -> R
         return error(format!("{name}: {} holds {}, not {cell}", schematic.display(), problem.cell.name));
     }
 
+    // RUN-OUTS
+    // A recorded run-out of the cut loop left less than one solve's minimum of that part.
+    for key in ["at_width", "one_narrower"] {
+        if let Some(out) = record[key].get("budget_out") {
+            let part = format!("cuts:{}", out["engine"].as_str().unwrap_or(""));
+            let limit = record["budget"][part.as_str()].as_u64().ok_or_else(|| Error(format!("{name}: the run-out of '{key}' names no part of the budget")))?;
+            let count = out["count"].as_u64().unwrap_or(0);
+            if count + SOLVE_MINIMUM <= limit {
+                return error(format!("{name}: '{key}' records a run-out of {part} after {count} of {limit}"));
+            }
+        }
+    }
+
+    // THE ORDER DRAWN IS THE ORDER ROUTED
+    let order: Vec<usize> = record["order"]
+        .as_array()
+        .and_then(|slots| slots.iter().map(|slot| slot.as_u64().map(|value| value as usize)).collect())
+        .ok_or_else(|| Error(format!("{name}: no order")))?;
+    crate::place::check_order(&problem, &order).map_err(|problem| Error(format!("{name}: {problem}")))?;
+    let routed = record["at_width"]["models"].as_array().and_then(|models| models.last().cloned()).unwrap_or_default();
+    if stage_of(&routed) == "route" && strings_of(routed.get("assumptions"), &name)? != routing_model(&problem, sites, true).layout.literals(&order) {
+        return error(format!("{name}: the order routed at {sites} sites is not the order recorded"));
+    }
+
     // THE DRAWN WIDTH
     let width = sites * problem.template.site;
     let build = record_path.parent().and_then(Path::parent).unwrap_or(Path::new("."));
@@ -586,9 +648,20 @@ pub fn replay(record_path: &Path, source: &Path, problem_of: &dyn Fn(&Path) -> R
         Some(file) => Some(text_of(&file)?),
         None => None,
     };
-    if let (Some(wide), Some(narrow)) = (first_place("at_width")?, &narrow) {
-        let wide = text_of(&wide)?;
-        let width_line = |sites: i64| format!("(assert (= width {}))", problem.units(sites * problem.template.site));
+    if let (Some(wide_file), Some(narrow)) = (first_place("at_width")?, &narrow) {
+        let wide = text_of(&wide_file)?;
+        let engine = Engine::of(&wide_file)?;
+        let width_line = |sites: i64| -> String {
+            let smt = format!("(assert (= width {}))", problem.units(sites * problem.template.site));
+            match engine {
+                Engine::Z3 => smt,
+                // the width is the first variable of every model, so a model of the width alone gives its line
+                Engine::CpSat => {
+                    let alone = crate::cpsat::from_smt(&format!("(declare-const width Int)\n{smt}\n")).unwrap_or_default();
+                    alone.lines().find(|line| line.starts_with("constraints")).unwrap_or("").to_string()
+                }
+            }
+        };
         let (only_wide, only_narrow) = differing_lines(&wide, narrow);
         if only_wide != [width_line(sites)] || only_narrow != [width_line(sites - 1)] {
             return error(format!(
@@ -644,8 +717,12 @@ pub fn replay(record_path: &Path, source: &Path, problem_of: &dyn Fn(&Path) -> R
 
         // THE FINAL RELAXATION AT W - 1 IS THE BASE AND EXACTLY THE CUTS, AND IS UNSAT
         let closing = models.last().expect("checked by the form");
-        if let (true, "place", Some(narrow)) = (at == sites - 1, stage_of(closing), &narrow) {
-            let (extra, missing) = differing_lines(&text_of(&file_of(closing))?, narrow);
+        // The file was checked above against the SMT-LIB model that the schematic and cuts give, so
+        // the lines are compared in that model, whatever the file's solver.
+        if at == sites - 1 && stage_of(closing) == "place" {
+            let base = placement_model(&problem, at, &[], true).model.text();
+            let last = placement_model(&problem, at, &cuts, true).model.text();
+            let (extra, missing) = differing_lines(&last, &base);
             let expected: Vec<String> = cuts.iter().map(|core| format!("(assert {})", crate::place::cut(core))).collect();
             if !missing.is_empty() || extra != expected {
                 return error(format!("{name}: the last relaxation at {at} sites is not the base with exactly the {} recorded cuts", cuts.len()));
@@ -751,7 +828,7 @@ pub fn count_routable(problem: &Problem, sites: i64, orders: &[Vec<usize>], solv
     let path = scratch.join(format!("route_w{sites}.{}", extension(ROUTING_ENGINE)));
     std::fs::write(&path, written(&routing.model, &path)?).map_err(|problem| Error(format!("{}: {problem}", path.display())))?;
     let limit = Budget::default().limit(Phase::Cuts, ROUTING_ENGINE);
-    let workers = std::thread::available_parallelism().map(|count| count.get()).unwrap_or(1).min(orders.len()).max(1);
+    let workers = workers().min(orders.len()).max(1);
     let next = std::sync::Mutex::new(0usize);
     let outcome = std::sync::Mutex::new(Ok(0usize));
     std::thread::scope(|scope| {
@@ -766,7 +843,7 @@ pub fn count_routable(problem: &Problem, sites: i64, orders: &[Vec<usize>], solv
                     break;
                 }
                 let result = crate::place::check_order(problem, &orders[number])
-                    .and_then(|_| solver.solve_file(&path, limit, &routing.layout.literals(&orders[number])))
+                    .and_then(|_| solver.check_file(&path, limit, &routing.layout.literals(&orders[number])))
                     .and_then(|answer| answer.decided(limit));
                 let mut outcome = outcome.lock().expect("outcome");
                 match (result, outcome.as_mut()) {

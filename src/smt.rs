@@ -463,6 +463,16 @@ impl Solver {
 
     /// Only sat, unsat and a spent limit come back; anything else fails and names the model.
     pub fn solve_file(&self, path: &Path, limit: u64, assumptions: &[String]) -> Result<Answer> {
+        self.run(path, limit, assumptions, false)
+    }
+
+    /// Sat or unsat under the assumptions, with every assumption as the core of an unsat and no
+    /// minimisation spent, for replays that need the status alone.
+    pub fn check_file(&self, path: &Path, limit: u64, assumptions: &[String]) -> Result<Answer> {
+        self.run(path, limit, assumptions, true)
+    }
+
+    fn run(&self, path: &Path, limit: u64, assumptions: &[String], plain: bool) -> Result<Answer> {
         let name = path.display().to_string();
         let engine = Engine::of(path)?;
         let text = std::fs::read(path).map_err(|problem| Error(format!("{name}: can't read the model: {problem}")))?;
@@ -471,6 +481,9 @@ impl Solver {
         command.arg(&self.driver).arg(path).args(["--limit", &limit.to_string(), "--seed", &self.seed.to_string()]);
         for literal in assumptions {
             command.args(["--assume", literal]);
+        }
+        if plain {
+            command.arg("--no-core");
         }
         let output = command
             .output()

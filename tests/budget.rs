@@ -33,17 +33,19 @@ fn budget_outs(folder: &Path) -> Vec<String> {
 }
 
 // CUT LOOP
+// The relaxation runs on CP-SAT and the routing model on z3, each against its own part of the
+// cut loop's budget.
 
 #[test]
 fn cut_loop_run_out_hands_the_width_to_the_combined_model() {
     let needed = spent(&built("budget_loop_needed", &["fl_inv_1"]), "cuts:z3");
 
-    // just below: the last relaxation, at 2 sites, runs out and the combined model decides it
+    // just below: the routing solve at 3 sites runs out and the combined model decides the width
     let (below, folder) = with_budgets("budget_loop_below", &[format!("cuts:z3={}", needed - 1)]);
     assert!(below.ok, "{}", below.stderr);
-    assert_eq!(budget_outs(&folder), ["one_narrower"]);
-    let closing = record(&folder)["one_narrower"]["models"].as_array().unwrap().last().cloned().unwrap();
-    assert_eq!((closing["stage"].as_str(), closing["status"].as_str()), (Some("combined"), Some("unsat")));
+    assert_eq!(budget_outs(&folder), ["at_width"]);
+    let closing = record(&folder)["at_width"]["models"].as_array().unwrap().last().cloned().unwrap();
+    assert_eq!((closing["stage"].as_str(), closing["status"].as_str()), (Some("combined"), Some("sat")));
     replays(&folder);
 
     // just above: no run-out and no combined model
@@ -58,7 +60,19 @@ fn cut_loop_left_under_the_minimum_starts_no_solve() {
     let (run, folder) = with_budgets("budget_loop_minimum", &[format!("cuts:z3={}", flatch::proof::SOLVE_MINIMUM - 1)]);
     assert!(run.ok, "{}", run.stderr);
     assert_eq!(spent(&folder, "cuts:z3"), 0);
+    assert_eq!(budget_outs(&folder), ["at_width"]);
+    replays(&folder);
+}
+
+#[test]
+fn relaxation_run_out_on_cp_sat_hands_both_widths_to_the_combined_model() {
+    let (run, folder) = with_budgets("budget_loop_cp_sat", &["cuts:cp-sat=1".to_string()]);
+    assert!(run.ok, "{}", run.stderr);
     assert_eq!(budget_outs(&folder), ["at_width", "one_narrower"]);
+    let record = record(&folder);
+    assert_eq!(record["one_narrower"]["budget_out"]["engine"], "cp-sat");
+    let closing = record["one_narrower"]["models"].as_array().unwrap().last().cloned().unwrap();
+    assert_eq!((closing["stage"].as_str(), closing["status"].as_str()), (Some("combined"), Some("unsat")));
     replays(&folder);
 }
 
@@ -66,14 +80,14 @@ fn cut_loop_left_under_the_minimum_starts_no_solve() {
 
 #[test]
 fn combined_model_run_out_fails_the_cell() {
-    let no_loop = format!("cuts:z3={}", 1);
+    let no_loop = "cuts:z3=1".to_string();
     let (run, folder) = with_budgets("budget_combined_needed", &[no_loop.clone()]);
     assert!(run.ok, "{}", run.stderr);
     let needed = spent(&folder, "combined:z3");
 
     let (short, _) = with_budgets("budget_combined_short", &[no_loop, format!("combined:z3={}", needed - 1)]);
     assert!(!short.ok);
-    let message = format!("fl_inv_1: the combined model budget of {} resource units for z3 ran out at 2 sites after {} were spent", needed - 1, needed - 1);
+    let message = format!("fl_inv_1: the combined model budget of {} resource units for z3 ran out at 3 sites after {} were spent", needed - 1, needed - 1);
     assert!(short.stderr.contains(&message), "{}", short.stderr);
 }
 

@@ -23,7 +23,12 @@ fn replayed(folder: &Path, record: &Value) -> common::Run {
 
 /// A copy of a model with one more assertion; gives its SHA-256.
 fn with_one_more_line(models: &Path, from: &str, to: &str) -> String {
-    let text = std::fs::read_to_string(models.join(from)).unwrap().replace("(check-sat)", "(assert (< column_0 0))\n(check-sat)");
+    let text = std::fs::read_to_string(models.join(from)).unwrap();
+    let text = if from.ends_with(".pbtxt") {
+        text + "constraints { linear { vars: [0] coeffs: [1] domain: [0, 0] } }\n"
+    } else {
+        text.replace("(check-sat)", "(assert (< column_0 0))\n(check-sat)")
+    };
     std::fs::write(models.join(to), text).unwrap();
     flatch::smt::sha256_of(&models.join(to)).unwrap()
 }
@@ -119,10 +124,41 @@ fn forged_records_are_refused() {
     let run = replayed(&folder, &hash);
     assert!(!run.ok && run.stderr.contains("does not have the recorded SHA-256"), "{}", run.stderr);
 
+    // z3 always counts; CP-SAT counts nothing where its presolve decides
     let mut zero = record_of(&folder);
-    zero["one_narrower"]["models"][0]["count"] = json!(0);
+    assert_eq!(zero["at_width"]["models"][1]["engine"], "z3");
+    zero["at_width"]["models"][1]["count"] = json!(0);
     let run = replayed(&folder, &zero);
     assert!(!run.ok && run.stderr.contains("counts nothing spent"), "{}", run.stderr);
+
+    // a solver that the file does not name, with the count of zero that only CP-SAT may give
+    let mut renamed = record_of(&folder);
+    renamed["at_width"]["models"][1]["engine"] = json!("cp-sat");
+    renamed["at_width"]["models"][1]["count"] = json!(0);
+    let run = replayed(&folder, &renamed);
+    assert!(!run.ok && run.stderr.contains("route_w3_0.smt2 is a model for z3, not cp-sat"), "{}", run.stderr);
+
+    // a run-out of the cut loop that never happened
+    let mut invented = record_of(&folder);
+    invented["one_narrower"]["budget_out"] = json!({"phase": "cuts", "engine": "z3", "count": 0});
+    let run = replayed(&folder, &invented);
+    assert!(!run.ok && run.stderr.contains("records a run-out of cuts:z3 after 0 of 300000000"), "{}", run.stderr);
+
+    // an order other than the one routed, and one that is no order
+    let mut reordered = record_of(&folder);
+    let other = if reordered["order"] == json!([0, 0]) { json!([0, 1]) } else { json!([0, 0]) };
+    reordered["order"] = other;
+    let run = replayed(&folder, &reordered);
+    assert!(!run.ok && run.stderr.contains("is not the order recorded"), "{}", run.stderr);
+    let mut crowded = record_of(&folder);
+    crowded["order"] = json!([5, 5]);
+    let run = replayed(&folder, &crowded);
+    assert!(!run.ok && run.stderr.contains("column 0 of the order [5, 5] is empty"), "{}", run.stderr);
+
+    let mut unnamed = record_of(&folder);
+    unnamed["at_width"]["models"][1].as_object_mut().unwrap().remove("engine");
+    let run = replayed(&folder, &unnamed);
+    assert!(!run.ok && run.stderr.contains("names no solver"), "{}", run.stderr);
 
     let mut missing = record_of(&folder);
     missing["at_width"]["models"][1]["file"] = json!("route_w3_9.smt2");
@@ -136,8 +172,8 @@ fn forged_records_are_refused() {
 
     // one more assertion in the narrower relaxation, with its hash made to match
     let mut more = record_of(&folder);
-    more["one_narrower"]["models"][0]["file"] = json!("place_w2_forged.smt2");
-    more["one_narrower"]["models"][0]["sha256"] = json!(with_one_more_line(&models, "place_w2_0.smt2", "place_w2_forged.smt2"));
+    more["one_narrower"]["models"][0]["file"] = json!("place_w2_forged.pbtxt");
+    more["one_narrower"]["models"][0]["sha256"] = json!(with_one_more_line(&models, "place_w2_0.pbtxt", "place_w2_forged.pbtxt"));
     let run = replayed(&folder, &more);
     assert!(!run.ok && run.stderr.contains("differ in more than the width (1 and 2 lines)"), "{}", run.stderr);
 
@@ -190,24 +226,29 @@ fn first_cut(record: &Value, key: &str) -> usize {
 
 #[test]
 fn cut_with_a_literal_dropped_is_refused() {
-    let folder = built("proof_cut_dropped", &["--source", "tests/cases/proof", "off_nmos"]);
-    let record = case_record(&folder, "off_nmos");
+    let folder = built("proof_cut_dropped", &["--source", "tests/cases/proof", "narrow_nand2"]);
+    let record = case_record(&folder, "narrow_nand2");
     let run = replayed_case(&folder, &record);
     assert!(run.ok && run.stdout.contains("1 cuts"), "{}{}", run.stdout, run.stderr);
 
-    // the core of the cut at W is one literal; without it the routing model routes
+    // the core of the cut at W is minimal, so without its last literal the routing model routes
     let at = first_cut(&record, "at_width");
-    assert_eq!(record["at_width"]["models"][at]["core"], json!(["in_0_2"]));
+    let core = record["at_width"]["models"][at]["core"].as_array().unwrap().clone();
+    assert!(!core.is_empty());
     let mut dropped = record.clone();
-    dropped["at_width"]["models"][at]["core"] = json!([]);
+    dropped["at_width"]["models"][at]["core"] = json!(core[..core.len() - 1]);
     let run = replayed_case(&folder, &dropped);
-    assert!(!run.ok && run.stderr.contains("route_w4_0.smt2 is sat when solved again"), "{}", run.stderr);
+    assert!(!run.ok && run.stderr.contains("route_w4_0.smt2 under") && run.stderr.contains("is sat when solved again"), "{}", run.stderr);
 
     // a core literal that the order did not assume
     let mut stray = record.clone();
-    stray["at_width"]["models"][at]["core"] = json!(["in_0_2", "in_1_0"]);
+    let assumed = record["at_width"]["models"][at]["assumptions"].as_array().unwrap().clone();
+    let unassumed = (0..4).map(|column| json!(format!("in_0_{column}"))).find(|literal| !assumed.contains(literal)).unwrap();
+    let mut widened = core.clone();
+    widened.push(unassumed.clone());
+    stray["at_width"]["models"][at]["core"] = json!(widened);
     let run = replayed_case(&folder, &stray);
-    assert!(!run.ok && run.stderr.contains("holds in_1_0, which the order did not assume"), "{}", run.stderr);
+    assert!(!run.ok && run.stderr.contains(&format!("holds {}, which the order did not assume", unassumed.as_str().unwrap())), "{}", run.stderr);
 }
 
 #[test]
@@ -217,9 +258,8 @@ fn final_relaxation_must_hold_exactly_the_recorded_cuts() {
     let run = replayed_case(&folder, &record);
     assert!(run.ok, "{}{}", run.stdout, run.stderr);
 
-    // the routing model at W - 1 is unsat whatever the order, so the cut is empty
+    // the routing model at W - 1 is unsat whatever the order, so any core there stays unsat
     let at = first_cut(&record, "one_narrower");
-    assert_eq!(record["one_narrower"]["models"][at]["core"], json!([]));
 
     // the cut left out of the record
     let mut missing = record.clone();
@@ -227,9 +267,13 @@ fn final_relaxation_must_hold_exactly_the_recorded_cuts() {
     let run = replayed_case(&folder, &missing);
     assert!(!run.ok && run.stderr.contains("does not hold the 0 cuts recorded before it"), "{}", run.stderr);
 
-    // a literal added to the empty core no longer gives the relaxation on file
+    // a literal added to the core no longer gives the relaxation on file
     let mut widened = record.clone();
-    widened["one_narrower"]["models"][at]["core"] = widened["one_narrower"]["models"][at]["assumptions"].as_array().unwrap()[..1].to_vec().into();
+    let core: Vec<Value> = record["one_narrower"]["models"][at]["core"].as_array().unwrap().clone();
+    let extra = record["one_narrower"]["models"][at]["assumptions"].as_array().unwrap().iter().find(|literal| !core.contains(literal)).cloned().unwrap();
+    let mut larger = core.clone();
+    larger.push(extra);
+    widened["one_narrower"]["models"][at]["core"] = json!(larger);
     let run = replayed_case(&folder, &widened);
     assert!(!run.ok && run.stderr.contains("is not the model that the schematic gives"), "{}", run.stderr);
 }

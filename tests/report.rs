@@ -18,5 +18,5 @@ fn report_areas_match_hand_calculation() {
 
     // ours: 3 sites of 0.48 um by 3.36 um; the kit's inverter: 3 of its 0.48 um sites by 3.78 um
     assert!(text.contains("| `fl_inv_1` | 3 | 4.8384 | sg13g2_inv_1 | 5.4432 | sat | unsat |"), "{text}");
-    assert!(text.contains("| `fl_inv_1` | `place_w2_0.smt2` | 2 | z3 | unsat |"), "{text}");
+    assert!(text.contains("| `fl_inv_1` | `place_w2_0.pbtxt` | 2 | cp-sat | unsat |"), "{text}");
 }

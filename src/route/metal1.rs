@@ -83,7 +83,15 @@ pub fn branches(model: &mut Model, problem: &Problem, layout: &Layout) -> Vec<Sh
     // The left device of a shared node draws its strip.
     let half_contact = u(t.contact / 2);
     for (number, device) in devices.iter().enumerate() {
-        let (bottom, top) = active_span(problem, number);
+        let outer = &vars.outer[number];
+        let span = |device: usize, outer: bool| active_span(problem, device, outer);
+        let edge = |device: usize, upper: bool| -> String {
+            let pick = |outer: bool| {
+                let (bottom, top) = span(device, outer);
+                num(u(if upper { top - t.contact_in_active } else { bottom + t.contact_in_active }))
+            };
+            ite(outer, &pick(true), &pick(false))
+        };
         for right in [false, true] {
             let name = format!("node_{}_{number}", if right { "right" } else { "left" });
             let shared_left: Vec<String> = layout.pairs.iter().filter(|pair| pair.right == number).map(|pair| pair.share.clone()).collect();
@@ -99,17 +107,17 @@ pub fn branches(model: &mut Model, problem: &Problem, layout: &Layout) -> Vec<Sh
             let y1 = model.int(&format!("{name}_top"));
             let first = model.int(&format!("{name}_first"));
             let last = model.int(&format!("{name}_last"));
-            model.assert(ge(&first, &num(u(bottom + t.contact_in_active))));
-            model.assert(le(&last, &num(u(top - t.contact_in_active))));
+            model.assert(ge(&first, &edge(number, false)));
+            model.assert(le(&last, &edge(number, true)));
             model.assert(apart(&last, &first, u(t.contact)));
             model.assert(apart(&first, &y0, u(t.metal1_endcap)));
             model.assert(apart(&y1, &last, u(t.metal1_endcap)));
 
-            // A contact shared with a narrower device stays inside both actives.
+            // A contact shared with a narrower device stays inside both actives, which sharing
+            // keeps against the same edge.
             if right {
                 for pair in layout.pairs.iter().filter(|pair| pair.left == number) {
-                    let (other_bottom, other_top) = active_span(problem, pair.right);
-                    let inside = and(&[ge(&first, &num(u(other_bottom + t.contact_in_active))), le(&last, &num(u(other_top - t.contact_in_active)))]);
+                    let inside = and(&[ge(&first, &edge(pair.right, false)), le(&last, &edge(pair.right, true))]);
                     model.assert(implies(&pair.share, &inside));
                 }
             }

@@ -126,13 +126,16 @@ fn objectives(routing: &mut Routing, problem: &Problem) {
     model.minimize(add(&metal));
 }
 
-/// Active of a device: N devices sit against the top of the N band, P devices against the bottom of the P band.
-pub fn active_span(problem: &Problem, device: usize) -> (i64, i64) {
+/// Active of a device against the inner edge of its band (N at the top of the N band, P at the
+/// bottom of the P band) or, with outer, against the edge beside its rail.
+pub fn active_span(problem: &Problem, device: usize, outer: bool) -> (i64, i64) {
     let t = &problem.template;
     let device = &problem.devices()[device];
-    match device.row {
-        Row::N => (t.n_band.1 - device.width, t.n_band.1),
-        Row::P => (t.p_band.0, t.p_band.0 + device.width),
+    match (device.row, outer) {
+        (Row::N, false) => (t.n_band.1 - device.width, t.n_band.1),
+        (Row::N, true) => (t.n_band.0, t.n_band.0 + device.width),
+        (Row::P, false) => (t.p_band.0, t.p_band.0 + device.width),
+        (Row::P, true) => (t.p_band.1 - device.width, t.p_band.1),
     }
 }
 

@@ -7,7 +7,7 @@ use crate::smt::{add, and, eq, ge, ite, le, lt, not, num, or, Model};
 // PIN ACCESS
 // Every signal pin covers two Metal1/Metal2 crossings with Via1 enclosure. A crossing is free only
 // if no Metal2 of the cell, which the LEF gives as an obstruction, lies on its site within a Via1
-// landing plus Mn.b.
+// landing on Metal2 (V1.a/2 + M2.c1) plus Mn.b.
 
 /// A pin's trunk covers a site's crossing with a free Metal2 landing above it.
 pub fn free_crossing(problem: &Problem, trunk: &Shape, site: i64, crossings: &[Crossing]) -> String {
@@ -16,7 +16,7 @@ pub fn free_crossing(problem: &Problem, trunk: &Shape, site: i64, crossings: &[C
     let reach = u(t.pin_reach);
     let x = u(t.metal2_x(site));
     let covered = and(&[trunk.present.clone(), le(&trunk.x0, &num(x - reach)), ge(&trunk.x1, &num(x + reach))]);
-    let keep = reach + u(t.metal2_space);
+    let keep = u(t.via1 / 2 + t.metal2_endcap + t.metal2_space);
     let centre = format!("(* {} {})", u(t.pitch), trunk.track.as_ref().expect("trunk track"));
     let blocked: Vec<String> = crossings
         .iter()

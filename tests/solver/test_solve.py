@@ -13,11 +13,13 @@ sys.path.insert(0, os.path.dirname(DRIVER))
 import solve as driver  # noqa: E402
 
 
-def solve(name, limit=1_000_000, seed=1, assume=()):
+def solve(name, limit=1_000_000, seed=1, assume=(), plain=False):
     path = os.path.join(CASES, name)
     command = [sys.executable, DRIVER, path, "--limit", str(limit), "--seed", str(seed)]
     if assume:
         command += ["--assume", *assume]
+    if plain:
+        command.append("--no-core")
     run = subprocess.run(command, capture_output=True, text=True)
     lines = run.stdout.strip().splitlines()
     return run.returncode, json.loads(lines[-1]) if lines else None, path
@@ -60,8 +62,10 @@ class EngineTest(unittest.TestCase):
 
     def test_core_names_literals_as_given(self):
         for name, _ in self.each("core"):
+            # either minimal core may come back, named as given
             code, reply, _ = solve(name, assume=["wide", "(not   wide)", "narrow"])
-            self.assertEqual((code, reply["core"]), (0, ["wide", "(not   wide)"]))
+            self.assertEqual(code, 0)
+            self.assertIn(reply["core"], (["wide", "(not   wide)"], ["wide", "narrow"]))
             code, reply, _ = solve(name, assume=["wide", "(not narrow)"])
             self.assertEqual((code, reply["status"]), (0, "sat"))
             self.assertEqual((reply["model"]["wide"], reply["model"]["narrow"]), (True, False))
@@ -118,10 +122,20 @@ class Z3Test(unittest.TestCase):
     def test_core_checks_count_within_the_limit(self):
         assume = ["positive", "wide", "narrow"]
         needed = solve("core.smt2", assume=assume)[1]["count"]
-        code, reply, _ = solve("core.smt2", limit=needed - 1, assume=assume)
-        self.assertEqual((code, reply["status"], reply["count"]), (3, "unknown", needed - 1))
         code, reply, _ = solve("core.smt2", limit=needed, assume=assume)
-        self.assertEqual((code, reply["status"], reply["count"]), (0, "unsat", needed))
+        self.assertEqual((code, reply["status"], reply["count"], reply["minimal"]), (0, "unsat", needed, True))
+
+        # a limit reached while minimising keeps the decided unsat with a core that is not minimal
+        first = solve("core.smt2", assume=assume, plain=True)[1]["count"]
+        self.assertLess(first, needed - 1)
+        code, reply, _ = solve("core.smt2", limit=needed - 1, assume=assume)
+        self.assertEqual((code, reply["status"], reply["count"], reply["minimal"]), (0, "unsat", needed - 1, False))
+        self.assertEqual(solve("core.smt2", limit=first // 2, assume=assume)[1]["status"], "unknown")
+
+    def test_plain_answer_names_every_assumption(self):
+        assume = ["positive", "wide", "narrow"]
+        code, reply, _ = solve("core.smt2", assume=assume, plain=True)
+        self.assertEqual((code, reply["status"], reply["core"], reply["minimal"]), (0, "unsat", assume, False))
 
     def test_undecided_without_run_out_fails(self):
         code, reply, path = solve("undecided.smt2", limit=100_000_000)
@@ -163,30 +177,30 @@ class DeletionTest(unittest.TestCase):
     def test_deletion_leaves_a_minimal_core(self):
         engine = Wasteful({"b", "d"}, cost=7)
         budget = driver.Budget(engine, limit=1000)
-        self.assertEqual(driver.minimal_core(budget, LITERALS, LITERALS), ["b", "d"])
+        self.assertEqual(driver.minimal_core(budget, LITERALS, LITERALS), (["b", "d"], True))
         self.assertEqual(budget.spent, 7 * engine.checks)
 
     def test_engine_core_that_is_sat_alone_is_not_taken(self):
         engine = Careless({"b", "d"}, cost=7)
         budget = driver.Budget(engine, limit=1000)
-        self.assertEqual(driver.minimal_core(budget, LITERALS, ["b"]), ["b", "d"])
+        self.assertEqual(driver.minimal_core(budget, LITERALS, ["b"]), (["b", "d"], True))
 
     def test_engine_core_that_holds_is_the_start(self):
         engine = Wasteful({"b", "d"}, cost=7)
         budget = driver.Budget(engine, limit=1000)
-        self.assertEqual(driver.minimal_core(budget, LITERALS, ["b", "c", "d"]), ["b", "d"])
+        self.assertEqual(driver.minimal_core(budget, LITERALS, ["b", "c", "d"]), (["b", "d"], True))
         self.assertEqual(engine.checks, 4)
 
     def test_deletion_check_past_its_cap_keeps_the_literal(self):
         engine = Wasteful({"b", "d"}, cost=7)
         budget = driver.Budget(engine, limit=1000)
-        self.assertEqual(driver.minimal_core(budget, LITERALS, LITERALS, cap=6), LITERALS)
-        self.assertEqual(driver.minimal_core(budget, LITERALS, LITERALS, cap=7), ["b", "d"])
+        self.assertEqual(driver.minimal_core(budget, LITERALS, LITERALS, cap=6), (LITERALS, True))
+        self.assertEqual(driver.minimal_core(budget, LITERALS, LITERALS, cap=7), (["b", "d"], True))
 
-    def test_deletion_stops_at_the_limit(self):
+    def test_deletion_at_the_limit_keeps_the_last_core_checked(self):
+        # a is dropped (unsat), b is kept (sat), and the third check runs out
         budget = driver.Budget(Wasteful({"b", "d"}, cost=7), limit=20)
-        with self.assertRaises(driver.RunOut):
-            driver.minimal_core(budget, LITERALS, LITERALS)
+        self.assertEqual(driver.minimal_core(budget, LITERALS, LITERALS), (["b", "c", "d", "e"], False))
         self.assertEqual(budget.spent, 20)
 
 

@@ -5,3 +5,4 @@ long_gates = 5
 c2mos_stage = 4
 stack3_inverter = 4
 taper_stack = 4
+cross_coupled = 4
