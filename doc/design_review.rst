@@ -543,13 +543,138 @@ Found while building the search
      - The driver writes the count as an integer.
      - A 4 G limit on ``fl_xnor2_1`` in the scale run.
    * - 7
+     - With every active against the inner edge of its band, a narrow
+       device's strip to its rail crossed most of the band (a 0.56 um PMOS's
+       VDD strip tracks 4 to 7), so beside a gate pad no trunk could pass the
+       column. The orders of ``fl_xnor2_1`` that the relaxation proposed at
+       9 to 11 sites were all unroutable, and the core of one named the two
+       inverters and the A_N net that had to pass them.
+     - high
+     - Each device chooses the inner or the outer edge of its band, and
+       devices that share diffusion keep the same edge.
+     - Case ``cross_coupled`` at 4 sites (5 before), drc and lvs; the probe
+       netlists rebuilt and clean.
+   * - 8
+     - Solved under an order's literals as z3 assumptions, one order of
+       ``fl_xnor2_1`` at 9 sites was still open after 2 G; with the same
+       literals asserted it was decided in 88 M.
+     - high
+     - The driver asserts the literals in a fresh solver and finds the core
+       by deletion alone.
+     - ``tests/solver/test_solve.py``, cores on both solvers.
+   * - 9
      - The 12- and 16-device cells, ``fl_xnor2_1`` among them, are not
-       decided within the cell budget. A routing solve of one order of
-       ``fl_xnor2_1`` at 9 sites costs z3 about 10 M, and minimising its core
-       by deletion about 200 M more, so the cut loop reaches few orders, and
-       the combined model runs out at 8 or 9 sites.
+       decided within the cell budget. The relaxation proves ``fl_xnor2_1``
+       unsat up to 8 sites with 3 M of CP-SAT, but at 9 sites one routing
+       check costs z3 about 90 M and minimising its core by deletion up to
+       1.2 G more, so the cut loop reaches one or two orders, and the combined
+       model runs out too. Orders with seven columns were unroutable at 9
+       sites as well.
      - high
      - None in this change. The rows ``todo:cell:fl_xnor2_1`` and
        ``todo:case:scale:*`` stand in ``signoff/pending`` with the counts
        reached.
      - ``reports/cells.md``, sections Schematics not built yet and Scale.
+
+Review of the search
+~~~~~~~~~~~~~~~~~~~~
+
+This change was given to one reviewer who had no part in it, with the
+requirements, the plan and the code at its first complete commit. The
+reviewer built the library, the width cases, two scale cases, the proof
+cases and four netlists of their own, ran the kit's drc, lvs and lef on them
+(clean), replayed their records with ``check-proof`` and every order of
+three of them without the symmetry reduction, and forged records. No layout
+that the models allow was found at a width recorded unsat. Abutment,
+extraction and cells over six devices were not part of that work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - A limit reached while minimising a core turned a decided unsat into
+       ``unknown`` (``transmission_gate`` at 3 sites with a limit of 3.5 M),
+       so the search took an unroutable order for a run-out.
+     - medium
+     - The driver answers unsat with the last set checked unsat and marks it
+       ``minimal: false``.
+     - ``test_deletion_at_the_limit_keeps_the_last_core_checked`` and
+       ``test_core_checks_count_within_the_limit``.
+   * - 2
+     - The drawing kept a second trunk and its Metal2 crossing that carried
+       nothing (pin A of ``nand2``), and the LEF obstruction took one of A's
+       access points.
+     - medium
+     - The order is routed again with no second trunk before the drawing,
+       and that topology is drawn where it routes.
+     - Metal2 counted in every drawn cell; only ``c2mos_stage`` has any.
+   * - 3
+     - Restrictions not listed: two trunks a net, Metal2 only between
+       trunks, supply nets with no trunk or Metal2, M1.d per trunk, pins on
+       trunks only, rectangles of one net that touch without overlapping.
+     - medium
+     - Listed in Width proof with their reasons.
+     - Width proof, section Restrictions.
+   * - 4
+     - ``check-proof`` accepted a record that named CP-SAT and a count of 0
+       for z3 models.
+     - medium
+     - The solver must be the one of the file, and z3 may not count 0.
+     - ``forged_records_are_refused``.
+   * - 5
+     - ``check-proof`` accepted an invented run-out of the cut loop.
+     - low
+     - A run-out must leave less than the solve minimum of its part of the
+       recorded budget.
+     - ``forged_records_are_refused``.
+   * - 6
+     - The recorded order was not tied to the routed order.
+     - low
+     - The order must be a valid order and its literals the ones the routing
+       solve assumed. The drawing model is checked by its hash only, since
+       it fixes a routing solution's values.
+     - ``forged_records_are_refused``.
+   * - 7
+     - The replay minimised every core again, 29 % more work.
+     - low
+     - Replays ask the driver for the status alone (``--no-core``).
+     - ``test_plain_answer_names_every_assumption``; ``make proofs``.
+   * - 8
+     - The replay's limit was the default budget, not the record's.
+     - low
+     - The largest part of the recorded budget is used.
+     - ``make proofs``.
+   * - 9
+     - ``budget_out`` named the routing solver when the relaxation ran out.
+     - low
+     - The solver of the solve that ran out is recorded.
+     - ``relaxation_run_out_on_cp_sat_hands_both_widths_to_the_combined_model``.
+   * - 10
+     - CP-SAT passes its deterministic limit (158 at a limit of 1).
+     - low
+     - None; stated in Width proof, section Budget.
+     - None.
+   * - 11
+     - ``flatch cells`` and ``check-proof`` use every core the host reports.
+     - low
+     - ``FLATCH_JOBS`` limits the workers.
+     - None beyond ``make test``, which runs with the host's cores.
+   * - 12
+     - The capacity cut counts fewer nets than the plan names, and the note
+       did not give the argument that it holds with Metal2.
+     - low
+     - The argument is in Width proof; only nets of gates alone are counted,
+       for the reason found while building (row 2 above).
+     - Width proof.
+   * - 13
+     - Pin access took V1.c1, the Metal1 endcap, for the router's Metal2
+       landing.
+     - low
+     - M2.c1 from the full deck is used. Both are 0.05 um today.
+     - ``metal2_on_a_pin_site_takes_that_crossing_away``.

@@ -57,7 +57,11 @@ positions and wiring, so one cut excludes an order with every flip. A flip
 literal in the core would make each cut exclude one assignment of flips at a
 time, while the routing solve settles them within one call.
 
-The driver returns a core only after checking it. It starts from the core
+z3 is given an order's literals as assertions in a fresh solver, not as
+assumptions, because its preprocessing then simplifies the model under them:
+one order of ``fl_xnor2_1`` at 9 sites was decided in 88 M this way and was
+still open after 2 G as assumptions. The driver returns a core only after
+checking it. It starts from the core
 that the solver names, keeps it if a check of the core alone is unsat, and
 then drops literals one at a time, keeping a literal where the check without
 it is sat or is not decided within twice the count of the first check. The
@@ -180,8 +184,16 @@ is a defect of the models.
        too, where M1.a would allow 0.16 um.
      - Any trunk can then take a Via1 with its enclosure, for pin access and
        for a crossing.
-   * - Overlapping rectangles of one net must have one span the other across.
+   * - Overlapping rectangles of one net must have one span the other across,
+       and rectangles of one net that only touch are kept M1.b apart.
      - The union then has no neck or notch that M1.a or M1.b could flag.
+   * - VDD and VSS have no trunk and no Metal2. Every strip of a supply net
+       runs straight to its rail.
+     - Model size. The rails are the supply trunks.
+   * - A pin's access crossings are counted on its trunks only, though the
+       LEF gives all of the net's Metal1 as the pin.
+     - Strips are 0.16 um wide, narrower than the 0.21 um that a Via1
+       landing needs.
    * - Metal1 area uses the lower bound above, which subtracts too much where
        three rectangles of a net overlap.
      - A linear term the solver can carry. It is exact where no three
@@ -371,6 +383,11 @@ literal dropped from its cut at 4 sites, ``transmission_gate`` with its cut at
      - 30
      - 0
      - 10
+   * - ``cross_coupled``
+     - 4
+     - 38
+     - 0
+     - 22
 
 Budget
 ------

@@ -1,13 +1,14 @@
 # Flatch
 
 Flatch generates IHP SG13G2 standard cells for MOUSETRAP bundled-data
-pipelines from transistor netlists. Each cell is placed and routed by SMT
-models that Rust writes as SMT-LIB2 and z3 solves, and every cell carries a
-proof that it does not fit one site narrower. The template (track grid, device
-bands, well and implant edges, tap distance) is derived from the kit's own rule
-values, so no rule number is typed into the source. The proof holds within the
-restrictions listed in the note Width proof (section Restrictions), which says
-where our models allow less than the kit's rules.
+pipelines from transistor netlists. Each cell is placed and routed by models
+that Rust writes as SMT-LIB2 for z3 and as CP-SAT protobuf text for OR-Tools,
+and every cell carries a proof that it does not fit one site narrower. The
+template (track grid, device bands, well and implant edges, tap distance) is
+derived from the kit's own rule values, so no rule number is typed into the
+source. The proof holds within the restrictions listed in the note Width proof
+(section Restrictions), which says where our models allow less than the kit's
+rules.
 
 ## Building and testing
 
@@ -19,8 +20,13 @@ make test     # unit tests, the library, width cases, proof records, fault stand
 The width cases in `tests/cases/width` are drawn by the same generator and
 held to the kit's drc, lvs and lef by `signoff` in a configuration of their
 own. `make proofs` replays every proof record: hashes, the two base
-relaxations, fresh solves of every unsat model, and for cells of up to six
-devices every order routed at W - 1 and W.
+relaxations, every cut solved again under its core, fresh solves of the
+routed order and the final relaxation, and for cells of up to six devices
+every order routed at W - 1 and W. `make report` writes `reports/cells.md`,
+with the scale cases of `tests/cases/scale` and both solvers on the same
+models. `make scale` runs the scale cases alone; it is a benchmark and not
+part of `make test`. `FLATCH_JOBS` limits the cells or orders solved at once
+(one a core by default).
 
 `make test` ends with `signoff run signoff/flatch.toml` and prints
 `signoff/pending`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN
@@ -35,7 +41,7 @@ installs what it uses and then calls `make test`.
 | `signoff` | the project's sign-off: DRC and LVS with the kit's decks, abutment, extraction, LEF and the specification's rows |
 | IHP SG13G2 under `$PDK_ROOT` | rule values, Liberty areas of the kit's cells |
 | Rust (cargo, stable) | the `flatch` generator; crates `gds21`, `lef21`, `toml`, `serde_json`, `sha2` and `chrono` from crates.io |
-| Python 3 with `venv` | `.venv` with `z3-solver` and `ortools` (pinned in `solver/requirements.txt`) and `klayout` (pinned in `tests/requirements.txt`) from PyPI |
+| Python 3 with `venv` | `.venv` with `z3-solver` and `ortools` (pinned in `solver/requirements.txt`) and `klayout` (pinned in `tests/requirements.txt`) from PyPI; the relaxation runs on OR-Tools CP-SAT and the routing and drawing models on z3 |
 | GNU make, patch, git | build and the fault copy |
 
 ## Status
@@ -44,14 +50,17 @@ installs what it uses and then calls `make test`.
 |---|---|
 | `fl_inv_1` | 3 sites, below the kit's `sg13g2_inv_1` (5.44 um2); passes drc, abutment, lvs, pex, lef and original |
 | `fl_tap` | 2 sites, tap and endcap; passes drc, abutment, lvs, pex, lef and original |
-| `fl_dlhq_1`, `fl_xnor2_1`, `fl_dly4_1`, `fl_buf_2`, `fl_fill_1`, `fl_tie`, `fl_ckmux2_1`, `fl_c2mos_1`, `fl_dlclkp_1` | not built yet, listed in `signoff/pending` |
+| `fl_xnor2_1` | schematic and Verilog model written; the search does not decide it within the cell budget, so it is not drawn (`todo:cell:fl_xnor2_1`) |
+| `fl_dlhq_1`, `fl_dly4_1`, `fl_buf_2`, `fl_fill_1`, `fl_tie`, `fl_ckmux2_1`, `fl_c2mos_1`, `fl_dlclkp_1` | not built yet, listed in `signoff/pending` |
 
-The C2MOS input stage case reaches 5 sites against a hand count of 4 and
-stands in `signoff/pending` until Metal2 comes. A cell of the size of an OAI21
-can run out of the 400 M resource budget with whole orders blocked one at a
-time, so the larger central cells wait for the cut-based search.
+The search decides cells of up to eight devices within the cell budget. For
+the 12- and 16-device cells of `tests/cases/scale` and for `fl_xnor2_1` the
+relaxation proves the narrow widths unsat (up to 8 sites, 9 for `ao222`), but
+at the next width no order is routed before the cut loop and the combined
+model run out. They stand in `signoff/pending` with the counts reached
+(`reports/cells.md`, sections Schematics not built yet and Scale).
 
-Widths, areas and solver resource counts of the last recorded run are in
+Widths, areas and solver counts of the last recorded run are in
 `reports/cells.md` (`make report`). The fault `drop_cnt_f` is built and fails
 the kit's Cnt.f, but `signoff`'s fault check cannot count it while cells are
 missing. The row `flatch:faults:drop_cnt_f` gives the reason, and
@@ -61,7 +70,7 @@ missing. The row `flatch:faults:drop_cnt_f` gives the reason, and
 
 | Path | Contents |
 |---|---|
-| `src/` | rules reader, template, netlist, placement and routing models, SMT driver interface, CP-SAT translation, GDS and LEF writers |
+| `src/` | rules reader, template, netlist, placement relaxation (`place.rs`), routing model by shape kind (`route/`: Metal1, Metal2, pins), width search and proof records (`proof.rs`), solver interface, CP-SAT translation, GDS and LEF writers |
 | `cells/` | cell schematics (SPICE) |
 | `verilog/` | Verilog models of the cells |
 | `lef/` | committed LEF, rebuilt by `make views` and compared by `signoff` |
