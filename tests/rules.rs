@@ -52,3 +52,23 @@ fn rules_text_value_is_no_length() {
     assert!(rules.nm("LBE_h").unwrap_err().to_string().contains("'LBE_h'"));
     assert!(rules.nm("M1_b").unwrap_err().to_string().contains("'M1_b'"));
 }
+
+#[test]
+fn metal2_rule_missing_names_file_and_key() {
+    for key in ["Mn_a", "Mn_b", "Mn_c", "Mn_d", "V1_b"] {
+        let problem = Template::derive(&kit_rules_with(key, None)).unwrap_err().to_string();
+        assert!(problem.contains(&format!("'{key}'")) && problem.contains("sg13g2_tech_default.json"), "{problem}");
+    }
+}
+
+#[test]
+fn metal2_endcap_comes_from_the_full_deck() {
+    let rules = Rules::load(&pdk_root(), "ihp-sg13g2").expect("kit rules");
+    assert_eq!(rules.deck_nm("M2.c1").unwrap(), 50);
+
+    // a deck without the rule's text names the deck and the rule
+    let text = std::fs::read_to_string(common::kit_rule_file()).unwrap();
+    let bare = Rules::parse(&common::kit_rule_file(), &text).unwrap().with_deck(Path::new("sg13g2_maximal.drc"), "");
+    let problem = Template::derive(&bare).unwrap_err().to_string();
+    assert!(problem.contains("'M2.c1'") && problem.contains("sg13g2_maximal.drc"), "{problem}");
+}
