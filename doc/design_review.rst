@@ -526,8 +526,8 @@ Found while building the search
      - medium
      - Before drawing, the order is routed again with every second trunk
        assumed absent, and that topology is drawn where it routes.
-     - Metal2 counted in the GDS of every cell; only ``c2mos_stage`` has
-       any.
+     - Metal2 counted in the GDS of every cell; only ``c2mos_stage`` and
+       ``cross_coupled`` have any.
    * - 5
      - M2.c1 (Metal2 endcap over Via1, 0.05 um) is not in the kit's JSON
        table, and crossings drawn with Mn.c at their ends failed the kit's
@@ -613,7 +613,8 @@ extraction and cells over six devices were not part of that work.
      - medium
      - The order is routed again with no second trunk before the drawing,
        and that topology is drawn where it routes.
-     - Metal2 counted in every drawn cell; only ``c2mos_stage`` has any.
+     - Metal2 counted in every drawn cell; only ``c2mos_stage`` and
+       ``cross_coupled`` have any.
    * - 3
      - Restrictions not listed: two trunks a net, Metal2 only between
        trunks, supply nets with no trunk or Metal2, M1.d per trunk, pins on

@@ -236,9 +236,9 @@ Metal2 crossings removed the restriction to one trunk a net with no Metal2.
 The C2MOS input stage, which missed its hand count of 4 sites because one
 strip of X had to cross track 3 beside a landing, now reaches 4 sites and
 passes the kit's drc, lvs and lef (``make cases`` on 2026-12-22). Its layout
-carries two Metal2 crossings. Every other case and library cell is drawn
-without Metal2, because the drawing first tries the routed order with no
-second trunk.
+carries three Metal2 crossings and ``cross_coupled`` one, for its two
+crossing nets. Every other case and library cell is drawn without Metal2,
+because the drawing first tries the routed order with no second trunk.
 
 The models of the first cells forced a pad on every column at 0.48 um,
 forbade unequal lengths in a column, ignored gate length in the column pitch

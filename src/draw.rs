@@ -1,6 +1,6 @@
 use crate::netlist::{Cell, Row, GROUND, POWER};
 use crate::place::Problem;
-use crate::route::{active_span, free_crossing, tie_span, Kind, Routing};
+use crate::route::{active_span, free_crossing, tie_span, trunks_of, Kind, Routing};
 use crate::smt::Solution;
 use crate::{Error, Result};
 
@@ -256,7 +256,7 @@ pub fn draw(problem: &Problem, routing: &Routing, solution: &Solution, sites: i6
             _ => {
                 // the first free crossing of the pin, where the router can land a via
                 let mut found = None;
-                for shape in routing.shapes.iter().filter(|shape| matches!(shape.kind, Kind::Trunk { net: owner, .. } if owner == net)) {
+                for shape in trunks_of(&routing.shapes, net) {
                     for site in 0..sites {
                         if found.is_none() && holds(&free_crossing(problem, shape, site, &routing.crossings))? {
                             let track = solution.term(shape.track.as_ref().expect("trunk track"))?;

@@ -40,6 +40,11 @@ impl Shape {
     }
 }
 
+/// The trunks of a net, first trunk first.
+pub fn trunks_of(shapes: &[Shape], net: usize) -> Vec<&Shape> {
+    shapes.iter().filter(|shape| matches!(shape.kind, Kind::Trunk { net: owner, .. } if owner == net)).collect()
+}
+
 /// A contact-wide Metal1 strip of one net that covers at least `span`.
 #[allow(clippy::too_many_arguments)]
 fn fixed_strip(model: &mut Model, name: String, kind: Kind, centre: &str, half_width: i64, span: (i64, i64), present: String, nets: Vec<usize>, net: String) -> Shape {
@@ -262,7 +267,7 @@ pub fn connections(model: &mut Model, problem: &Problem, shapes: &[Shape]) -> Ve
                 model.assert(implies(&guard, &and(&[ge(&shape.y1, &num(height)), le(&shape.y1, &num(height + rail))])));
                 continue;
             }
-            let trunks: Vec<&Shape> = shapes.iter().filter(|other| matches!(other.kind, Kind::Trunk { net: owner, .. } if owner == net)).collect();
+            let trunks = trunks_of(shapes, net);
             let Some(first) = trunks.first() else { continue };
             let mut choices = Vec::new();
             for trunk in &trunks {
@@ -349,7 +354,7 @@ pub fn spacing(model: &mut Model, problem: &Problem, layout: &Layout, shapes: &[
         if Cell::is_supply(name) {
             continue;
         }
-        let trunks: Vec<&Shape> = shapes.iter().filter(|shape| matches!(shape.kind, Kind::Trunk { net: owner, .. } if owner == net)).collect();
+        let trunks = trunks_of(shapes, net);
         let alone = trunks.first().map_or("true".to_string(), |first| not(&first.present));
         for shape in shapes.iter().filter(|shape| shape.kind != Kind::Rail && !shape.is_trunk()) {
             if let Some(guard) = shape.on(net) {

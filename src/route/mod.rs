@@ -7,7 +7,7 @@ use crate::place::{layout, Layout, Problem};
 use crate::smt::{add, eq, ge, ite, not, num, sub, Model, Solution};
 use crate::Result;
 
-pub use metal1::{area_bound, Kind, Shape};
+pub use metal1::{area_bound, trunks_of, Kind, Shape};
 pub use metal2::Crossing;
 pub use pins::free_crossing;
 

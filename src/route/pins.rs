@@ -1,4 +1,4 @@
-use super::metal1::{Kind, Shape};
+use super::metal1::{trunks_of, Shape};
 use super::metal2::Crossing;
 use crate::netlist::Cell;
 use crate::place::Problem;
@@ -37,7 +37,7 @@ pub fn access(model: &mut Model, problem: &Problem, sites: i64, shapes: &[Shape]
         if Cell::is_supply(name) || !problem.cell.ports.contains(name) {
             continue;
         }
-        let trunks: Vec<&Shape> = shapes.iter().filter(|shape| matches!(shape.kind, Kind::Trunk { net: owner, .. } if owner == net)).collect();
+        let trunks = trunks_of(shapes, net);
         let free: Vec<String> = (0..sites)
             .map(|site| ite(&or(&trunks.iter().map(|trunk| free_crossing(problem, trunk, site, crossings)).collect::<Vec<_>>()), "1", "0"))
             .collect();
