@@ -171,7 +171,7 @@ fn build_cell(name: &str, setting: &Setting, attempt: &mut Attempt) -> Result<Bu
     attempt.cuts = search.widths.iter().flat_map(|width| &width.records).filter(|record| record.stage == "route" && record.solution.status == flatch::smt::Status::Unsat).count();
     for width in &search.widths {
         let closing = width.records.last().map(|record| record.solution.status.name()).unwrap_or("none");
-        let closing = if width.budget_out.is_some() && width.records.last().map_or(true, |record| record.stage != "combined") { "undecided" } else { closing };
+        let closing = if width.budget_out.is_some() && width.records.last().is_none_or(|record| record.stage != "combined") { "undecided" } else { closing };
         attempt.decided.push((width.sites, closing));
     }
     let (found, routing, drawing_record) = searched?;

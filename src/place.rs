@@ -419,8 +419,8 @@ pub fn layout(model: &mut Model, problem: &Problem, sites: i64, reduced: bool) -
         for second in first + 1..count {
             let (a, b) = (&devices[first], &devices[second]);
             if a.row == b.row || a.gate != b.gate {
-                for column in 0..columns {
-                    model.assert(not(&and(&[at[first][column].clone(), at[second][column].clone()])));
+                for (one, other) in at[first].iter().zip(&at[second]) {
+                    model.assert(not(&and(&[one.clone(), other.clone()])));
                 }
             }
         }

@@ -433,7 +433,7 @@ pub fn check_record(text: &str) -> Result<i64> {
         if !["place", "route", "combined", "draw"].contains(&stage_of(model)) {
             return error(format!("{cell}: a model of '{key}' has the unknown stage '{}'", stage_of(model)));
         }
-        if model.get("sha256").and_then(Value::as_str).map_or(true, |hash| hash.len() != 64) {
+        if model.get("sha256").and_then(Value::as_str).is_none_or(|hash| hash.len() != 64) {
             return error(format!("{cell}: a model of '{key}' has no SHA-256"));
         }
         let file = model.get("file").and_then(Value::as_str).ok_or_else(|| Error(format!("{cell}: a model of '{key}' names no file")))?;
