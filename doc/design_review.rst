@@ -556,8 +556,8 @@ Found while building the search
        netlists rebuilt and clean.
    * - 8
      - Solved under an order's literals as z3 assumptions, one order of
-       ``fl_xnor2_1`` at 9 sites was still open after 2 G; with the same
-       literals asserted it was decided in 88 M.
+       ``fl_xnor2_1`` at 9 sites was still open after 100 s; with the same
+       literals asserted it was decided in 8 s (88 M).
      - high
      - The driver asserts the literals in a fresh solver and finds the core
        by deletion alone.
@@ -567,7 +567,7 @@ Found while building the search
        decided within the cell budget. The relaxation proves ``fl_xnor2_1``
        unsat up to 8 sites with 3 M of CP-SAT, but at 9 sites one routing
        check costs z3 about 90 M and minimising its core by deletion up to
-       1.2 G more, so the cut loop reaches one or two orders, and the combined
+       1.2 to 1.6 G more, so the cut loop reaches one or two orders, and the combined
        model runs out too. Orders with seven columns were unroutable at 9
        sites as well.
      - high

@@ -12,9 +12,10 @@ The models
 
 One function, ``layout()`` in ``src/place.rs``, writes the part that every
 model shares: each device's slot as a variable (``in_DEVICE_COLUMN`` and
-``slot_DEVICE``), the columns with their pads, offsets, straps and finger
-lengths, neighbours in a row, diffusion sharing and every spacing that
-depends on the order (``spacing()``). On top of it:
+``slot_DEVICE``) and its active edge (``outer_DEVICE``), the columns with
+their pads, offsets, straps and finger lengths, neighbours in a row,
+diffusion sharing and every spacing that depends on the order
+(``spacing()``). On top of it:
 
 - the relaxation adds the capacity cut and the cuts found so far;
 - the routing model (``src/route/``) adds the Metal1 strips, trunks and rails
@@ -58,17 +59,19 @@ literal in the core would make each cut exclude one assignment of flips at a
 time, while the routing solve settles them within one call.
 
 z3 is given an order's literals as assertions in a fresh solver, not as
-assumptions, because its preprocessing then simplifies the model under them:
-one order of ``fl_xnor2_1`` at 9 sites was decided in 88 M this way and was
-still open after 2 G as assumptions. The driver returns a core only after
-checking it. It starts from the core
+assumptions, because its preprocessing then simplifies the model under them.
+One order of ``fl_xnor2_1`` at 9 sites was decided in 8 s (88 M) this way and
+was still open after 100 s as assumptions.
+
+The driver returns a core only after checking it. It starts from the core
 that the solver names, keeps it if a check of the core alone is unsat, and
 then drops literals one at a time, keeping a literal where the check without
 it is sat or is not decided within twice the count of the first check. The
 core that comes back is therefore always unsat on its own, and minimal except
-where a check hit that cap. z3's own core minimisation was seen to return a
-core that was sat on its own (``in_1_2`` of a NOR3 at 5 sites), which is why
-no solver's core is taken unchecked.
+where a check hit that cap or the solve's limit, in which case the reply says
+``minimal: false``. A first driver, which took z3's core as z3 named it with
+its core minimisation on, returned a core that was sat on its own (``in_1_2``
+of a NOR3 at 5 sites), which is why no solver's core is taken unchecked.
 
 Symmetry reduction
 ------------------

@@ -60,9 +60,9 @@ class Z3:
         terms = [z3.Not(z3.Bool(name)) if negated else z3.Bool(name) for name, negated in literals]
 
         # Literals are asserted in a fresh solver rather than assumed: z3's preprocessing then
-        # simplifies the model under them, which decided an order of fl_xnor2_1 in 88 M where the
-        # assumed literals took over 2 G. The unsat core is then all the literals, and the
-        # deletion below makes it smaller.
+        # simplifies the model under them, which decided an order of fl_xnor2_1 in 8 s where the
+        # assumed literals were still open after 100 s. The unsat core is then all the literals,
+        # and the deletion below makes it smaller.
         if terms and not self.optimising:
             self.solver = z3.Solver()
             self.solver.add(self.assertions)
