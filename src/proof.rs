@@ -160,13 +160,6 @@ pub struct Search<'a> {
     pub widths: Vec<Width>,
 }
 
-fn extension(engine: Engine) -> &'static str {
-    match engine {
-        Engine::Z3 => "smt2",
-        Engine::CpSat => "pbtxt",
-    }
-}
-
 enum Outcome {
     Decided(Solution),
     Out,
@@ -199,7 +192,7 @@ impl<'a> Search<'a> {
     }
 
     fn file(&self, stage: &str, sites: i64, serial: usize, engine: Engine) -> PathBuf {
-        self.folder.join(format!("{stage}_w{sites}_{serial}.{}", extension(engine)))
+        self.folder.join(format!("{stage}_w{sites}_{serial}.{}", engine.extension()))
     }
 
     /// One solve of a written model under what is left of its phase's budget.
@@ -231,27 +224,19 @@ impl<'a> Search<'a> {
         }
     }
 
-    fn write(&self, model: &Model, path: &Path) -> Result<()> {
-        let text = match Engine::of(path)? {
-            Engine::Z3 => model.text(),
-            Engine::CpSat => crate::cpsat::text(model)?,
-        };
-        std::fs::write(path, text).map_err(|problem| Error(format!("{}: can't write the model: {problem}", path.display())))
-    }
-
     /// Relax, route each proposed order under its literals, cut by each core, until an order
     /// routes or none is left. A run-out of the loop's budget hands the width to the combined model.
     pub fn decide(&mut self, sites: i64) -> Result<Verdict> {
         let mut width = Width { sites, records: Vec::new(), budget_out: None };
         let routing = routing_model(self.problem, sites, self.reduced);
         let route_file = self.file("route", sites, 0, self.routing_engine);
-        self.write(&routing.model, &route_file)?;
+        routing.model.write(&route_file)?;
         let mut cuts: Vec<Vec<String>> = Vec::new();
         let mut ran_out = self.routing_engine;
         let verdict = loop {
             let placement = placement_model(self.problem, sites, &cuts, self.reduced);
             let place_file = self.file("place", sites, cuts.len(), self.relaxation_engine);
-            self.write(&placement.model, &place_file)?;
+            placement.model.write(&place_file)?;
             let relaxed = match self.solve(Phase::Cuts, &place_file, &[])? {
                 Outcome::Decided(solution) => solution,
                 Outcome::Out => {
@@ -302,9 +287,9 @@ impl<'a> Search<'a> {
     /// The order is first routed again without a second trunk on any net, and where that routes,
     /// its topology is drawn, so Metal2 appears only where the cell needs it.
     pub fn draw(&mut self, sites: i64, order: &[usize], routed: &Solution) -> Result<(crate::route::Routing, Record)> {
+        // the routing model at this width, which decide() wrote, for its names
         let routing = routing_model(self.problem, sites, self.reduced);
         let route_file = self.file("route", sites, 0, self.routing_engine);
-        self.write(&routing.model, &route_file)?;
         let mut literals = routing.layout.literals(order);
         literals.extend(routing.shapes.iter().filter(|shape| matches!(shape.kind, crate::route::Kind::Trunk { index, .. } if index > 0)).map(|shape| crate::smt::not(&shape.present)));
         let plain = match self.check(Phase::Drawing, &route_file, &literals)? {
@@ -314,7 +299,7 @@ impl<'a> Search<'a> {
         };
         let routing = drawing_model(self.problem, sites, order, plain.as_ref().unwrap_or(routed))?;
         let path = self.file("draw", sites, 0, Engine::Z3);
-        self.write(&routing.model, &path)?;
+        routing.model.write(&path)?;
         let solution = match self.solve(Phase::Drawing, &path, &[])? {
             Outcome::Decided(solution) => solution,
             Outcome::Out => return Err(self.budget_message(Phase::Drawing, Engine::Z3, sites)),
@@ -537,14 +522,6 @@ pub struct Replay {
     pub enumerated: Option<(usize, usize, usize)>, // orders, routable at W - 1, routable at W
 }
 
-/// Model text as the search writes it for the engine of the file.
-fn written(model: &Model, file: &Path) -> Result<String> {
-    match Engine::of(file)? {
-        Engine::Z3 => Ok(model.text()),
-        Engine::CpSat => crate::cpsat::text(model),
-    }
-}
-
 /// Checks a record against its files, the schematic it names and fresh solves.
 pub fn replay(record_path: &Path, source: &Path, problem_of: &dyn Fn(&Path) -> Result<Problem>, solver: &Solver) -> Result<Replay> {
     let name = record_path.display().to_string();
@@ -556,7 +533,7 @@ pub fn replay(record_path: &Path, source: &Path, problem_of: &dyn Fn(&Path) -> R
     let folder = record_path.parent().unwrap_or(Path::new(".")).join(field("folder")?);
     let file_of = |model: &Value| folder.join(model["file"].as_str().unwrap_or(""));
     let as_written = |file: &Path, model: &Model| -> Result<()> {
-        if written(model, file)? != text_of(file)? {
+        if model.text_for(file)? != text_of(file)? {
             return error(format!("{name}: {} is not the model that the schematic gives", file.display()));
         }
         Ok(())
@@ -649,21 +626,13 @@ pub fn replay(record_path: &Path, source: &Path, problem_of: &dyn Fn(&Path) -> R
         None => None,
     };
     if let (Some(wide_file), Some(narrow)) = (first_place("at_width")?, &narrow) {
-        let wide = text_of(&wide_file)?;
-        let engine = Engine::of(&wide_file)?;
-        let width_line = |sites: i64| -> String {
-            let smt = format!("(assert (= width {}))", problem.units(sites * problem.template.site));
-            match engine {
-                Engine::Z3 => smt,
-                // the width is the first variable of every model, so a model of the width alone gives its line
-                Engine::CpSat => {
-                    let alone = crate::cpsat::from_smt(&format!("(declare-const width Int)\n{smt}\n")).unwrap_or_default();
-                    alone.lines().find(|line| line.starts_with("constraints")).unwrap_or("").to_string()
-                }
-            }
-        };
-        let (only_wide, only_narrow) = differing_lines(&wide, narrow);
-        if only_wide != [width_line(sites)] || only_narrow != [width_line(sites - 1)] {
+        // the one line each way that the width changes, in the file's own language
+        let expected = differing_lines(
+            &placement_model(&problem, sites, &[], true).model.text_for(&wide_file)?,
+            &placement_model(&problem, sites - 1, &[], true).model.text_for(&wide_file)?,
+        );
+        let (only_wide, only_narrow) = differing_lines(&text_of(&wide_file)?, narrow);
+        if expected.0.len() != 1 || expected.1.len() != 1 || (only_wide.clone(), only_narrow.clone()) != expected {
             return error(format!(
                 "{name}: the relaxations at {sites} and {} sites differ in more than the width ({} and {} lines)",
                 sites - 1,
@@ -825,8 +794,8 @@ fn place_next(problem: &Problem, rows: &[Vec<usize>; 2], row: usize, at: usize, 
 pub fn count_routable(problem: &Problem, sites: i64, orders: &[Vec<usize>], solver: &Solver, scratch: &Path) -> Result<usize> {
     std::fs::create_dir_all(scratch).map_err(|problem| Error(format!("{}: {problem}", scratch.display())))?;
     let routing = routing_model(problem, sites, false);
-    let path = scratch.join(format!("route_w{sites}.{}", extension(ROUTING_ENGINE)));
-    std::fs::write(&path, written(&routing.model, &path)?).map_err(|problem| Error(format!("{}: {problem}", path.display())))?;
+    let path = scratch.join(format!("route_w{sites}.{}", ROUTING_ENGINE.extension()));
+    routing.model.write(&path)?;
     let limit = Budget::default().limit(Phase::Cuts, ROUTING_ENGINE);
     let workers = workers().min(orders.len()).max(1);
     let next = std::sync::Mutex::new(0usize);

@@ -132,6 +132,19 @@ impl Model {
         self.objectives.push(format!("(maximize {term})"));
     }
 
+    /// The model in the language of the solver that the file's extension names.
+    pub fn text_for(&self, path: &Path) -> Result<String> {
+        match Engine::of(path)? {
+            Engine::Z3 => Ok(self.text()),
+            Engine::CpSat => crate::cpsat::text(self).map_err(|problem| Error(format!("{}: {problem}", path.display()))),
+        }
+    }
+
+    /// Writes the model to a file for the solver that its extension names.
+    pub fn write(&self, path: &Path) -> Result<()> {
+        std::fs::write(path, self.text_for(path)?).map_err(|problem| Error(format!("{}: can't write the model: {problem}", path.display())))
+    }
+
     pub fn text(&self) -> String {
         let mut text = String::from("(set-logic ALL)\n");
         for line in self.declarations.iter().chain(&self.assertions).chain(&self.objectives) {
@@ -301,6 +314,14 @@ impl Engine {
         }
     }
 
+    /// The extension of its model files.
+    pub fn extension(self) -> &'static str {
+        match self {
+            Engine::Z3 => "smt2",
+            Engine::CpSat => "pbtxt",
+        }
+    }
+
     /// What the driver's count and limit are measured in.
     pub fn unit(self) -> &'static str {
         match self {
@@ -333,7 +354,7 @@ pub struct Solution {
     pub status: Status,
     pub resources: u64,
     pub values: BTreeMap<String, i64>,
-    pub core: Vec<String>, // unsat: a minimal set of the assumptions, as they were given
+    pub core: Vec<String>, // unsat: assumptions under which the model is unsat, as they were given
 }
 
 impl Solution {
@@ -453,11 +474,7 @@ impl Solver {
 
     /// Writes the model for the engine its path names, then solves it under the assumption literals.
     pub fn solve(&self, model: &Model, path: &Path, limit: u64, assumptions: &[String]) -> Result<Answer> {
-        let text = match Engine::of(path)? {
-            Engine::Z3 => model.text(),
-            Engine::CpSat => crate::cpsat::text(model).map_err(|problem| Error(format!("{}: {problem}", path.display())))?,
-        };
-        std::fs::write(path, text).map_err(|problem| Error(format!("{}: can't write the model: {problem}", path.display())))?;
+        model.write(path)?;
         self.solve_file(path, limit, assumptions)
     }
 
