@@ -39,7 +39,10 @@ build/lef/site.lef build/template/tracks.tcl &: flatch
 
 # WIDTH CASES
 # Drawn by the same generator and held to the kit's drc, lvs and lef in a configuration of their own.
-cases: library
+# make test builds the library once and passes BUILT=1 to the stages after it.
+AFTER_LIBRARY := $(if $(BUILT),,library)
+
+cases: $(AFTER_LIBRARY)
 	$(FLATCH) cells --source $(CASES_DIR) --build build/cases $(CASES)
 	$(SIGNOFF) run $(CASES_DIR)/signoff.toml --only drc,lvs,lef
 
@@ -55,7 +58,7 @@ REPORT := build/report
 report: venv flatch
 	rm -rf $(REPORT) && mkdir -p $(REPORT)
 	$(FLATCH) cells $(CELLS) --build $(REPORT)/library --report $(REPORT)/cells.md
-	-$(FLATCH) cells $(ATTEMPTS) --build $(REPORT)/attempts --scale-report $(REPORT)/attempts.md
+	$(if $(ATTEMPTS),-$(FLATCH) cells $(ATTEMPTS) --build $(REPORT)/attempts --scale-report $(REPORT)/attempts.md,echo 'Every schematic in `cells/` is built.' > $(REPORT)/attempts.md)
 	-$(FLATCH) cells --source $(SCALE_DIR) --build $(REPORT)/scale --scale-report $(REPORT)/scale.md
 	FLATCH_BENCH=$(abspath $(REPORT))/solvers cargo bench --locked --bench solver > /dev/null
 	{ cat $(REPORT)/cells.md; \
@@ -76,7 +79,7 @@ fault-cell: venv flatch
 # signoff's faults check cannot catch drop_cnt_f while cells are missing, so the
 # patched copy is built here and its contacts are measured against Cnt.f.
 FAULT_COPY := build/fault/drop_cnt_f
-fault-standin: library
+fault-standin: $(AFTER_LIBRARY)
 	rm -rf $(FAULT_COPY) && mkdir -p $(FAULT_COPY)
 	git ls-files -z | xargs -0 cp --parents -t $(FAULT_COPY)
 	cd $(FAULT_COPY) && patch -p1 --batch --forward < tests/faults/drop_cnt_f.patch
@@ -91,9 +94,9 @@ test:
 	set -e; \
 	$(MAKE) --no-print-directory unit; stage "unit tests"; \
 	$(MAKE) --no-print-directory library; stage "cells with proofs"; \
-	$(MAKE) --no-print-directory cases; stage "width cases"; \
+	$(MAKE) --no-print-directory cases BUILT=1; stage "width cases"; \
 	$(MAKE) --no-print-directory proofs; stage "proof records"; \
-	$(MAKE) --no-print-directory fault-standin; stage "fault stand-in"; \
+	$(MAKE) --no-print-directory fault-standin BUILT=1; stage "fault stand-in"; \
 	$(MAKE) --no-print-directory signoff; stage "signoff run"
 
 unit: venv

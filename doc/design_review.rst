@@ -679,3 +679,152 @@ extraction and cells over six devices were not part of that work.
      - low
      - M2.c1 from the full deck is used. Both are 0.05 um today.
      - ``metal2_on_a_pin_site_takes_that_crossing_away``.
+
+Ranked orders
+-------------
+
+The cut loop of the previous change did not decide ``fl_xnor2_1``: at 9 sites
+it spent its z3 part refuting the first orders that the relaxation proposed,
+and the combined model ran out after them. This change gives the relaxation
+an objective that ranks the orders it allows (the fewest nets across the
+busiest column boundary, then the least total span) and lets CP-SAT and the
+driver carry one integer objective. ``fl_xnor2_1`` is now drawn at 9 sites,
+the kit's area, and passes drc, abutment, lvs, pex, lef and original.
+
+Found while building
+~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 26 26
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 1
+     - ``fl_xnor2_1`` at 9 sites: of 339 orders drawn from the relaxation one
+       after another, the first 121 were routed and only the 46th and the
+       85th routed. Each refutation took 12 M to 306 M of z3, so the cut loop
+       never reached a routable order.
+     - high
+     - The relaxation's objective. The order it ranks first is the 85th,
+       and it routes in 180.5 M.
+     - ``the_xnor_proposal_costs_what_a_hand_count_gives``; the library stage
+       of ``make test``, which draws ``fl_xnor2_1``.
+   * - 2
+     - The combined model of ``fl_xnor2_1`` with nothing assumed ran out at
+       4,000 M of z3 at every width from 9 to 13 sites, though one order
+       routes at 10 sites in 177 M.
+     - medium
+     - None. The combined model stays the fallback after a run-out of the
+       cut loop, as the plan has it. The ranking makes the fallback rare.
+     - None.
+   * - 3
+     - ``narrow_nand2``, which showed a cut at W with a literal dropped, now
+       routes its first order at 4 sites, so the test had no cut to forge.
+     - low
+     - The test takes ``first_order_unroutable``, one of 60 netlists drawn at
+       random, whose first three orders at 5 sites are cut. ``narrow_nand2``
+       stays in with a test that its first order routes.
+     - ``cut_with_a_literal_dropped_is_refused``,
+       ``narrow_nand2_routes_its_first_order``.
+   * - 4
+     - The first core of ``first_order_unroutable`` at 5 sites holds
+       ``in_4_0``, though ``in_1_1`` and ``in_3_2`` are unsat without it: the
+       deletion check passed its cap of twice the first check. The record
+       does not say which cores are minimal.
+     - low
+     - None. A core that is not minimal is still a core, and the proof holds.
+     - ``cut_with_a_literal_dropped_is_refused`` drops both literals.
+   * - 5
+     - The 46 probe netlists of earlier reviews, built with and without the
+       ranking: the same width for every one, 39 s against 91 s on three
+       workers, and all clean in the kit's drc, lvs and lef.
+     - none
+     - No change needed.
+     - Scratch runs of 2026-12-22, not kept in the repository.
+
+Review of the ranking
+~~~~~~~~~~~~~~~~~~~~~
+
+This change was given to one reviewer who had no part in it, with the
+requirements and the plan. The reviewer ran the search, cpsat and driver
+tests, eight changed copies of the objective, the search with a small CP-SAT
+part, ``check-proof`` on an altered record and a brute force over every order
+of the small cases, and found no way for the objective to change what a proof
+claims. The findings and what was done:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 26 26
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 1
+     - With ``--budget cuts:cp-sat=5934056``, 1 M is left for 9 sites.
+       CP-SAT stops there with a ranked but not proven order (cost 5 and 21
+       instead of 4 and 19), which does not route, and the cell fails. The
+       reply and the record did not say that the ranking was cut short.
+     - medium
+     - The driver replies ``optimal`` for a ranked model and the record keeps
+       it. The ranking gets at most 5 M a solve, and the rest of the
+       allowance goes to the relaxation without its objective where the
+       ranking found nothing. A budget as small as the case's still gives the
+       order found in 1 M, which is stated in Width proof.
+     - ``a_ranking_cut_short_by_its_limit_is_marked``,
+       ``test_ranking_past_its_limit_hands_the_rest_to_the_model_without_it``.
+   * - 2
+     - A ranked relaxation costs 10 to 40 times a plain one on
+       ``fl_xnor2_1`` at 9 sites (25 proposals: 63.4 M against 6.6 M), and
+       the unsat one at 8 sites 4.4 M against 1.9 M. A cell with many cuts at
+       one width gets fewer proposals from the cut loop's CP-SAT part.
+     - medium
+     - The 5 M limit bounds each proposal. The costs are stated in Width
+       proof. No budget was raised, since no cell or case has run out of its
+       CP-SAT part because of the ranking (``ao222`` ran out at 10 sites
+       before this change too).
+     - Section Solvers and Scale of ``reports/cells.md``.
+   * - 3
+     - A weight of 1 or a dropped density term passed every test, because
+       in ``aoi21`` the least-density orders are also the least-span ones.
+       Dropping the last column boundary passed too.
+     - medium
+     - ``stacked_inverter``, whose least-span order has more nets across a
+       boundary, and ``nand2`` in an order whose last boundary is the
+       busiest. Both changed copies now fail a test.
+     - ``fewer_nets_across_outrank_a_shorter_span``,
+       ``every_boundary_counts_the_last_one_too``.
+   * - 4
+     - The driver's objective case minimised x on 0 to 10, which CP-SAT gives
+       with no objective too, and the refusal of a floating-point objective
+       was not checked by its reason.
+     - low
+     - The case minimises -x, and the reason is checked.
+     - ``test_integer_objective_gives_the_optimum``,
+       ``test_garbled_model_fails``.
+   * - 5
+     - Width proof gave the old reason for CP-SAT on the relaxation (the
+       unsat relaxation at 8 sites now takes 7.8 s on z3 and 7.9 s on
+       CP-SAT).
+     - low
+     - The reason is restated from the new table: ranking five times faster
+       on CP-SAT, and an order at its limit.
+     - Width proof, section The models.
+   * - 6
+     - Width proof did not name the objective among the relaxation's parts,
+       nor the order proposed when the limit cuts the ranking short, and its
+       first figures came from runs that the repository does not hold.
+     - low
+     - Both are stated, and the figures say which scratch runs made them.
+     - Width proof.
+   * - 7
+     - ``lef/fl_xnor2_1.lef`` was not committed, so ``signoff``'s rebuilt
+       check failed.
+     - low
+     - Committed with this change.
+     - ``signoff run`` in ``make test``.

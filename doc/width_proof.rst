@@ -17,7 +17,8 @@ their pads, offsets, straps and finger lengths, neighbours in a row,
 diffusion sharing and every spacing that depends on the order
 (``spacing()``). On top of it:
 
-- the relaxation adds the capacity cut and the cuts found so far;
+- the relaxation adds the capacity cut, the cuts found so far and the
+  objective that ranks the orders;
 - the routing model (``src/route/``) adds the Metal1 strips, trunks and rails
   (``metal1.rs``), the Metal2 crossings with their vias (``metal2.rs``) and
   pin access (``pins.rs``);
@@ -28,8 +29,11 @@ The routing model is written once a width with the order as variables.
 Routing one order solves it with that order's literals assumed, and the
 combined model is the same file solved with nothing assumed. The relaxation
 is solved by OR-Tools CP-SAT and the routing model by z3, chosen by the
-measurement in ``reports/cells.md`` (section Solvers): CP-SAT decides the
-hard unsat relaxations several times faster, z3 routes faster.
+measurement in ``reports/cells.md`` (section Solvers): CP-SAT ranks the
+relaxation of ``fl_xnor2_1`` at 9 sites five times faster than z3 and decides
+the unsat one at 8 sites as fast, and z3 routes faster. CP-SAT also returns
+the best order found when its limit ends the ranking, where z3's optimiser
+returns no order at all.
 
 How a width is decided
 ----------------------
@@ -42,7 +46,9 @@ finger needs a diffusion contact outside it, 0.51 um from the cell edge.
 At each width:
 
 1. The relaxation proposes an order, or is unsat, which means that no layout
-   of that width exists.
+   of that width exists. Of the orders it allows, it proposes the one with
+   the fewest nets across its busiest column boundary and then the least
+   total span of the nets in columns (see "Which order comes first").
 2. The routing model is solved under the order's literals (each device in
    its column). Sat ends the search at this width.
 3. Unsat gives a core, a subset of the literals under which the routing
@@ -72,6 +78,42 @@ where a check hit that cap or the solve's limit, in which case the reply says
 ``minimal: false``. A first driver, which took z3's core as z3 named it with
 its core minimisation on, returned a core that was sat on its own (``in_1_2``
 of a NOR3 at 5 sites), which is why no solver's core is taken unchecked.
+
+Which order comes first
+-----------------------
+
+The relaxation carries an objective, the one a gate matrix is laid out by:
+for every signal net on two or more devices, its leftmost and rightmost
+column; at every column boundary, the nets whose span crosses it; and the
+largest of those counts, weighted above any total span, plus the sum of the
+spans. A diffusion terminal is counted at its device's column, so the counts
+are estimates of the tracks an order needs, not a bound. The objective only
+ranks the orders that the constraints allow. It takes no order away, so an
+unsat relaxation is unsat whatever the objective, and the proof is unchanged.
+The ranking has a limit of its own, 5 M of CP-SAT's deterministic time a
+solve, so that one relaxation can't take the cut loop's whole CP-SAT part.
+Where the ranking is cut short with an order found, that order is proposed
+and its record says ``"optimal": false``. It is the same order on every run
+with the same budget (one worker, a fixed seed, a deterministic limit), but
+a smaller budget can give another order. Where the ranking finds no order and
+proves none impossible within its limit, the rest of the solve's allowance
+goes to the relaxation without its objective, so the ranking never turns a
+decidable width into a run-out. Ranking costs CP-SAT more than the plain
+relaxation: 2.5 M for the first order of ``fl_xnor2_1`` at 9 sites, where the
+plain relaxation took 0.06 M, and 4.4 M for the unsat relaxation at 8 sites,
+where it took 2.8 M (section Solvers of ``reports/cells.md`` before and after
+this change). A cell that needs many cuts at one width therefore gets fewer
+proposals from the cut loop's CP-SAT part than before.
+
+Without it the relaxation proposed orders in whatever sequence CP-SAT found
+them. On ``fl_xnor2_1`` at 9 sites, 339 orders were drawn one after another
+from the relaxation with each excluded in turn, and the first 121 were routed
+with 600 M of z3 each: two routed, the 46th and the 85th, and the others
+took 12 M to 306 M each to refute. Ranked by the objective, the 85th comes
+first, and it is the order that the search now proposes first and routes
+(180.5 M). The enumeration and the 121 routings were run on 2026-12-22 by a
+scratch driver that is not in the repository; ``reports/cells.md`` gives the
+search's own counts.
 
 Symmetry reduction
 ------------------
@@ -327,13 +369,20 @@ the width cases, and in the Rust tests the cases of ``tests/cases/proof``).
   W - 1 and at W in the routing model without the symmetry reduction, with no
   relaxation involved. The count must be zero at W - 1 and at least one at W.
 
-A cut with a literal dropped from its core fails in one of two ways. At W the
-routing model usually turns sat under the smaller core. At W - 1 every core
-stays unsat, because the routing model there is unsat whatever is assumed,
-and the next relaxation's file then no longer matches the relaxation that the
-recorded cuts give. The Rust tests hold both (``narrow_nand2`` with one
-literal dropped from its cut at 4 sites, ``transmission_gate`` with its cut at
-3 sites left out or widened).
+A cut with a literal dropped from its core fails in one of two ways. Where
+the routing model turns sat under the smaller core, the cut's own solve
+fails. Where the smaller core stays unsat, the next relaxation's file no
+longer matches the relaxation that the recorded cuts give. At W - 1 every
+core stays unsat, because the routing model there is unsat whatever is
+assumed. A core can also stay unsat at W without a literal, because the
+driver keeps a literal whose deletion check passes its cap. The Rust tests
+hold both ways at W (``first_order_unroutable``, whose first cut at 5 sites
+holds ``in_1_1``, ``in_3_2`` and ``in_4_0``: without ``in_1_1`` it routes,
+without ``in_4_0`` it stays unsat) and the second at W - 1
+(``transmission_gate`` with its cut at 3 sites left out or widened). The
+search no longer cuts ``narrow_nand2`` at 4 sites, which showed the first
+way until the relaxation ranked its orders, because its first order now
+routes.
 
 ``make proofs`` on 2026-12-22 gave these counts.
 
@@ -392,6 +441,10 @@ literal dropped from its cut at 4 sites, ``transmission_gate`` with its cut at
      - 0
      - 22
 
+``fl_xnor2_1`` has 12 devices and is replayed without the enumeration: 9
+sites, unsat at 8, with its routed order and its last relaxation solved again
+(``make test`` in ``.ci/run`` on 2026-12-23).
+
 Budget
 ------
 
@@ -418,8 +471,9 @@ seconds, and a z3 budget for the drawing solves.
 
 The driver counts the check alone, so z3's counts add up exactly. CP-SAT can
 pass its deterministic limit, so its part of a budget is not a hard bound on
-small limits. No solve starts with less than 10,000 of its part left. A
-run-out in the cut loop is recorded as ``budget_out`` with the solver and its
+small limits. No solve starts with less than 10,000 of its part left, and a
+relaxation spends at most 5 M of CP-SAT on its ranking (section "Which order
+comes first"). A run-out in the cut loop is recorded as ``budget_out`` with the solver and its
 count, and hands the width to the combined model. A run-out of the combined
 model or the drawing solves stops the cell with a message that names the
 cell, the width, the solver and the count spent.

@@ -101,6 +101,10 @@ class Z3:
 
 
 # CP-SAT
+# A ranked model (one with an objective) spends at most RANK_LIMIT on its objective, so one
+# ranked relaxation can't take the cut loop's whole CP-SAT part.
+RANK_LIMIT = 5_000_000
+
 # Declared variables carry a name and auxiliary ones none; a named variable of domain [0, 1] is a boolean.
 
 class CpSat:
@@ -124,11 +128,13 @@ class CpSat:
             except text_format.ParseError as problem:
                 raise Failure(str(problem))
             raise Failure("CP-SAT can't read the model")
-        if self.model.proto.has_objective() or self.model.proto.has_floating_point_objective():
-            raise Failure("CP-SAT models carry no objective here")
+        if self.model.proto.has_floating_point_objective():
+            raise Failure("CP-SAT models take an integer objective only")
         invalid = cp_model_helper.CpSatHelper.validate_model(self.model.proto)
         if invalid:
             raise Failure(f"invalid model: {invalid}")
+        self.rank_limit = RANK_LIMIT
+        self.optimal = None
 
         self.index = {}
         self.boolean = set()
@@ -150,22 +156,40 @@ class CpSat:
         numbers = [-self.index[name] - 1 if negated else self.index[name] for name, negated in literals]
         self.model.clear_assumptions()
         self.model.add_assumptions([self.literal(number) for number in numbers])
-        solver = cp_model.CpSolver()
+
+        # A ranked model gets at most rank_limit for its objective. Where that finds no solution
+        # and proves none impossible, the rest of the allowance goes to the model without its
+        # objective, so the ranking never turns a decidable model into a run-out.
+        ranked = self.model.has_objective()
+        status, used = self.run(min(allowance, self.rank_limit) if ranked else allowance)
+        self.optimal = status == cp_model.OPTIMAL if ranked else None
+        if ranked and status == cp_model.UNKNOWN and self.rank_limit < allowance and used < allowance:
+            objective = self.model.clone()
+            self.model.clear_objective()
+            try:
+                status, more = self.run(allowance - used)
+            finally:
+                self.model = objective
+            used += more
+        if status in (cp_model.OPTIMAL, cp_model.FEASIBLE):
+            return "sat", used, None
+        if status == cp_model.INFEASIBLE:
+            core = set(self.solver.sufficient_assumptions_for_infeasibility())
+            return "unsat", used, [literal for literal, number in zip(literals, numbers) if number in core]
+        if status == cp_model.UNKNOWN and self.reached:
+            return "unknown", used, None
+        detail = self.solver.response_proto.solution_info
+        raise Failure(f"undecided: {self.solver.status_name(status)} {detail}".strip(), used)
+
+    def run(self, allowance):
+        solver = self.cp_model.CpSolver()
         solver.parameters.num_workers = 1
         solver.parameters.random_seed = self.seed
         solver.parameters.max_deterministic_time = allowance / 1e6
         status = solver.solve(self.model)
-        used = round(solver.deterministic_time * 1e6)
-        if status in (cp_model.OPTIMAL, cp_model.FEASIBLE):
-            self.solver = solver
-            return "sat", used, None
-        if status == cp_model.INFEASIBLE:
-            core = set(solver.sufficient_assumptions_for_infeasibility())
-            return "unsat", used, [literal for literal, number in zip(literals, numbers) if number in core]
-        if status == cp_model.UNKNOWN and solver.deterministic_time >= allowance / 1e6:
-            return "unknown", used, None
-        detail = solver.response_proto.solution_info
-        raise Failure(f"undecided: {solver.status_name(status)} {detail}".strip(), used)
+        self.solver = solver
+        self.reached = solver.deterministic_time >= allowance / 1e6
+        return status, round(solver.deterministic_time * 1e6)
 
     def literal(self, number):
         if number < 0:
@@ -277,6 +301,8 @@ def main():
         budget = Budget(engine, args.limit)
         outcome, core = budget.check(literals)
         if outcome == "sat":
+            if getattr(engine, "optimal", None) is not None:
+                answer["optimal"] = engine.optimal
             reply(status="sat", count=budget.spent, model=engine.values(), **answer)
             return 0
         if args.no_core:

@@ -123,6 +123,7 @@ struct Translation {
     declared: HashMap<String, Value>,
     shared: HashMap<String, Value>,
     truth: Option<i64>,
+    objective: Option<Linear>,
 }
 
 impl Translation {
@@ -143,7 +144,17 @@ impl Translation {
                 Ok(())
             }
             [Expr::Atom("assert"), term] => self.require(term, &[]),
-            [Expr::Atom("minimize" | "maximize"), ..] => refuse(command, "CP-SAT models are solved for satisfiability alone"),
+            // One linear objective, minimised. CP-SAT answers sat with the best order it has found
+            // when its limit ends the search, so the objective guides and never decides.
+            [Expr::Atom("minimize"), term] => {
+                if self.objective.is_some() {
+                    return refuse(command, "CP-SAT takes one objective");
+                }
+                let linear = self.linear(term)?;
+                self.objective = Some(linear);
+                Ok(())
+            }
+            [Expr::Atom("minimize" | "maximize"), ..] => refuse(command, "CP-SAT models take one linear term to minimise"),
             _ => refuse(command, "unknown command"),
         }
     }
@@ -484,6 +495,10 @@ impl Translation {
         }
         for constraint in &self.constraints {
             let _ = writeln!(text, "{constraint}");
+        }
+        if let Some(objective) = &self.objective {
+            let (vars, coeffs): (Vec<i64>, Vec<i64>) = objective.terms.iter().map(|(&index, &coefficient)| (index as i64, coefficient)).unzip();
+            let _ = writeln!(text, "objective {{ vars: {} coeffs: {} offset: {} }}", list(&vars), list(&coeffs), objective.constant);
         }
         text
     }

@@ -558,7 +558,44 @@ pub fn placement_model(problem: &Problem, sites: i64, cuts: &[Vec<String>], redu
         model.assert(cut(core));
     }
 
+    order_objective(&mut model, problem, slots);
     Placement { model, layout }
+}
+
+// ORDER OBJECTIVE
+// The relaxation proposes first the orders that a gate matrix would call easy: the fewest nets
+// across the busiest column boundary, then the least total span of the nets, in columns. It only
+// ranks the orders; an unsat relaxation is unsat whatever the objective.
+fn order_objective(model: &mut Model, problem: &Problem, slots: &[String]) {
+    let devices = problem.devices();
+    let count = devices.len();
+    let mut spans = Vec::new();
+    let mut ends = Vec::new();
+    for (net, name) in problem.nets.iter().enumerate() {
+        let holders: Vec<usize> = (0..count).filter(|&index| [&devices[index].gate, &devices[index].drain, &devices[index].source].contains(&name)).collect();
+        if Cell::is_supply(name) || holders.len() < 2 {
+            continue;
+        }
+        let leftmost = model.int(&format!("net_leftmost_{net}"));
+        let rightmost = model.int(&format!("net_rightmost_{net}"));
+        for &index in &holders {
+            model.assert(le(&leftmost, &slots[index]));
+            model.assert(ge(&rightmost, &slots[index]));
+        }
+        spans.push(sub(&rightmost, &leftmost));
+        ends.push((leftmost, rightmost));
+    }
+    if ends.is_empty() {
+        return;
+    }
+    let density = model.int("net_density");
+    for boundary in 0..count.saturating_sub(1) {
+        let boundary = num(boundary as i64);
+        let across: Vec<String> = ends.iter().map(|(leftmost, rightmost)| ite(&and(&[le(leftmost, &boundary), lt(&boundary, rightmost)]), "1", "0")).collect();
+        model.assert(ge(&density, &add(&across)));
+    }
+    let weight = (ends.len() * count + 1) as i64;
+    model.minimize(add(&[format!("(* {weight} {density})"), add(&spans)]));
 }
 
 /// The clause that excludes every order holding all the literals of a core.

@@ -121,6 +121,9 @@ impl Record {
             "status": self.solution.status.name(),
             "count": self.solution.resources,
         });
+        if let Some(optimal) = self.solution.optimal {
+            entry["optimal"] = json!(optimal);
+        }
         match self.stage {
             "place" => entry["cuts"] = json!(self.cuts),
             "route" => {

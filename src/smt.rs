@@ -355,6 +355,7 @@ pub struct Solution {
     pub resources: u64,
     pub values: BTreeMap<String, i64>,
     pub core: Vec<String>, // unsat: assumptions under which the model is unsat, as they were given
+    pub optimal: Option<bool>, // ranked models: whether the ranking was proven within its limit
 }
 
 impl Solution {
@@ -569,6 +570,11 @@ impl Solver {
                 core.push(literal.to_string());
             }
         }
-        Ok(Answer::Decided(Solution { path: path.to_path_buf(), sha256, engine, status, resources, values, core }))
+        let optimal = match reply.get("optimal") {
+            None => None,
+            Some(serde_json::Value::Bool(optimal)) => Some(*optimal),
+            Some(other) => return error(format!("{name}: an unreadable optimal flag {other}")),
+        };
+        Ok(Answer::Decided(Solution { path: path.to_path_buf(), sha256, engine, status, resources, values, core, optimal }))
     }
 }

@@ -43,7 +43,6 @@ fn solver_cases_translate_or_fail_for_a_stated_reason() {
         ("garbled", "unbalanced"),
         ("undeclared", "undeclared"),
         ("undecided", "declare-fun"),
-        ("sat", "satisfiability alone"),
     ];
     let folder = scratch("cpsat_solver_cases");
     let mut translated = Vec::new();
@@ -66,7 +65,7 @@ fn solver_cases_translate_or_fail_for_a_stated_reason() {
         }
     }
     translated.sort();
-    assert_eq!(translated, ["core", "terms", "terms_unsat", "unsat"]);
+    assert_eq!(translated, ["core", "sat", "terms", "terms_unsat", "unsat"]);
 }
 
 #[test]
@@ -81,9 +80,27 @@ fn untranslatable_terms_are_named() {
         ("(declare-const r Real)", "only Int and Bool"),
         ("(declare-const x Int)\n(declare-const x Bool)", "the name is taken"),
         ("(declare-const x Int)\n(maximize x)", "(maximize x)"),
+        ("(declare-const x Int)\n(minimize x)\n(minimize (- x))", "one objective"),
     ] {
         let problem = from_smt(smt).unwrap_err().to_string();
         assert!(problem.contains(expected), "{smt}: {problem}");
+    }
+}
+
+#[test]
+fn the_objective_is_minimised_on_both_engines() {
+    // x + y is least at x = 3 (y = x + 2); the other way round, 3 - x, is least at x = 10
+    let folder = scratch("cpsat_objective");
+    for (objective, least) in [("(+ x y)", 3), ("(- 3 x)", 10)] {
+        let smt = format!("(declare-const x Int)\n(declare-const y Int)\n(assert (>= x 3))\n(assert (<= x 10))\n(assert (= y (+ x 2)))\n(minimize {objective})\n");
+        let proto = from_smt(&smt).unwrap();
+        assert_eq!(proto.lines().filter(|line| line.starts_with("objective")).count(), 1, "{proto}");
+        for extension in ["smt2", "pbtxt"] {
+            let path = folder.join(format!("least.{extension}"));
+            std::fs::write(&path, if extension == "smt2" { smt.clone() } else { proto.clone() }).unwrap();
+            let solution = solved(&path, &[]);
+            assert_eq!((solution.status, solution.value("x").unwrap()), (Status::Sat, least), "{objective} by {extension}");
+        }
     }
 }
 

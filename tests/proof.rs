@@ -225,25 +225,40 @@ fn first_cut(record: &Value, key: &str) -> usize {
 }
 
 #[test]
-fn cut_with_a_literal_dropped_is_refused() {
-    let folder = built("proof_cut_dropped", &["--source", "tests/cases/proof", "narrow_nand2"]);
+fn narrow_nand2_routes_its_first_order() {
+    // the order objective proposes a routable order first, where the relaxation without it gave
+    // this cell a cut at 4 sites
+    let folder = built("proof_first_order", &["--source", "tests/cases/proof", "narrow_nand2"]);
     let record = case_record(&folder, "narrow_nand2");
-    let run = replayed_case(&folder, &record);
-    assert!(run.ok && run.stdout.contains("1 cuts"), "{}{}", run.stdout, run.stderr);
+    let routes: Vec<&Value> = record["at_width"]["models"].as_array().unwrap().iter().filter(|model| model["stage"] == "route").collect();
+    assert_eq!((record["sites"].as_i64(), routes.len(), routes[0]["status"].as_str()), (Some(4), 1, Some("sat")));
+}
 
-    // the core of the cut at W is minimal, so without its last literal the routing model routes
+#[test]
+fn cut_with_a_literal_dropped_is_refused() {
+    let folder = built("proof_cut_dropped", &["--source", "tests/cases/proof", "first_order_unroutable"]);
+    let record = case_record(&folder, "first_order_unroutable");
+    let run = replayed_case(&folder, &record);
+    assert!(run.ok && run.stdout.contains("3 cuts"), "{}{}", run.stdout, run.stderr);
+
+    // The first cut at W holds in_1_1, in_3_2 and in_4_0. Without in_1_1 the routing model routes;
+    // without in_4_0 it stays unsat (the driver kept in_4_0 when that check passed its cap), and
+    // the next relaxation then no longer matches the recorded cuts.
     let at = first_cut(&record, "at_width");
     let core = record["at_width"]["models"][at]["core"].as_array().unwrap().clone();
-    assert!(!core.is_empty());
+    assert_eq!(core, [json!("in_1_1"), json!("in_3_2"), json!("in_4_0")]);
     let mut dropped = record.clone();
-    dropped["at_width"]["models"][at]["core"] = json!(core[..core.len() - 1]);
+    dropped["at_width"]["models"][at]["core"] = json!(core[1..]);
     let run = replayed_case(&folder, &dropped);
-    assert!(!run.ok && run.stderr.contains("route_w4_0.smt2 under") && run.stderr.contains("is sat when solved again"), "{}", run.stderr);
+    assert!(!run.ok && run.stderr.contains("route_w5_0.smt2 under") && run.stderr.contains("is sat when solved again"), "{}", run.stderr);
+    dropped["at_width"]["models"][at]["core"] = json!(core[..2]);
+    let run = replayed_case(&folder, &dropped);
+    assert!(!run.ok && run.stderr.contains("place_w5_1.pbtxt is not the model that the schematic gives"), "{}", run.stderr);
 
     // a core literal that the order did not assume
     let mut stray = record.clone();
     let assumed = record["at_width"]["models"][at]["assumptions"].as_array().unwrap().clone();
-    let unassumed = (0..4).map(|column| json!(format!("in_0_{column}"))).find(|literal| !assumed.contains(literal)).unwrap();
+    let unassumed = (0..5).map(|column| json!(format!("in_0_{column}"))).find(|literal| !assumed.contains(literal)).unwrap();
     let mut widened = core.clone();
     widened.push(unassumed.clone());
     stray["at_width"]["models"][at]["core"] = json!(widened);

@@ -2,10 +2,10 @@ mod common;
 
 use common::{kit_template, scratch};
 use flatch::netlist::Cell;
-use flatch::place::{interchangeable, Problem};
+use flatch::place::{interchangeable, placement_model, Problem};
 use flatch::proof::{width_search, Budget, Search};
 use flatch::route::{free_crossing, routing_model, Kind};
-use flatch::smt::{evaluate, Solver};
+use flatch::smt::{evaluate, Solver, Status};
 use std::collections::BTreeMap;
 use std::path::Path;
 
@@ -83,4 +83,112 @@ fn metal2_on_a_pin_site_takes_that_crossing_away() {
     // the same Metal2 on the next site leaves the crossing free
     values.insert(crossing.site.clone(), 2);
     assert_eq!(evaluate(&free, &values).unwrap(), 1);
+}
+
+// ORDER OBJECTIVE
+// The relaxation proposes the order with the fewest nets across its busiest column boundary, then
+// the least total span. The tests count both by hand from the order.
+
+/// Nets across each column boundary and the total span in columns of an order, counted directly.
+fn hand_counts(problem: &Problem, order: &[usize]) -> (Vec<i64>, i64) {
+    let devices = problem.devices();
+    let mut ends = Vec::new();
+    for name in &problem.nets {
+        let holders: Vec<usize> = (0..devices.len()).filter(|&index| [&devices[index].gate, &devices[index].drain, &devices[index].source].contains(&name)).collect();
+        if Cell::is_supply(name) || holders.len() < 2 {
+            continue;
+        }
+        let slots: Vec<usize> = holders.iter().map(|&index| order[index]).collect();
+        ends.push((*slots.iter().min().unwrap(), *slots.iter().max().unwrap()));
+    }
+    let columns = order.iter().max().unwrap() + 1;
+    let across = (0..columns - 1).map(|boundary| ends.iter().filter(|(low, high)| *low <= boundary && boundary < *high).count() as i64).collect();
+    (across, ends.iter().map(|(low, high)| (high - low) as i64).sum())
+}
+
+/// (nets across the busiest boundary, total span) of an order.
+fn hand_cost(problem: &Problem, order: &[usize]) -> (i64, i64) {
+    let (across, span) = hand_counts(problem, order);
+    (across.into_iter().max().unwrap_or(0), span)
+}
+
+fn proposal_under(problem: &Problem, sites: i64, folder: &str, limit: u64, literals: &[String]) -> (Vec<usize>, flatch::smt::Solution) {
+    let solver = Solver::from_environment(Path::new("."));
+    let placement = placement_model(problem, sites, &[], literals.is_empty());
+    let path = scratch(folder).join("place.pbtxt");
+    let solution = solver.solve(&placement.model, &path, limit, literals).unwrap().decided(limit).unwrap();
+    assert_eq!(solution.status, Status::Sat);
+    (placement.layout.order(&solution).unwrap(), solution)
+}
+
+fn proposal(problem: &Problem, sites: i64, folder: &str) -> (Vec<usize>, flatch::smt::Solution) {
+    proposal_under(problem, sites, folder, 100_000_000, &[])
+}
+
+/// The relaxation without the symmetry reduction, under an order's literals.
+fn ranked_order(problem: &Problem, sites: i64, folder: &str, order: &[usize]) -> flatch::smt::Solution {
+    let literals = placement_model(problem, sites, &[], false).layout.literals(order);
+    proposal_under(problem, sites, folder, 100_000_000, &literals).1
+}
+
+#[test]
+fn the_xnor_proposal_costs_what_a_hand_count_gives() {
+    // columns: A inverter, MN3 (B_N), A, A_N, B, MP3 (B_N), B inverter; A spans 2, B 2, A_N 3,
+    // B_N 5, Y 2, n1 1, n2 1, p1 3: 19 in all, and four nets cross boundaries 1, 2 and 3
+    let xnor = problem("cells/fl_xnor2_1.spice");
+    let (order, solution) = proposal(&xnor, 9, "objective_xnor");
+    assert_eq!(order, [0, 0, 6, 6, 2, 1, 3, 4, 2, 5, 3, 4]);
+    assert_eq!(hand_cost(&xnor, &order), (4, 19));
+    let spans: i64 = (0..xnor.nets.len())
+        .filter_map(|net| Some(solution.value(&format!("net_rightmost_{net}")).ok()? - solution.value(&format!("net_leftmost_{net}")).ok()?))
+        .sum();
+    assert_eq!((solution.value("net_density").unwrap(), spans), (4, 19));
+}
+
+#[test]
+fn the_proposal_is_the_least_costly_order_whichever_device_comes_first() {
+    let text = std::fs::read_to_string("tests/cases/scale/aoi21.spice").unwrap();
+    let devices: Vec<&str> = text.lines().filter(|line| line.starts_with('M')).collect();
+    let reversed: String = text.lines().filter(|line| !line.starts_with('M')).collect::<Vec<_>>().join("\n").replace(".ends", &(devices.iter().rev().copied().collect::<Vec<_>>().join("\n") + "\n.ends"));
+    for (name, cell) in [("listed", Cell::parse("aoi21", &text).unwrap()), ("reversed", Cell::parse("aoi21", &reversed).unwrap())] {
+        let aoi = Problem::new(&cell, &kit_template()).unwrap();
+        let least = flatch::proof::every_order(&aoi).iter().map(|order| hand_cost(&aoi, order)).min().unwrap();
+        let (order, _) = proposal(&aoi, aoi.lower_bound_sites() + 4, &format!("objective_aoi21_{name}"));
+        assert_eq!(hand_cost(&aoi, &order), least, "{name}: {order:?}");
+        let most = flatch::proof::every_order(&aoi).iter().map(|order| hand_cost(&aoi, order)).max().unwrap();
+        assert!(least < most, "{name}: every order costs the same, so the case shows nothing");
+    }
+}
+
+#[test]
+fn fewer_nets_across_outrank_a_shorter_span() {
+    // In the stacked inverter the order of least span has more nets across a boundary than the
+    // order of least density, so a weight too small or a dropped density term picks the wrong one.
+    let stack = problem("tests/cases/width/stacked_inverter.spice");
+    let costs: Vec<(i64, i64)> = flatch::proof::every_order(&stack).iter().map(|order| hand_cost(&stack, order)).collect();
+    let least = *costs.iter().min().unwrap();
+    let shortest = *costs.iter().min_by_key(|(density, span)| (*span, *density)).unwrap();
+    assert!(shortest.1 < least.1 && shortest.0 > least.0, "no conflict: {least:?} {shortest:?}");
+    let (order, _) = proposal(&stack, stack.lower_bound_sites() + 1, "objective_stack");
+    assert_eq!(hand_cost(&stack, &order), least, "{order:?}");
+}
+
+#[test]
+fn every_boundary_counts_the_last_one_too() {
+    // MN1, MP1, MP0, MN0 a column each: two nets across the first two boundaries, three across the last
+    let nand = problem("tests/cases/scale/nand2.spice");
+    let order = [3, 0, 2, 1];
+    assert_eq!(hand_counts(&nand, &order).0, [2, 2, 3]);
+    let solution = ranked_order(&nand, nand.lower_bound_sites() + 4, "objective_last_boundary", &order);
+    assert_eq!(solution.value("net_density").unwrap(), 3);
+}
+
+#[test]
+fn a_ranking_cut_short_by_its_limit_is_marked() {
+    // one relaxation of fl_xnor2_1 at 9 sites with 1 M: an order, but not the proven best
+    let xnor = problem("cells/fl_xnor2_1.spice");
+    let (order, solution) = proposal_under(&xnor, 9, "objective_cut_short", 1_000_000, &[]);
+    assert_eq!((solution.optimal, solution.resources >= 1_000_000), (Some(false), true), "{order:?}");
+    let (_, solution) = proposal(&xnor, 9, "objective_proven");
+    assert_eq!(solution.optimal, Some(true));
 }

@@ -84,9 +84,30 @@ class EngineTest(unittest.TestCase):
             self.assertGreaterEqual(reply["count"], 1)
 
     def test_garbled_model_fails(self):
-        for name in ("garbled.smt2", "undeclared.smt2", "garbled.pbtxt", "objective.pbtxt"):
+        for name in ("garbled.smt2", "undeclared.smt2", "garbled.pbtxt", "float_objective.pbtxt"):
             code, reply, path = solve(name)
             self.assertEqual((code, reply["status"], reply["file"]), (2, "error", path), name)
+        self.assertIn("integer objective only", solve("float_objective.pbtxt")[1]["reason"])
+
+    def test_integer_objective_gives_the_optimum(self):
+        # x on 0 to 10 with a coefficient of -1: the least is at x = 10, not at CP-SAT's first value
+        code, reply, path = solve("objective.pbtxt")
+        self.assertEqual((code, reply["status"], reply["model"], reply["optimal"]), (0, "sat", {"x": 10}, True))
+        self.assertNotIn("optimal", solve("sat.pbtxt")[1])
+
+    def test_ranking_past_its_limit_hands_the_rest_to_the_model_without_it(self):
+        with open(os.path.join(CASES, "pigeons.pbtxt")) as handle:
+            text = handle.read() + "objective { vars: 0 coeffs: 1 }\n"
+        engine = driver.CpSat(text, 1)
+        engine.rank_limit = 1
+        outcome, used, _ = engine.check([], 100_000_000)
+        self.assertEqual((outcome, engine.optimal), ("unsat", False))
+        self.assertGreater(used, 1)
+
+        # within the rank limit alone the same model is a run-out
+        engine = driver.CpSat(text, 1)
+        engine.rank_limit = 1
+        self.assertEqual(engine.check([], 1)[0], "unknown")
 
     def test_missing_model_fails(self):
         for name, engine in self.each("absent"):

@@ -50,15 +50,15 @@ installs what it uses and then calls `make test`.
 |---|---|
 | `fl_inv_1` | 3 sites, below the kit's `sg13g2_inv_1` (5.44 um2); passes drc, abutment, lvs, pex, lef and original |
 | `fl_tap` | 2 sites, tap and endcap; passes drc, abutment, lvs, pex, lef and original |
-| `fl_xnor2_1` | schematic and Verilog model written; the search does not decide it within the cell budget, so it is not drawn (`todo:cell:fl_xnor2_1`) |
+| `fl_xnor2_1` | 9 sites (14.515 um2), at the kit's `sg13g2_xnor2_1`; passes drc, abutment, lvs, pex, lef and original |
 | `fl_dlhq_1`, `fl_dly4_1`, `fl_buf_2`, `fl_fill_1`, `fl_tie`, `fl_ckmux2_1`, `fl_c2mos_1`, `fl_dlclkp_1` | not built yet, listed in `signoff/pending` |
 
-The search decides cells of up to eight devices within the cell budget. For
-the 12- and 16-device cells of `tests/cases/scale` and for `fl_xnor2_1` the
-relaxation proves the narrow widths unsat (up to 8 sites, 9 for `ao222`), but
-at the next width no order is routed before the cut loop and the combined
-model run out. They stand in `signoff/pending` with the counts reached
-(`reports/cells.md`, sections Schematics not built yet and Scale).
+The relaxation proposes the order that needs the fewest tracks by a gate
+matrix count, and for `fl_xnor2_1` and the 12-device `mux2` that first order
+routes. The 16-device `ao222` of `tests/cases/scale` is still not decided: its
+relaxation at 10 sites runs out of the cut loop's CP-SAT budget, and it stands
+in `signoff/pending` with the counts reached (`reports/cells.md`, section
+Scale).
 
 Widths, areas and solver counts of the last recorded run are in
 `reports/cells.md` (`make report`). The fault `drop_cnt_f` is built and fails
