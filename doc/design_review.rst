@@ -745,6 +745,17 @@ Found while building
      - none
      - No change needed.
      - Scratch runs of 2026-12-22, not kept in the repository.
+   * - 6
+     - The first order of ``fl_xnor2_1`` at 9 sites took 180.5 M of z3
+       (about 20 s) and 2.5 M of CP-SAT (14 s) in a scratch run, so on
+       CP-SAT the cell would meet the 100 M of its budget. The routing engine
+       is z3 by the Solvers table, which routes cells of up to eight devices
+       only.
+     - medium
+     - None in this change. Routing 12-device cells on both solvers belongs
+       in the Solvers table before the engine is chosen again
+       (``todo:budget:fl_xnor2_1``).
+     - None.
 
 Review of the ranking
 ~~~~~~~~~~~~~~~~~~~~~

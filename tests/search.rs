@@ -87,7 +87,7 @@ fn metal2_on_a_pin_site_takes_that_crossing_away() {
 
 // ORDER OBJECTIVE
 // The relaxation proposes the order with the fewest nets across its busiest column boundary, then
-// the least total span. The tests count both by hand from the order.
+// the least total span. The tests count both directly from the order.
 
 /// Nets across each column boundary and the total span in columns of an order, counted directly.
 fn hand_counts(problem: &Problem, order: &[usize]) -> (Vec<i64>, i64) {

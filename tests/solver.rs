@@ -107,4 +107,6 @@ fn solver_replies_out_of_form_are_refused() {
     refused("reply_missing_value", core, partial, &[], "no value for positive");
     let partial = r#"{"status": "sat", "engine": "cp-sat", "count": 0, "model": {"x": 3, "y": 5}}"#;
     refused("reply_missing_proto_value", "tests/cases/solver/sat.pbtxt", partial, &[], "no value for flipped");
+    let garbled = r#"{"status": "sat", "engine": "cp-sat", "count": 0, "optimal": "yes", "model": {"x": 3, "y": 5, "flipped": false}}"#;
+    refused("reply_garbled_optimal", "tests/cases/solver/sat.pbtxt", garbled, &[], "unreadable optimal flag");
 }
