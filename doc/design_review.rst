@@ -746,96 +746,12 @@ Found while building
      - No change needed.
      - Scratch runs of 2026-12-22, not kept in the repository.
    * - 6
-     - The first order of ``fl_xnor2_1`` at 9 sites took 180.5 M of z3
-       (about 20 s) and 2.5 M of CP-SAT (14 s) in a scratch run, so on
-       CP-SAT the cell would meet the 100 M of its budget. The routing engine
-       is z3 by the Solvers table, which routes cells of up to eight devices
-       only.
+     - The first order of ``fl_xnor2_1`` at 9 sites takes 180.5 M of z3
+       (17 s) and 2.5 M of CP-SAT (12 s), so on CP-SAT the cell would meet
+       the 100 M of its budget. The same order at 8 sites, with its core,
+       takes z3 11 s and CP-SAT 118 s.
      - medium
-     - None in this change. Routing 12-device cells on both solvers belongs
-       in the Solvers table before the engine is chosen again
-       (``todo:budget:fl_xnor2_1``).
-     - None.
-
-Review of the ranking
-~~~~~~~~~~~~~~~~~~~~~
-
-This change was given to one reviewer who had no part in it, with the
-requirements and the plan. The reviewer ran the search, cpsat and driver
-tests, eight changed copies of the objective, the search with a small CP-SAT
-part, ``check-proof`` on an altered record and a brute force over every order
-of the small cases, and found no way for the objective to change what a proof
-claims. The findings and what was done:
-
-.. list-table::
-   :header-rows: 1
-   :widths: 4 36 8 26 26
-
-   * - Row
-     - Failing case
-     - Severity
-     - Fix or reason for none
-     - Covered by
-   * - 1
-     - With ``--budget cuts:cp-sat=5934056``, 1 M is left for 9 sites.
-       CP-SAT stops there with a ranked but not proven order (cost 5 and 21
-       instead of 4 and 19), which does not route, and the cell fails. The
-       reply and the record did not say that the ranking was cut short.
-     - medium
-     - The driver replies ``optimal`` for a ranked model and the record keeps
-       it. The ranking gets at most 5 M a solve, and the rest of the
-       allowance goes to the relaxation without its objective where the
-       ranking found nothing. A budget as small as the case's still gives the
-       order found in 1 M, which is stated in Width proof.
-     - ``a_ranking_cut_short_by_its_limit_is_marked``,
-       ``test_ranking_past_its_limit_hands_the_rest_to_the_model_without_it``.
-   * - 2
-     - A ranked relaxation costs 10 to 40 times a plain one on
-       ``fl_xnor2_1`` at 9 sites (25 proposals: 63.4 M against 6.6 M), and
-       the unsat one at 8 sites 4.4 M against 1.9 M. A cell with many cuts at
-       one width gets fewer proposals from the cut loop's CP-SAT part.
-     - medium
-     - The 5 M limit bounds each proposal. The costs are stated in Width
-       proof. No budget was raised, since no cell or case has run out of its
-       CP-SAT part because of the ranking (``ao222`` ran out at 10 sites
-       before this change too).
-     - Section Solvers and Scale of ``reports/cells.md``.
-   * - 3
-     - A weight of 1 or a dropped density term passed every test, because
-       in ``aoi21`` the least-density orders are also the least-span ones.
-       Dropping the last column boundary passed too.
-     - medium
-     - ``stacked_inverter``, whose least-span order has more nets across a
-       boundary, and ``nand2`` in an order whose last boundary is the
-       busiest. Both changed copies now fail a test.
-     - ``fewer_nets_across_outrank_a_shorter_span``,
-       ``every_boundary_counts_the_last_one_too``.
-   * - 4
-     - The driver's objective case minimised x on 0 to 10, which CP-SAT gives
-       with no objective too, and the refusal of a floating-point objective
-       was not checked by its reason.
-     - low
-     - The case minimises -x, and the reason is checked.
-     - ``test_integer_objective_gives_the_optimum``,
-       ``test_garbled_model_fails``.
-   * - 5
-     - Width proof gave the old reason for CP-SAT on the relaxation (the
-       unsat relaxation at 8 sites now takes 7.8 s on z3 and 7.9 s on
-       CP-SAT).
-     - low
-     - The reason is restated from the new table: ranking five times faster
-       on CP-SAT, and an order at its limit.
-     - Width proof, section The models.
-   * - 6
-     - Width proof did not name the objective among the relaxation's parts,
-       nor the order proposed when the limit cuts the ranking short, and its
-       first figures came from runs that the repository does not hold.
-     - low
-     - Both are stated, and the figures say which scratch runs made them.
-     - Width proof.
-   * - 7
-     - ``lef/fl_xnor2_1.lef`` was not committed, so ``signoff``'s rebuilt
-       check failed.
-     - low
-     - Committed with this change.
-     - ``signoff run`` in ``make test``.
+     - None. The bench now routes cells of up to twelve devices on both
+       solvers, and with the core at W - 1 counted z3 stays the faster
+       routing engine (``todo:budget:fl_xnor2_1``).
+     - Section Solvers of ``reports/cells.md``.

@@ -30,8 +30,8 @@ Routing one order solves it with that order's literals assumed, and the
 combined model is the same file solved with nothing assumed. The relaxation
 is solved by OR-Tools CP-SAT and the routing model by z3, chosen by the
 measurement in ``reports/cells.md`` (section Solvers): CP-SAT ranks the
-relaxation of ``fl_xnor2_1`` at 9 sites five times faster than z3 and decides
-the unsat one at 8 sites as fast, and z3 routes faster. CP-SAT also returns
+relaxation of ``fl_xnor2_1`` at 9 sites six times faster than z3 and decides
+the unsat one at 8 sites about as fast, and z3 routes faster, cores included. CP-SAT also returns
 the best order found when its limit ends the ranking, where z3's optimiser
 returns no order at all.
 

@@ -10,8 +10,8 @@ use std::time::Instant;
 
 const EXTENSIONS: [&str; 2] = ["smt2", "pbtxt"];
 const LIMIT: u64 = 4_000_000_000;
-/// Cells whose routing is measured too; larger ones take minutes a routing solve.
-const ROUTED_DEVICES: usize = 8;
+/// Cells whose routing is measured too; fl_xnor2_1's order at 9 sites takes about 20 s on each solver.
+const ROUTED_DEVICES: usize = 12;
 
 // CELLS AND WIDTHS
 // Each cell at the width the library or the cases reach, and one site narrower.
