@@ -161,15 +161,12 @@ class CpSat:
         # and proves none impossible, the rest of the allowance goes to the model without its
         # objective, so the ranking never turns a decidable model into a run-out.
         ranked = self.model.has_objective()
-        status, used = self.run(min(allowance, self.rank_limit) if ranked else allowance)
+        status, used = self.run(self.model, min(allowance, self.rank_limit) if ranked else allowance)
         self.optimal = status == cp_model.OPTIMAL if ranked else None
         if ranked and status == cp_model.UNKNOWN and self.rank_limit < allowance and used < allowance:
-            objective = self.model.clone()
-            self.model.clear_objective()
-            try:
-                status, more = self.run(allowance - used)
-            finally:
-                self.model = objective
+            plain = self.model.clone()
+            plain.clear_objective()
+            status, more = self.run(plain, allowance - used)
             used += more
         if status in (cp_model.OPTIMAL, cp_model.FEASIBLE):
             return "sat", used, None
@@ -181,12 +178,12 @@ class CpSat:
         detail = self.solver.response_proto.solution_info
         raise Failure(f"undecided: {self.solver.status_name(status)} {detail}".strip(), used)
 
-    def run(self, allowance):
+    def run(self, model, allowance):
         solver = self.cp_model.CpSolver()
         solver.parameters.num_workers = 1
         solver.parameters.random_seed = self.seed
         solver.parameters.max_deterministic_time = allowance / 1e6
-        status = solver.solve(self.model)
+        status = solver.solve(model)
         self.solver = solver
         self.reached = solver.deterministic_time >= allowance / 1e6
         return status, round(solver.deterministic_time * 1e6)

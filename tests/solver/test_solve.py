@@ -104,7 +104,14 @@ class EngineTest(unittest.TestCase):
         self.assertEqual((outcome, engine.optimal), ("unsat", False))
         self.assertGreater(used, 1)
 
-        # within the rank limit alone the same model is a run-out
+        # a sat model past a rank limit of nothing: its values come from the model without the objective
+        with open(os.path.join(CASES, "sat.pbtxt")) as handle:
+            engine = driver.CpSat(handle.read() + "objective { vars: 0 coeffs: 1 }\n", 1)
+        engine.rank_limit = 0
+        self.assertEqual((engine.check([], 1_000_000)[0], engine.optimal), ("sat", False))
+        self.assertEqual(engine.values(), {"x": 3, "y": 5, "flipped": False})
+
+        # the ranked pigeons with the rank limit as the whole allowance are a run-out
         engine = driver.CpSat(text, 1)
         engine.rank_limit = 1
         self.assertEqual(engine.check([], 1)[0], "unknown")
