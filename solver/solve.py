@@ -59,17 +59,17 @@ class Z3:
     def check(self, literals, allowance):
         terms = [z3.Not(z3.Bool(name)) if negated else z3.Bool(name) for name, negated in literals]
 
-        # Literals are asserted in a fresh solver rather than assumed: z3's preprocessing then
-        # simplifies the model under them, which decided an order of fl_xnor2_1 in 8 s where the
-        # assumed literals were still open after 100 s. The unsat core is then all the literals,
-        # and the deletion below makes it smaller.
-        if terms and not self.optimising:
+        # Every check that is not an optimisation runs in a fresh solver, with the literals
+        # asserted rather than assumed. A solver kept from an earlier check would still hold that
+        # check's literals. Asserted literals also let z3's preprocessing simplify the model under
+        # them, which decided an order of fl_xnor2_1 in 8 s where the assumed literals were still
+        # open after 100 s. The unsat core is then all the literals, and the deletion below makes
+        # it smaller.
+        fresh = not self.optimising
+        if fresh:
             self.solver = z3.Solver()
             self.solver.add(self.assertions)
             self.solver.add(*terms)
-            fresh = True
-        else:
-            fresh = False
         self.solver.set("rlimit", allowance)
         try:
             before = self.count(before=True)

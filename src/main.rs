@@ -1,6 +1,6 @@
 use flatch::netlist::Cell;
 use flatch::place::Problem;
-use flatch::proof::{check_record, record_json, replay, width_search, Budget, Phase, Record, Search, Source};
+use flatch::proof::{check_record, record_json, replay, width_search, Budget, DrawingRecord, Phase, Record, Search, Source};
 use flatch::rules::Rules;
 use flatch::smt::{Engine, Solver};
 use flatch::template::Template;
@@ -126,6 +126,7 @@ struct Built {
     sites: i64,
     area_um2: f64,
     records: Vec<Record>,
+    drawing: DrawingRecord,
     spent: Vec<(Phase, Engine, u64)>,
     cuts: usize,
     seconds: f64,
@@ -163,8 +164,8 @@ fn build_cell(name: &str, setting: &Setting, attempt: &mut Attempt) -> Result<Bu
     let begun = Instant::now();
     let mut search = Search::new(&problem, setting.solver, &proof_folder, setting.budget.clone())?;
     let searched = width_search(&mut search).and_then(|found| {
-        let (routing, drawing_record) = search.draw(found.sites, &found.order, &found.routed)?;
-        Ok((found, routing, drawing_record))
+        let finish = search.draw(found.sites, &found.order, &found.routed)?;
+        Ok((found, finish))
     });
     attempt.spent = search.spent.clone();
     attempt.seconds = begun.elapsed().as_secs_f64();
@@ -174,29 +175,27 @@ fn build_cell(name: &str, setting: &Setting, attempt: &mut Attempt) -> Result<Bu
         let closing = if width.budget_out.is_some() && width.records.last().is_none_or(|record| record.stage != "combined") { "undecided" } else { closing };
         attempt.decided.push((width.sites, closing));
     }
-    let (found, routing, drawing_record) = searched?;
-    let solution = drawing_record.solution.clone();
-
-    let drawing = draw::draw(&problem, &routing, &solution, found.sites)?;
+    let (found, finish) = searched?;
+    let drawing = draw::draw(&problem, &finish.routing, &finish.solution, found.sites)?;
     let gds_path = build.join("gds").join(format!("{name}.gds"));
     std::fs::create_dir_all(build.join("gds")).map_err(|problem| Error(format!("{}: {problem}", build.display())))?;
     gds::write(&drawing, &gds_path)?;
     write(&build.join("lef").join(format!("{name}.lef")), &lef::text(&drawing, &cell.ports, &schematic)?)?;
 
     let source = Source { cell: name, schematic: &schematic, folder: name };
-    let record = record_json(&source, &found, &drawing_record, template.site, &search)?;
+    let record = record_json(&source, &found, &finish.record, template.site, &search)?;
     let text = serde_json::to_string_pretty(&record).map_err(|problem| Error(problem.to_string()))? + "\n";
     check_record(&text)?;
     write(&build.join("proof").join(format!("{name}.json")), &text)?;
 
     let mut records = found.narrower.records.clone();
     records.extend(found.at_width.records.iter().cloned());
-    records.push(drawing_record);
     Ok(Built {
         name: name.to_string(),
         sites: found.sites,
         area_um2: (found.sites * template.site) as f64 * template.height as f64 / 1.0e6,
         records,
+        drawing: finish.record,
         spent: search.spent.clone(),
         cuts: attempt.cuts,
         seconds: begun.elapsed().as_secs_f64(),
@@ -378,6 +377,13 @@ each the unit of its own part of the cell budget. Spent gives the count by phase
             let file = record.solution.path.file_name().map(|name| name.to_string_lossy().to_string()).unwrap_or_default();
             text.push_str(&format!("| `{}` | `{file}` | {} | {} | {} | {} |\n", cell.name, record.sites, record.solution.engine.name(), record.solution.status.name(), record.solution.resources));
         }
+        let drawing = &cell.drawing;
+        let file = drawing.path.file_name().map(|name| name.to_string_lossy().to_string()).unwrap_or_default();
+        let status = match drawing.drawn {
+            flatch::proof::Drawn::Objective => drawing.status.to_string(),
+            other => format!("{}, drawn from the {} solution", drawing.status, other.name()),
+        };
+        text.push_str(&format!("| `{}` | `{file}` | {} | z3 | {status} | {} |\n", cell.name, drawing.sites, drawing.count));
     }
     Ok(text)
 }

@@ -182,14 +182,15 @@ impl<'a> Search<'a> {
         self.budget.limit(phase, engine).saturating_sub(self.spent(phase, engine))
     }
 
-    pub fn budget_message(&self, phase: Phase, engine: Engine, sites: i64) -> Error {
+    pub fn budget_message(&self, phase: Phase, engine: Engine, sites: i64, model: &Path) -> Error {
         Error(format!(
-            "{}: the {} budget of {} {} for {} ran out at {sites} sites after {} were spent",
+            "{}: the {} budget of {} {} for {} ran out at {sites} sites on {} after {} were spent",
             self.problem.cell.name,
             phase.name(),
             self.budget.limit(phase, engine),
             engine.unit(),
             engine.name(),
+            model.display(),
             self.spent(phase, engine)
         ))
     }
@@ -257,9 +258,30 @@ impl<'a> Search<'a> {
                 Outcome::Decided(solution) => solution,
                 Outcome::Out => break None,
             };
+            let empty = routed.status == Status::Unsat && routed.core.is_empty() && !literals.is_empty();
             width.records.push(Record { stage: "route", sites, solution: routed.clone(), cuts: 0, assumptions: literals });
             if routed.status == Status::Sat {
                 break Some(Verdict::Possible(order, routed));
+            }
+
+            // EMPTY CORE
+            // A core of nothing says that no order routes, which only a solve with nothing assumed
+            // may show. That solve is the combined model, so it stands as the width's verdict.
+            if empty {
+                match self.check(Phase::Cuts, &route_file, &[])? {
+                    Outcome::Decided(plain) if plain.status == Status::Unsat => {
+                        width.records.push(Record { stage: "combined", sites, solution: plain, cuts: 0, assumptions: Vec::new() });
+                        break Some(Verdict::Impossible);
+                    }
+                    Outcome::Decided(_) => {
+                        self.widths.push(width);
+                        return error(format!(
+                            "{}: the solver gave an empty core for an order at {sites} sites, but the model with nothing assumed is sat",
+                            route_file.display()
+                        ));
+                    }
+                    Outcome::Out => break None,
+                }
             }
             cuts.push(routed.core.clone());
         };
@@ -270,7 +292,7 @@ impl<'a> Search<'a> {
                 let combined = match self.solve(Phase::Combined, &route_file, &[])? {
                     Outcome::Decided(solution) => solution,
                     Outcome::Out => {
-                        let message = self.budget_message(Phase::Combined, self.routing_engine, sites);
+                        let message = self.budget_message(Phase::Combined, self.routing_engine, sites, &route_file);
                         self.widths.push(width);
                         return Err(message);
                     }
@@ -288,31 +310,91 @@ impl<'a> Search<'a> {
 
     /// The drawing solve: the routed order with its routing's topology and the drawing objectives.
     /// The order is first routed again without a second trunk on any net, and where that routes,
-    /// its topology is drawn, so Metal2 appears only where the cell needs it.
-    pub fn draw(&mut self, sites: i64, order: &[usize], routed: &Solution) -> Result<(crate::route::Routing, Record)> {
-        // the routing model at this width, which decide() wrote, for its names
+    /// its topology is drawn, so Metal2 appears only where the cell needs it. Both solves only
+    /// improve a layout that already routes, so a run-out in either draws what routed before it.
+    pub fn draw(&mut self, sites: i64, order: &[usize], routed: &Solution) -> Result<Finish> {
         let routing = routing_model(self.problem, sites, self.reduced);
         let route_file = self.file("route", sites, 0, self.routing_engine);
         let mut literals = routing.layout.literals(order);
         literals.extend(routing.shapes.iter().filter(|shape| matches!(shape.kind, crate::route::Kind::Trunk { index, .. } if index > 0)).map(|shape| crate::smt::not(&shape.present)));
-        let plain = match self.check(Phase::Drawing, &route_file, &literals)? {
-            Outcome::Decided(solution) if solution.status == Status::Sat => Some(solution),
-            Outcome::Decided(_) => None,
-            Outcome::Out => return Err(self.budget_message(Phase::Drawing, self.routing_engine, sites)),
+        let (plain, reroute) = match self.check(Phase::Drawing, &route_file, &literals)? {
+            Outcome::Decided(solution) if solution.status == Status::Sat => (Some(solution), "sat"),
+            Outcome::Decided(_) => (None, "unsat"),
+            Outcome::Out => (None, "run-out"),
         };
-        let routing = drawing_model(self.problem, sites, order, plain.as_ref().unwrap_or(routed))?;
+        let (start, start_drawn) = match plain {
+            Some(solution) => (solution, Drawn::Rerouted),
+            None => (routed.clone(), Drawn::Routed),
+        };
+
+        let drawing = drawing_model(self.problem, sites, order, &start)?;
         let path = self.file("draw", sites, 0, Engine::Z3);
-        routing.model.write(&path)?;
-        let solution = match self.solve(Phase::Drawing, &path, &[])? {
-            Outcome::Decided(solution) => solution,
-            Outcome::Out => return Err(self.budget_message(Phase::Drawing, Engine::Z3, sites)),
+        drawing.model.write(&path)?;
+        let sha256 = sha256_of(&path)?;
+        let before = self.spent(Phase::Drawing, Engine::Z3);
+        let (solution, drawn, status) = match self.solve(Phase::Drawing, &path, &[])? {
+            Outcome::Decided(solution) if solution.status == Status::Sat => (solution, Drawn::Objective, "sat"),
+            Outcome::Decided(_) => return error(format!("{}: the drawing solve is unsat for a routed order", path.display())),
+            Outcome::Out => (start, start_drawn, "run-out"),
         };
-        if solution.status != Status::Sat {
-            return error(format!("{}: the drawing solve is unsat for a routed order", path.display()));
-        }
-        let record = Record { stage: "draw", sites, solution, cuts: 0, assumptions: Vec::new() };
-        Ok((routing, record))
+        let count = self.spent(Phase::Drawing, Engine::Z3) - before;
+        let record = DrawingRecord { sites, path, sha256, status, count, reroute, drawn };
+        let routing = if drawn == Drawn::Objective { drawing } else { routing };
+        Ok(Finish { routing, solution, record })
     }
+}
+
+/// Which solution a cell is drawn from.
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Drawn {
+    Objective, // the drawing solve's
+    Rerouted,  // the re-route without second trunks, as it stands
+    Routed,    // the search's routed order, as it stands
+}
+
+impl Drawn {
+    pub fn name(self) -> &'static str {
+        match self {
+            Drawn::Objective => "objective",
+            Drawn::Rerouted => "re-route",
+            Drawn::Routed => "routed",
+        }
+    }
+}
+
+/// The drawing solve as the proof record gives it.
+#[derive(Debug, Clone)]
+pub struct DrawingRecord {
+    pub sites: i64,
+    pub path: PathBuf,
+    pub sha256: String,
+    pub status: &'static str,  // sat or run-out
+    pub count: u64,
+    pub reroute: &'static str, // sat, unsat or run-out
+    pub drawn: Drawn,
+}
+
+impl DrawingRecord {
+    fn json(&self) -> Value {
+        json!({
+            "stage": "draw",
+            "sites": self.sites,
+            "file": self.path.file_name().map(|name| name.to_string_lossy().to_string()),
+            "sha256": self.sha256,
+            "engine": Engine::Z3.name(),
+            "status": self.status,
+            "count": self.count,
+            "reroute": self.reroute,
+            "drawn": self.drawn.name(),
+        })
+    }
+}
+
+/// What the drawing is made from.
+pub struct Finish {
+    pub routing: crate::route::Routing,
+    pub solution: Solution,
+    pub record: DrawingRecord,
 }
 
 pub struct Found {
@@ -370,7 +452,7 @@ fn width_json(width: &Width, status: &str) -> Value {
     entry
 }
 
-pub fn record_json(source: &Source, found: &Found, drawing: &Record, site: i64, search: &Search) -> Result<Value> {
+pub fn record_json(source: &Source, found: &Found, drawing: &DrawingRecord, site: i64, search: &Search) -> Result<Value> {
     let mut spent = serde_json::Map::new();
     for phase in Phase::all() {
         for engine in [Engine::Z3, Engine::CpSat] {
@@ -473,15 +555,48 @@ pub fn check_record(text: &str) -> Result<i64> {
     }
     let closing = below_models.last().expect("checked above");
     let by_cuts = stage_of(closing) == "place" && status_of(closing) == "unsat";
-    let by_combined = stage_of(closing) == "combined" && status_of(closing) == "unsat" && below.get("budget_out").is_some();
+    // An unsat combined model closes the width after a run-out of the cut loop, or where a route
+    // just before it gave an empty core.
+    let emptied = below_models.len() >= 2 && {
+        let before = &below_models[below_models.len() - 2];
+        stage_of(before) == "route" && status_of(before) == "unsat" && before.get("core").and_then(Value::as_array).is_some_and(Vec::is_empty)
+    };
+    let by_combined = stage_of(closing) == "combined" && status_of(closing) == "unsat" && (below.get("budget_out").is_some() || emptied);
     if !by_cuts && !by_combined {
-        return error(format!("{cell}: the narrower search ends neither in an unsat relaxation nor in an unsat combined model after its cut loop ran out"));
+        return error(format!("{cell}: the narrower search ends neither in an unsat relaxation nor in an unsat combined model after its cut loop ran out or an empty core"));
     }
     if below_models.iter().any(|model| ["route", "combined"].contains(&stage_of(model)) && status_of(model) == "sat") {
         return error(format!("{cell}: an order was routed at {} sites", sites - 1));
     }
-    check_model(part("drawing")?, "drawing")?;
+    check_drawing(part("drawing")?, cell)?;
     Ok(sites)
+}
+
+/// The drawing solve: sat and drawn from its own solution, or run out with an earlier routed
+/// solution drawn as it stands.
+fn check_drawing(model: &Value, cell: &str) -> Result<()> {
+    let text = |key: &str| model.get(key).and_then(Value::as_str).unwrap_or("");
+    if text("stage") != "draw" {
+        return error(format!("{cell}: the drawing has the stage '{}'", text("stage")));
+    }
+    if text("sha256").len() != 64 {
+        return error(format!("{cell}: the drawing has no SHA-256"));
+    }
+    let file = model.get("file").and_then(Value::as_str).ok_or_else(|| Error(format!("{cell}: the drawing names no file")))?;
+    if Engine::of(Path::new(file)).map_err(|problem| Error(format!("{cell}: {problem}")))? != Engine::Z3 || text("engine") != Engine::Z3.name() {
+        return error(format!("{cell}: the drawing solve is not a z3 model"));
+    }
+    let count = model.get("count").and_then(Value::as_u64).ok_or_else(|| Error(format!("{cell}: the drawing has no count")))?;
+    if !["sat", "unsat", "run-out"].contains(&text("reroute")) {
+        return error(format!("{cell}: the drawing's re-route has the status '{}'", text("reroute")));
+    }
+    match (text("status"), text("drawn")) {
+        ("sat", "objective") if count > 0 => Ok(()),
+        ("sat", "objective") => error(format!("{cell}: the drawing solve counts nothing spent")),
+        ("run-out", "re-route") if text("reroute") == "sat" => Ok(()),
+        ("run-out", "routed") if text("reroute") != "sat" => Ok(()),
+        (status, drawn) => error(format!("{cell}: a drawing solve with the status '{status}' drawn from '{drawn}' after a re-route that was '{}'", text("reroute"))),
+    }
 }
 
 // PROOF RECORD: REPLAY

@@ -85,22 +85,61 @@ fn combined_model_run_out_fails_the_cell() {
     assert!(run.ok, "{}", run.stderr);
     let needed = spent(&folder, "combined:z3");
 
-    let (short, _) = with_budgets("budget_combined_short", &[no_loop, format!("combined:z3={}", needed - 1)]);
+    let (short, folder) = with_budgets("budget_combined_short", &[no_loop, format!("combined:z3={}", needed - 1)]);
     assert!(!short.ok);
-    let message = format!("fl_inv_1: the combined model budget of {} resource units for z3 ran out at 3 sites after {} were spent", needed - 1, needed - 1);
+    let model = folder.join("proof/fl_inv_1/route_w3_0.smt2");
+    let message = format!(
+        "fl_inv_1: the combined model budget of {} resource units for z3 ran out at 3 sites on {} after {} were spent",
+        needed - 1,
+        model.display(),
+        needed - 1
+    );
     assert!(short.stderr.contains(&message), "{}", short.stderr);
 }
 
 #[test]
-fn drawing_solve_run_out_fails_the_cell() {
-    let needed = spent(&built("budget_drawing_needed", &["fl_inv_1"]), "drawing:z3");
-    let (short, _) = with_budgets("budget_drawing_short", &[format!("drawing:z3={}", needed - 1)]);
-    assert!(!short.ok);
-    let message = format!("fl_inv_1: the drawing solve budget of {} resource units for z3 ran out at 3 sites after {} were spent", needed - 1, needed - 1);
-    assert!(short.stderr.contains(&message), "{}", short.stderr);
+fn every_budget_at_one_fails_and_names_the_model() {
+    let ones: Vec<String> = ["cuts:z3", "cuts:cp-sat", "combined:z3", "combined:cp-sat", "drawing:z3"].iter().map(|part| format!("{part}=1")).collect();
+    let (run, folder) = with_budgets("budget_all_one", &ones);
+    assert!(!run.ok);
+    let model = folder.join("proof/fl_inv_1/route_w3_0.smt2");
+    assert!(run.stderr.contains(&format!("combined model budget of 1 resource units for z3 ran out at 3 sites on {}", model.display())), "{}", run.stderr);
+    assert!(!folder.join("gds/fl_inv_1.gds").exists());
+}
 
-    let (enough, _) = with_budgets("budget_drawing_enough", &[format!("drawing:z3={needed}")]);
+// DRAWING SOLVE
+// It only improves a layout that routes, so a run-out draws the last routed solution.
+
+fn drawing_of(folder: &Path) -> (String, String, String, u64) {
+    let drawing = record(folder)["drawing"].clone();
+    let text = |key: &str| drawing[key].as_str().unwrap_or("").to_string();
+    (text("status"), text("drawn"), text("reroute"), drawing["count"].as_u64().unwrap())
+}
+
+#[test]
+fn drawing_run_out_draws_the_routed_solution_as_it_stands() {
+    let needed = spent(&built("budget_drawing_needed", &["fl_inv_1"]), "drawing:z3");
+
+    // enough for the re-route and the objective solve
+    let (enough, folder) = with_budgets("budget_drawing_enough", &[format!("drawing:z3={needed}")]);
     assert!(enough.ok, "{}", enough.stderr);
+    let (status, drawn, reroute, _) = drawing_of(&folder);
+    assert_eq!((status.as_str(), drawn.as_str(), reroute.as_str()), ("sat", "objective", "sat"));
+
+    // one unit short: the re-route routes, the objective solve runs out, the re-route is drawn
+    let (short, folder) = with_budgets("budget_drawing_short", &[format!("drawing:z3={}", needed - 1)]);
+    assert!(short.ok, "{}", short.stderr);
+    let (status, drawn, reroute, _) = drawing_of(&folder);
+    assert_eq!((status.as_str(), drawn.as_str(), reroute.as_str()), ("run-out", "re-route", "sat"));
+    assert!(folder.join("gds/fl_inv_1.gds").exists() && folder.join("lef/fl_inv_1.lef").exists());
+    replays(&folder);
+
+    // a budget of 1 starts neither solve, and the search's routed solution is drawn
+    let (one, folder) = with_budgets("budget_drawing_one", &["drawing:z3=1".to_string()]);
+    assert!(one.ok, "{}", one.stderr);
+    assert_eq!(drawing_of(&folder), ("run-out".into(), "routed".into(), "run-out".into(), 0));
+    assert!(folder.join("gds/fl_inv_1.gds").exists() && folder.join("lef/fl_inv_1.lef").exists());
+    replays(&folder);
 }
 
 #[test]

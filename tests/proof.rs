@@ -97,6 +97,54 @@ fn proof_record_needs_unsat_one_site_narrower() {
 }
 
 #[test]
+fn drawing_record_says_what_was_drawn() {
+    let folder = built("proof_drawing_form", &["fl_inv_1"]);
+    let with = |status: &str, drawn: &str, reroute: &str| {
+        let mut record = record_of(&folder);
+        record["drawing"]["status"] = json!(status);
+        record["drawing"]["drawn"] = json!(drawn);
+        record["drawing"]["reroute"] = json!(reroute);
+        record
+    };
+    assert_eq!(check_record(&with("sat", "objective", "unsat").to_string()).unwrap(), 3);
+    assert_eq!(check_record(&with("run-out", "re-route", "sat").to_string()).unwrap(), 3);
+    assert_eq!(check_record(&with("run-out", "routed", "run-out").to_string()).unwrap(), 3);
+    refused(with("run-out", "objective", "sat"), "status 'run-out' drawn from 'objective'");
+    refused(with("sat", "routed", "sat"), "status 'sat' drawn from 'routed'");
+    refused(with("run-out", "re-route", "unsat"), "drawn from 're-route' after a re-route that was 'unsat'");
+    refused(with("run-out", "routed", "sat"), "drawn from 'routed' after a re-route that was 'sat'");
+    refused(with("run-out", "whatever", "unsat"), "drawn from 'whatever'");
+    refused(with("sat", "objective", "maybe"), "re-route has the status 'maybe'");
+    let mut unstaged = record_of(&folder);
+    unstaged["drawing"]["stage"] = json!("route");
+    refused(unstaged, "the drawing has the stage 'route'");
+}
+
+#[test]
+fn combined_model_closes_a_width_after_an_empty_core() {
+    let folder = built("proof_empty_core_form", &["fl_inv_1"]);
+    let narrower = |core: Value| {
+        let mut record = record_of(&folder);
+        let mut place = record["one_narrower"]["models"][0].clone();
+        place["status"] = json!("sat");
+        let mut route = place.clone();
+        route["stage"] = json!("route");
+        route["status"] = json!("unsat");
+        route["file"] = json!("route_w2_0.smt2");
+        route["engine"] = json!("z3");
+        route["count"] = json!(5);
+        route["assumptions"] = json!(["in_0_0", "in_1_0"]);
+        route["core"] = core;
+        let mut combined = route.clone();
+        combined["stage"] = json!("combined");
+        record["one_narrower"]["models"] = json!([place, route, combined]);
+        record
+    };
+    assert_eq!(check_record(&narrower(json!([])).to_string()).unwrap(), 3);
+    refused(narrower(json!(["in_0_0"])), "nor in an unsat combined model after its cut loop ran out or an empty core");
+}
+
+#[test]
 fn proof_record_garbled_fails() {
     let problem = check_record(&std::fs::read_to_string("tests/cases/proof/garbled.json").unwrap()).unwrap_err().to_string();
     assert!(problem.contains("unreadable"), "{problem}");
@@ -291,4 +339,57 @@ fn final_relaxation_must_hold_exactly_the_recorded_cuts() {
     widened["one_narrower"]["models"][at]["core"] = json!(larger);
     let run = replayed_case(&folder, &widened);
     assert!(!run.ok && run.stderr.contains("is not the model that the schematic gives"), "{}", run.stderr);
+}
+
+// EMPTY CORES
+// A stand-in for Python answers every assumed routing solve at one width with an empty core and
+// hands every other call to the real driver.
+
+fn emptying(name: &str, sites: i64) -> PathBuf {
+    let folder = common::scratch(name);
+    let real = std::env::var("FLATCH_PYTHON").unwrap_or_else(|_| "python3".into());
+    let reply = r#"{"status": "unsat", "engine": "z3", "count": 5, "core": [], "minimal": true}"#;
+    let script = folder.join("python");
+    std::fs::write(&script, format!("#!/bin/sh\ncase \"$*\" in\n  *route_w{sites}_*--assume*) echo '{reply}'; exit 0 ;;\nesac\nexec {real} \"$@\"\n")).unwrap();
+    std::process::Command::new("chmod").arg("+x").arg(&script).status().unwrap();
+    script
+}
+
+fn flatch_with(python: &Path, arguments: &[&str]) -> common::Run {
+    let output = std::process::Command::new(env!("CARGO_BIN_EXE_flatch"))
+        .args(arguments)
+        .current_dir(env!("CARGO_MANIFEST_DIR"))
+        .env("FLATCH_PYTHON", python)
+        .output()
+        .expect("flatch runs");
+    common::Run { ok: output.status.success(), stdout: String::from_utf8_lossy(&output.stdout).into(), stderr: String::from_utf8_lossy(&output.stderr).into() }
+}
+
+#[test]
+fn empty_core_stands_where_nothing_assumed_is_unsat() {
+    // no order of transmission_gate routes at 3 sites
+    let folder = common::scratch("empty_core_unsat");
+    let run = flatch_with(&emptying("empty_core_unsat_python", 3), &["cells", "--source", "tests/cases/proof", "transmission_gate", "--build", folder.to_str().unwrap()]);
+    assert!(run.ok, "{}{}", run.stdout, run.stderr);
+    let record: Value = serde_json::from_str(&std::fs::read_to_string(folder.join("proof/transmission_gate.json")).unwrap()).unwrap();
+    let models = record["one_narrower"]["models"].as_array().unwrap();
+    let stages: Vec<(&str, &str)> = models.iter().map(|model| (model["stage"].as_str().unwrap(), model["status"].as_str().unwrap())).collect();
+    assert_eq!(stages, [("place", "sat"), ("route", "unsat"), ("combined", "unsat")]);
+    assert_eq!(models[1]["core"], json!([]));
+    assert!(record["one_narrower"].get("budget_out").is_none());
+
+    let replay = flatch(&["check-proof", folder.join("proof/transmission_gate.json").to_str().unwrap(), "--source", "tests/cases/proof"]);
+    assert!(replay.ok, "{}{}", replay.stdout, replay.stderr);
+}
+
+#[test]
+fn empty_core_is_refused_where_nothing_assumed_is_sat() {
+    // fl_inv_1 routes at 3 sites
+    let folder = common::scratch("empty_core_sat");
+    let run = flatch_with(&emptying("empty_core_sat_python", 3), &["cells", "fl_inv_1", "--build", folder.to_str().unwrap()]);
+    assert!(!run.ok);
+    let model = folder.join("proof/fl_inv_1/route_w3_0.smt2");
+    let message = format!("{}: the solver gave an empty core for an order at 3 sites, but the model with nothing assumed is sat", model.display());
+    assert!(run.stderr.contains(&message), "{}", run.stderr);
+    assert!(!folder.join("proof/fl_inv_1.json").exists());
 }

@@ -60,6 +60,14 @@ class EngineTest(unittest.TestCase):
             for rest in (["positive", "wide"], ["positive", "narrow"]):
                 self.assertEqual(solve(name, assume=rest)[1]["status"], "sat", rest)
 
+    def test_core_shrunk_to_its_last_literal_keeps_it(self):
+        # low alone conflicts with x >= 0, and the model with nothing assumed is sat
+        for name, _ in self.each("single"):
+            self.assertEqual(solve(name)[1]["status"], "sat")
+            for assume in (["low"], ["spare", "low"], ["low", "spare"]):
+                code, reply, _ = solve(name, assume=assume)
+                self.assertEqual((code, reply["status"], reply["core"], reply["minimal"]), (0, "unsat", ["low"], True), assume)
+
     def test_core_names_literals_as_given(self):
         for name, _ in self.each("core"):
             # either minimal core may come back, named as given

@@ -1,0 +1,8 @@
+(set-logic ALL)
+(declare-const x Int)
+(declare-const low Bool)
+(declare-const spare Bool)
+(assert (=> low (< x 0)))
+(assert (=> spare (< x 100)))
+(assert (>= x 0))
+(check-sat)
