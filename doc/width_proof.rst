@@ -64,10 +64,15 @@ positions and wiring, so one cut excludes an order with every flip. A flip
 literal in the core would make each cut exclude one assignment of flips at a
 time, while the routing solve settles them within one call.
 
-z3 is given an order's literals as assertions in a fresh solver, not as
-assumptions, because its preprocessing then simplifies the model under them.
-One order of ``fl_xnor2_1`` at 9 sites was decided in 8 s (88 M) this way and
-was still open after 100 s as assumptions.
+Every z3 check that is not an optimisation runs in a fresh solver, and an
+order's literals are asserted in it, not assumed, because z3's preprocessing
+then simplifies the model under them. One order of ``fl_xnor2_1`` at 9 sites
+was decided in 8 s (88 M) this way and was still open after 100 s as
+assumptions. An earlier driver made a fresh solver only for a check with
+literals, so the last check of a core's deletion, the one with no literal,
+ran on the solver of the check before it, which still held that check's
+literal. It answered unsat, and the driver returned an empty core for a
+model that is sat with nothing assumed.
 
 The driver returns a core only after checking it. It starts from the core
 that the solver names, keeps it if a check of the core alone is unsat, and
@@ -78,6 +83,13 @@ where a check hit that cap or the solve's limit, in which case the reply says
 ``minimal: false``. A first driver, which took z3's core as z3 named it with
 its core minimisation on, returned a core that was sat on its own (``in_1_2``
 of a NOR3 at 5 sites), which is why no solver's core is taken unchecked.
+
+An empty core says that the routing model is unsat whatever the order. The
+search takes it only after the routing model solved with nothing assumed,
+which is the combined model, comes back unsat. That solve is then recorded as
+the width's verdict, and where it is sat the cell fails with a message that
+names the model. A run-out of that solve hands the width to the combined
+model's own budget.
 
 Which order comes first
 -----------------------
@@ -110,10 +122,12 @@ them. On ``fl_xnor2_1`` at 9 sites, 339 orders were drawn one after another
 from the relaxation with each excluded in turn, and the first 121 were routed
 with 600 M of z3 each: two routed, the 46th and the 85th, and the others
 took 12 M to 306 M each to refute. Ranked by the objective, the 85th comes
-first, and it is the order that the search now proposes first and routes
+first, and it is the order that the search proposed first and routed
 (180.5 M). The enumeration and the 121 routings were run on 2026-12-22 by a
-scratch driver that is not in the repository; ``reports/cells.md`` gives the
-search's own counts.
+scratch driver that is not in the repository. With the staggered break in the
+models the search still proposes that order first (the same slots in a build
+before and after the change), and it routes in 105.4 M; ``reports/cells.md``
+gives the search's own counts.
 
 Symmetry reduction
 ------------------
@@ -148,6 +162,14 @@ What the models allow
   Every strapped run holds at least one pad.
 - Unstrapped neighbours keep Gat.b at the gap between what each draws
   there: its pad, or its widest finger.
+- Consecutive devices of a row that do not share diffusion keep Act.b
+  between their actives, except where they sit against opposite edges of
+  their band and their widths leave at least Act.b (and Cnt.b between their
+  contacts) across the band. Such a staggered break needs no Act.b. The
+  finger of the device against the outer edge crosses the other's part of the
+  band on its way to the gap, so each active keeps Gat.d, and its contact
+  Cnt.f, from the other device's finger. Two 0.56 um PMOS then sit 0.54 um
+  apart, gate to gate, where a break across Act.b takes 1.02 um.
 - Diffusion is shared between consecutive fingers of a row when the facing
   nets agree, with or without a contact, and also across a column that holds
   only a finger of the other row. Shared diffusion of unequal widths keeps
@@ -254,6 +276,28 @@ is a defect of the models.
        cells in this template.
    * - One row of diffusion in each band, with no stacked rows of fingers.
      - Model size.
+   * - At a break, Act.b is charged in full across the break wherever the
+       two actives are less than Act.b apart vertically, though the kit's
+       Euclidean check needs only the square root of Act.b squared less the
+       vertical gap squared where the gap lies between zero and Act.b.
+     - One linear rule a break. The vertical gap is fixed by the two widths
+       and edges, so the rule is exact for actives at one edge and for
+       staggered breaks.
+   * - At a staggered break, each active keeps Gat.d from the other
+       device's finger across the whole break, also where the finger of the
+       device at the inner edge ends Gat.c past its active and so clears the
+       other active vertically.
+     - The rule bounds each active by its neighbour's finger, so no rule is
+       needed between devices that are not neighbours in the row. It costs no
+       gate pitch: the distance from a finger to its own contact and from a
+       finger to the other active's contact differ by the same 0.03 um for
+       both devices, so the two sums of the break are equal.
+   * - A staggered break is allowed only where Gat.a + 2 Gat.d meets Act.b
+       and Cnt.b less 2 Cnt.c, which holds in this kit (0.27 um against
+       0.21 um and 0.04 um).
+     - Two actives at one edge with a device of the other edge between them
+       are then at least a finger and two Gat.d apart, which covers Act.b and
+       Cnt.b without a rule between them.
 
 The relaxation's capacity cut is no restriction, since it only holds what
 every routing implies. It counts, at each column boundary, the nets of gates
@@ -276,6 +320,16 @@ the outer edge as a choice, ``cross_coupled`` (two inverters of 0.42 um and
 probe netlists of earlier reviews were built again with the choice, none
 wider than before, and every one is clean in the kit's drc, lvs and lef
 (``signoff run`` on 2026-12-22).
+
+Until this change every break charged Act.b between the two actives, whatever
+their edges. ``staggered_pmos`` (two 0.74 um NMOS on VSS and two 0.56 um PMOS
+of no common net, all gated by A) came out at 5 sites with 4 unsat in the
+relaxation. With one PMOS against each edge of the P band the actives are
+0.31 um apart vertically, and the case is now drawn at 4 sites and passes the
+kit's drc, lvs and lef (``make cases`` on 2026-12-23). ``overlapped_pmos``,
+the same cell with 0.64 um PMOS, leaves 0.15 um across the band and stays at
+5 sites. ``fl_inv_1``, ``fl_tap`` and ``fl_xnor2_1`` and the other width cases
+kept their widths.
 
 Metal2 crossings removed the restriction to one trunk a net with no Metal2.
 The C2MOS input stage, which missed its hand count of 4 sites because one
@@ -334,6 +388,16 @@ and broke diffusion across a column of the other row. The cases in
      - 5
      - 4
      - 4
+   * - ``staggered_pmos``
+     - no Act.b at a staggered break
+     - 5
+     - 4
+     - 4
+   * - ``overlapped_pmos``
+     - Act.b kept where the actives overlap vertically
+     - 5
+     - 5
+     - 5
 
 No case gets narrower from sharing diffusion across a column of the other row
 alone (``todo:case:shared_across_column``).
@@ -346,8 +410,8 @@ the width cases, and in the Rust tests the cases of ``tests/cases/proof``).
 
 - The record's form: a routed order at W (by the cut loop or the combined
   model), at W - 1 an unsat relaxation as the last model, or an unsat
-  combined model after a recorded run-out of the cut loop, no order routed at
-  W - 1, every unroutable order with its core, every model with a SHA-256, a
+  combined model after a recorded run-out of the cut loop or right after an
+  order whose core is empty, no order routed at W - 1, every unroutable order with its core, every model with a SHA-256, a
   solver and a count, and no count of zero from z3. CP-SAT reports a
   deterministic time of zero where its presolve decides a model.
 - The files: every model's SHA-256 against its file, and the schematic's
@@ -377,14 +441,14 @@ core stays unsat, because the routing model there is unsat whatever is
 assumed. A core can also stay unsat at W without a literal, because the
 driver keeps a literal whose deletion check passes its cap. The Rust tests
 hold both ways at W (``first_order_unroutable``, whose first cut at 5 sites
-holds ``in_1_1``, ``in_3_2`` and ``in_4_0``: without ``in_1_1`` it routes,
-without ``in_4_0`` it stays unsat) and the second at W - 1
+holds ``in_1_1`` and ``in_4_0``: without ``in_1_1`` it routes, without
+``in_4_0`` it stays unsat) and the second at W - 1
 (``transmission_gate`` with its cut at 3 sites left out or widened). The
 search no longer cuts ``narrow_nand2`` at 4 sites, which showed the first
 way until the relaxation ranked its orders, because its first order now
 routes.
 
-``make proofs`` on 2026-12-22 gave these counts.
+``make proofs`` gave these counts.
 
 .. list-table::
    :header-rows: 1
@@ -440,10 +504,21 @@ routes.
      - 38
      - 0
      - 22
+   * - ``staggered_pmos``
+     - 4
+     - 52
+     - 0
+     - 36
+   * - ``overlapped_pmos``
+     - 5
+     - 52
+     - 0
+     - 36
 
 ``fl_xnor2_1`` has 12 devices and is replayed without the enumeration: 9
-sites, unsat at 8, with its routed order and its last relaxation solved again
-(``make test`` in ``.ci/run`` on 2026-12-23).
+sites, unsat at 8, with its routed order and its last relaxation solved again.
+The counts above and this replay are from ``make proofs`` on 2026-12-23, after
+the staggered break went in.
 
 Budget
 ------
@@ -475,5 +550,13 @@ small limits. No solve starts with less than 10,000 of its part left, and a
 relaxation spends at most 5 M of CP-SAT on its ranking (section "Which order
 comes first"). A run-out in the cut loop is recorded as ``budget_out`` with the solver and its
 count, and hands the width to the combined model. A run-out of the combined
-model or the drawing solves stops the cell with a message that names the
-cell, the width, the solver and the count spent.
+model stops the cell with a message that names the cell, the width, the model
+file, the solver and the count spent.
+
+The drawing solves only improve a layout that already routes, so a run-out
+in them never fails a cell. Where the re-route without second trunks runs
+out, the drawing starts from the search's routed solution. Where the
+objective solve runs out, the solution it started from is drawn as it stands:
+the re-route's where that routed, the search's otherwise. The record's
+``drawing`` entry says which (``drawn`` is ``objective``, ``re-route`` or
+``routed``, with the status of the re-route beside it).

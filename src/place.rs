@@ -315,7 +315,27 @@ pub fn spacing(model: &mut Model, problem: &Problem, vars: &Vars, pairs: &[Pair]
             model.assert(implies(share, &apart(&vars.gate[b], &vars.gate[a], step)));
         }
         let broken = and(&[vars.contact_right[a].clone(), vars.contact_left[b].clone(), apart(&vars.left[b], &vars.right[a], 2 * end + u(t.active_space))]);
-        model.assert(implies(&and(&[pair.consecutive.clone(), not(share)]), &broken));
+
+        // STAGGERED BREAK
+        // Actives against opposite edges of their band that clear each other vertically by Act.b
+        // need no Act.b across the break. The finger of the device against the outer edge still
+        // crosses the other's part of the band on its way to the gap, so each active and its
+        // contact keep Gat.d and Cnt.f from the other device's finger.
+        let unshared = and(&[pair.consecutive.clone(), not(share)]);
+        if !clears_vertically(problem, a, b) {
+            model.assert(implies(&unshared, &broken));
+            continue;
+        }
+        let staggered = not(&eq(&vars.outer[a], &vars.outer[b]));
+        let beside = |length: i64| u((length / 2 + t.poly_to_active + t.end_diffusion).max(contact_offset(t, length)));
+        let clear = and(&[
+            vars.contact_right[a].clone(),
+            vars.contact_left[b].clone(),
+            apart(&vars.left[b], &vars.gate[a], beside(devices[a].length)),
+            apart(&vars.gate[b], &vars.right[a], beside(devices[b].length)),
+        ]);
+        model.assert(implies(&and(&[unshared.clone(), staggered.clone()]), &clear));
+        model.assert(implies(&and(&[unshared, not(&staggered)]), &broken));
     }
 
     // A NODE WITHOUT CONTACT IS SHARED
@@ -333,6 +353,19 @@ pub fn spacing(model: &mut Model, problem: &Problem, vars: &Vars, pairs: &[Pair]
         model.assert(apart(&vars.ties[index], &num(0), half_tie + side));
         model.assert(apart(width, &vars.ties[index], half_tie + side));
     }
+}
+
+/// Two devices of one row against opposite edges of their band leave Act.b between their actives
+/// and Cnt.b between their contacts. A device between two others of the same edge then keeps
+/// those two actives at least Gat.a + 2 Gat.d apart, which must itself meet Act.b and Cnt.b,
+/// because the models hold rules only between neighbours of a row.
+pub fn clears_vertically(problem: &Problem, a: usize, b: usize) -> bool {
+    let t = &problem.template;
+    let devices = problem.devices();
+    let band = if devices[a].row == Row::N { t.n_band.1 - t.n_band.0 } else { t.p_band.1 - t.p_band.0 };
+    let gap = band - devices[a].width - devices[b].width;
+    let between = t.gate_length + 2 * t.poly_to_active;
+    gap >= t.active_space && gap + 2 * t.contact_in_active >= t.contact_space && between >= t.active_space && between + 2 * t.contact_in_active >= t.contact_space
 }
 
 fn plus_term(left: &str, right: &str) -> String {

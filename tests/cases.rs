@@ -2,7 +2,7 @@ mod common;
 
 use common::{built, kit_template};
 use flatch::netlist::Cell;
-use flatch::place::Problem;
+use flatch::place::{clears_vertically, Problem};
 use flatch::proof::{count_routable, every_order};
 use flatch::route::{area_bound, Kind, Shape};
 use flatch::smt::{evaluate, Solver};
@@ -109,6 +109,25 @@ fn orders_of_the_inverter_route_at_three_sites_and_none_at_two() {
     let scratch = common::scratch("inverter_orders");
     assert_eq!(count_routable(&inverter, 2, &orders, &solver, &scratch).unwrap(), 0);
     assert!(count_routable(&inverter, 3, &orders, &solver, &scratch).unwrap() >= 1);
+}
+
+#[test]
+fn staggered_break_needs_act_b_across_the_band() {
+    // the P band is 1.43 um: 0.61 + 0.61 um leaves Act.b (0.21 um) and 0.61 + 0.615 um one grid step less
+    let pair = |first: &str, second: &str| {
+        let text = format!(
+            ".subckt x A X Y Z VDD VSS\nMN0 X A VSS VSS sg13_lv_nmos w=740n l=130n\nMP0 X A VDD VDD sg13_lv_pmos w={first} l=130n\n\
+MP1 Y A Z VDD sg13_lv_pmos w={second} l=130n\nMN1 Y A VSS VSS sg13_lv_nmos w=300n l=130n\n.ends\n"
+        );
+        Problem::new(&Cell::parse("inline", &text).unwrap(), &kit_template()).unwrap()
+    };
+    assert!(clears_vertically(&pair("610n", "610n"), 1, 2));
+    for (first, second) in [("610n", "615n"), ("615n", "610n")] {
+        let problem = pair(first, second);
+        assert!(!clears_vertically(&problem, 1, 2) && !clears_vertically(&problem, 2, 1), "{first} and {second}");
+    }
+    // two NMOS of the least width leave 0.17 um of the 0.77 um N band
+    assert!(!clears_vertically(&pair("610n", "610n"), 0, 3));
 }
 
 #[test]

@@ -65,7 +65,7 @@ fn solver_cases_translate_or_fail_for_a_stated_reason() {
         }
     }
     translated.sort();
-    assert_eq!(translated, ["core", "sat", "terms", "terms_unsat", "unsat"]);
+    assert_eq!(translated, ["core", "sat", "single", "terms", "terms_unsat", "unsat"]);
 }
 
 #[test]

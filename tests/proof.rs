@@ -287,19 +287,19 @@ fn cut_with_a_literal_dropped_is_refused() {
     let folder = built("proof_cut_dropped", &["--source", "tests/cases/proof", "first_order_unroutable"]);
     let record = case_record(&folder, "first_order_unroutable");
     let run = replayed_case(&folder, &record);
-    assert!(run.ok && run.stdout.contains("3 cuts"), "{}{}", run.stdout, run.stderr);
+    assert!(run.ok && run.stdout.contains("5 cuts"), "{}{}", run.stdout, run.stderr);
 
-    // The first cut at W holds in_1_1, in_3_2 and in_4_0. Without in_1_1 the routing model routes;
+    // The first cut at W holds in_1_1 and in_4_0. Without in_1_1 the routing model routes;
     // without in_4_0 it stays unsat (the driver kept in_4_0 when that check passed its cap), and
     // the next relaxation then no longer matches the recorded cuts.
     let at = first_cut(&record, "at_width");
     let core = record["at_width"]["models"][at]["core"].as_array().unwrap().clone();
-    assert_eq!(core, [json!("in_1_1"), json!("in_3_2"), json!("in_4_0")]);
+    assert_eq!(core, [json!("in_1_1"), json!("in_4_0")]);
     let mut dropped = record.clone();
     dropped["at_width"]["models"][at]["core"] = json!(core[1..]);
     let run = replayed_case(&folder, &dropped);
     assert!(!run.ok && run.stderr.contains("route_w5_0.smt2 under") && run.stderr.contains("is sat when solved again"), "{}", run.stderr);
-    dropped["at_width"]["models"][at]["core"] = json!(core[..2]);
+    dropped["at_width"]["models"][at]["core"] = json!(core[..1]);
     let run = replayed_case(&folder, &dropped);
     assert!(!run.ok && run.stderr.contains("place_w5_1.pbtxt is not the model that the schematic gives"), "{}", run.stderr);
 

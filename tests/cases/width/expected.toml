@@ -6,3 +6,5 @@ c2mos_stage = 4
 stack3_inverter = 4
 taper_stack = 4
 cross_coupled = 4
+staggered_pmos = 4
+overlapped_pmos = 5

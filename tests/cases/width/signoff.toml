@@ -3,7 +3,7 @@ kind = "cells"
 kit = "ihp-sg13g2"
 
 [library]
-cells = ["stacked_inverter", "unequal_inverter", "long_gates", "c2mos_stage", "stack3_inverter", "taper_stack", "cross_coupled", "fl_tap"]
+cells = ["stacked_inverter", "unequal_inverter", "long_gates", "c2mos_stage", "stack3_inverter", "taper_stack", "cross_coupled", "staggered_pmos", "overlapped_pmos", "fl_tap"]
 layout = "build/cases/gds/{cell}.gds"
 schematic = "tests/cases/width/{cell}.spice"
 lef = ["build/cases/lef/{cell}.lef", "build/lef/site.lef"]
