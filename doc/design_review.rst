@@ -755,3 +755,129 @@ Found while building
        solvers, and with the core at W - 1 counted z3 stays the faster
        routing engine (``todo:budget:fl_xnor2_1``).
      - Section Solvers of ``reports/cells.md``.
+
+Checked cores, staggered breaks and the drawing solve
+-----------------------------------------------------
+
+Three faults were found after the ranked search landed, and "Design review of
+the revised width search" gives them as its rows 1 to 3. This change repairs
+them without changing the plan's search. The driver now builds a fresh z3
+solver for every check that is not an optimisation, the search takes an empty
+core only where the routing model with nothing assumed is unsat, a break
+between actives against opposite edges of their band needs no Act.b where the
+two clear each other vertically, and a run-out in the drawing solves draws
+the last routed solution. ``fl_inv_1``, ``fl_tap`` and ``fl_xnor2_1`` keep
+their widths of 3, 2 and 9 sites.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 26 26
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 1
+     - The driver made a fresh z3 solver only for a check with literals, so
+       the last check of a core's deletion, the one with no literal, ran on
+       the solver of the check before it and answered unsat.
+       ``stacked_inverter``'s routing model at 3 sites under ``in_1_0`` and
+       ``in_0_3`` came back with the core ``[]``, which the search wrote as
+       the cut ``false``, though the model with nothing assumed is sat.
+     - high
+     - A fresh solver for every check that is not an optimisation (the same
+       call now returns ``["in_0_3"]``). The search refuses an empty core
+       from a solve with assumptions unless the routing model solved with
+       nothing assumed is unsat. That solve is the combined model, and it is
+       recorded as the width's verdict. The record's form accepts an unsat
+       combined model right after an order with an empty core.
+     - Driver test ``test_core_shrunk_to_its_last_literal_keeps_it`` (z3 and
+       CP-SAT, fails on the old driver); Rust tests
+       ``empty_core_stands_where_nothing_assumed_is_unsat``,
+       ``empty_core_is_refused_where_nothing_assumed_is_sat`` and
+       ``combined_model_closes_a_width_after_an_empty_core``.
+   * - 2
+     - ``spacing()`` charged Act.b at every break, whatever the edges of the
+       two actives. ``staggered_pmos`` (two 0.74 um NMOS on VSS, two 0.56 um
+       PMOS of no common net, all gated by A) came out at 5 sites with 4
+       unsat in the relaxation, though its PMOS against opposite edges of the
+       P band are 0.31 um apart vertically.
+     - high
+     - A staggered break: where two consecutive devices sit against opposite
+       edges and their widths leave Act.b across the band, only Gat.d and
+       Cnt.f to the other device's finger are charged. The case is drawn at
+       4 sites and passes the kit's drc, lvs and lef.
+     - ``staggered_pmos`` (4 sites) and ``overlapped_pmos`` (0.64 um PMOS,
+       5 sites) in ``tests/cases/width``, held by ``make cases`` and by
+       ``make proofs``, which routes all 52 orders of each;
+       ``staggered_break_needs_act_b_across_the_band`` at Act.b and one grid
+       step short, both ways round.
+   * - 3
+     - A 12-device and a 16-device netlist routed an order, then failed when
+       the re-route without second trunks or the objective solve ran out of
+       the drawing budget of 100 M.
+     - high
+     - Both solves only improve a routed layout. A run-out of the re-route
+       starts the objective solve from the routed solution, and a run-out of
+       the objective solve draws its starting solution as it stands. The
+       record's ``drawing`` entry gives the solution drawn (``objective``,
+       ``re-route`` or ``routed``) and the re-route's status, and the form
+       check holds the three consistent.
+     - ``drawing_run_out_draws_the_routed_solution_as_it_stands`` (budget
+       one unit short, and a budget of 1), ``drawing_record_says_what_was_drawn``,
+       ``every_budget_at_one_fails_and_names_the_model``. A scratch run of
+       ``fl_inv_1``, ``fl_xnor2_1``, ``staggered_pmos`` and ``c2mos_stage``
+       with a drawing budget of 1 passed the kit's drc, lvs and lef
+       (``signoff run --only drc,lvs,lef`` on 2026-12-23, configuration not
+       kept). The two netlists of the finding are not in the repository and
+       were not run again.
+
+Found while building
+~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 26 26
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 4
+     - Read against the kit's deck, ``spacing()`` still charges two distances
+       that the geometry does not need: Act.b in full across a break where
+       the actives are less than Act.b apart vertically (the deck measures
+       Euclidean), and Gat.d to the other device's finger along the whole of
+       a staggered break, also where the inner finger's endcap clears the
+       other active.
+     - low
+     - None. Both are listed among the restrictions of the note Width proof
+       with their reasons. The second costs no gate pitch.
+     - None.
+   * - 5
+     - The budget messages named the cell and the width but not the model
+       that ran out.
+     - low
+     - The message of a combined model's run-out names the model file.
+     - ``combined_model_run_out_fails_the_cell``,
+       ``every_budget_at_one_fails_and_names_the_model``.
+   * - 6
+     - With the staggered choice the relaxation of ``fl_xnor2_1`` at 8 sites
+       took 19.8 M of CP-SAT to prove unsat, against 4.4 M before, and the
+       cell took about 60 s on one core against 38 s. The first order at
+       9 sites is the same, and it routes in 105.4 M of z3 against 180.5 M.
+     - medium
+     - None. The cell is still decided within its budget, and
+       ``todo:budget:fl_xnor2_1`` gives the new counts.
+     - Section Cells of ``reports/cells.md``.
+   * - 7
+     - The first cut of ``first_order_unroutable`` at 5 sites changed from
+       ``in_1_1``, ``in_3_2`` and ``in_4_0`` to ``in_1_1`` and ``in_4_0``,
+       because the routing model at a break changed.
+     - low
+     - The test takes the new core. Without ``in_1_1`` the order still
+       routes and without ``in_4_0`` it still stays unsat, so both ways of
+       refusing a dropped literal are held as before.
+     - ``cut_with_a_literal_dropped_is_refused``.

@@ -30,8 +30,8 @@ Routing one order solves it with that order's literals assumed, and the
 combined model is the same file solved with nothing assumed. The relaxation
 is solved by OR-Tools CP-SAT and the routing model by z3, chosen by the
 measurement in ``reports/cells.md`` (section Solvers): CP-SAT ranks the
-relaxation of ``fl_xnor2_1`` at 9 sites six times faster than z3 and decides
-the unsat one at 8 sites about as fast, and z3 routes faster, cores included. CP-SAT also returns
+relaxation of ``fl_xnor2_1`` at 9 sites and decides the unsat one at 8 sites
+about three times faster than z3, and z3 routes faster, cores included. CP-SAT also returns
 the best order found when its limit ends the ranking, where z3's optimiser
 returns no order at all.
 
@@ -114,7 +114,8 @@ decidable width into a run-out. Ranking costs CP-SAT more than the plain
 relaxation: 2.5 M for the first order of ``fl_xnor2_1`` at 9 sites, where the
 plain relaxation took 0.06 M, and 4.4 M for the unsat relaxation at 8 sites,
 where it took 2.8 M (section Solvers of ``reports/cells.md`` before and after
-this change). A cell that needs many cuts at one width therefore gets fewer
+this change). With the staggered break the same two ranked solves take 3.7 M
+and 19.8 M (``make report`` on 2026-12-23). A cell that needs many cuts at one width therefore gets fewer
 proposals from the cut loop's CP-SAT part than before.
 
 Without it the relaxation proposed orders in whatever sequence CP-SAT found
