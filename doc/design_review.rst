@@ -72,8 +72,8 @@ First review
        cell's resource budget is spent.
      - Rust test ``proof_record_needs_unsat_one_site_narrower`` in
        ``tests/proof.rs``, which reads ``build/proof/CELL.json``, and the
-       table in ``reports/cells.md``. The combined placement and routing
-       model is pending (``todo:model:combined``).
+       table in ``reports/cells.md``. The combined model came later
+       (section "Metal2, cuts and the combined model").
    * - 5
      - With positions taken from the routing model, either its own copy of
        Cnt.f keeps the contacts legal or nothing pulls the columns tight.
@@ -236,8 +236,8 @@ After ``fl_inv_1`` and ``fl_tap`` were built, the generator and its proof
 were reviewed as recorded in "Design review of the generator's width proof".
 The rows below are the findings that concern the models as they stand, with
 our fix and the test or run that covers each. Findings 7 to 10 of that review
-concern the cut-based search, Metal2 and the per-solver budgets, and stay
-open with ``todo:model:metal2`` and ``todo:model:combined``.
+concern the cut-based search, Metal2 and the per-solver budgets, and are
+taken up in the section "Metal2, cuts and the combined model".
 
 .. list-table::
    :header-rows: 1
@@ -470,12 +470,15 @@ are covered as follows.
        solve minimum, and a garbled ``--budget``.
    * - 10
      - A run-out in the cut loop is recorded as ``budget_out`` and hands the
-       width to the combined model; a run-out of the combined model or the
-       drawing fails the cell with the cell, width, solver and count.
+       width to the combined model; a run-out of the combined model fails
+       the cell with the cell, width, solver and count. A run-out of the
+       drawing also failed the cell until the repair in the section "Checked
+       cores, staggered breaks and the drawing solve" (row 3), and now draws
+       the routed solution.
      - ``cut_loop_run_out_hands_the_width_to_the_combined_model``,
        ``relaxation_run_out_on_cp_sat_hands_both_widths_to_the_combined_model``,
        ``combined_model_run_out_fails_the_cell`` and
-       ``drawing_solve_run_out_fails_the_cell``.
+       ``drawing_run_out_draws_the_routed_solution_as_it_stands``.
 
 Found while building the search
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

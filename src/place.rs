@@ -355,9 +355,9 @@ pub fn spacing(model: &mut Model, problem: &Problem, vars: &Vars, pairs: &[Pair]
     }
 }
 
-/// Two devices of one row against opposite edges of their band leave Act.b between their actives
-/// and Cnt.b between their contacts. A device between two others of the same edge then keeps
-/// those two actives at least Gat.a + 2 Gat.d apart, which must itself meet Act.b and Cnt.b,
+/// Whether two devices of one row, against opposite edges of their band, leave Act.b between their
+/// actives and Cnt.b between their contacts. A device between two others of the same edge keeps
+/// those two actives only Gat.a + 2 Gat.d apart, so that distance must also meet Act.b and Cnt.b,
 /// because the models hold rules only between neighbours of a row.
 pub fn clears_vertically(problem: &Problem, a: usize, b: usize) -> bool {
     let t = &problem.template;

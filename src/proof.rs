@@ -327,9 +327,11 @@ impl<'a> Search<'a> {
             None => (routed.clone(), Drawn::Routed),
         };
 
-        let drawing = drawing_model(self.problem, sites, order, &start)?;
+        // The drawing model shares every name with the routing model, so a run-out draws its
+        // starting solution through the same shapes.
+        let routing = drawing_model(self.problem, routing, order, &start)?;
         let path = self.file("draw", sites, 0, Engine::Z3);
-        drawing.model.write(&path)?;
+        routing.model.write(&path)?;
         let sha256 = sha256_of(&path)?;
         let before = self.spent(Phase::Drawing, Engine::Z3);
         let (solution, drawn, status) = match self.solve(Phase::Drawing, &path, &[])? {
@@ -339,7 +341,6 @@ impl<'a> Search<'a> {
         };
         let count = self.spent(Phase::Drawing, Engine::Z3) - before;
         let record = DrawingRecord { sites, path, sha256, status, count, reroute, drawn };
-        let routing = if drawn == Drawn::Objective { drawing } else { routing };
         Ok(Finish { routing, solution, record })
     }
 }

@@ -38,13 +38,12 @@ pub fn routing_model(problem: &Problem, sites: i64, reduced: bool) -> Routing {
     Routing { model, layout, shapes, crossings }
 }
 
-/// The routing model with one order asserted, every boolean, trunk track and crossing site
+/// A routing model with one order asserted, every boolean, trunk track and crossing site
 /// fixed to the routing's solution, and the drawing objectives. Lexicographic objectives over the
 /// free topology cost z3 about twenty times more, so positions and lengths are optimised within
 /// the topology that routed.
-pub fn drawing_model(problem: &Problem, sites: i64, order: &[usize], routed: &Solution) -> Result<Routing> {
+pub fn drawing_model(problem: &Problem, mut routing: Routing, order: &[usize], routed: &Solution) -> Result<Routing> {
     crate::place::check_order(problem, order)?;
-    let mut routing = routing_model(problem, sites, true);
     for literal in routing.layout.literals(order) {
         routing.model.assert(literal);
     }
