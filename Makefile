@@ -73,7 +73,7 @@ scale: venv flatch
 
 # ONE CELL, FOR A FAULT BUILD
 fault-cell: venv flatch
-	$(FLATCH) cells $(CELL)
+	$(FLATCH) cells --no-proof $(CELL)
 
 # FAULT STAND-IN
 # signoff's faults check cannot catch drop_cnt_f while cells are missing, so the
@@ -84,7 +84,7 @@ fault-standin: $(AFTER_LIBRARY)
 	git ls-files -z | xargs -0 cp --parents -t $(FAULT_COPY)
 	cd $(FAULT_COPY) && patch -p1 --batch --forward < tests/faults/drop_cnt_f.patch
 	cd $(FAULT_COPY) && CARGO_TARGET_DIR=../target cargo build --release --locked --quiet
-	cd $(FAULT_COPY) && ../target/release/flatch cells fl_inv_1
+	cd $(FAULT_COPY) && ../target/release/flatch cells --no-proof fl_inv_1
 	$(FLATCH_PYTHON) tests/faults/contact_to_gate.py build/gds/fl_inv_1.gds --expect clean
 	$(FLATCH_PYTHON) tests/faults/contact_to_gate.py $(FAULT_COPY)/build/gds/fl_inv_1.gds --expect violation
 

@@ -27,9 +27,12 @@ diffusion sharing and every spacing that depends on the order
 
 The routing model is written once a width with the order as variables.
 Routing one order solves it with that order's literals assumed, and the
-combined model is the same file solved with nothing assumed. The relaxation
-is solved by OR-Tools CP-SAT and the routing model by z3, chosen by the
-measurement in ``reports/cells.md`` (section Solvers): CP-SAT ranks the
+combined model is the same model solved with nothing assumed. The relaxation
+and the combined model are solved by OR-Tools CP-SAT and the routing of one
+order by z3, chosen by the measurement in ``reports/cells.md`` (section
+Solvers, which runs both solvers on every model kind of the scale cases).
+On ``c2mos_latch`` at 8 sites one CP-SAT worker decides the combined model in
+41.6 M (41.6 s of deterministic time). CP-SAT ranks the
 relaxation of ``fl_xnor2_1`` at 9 sites and decides the unsat one at 8 sites
 about three times faster than z3, and z3 routes faster, cores included. CP-SAT also returns
 the best order found when its limit ends the ranking, where z3's optimiser
@@ -38,24 +41,85 @@ returns no order at all.
 How a width is decided
 ----------------------
 
-The search starts at a lower bound and rises one site at a time. The lower
-bound takes the row with more fingers: consecutive fingers of a row sit at
-least Gat.a + Gat.b (0.31 um) apart whatever the columns, and each outer
-finger needs a diffusion contact outside it, 0.51 um from the cell edge.
+The search first finds a width that routes and then proves that one site
+narrower does not. The lower bound it starts from takes the row with more
+fingers: consecutive fingers of a row sit at least Gat.a + Gat.b (0.31 um)
+apart whatever the columns, and each outer finger needs a diffusion contact
+outside it, 0.51 um from the cell edge.
 
-At each width:
+Finding. The width rises from the lower bound. At each width:
 
-1. The relaxation proposes an order, or is unsat, which means that no layout
-   of that width exists. Of the orders it allows, it proposes the one with
-   the fewest nets across its busiest column boundary and then the least
-   total span of the nets in columns (see "Which order comes first").
+1. The relaxation proposes an order, or is unsat, which decides the width:
+   no layout of that width exists. Of the orders it allows, it proposes the
+   one with the fewest nets across its busiest column boundary and then the
+   least total span of the nets in columns (see "Which order comes first").
 2. The routing model is solved under the order's literals (each device in
-   its column). Sat ends the search at this width.
-3. Unsat gives a core, a subset of the literals under which the routing
-   model is still unsat. The relaxation then excludes every order that holds
-   the whole core, and the loop returns to step 1.
-4. When the cut loop's budget runs out, the combined model decides the
-   width.
+   its column). Sat fixes W.
+3. Unsat excludes that order from the relaxation, and the loop returns to
+   step 1. Finding takes the order's literals as the cut as they stand, with
+   no deletion checks.
+
+Each solve runs under a per-order limit (200 M of z3 for a routing, 20 M of
+CP-SAT for a relaxation). A width at which three proposals are refuted, or
+at which a solve reaches its limit, is passed over undecided, because only
+W - 1 needs a proof. The per-order limit matters most on the largest cases.
+The relaxation of ``dlatch_buf`` (18 devices) at 9 sites was still open after
+100 M of CP-SAT, and before the limit it took the whole budget of finding at
+that width.
+
+Proving W - 1. The relaxation, the cut loop and the combined model decide
+W - 1 in turn, each stronger and dearer than the last:
+
+1. The relaxation at W - 1 is unsat. Every library cell ends here.
+2. The cut loop goes on from the cuts that finding left at W - 1. It routes
+   each proposal under the cut loop's budget and cuts by the core that the
+   driver returns, a subset of the order's literals under which the routing
+   model is still unsat.
+3. The combined model, the routing model at W - 1 solved on CP-SAT with
+   nothing assumed, decides the width where the cut loop hands over.
+
+A routable order at W - 1, from the cut loop or the combined model, steps
+the search down: that width becomes W and the one below it is proven in
+turn. A combined model that runs out of its budget leaves W - 1 undecided
+(see "Undecided widths").
+
+Hand-over
+~~~~~~~~~
+
+The cut loop hands the width to the combined model after three orders have
+been refuted at that width, finding's included, or when its budget runs out.
+The scale cases set that point. On ``c2mos_latch`` (12 devices) finding
+refuted three orders at 8 sites, and a fourth order, routed in the cut loop
+with its core checked, took 218.8 M of z3 to refute (a scale run of
+2026-12-23 made before the cut loop had a limit in orders). Each such cut removes only
+orders that hold its core, a handful of the thousands that the relaxation
+still allows. The combined model decided the same width in 41.6 M of CP-SAT.
+On the small cases the hand-over costs little: ``first_order_unroutable``
+hands 5 sites over after three refuted orders, and the combined model routes
+it in 0.23 M, where the cut loop had needed two more cores (46.6 M of z3)
+before it routed. Where finding did not refute three orders at W - 1, which
+is where a solve reached the per-order limit, the cut loop routes with its
+own budget (100 M of z3, 100 M of CP-SAT).
+
+Undecided widths
+~~~~~~~~~~~~~~~~
+
+A cell whose W - 1 is not decided within its budget is drawn at W only where
+``signoff/pending`` holds a row ``todo:proof:CELL`` with the counts reached.
+The build never writes that row. The record then gives W - 1 as
+``undecided``, with the combined model's run-out and its count, and
+``flatch check-proof`` checks everything else in it. ``check-proof`` fails a
+record that is undecided without its row, and a row whose record is
+decided, so the row can't outlive its reason. Every other undecided W - 1
+fails the cell, with a message that names the combined model's file, the
+budget and the count spent. An unknown is never recorded as unsat.
+
+Fault builds (``make fault-cell``) judge drc, logic or a specification row,
+never the proof, so they draw the patched cell at its first routed width
+(``flatch cells --no-proof``) and write no proof record.
+
+Solving
+~~~~~~~
 
 W - 1 always goes through the same steps, even where it lies below the lower
 bound, and its models are kept. The flips are not assumed. The routing model
@@ -85,11 +149,10 @@ its core minimisation on, returned a core that was sat on its own (``in_1_2``
 of a NOR3 at 5 sites), which is why no solver's core is taken unchecked.
 
 An empty core says that the routing model is unsat whatever the order. The
-search takes it only after the routing model solved with nothing assumed,
-which is the combined model, comes back unsat. That solve is then recorded as
+search takes it only after the combined model, the routing model solved on
+CP-SAT with nothing assumed, comes back unsat. That solve is then recorded as
 the width's verdict, and where it is sat the cell fails with a message that
-names the model. A run-out of that solve hands the width to the combined
-model's own budget.
+names the model. Its run-out leaves the width undecided.
 
 Which order comes first
 -----------------------
@@ -409,12 +472,18 @@ How each proof is checked
 ``flatch check-proof`` runs on every record of ``make test`` (the library and
 the width cases, and in the Rust tests the cases of ``tests/cases/proof``).
 
-- The record's form: a routed order at W (by the cut loop or the combined
-  model), at W - 1 an unsat relaxation as the last model, or an unsat
-  combined model after a recorded run-out of the cut loop or right after an
-  order whose core is empty, no order routed at W - 1, every unroutable order with its core, every model with a SHA-256, a
-  solver and a count, and no count of zero from z3. CP-SAT reports a
-  deterministic time of zero where its presolve decides a model.
+- The record's form: a routed order at W (by finding, the cut loop or the
+  combined model), at W - 1 an unsat relaxation as the last model, or an
+  unsat combined model after a recorded hand-over or run-out of the cut loop
+  or right after an order whose core is empty, no order routed at W - 1,
+  every unroutable order with its core, every model with a SHA-256, a phase,
+  a solver and a count, a combined model only on CP-SAT, and no count of
+  zero from z3. CP-SAT reports a deterministic time of zero where its
+  presolve decides a model. An undecided W - 1 needs the combined model's
+  run-out, and its row in ``signoff/pending`` (see "Undecided widths").
+- Run-outs and hand-overs: a recorded run-out must have left less than one
+  solve's minimum (10,000) of its part, and a hand-over needs three refuted
+  orders at its width.
 - The files: every model's SHA-256 against its file, and the schematic's
   against the one the record names, which must be the cell's own in the
   folder that ``--source`` gives. The width must equal the drawn cell
@@ -434,7 +503,25 @@ the width cases, and in the Rust tests the cases of ``tests/cases/proof``).
   W - 1 and at W in the routing model without the symmetry reduction, with no
   relaxation involved. The count must be zero at W - 1 and at least one at W.
 
-A cut with a literal dropped from its core fails in one of two ways. Where
+The combined model is the routing model translated to CP-SAT, so its proof
+has two second checks of its own.
+
+- The routed solution at W, solved again, has every named value fixed in the
+  other solver's routing model at W, which must be sat: a z3 routing in the
+  CP-SAT model, or a combined model's routing in the z3 model. This catches
+  a translation that is too tight, the error that would prove a width unsat
+  wrongly.
+- For a cell of up to six devices, the combined model is solved at W - 1 and
+  at W and must be unsat and sat, the enumeration's answers. This catches a
+  translation that is too loose.
+
+Both are product code with tests of their own: a routed solution with one
+column moved by a grid step fails in either direction, and an enumeration
+count that disagrees either way fails.
+
+A cut with a literal dropped from its core fails in one of two ways. Finding
+cuts by the whole order and the cut loop by a checked core, so either kind of
+cut is solved again under what it records. Where
 the routing model turns sat under the smaller core, the cut's own solve
 fails. Where the smaller core stays unsat, the next relaxation's file no
 longer matches the relaxation that the recorded cuts give. At W - 1 every
@@ -442,9 +529,9 @@ core stays unsat, because the routing model there is unsat whatever is
 assumed. A core can also stay unsat at W without a literal, because the
 driver keeps a literal whose deletion check passes its cap. The Rust tests
 hold both ways at W (``first_order_unroutable``, whose first cut at 5 sites
-holds ``in_1_1`` and ``in_4_0``: without ``in_1_1`` it routes, without
-``in_4_0`` it stays unsat) and the second at W - 1
-(``transmission_gate`` with its cut at 3 sites left out or widened). The
+is the whole order ``in_0_0 in_1_1 in_2_3 in_3_2 in_4_0``: with ``in_0_0``
+alone it routes, without ``in_0_0`` it stays unsat) and the second at W - 1
+(``transmission_gate`` with its cut at 3 sites left out or narrowed). The
 search no longer cuts ``narrow_nand2`` at 4 sites, which showed the first
 way until the relaxation ranked its orders, because its first order now
 routes.
@@ -524,9 +611,10 @@ the staggered break went in.
 Budget
 ------
 
-A cell has a budget for the cut loop and one for the combined model, each
-with a z3 part in resource units and a CP-SAT part in micro deterministic
-seconds, and a z3 budget for the drawing solves.
+A cell has a budget for finding, one for the cut loop, one for the combined
+model and one for the drawing solves, each in the unit of its own solver:
+z3's resource count and CP-SAT's deterministic time in micro-seconds. A part
+is set with ``--budget PHASE:SOLVER=COUNT``.
 
 .. list-table::
    :header-rows: 1
@@ -535,12 +623,18 @@ seconds, and a z3 budget for the drawing solves.
    * - Phase
      - z3
      - CP-SAT
+   * - Finding, over all widths
+     - 1,200 M
+     - 100 M
+   * - Finding, one solve (``order``)
+     - 200 M
+     - 20 M
    * - Cut loop
-     - 300 M
+     - 100 M
      - 100 M
    * - Combined model
-     - 300 M
-     - 100 M
+     -
+     - 60 M
    * - Drawing
      - 100 M
      -
@@ -549,10 +643,17 @@ The driver counts the check alone, so z3's counts add up exactly. CP-SAT can
 pass its deterministic limit, so its part of a budget is not a hard bound on
 small limits. No solve starts with less than 10,000 of its part left, and a
 relaxation spends at most 5 M of CP-SAT on its ranking (section "Which order
-comes first"). A run-out in the cut loop is recorded as ``budget_out`` with the solver and its
-count, and hands the width to the combined model. A run-out of the combined
-model stops the cell with a message that names the cell, the width, the model
-file, the solver and the count spent.
+comes first"). A run-out in the cut loop is recorded as ``budget_out`` with
+the solver and its count, and a hand-over after three refuted orders as
+``handed_over``. Either hands the width to the combined model. A run-out of
+the combined model is recorded as ``combined_out``. Where finding routes no
+proposal up to twelve sites above the lower bound, the cell fails with a
+message that names the last limit reached and its model file.
+
+Counts bound no wall time, so ``reports/cells.md`` gives the seconds per
+million units that each part took on this machine (section Scale). On the
+scale run CP-SAT's deterministic second took from 2 to 6 s of wall time, and
+z3 ran at about 6 M a second.
 
 The drawing solves only improve a layout that already routes, so a run-out
 in them never fails a cell. Where the re-route without second trunks runs

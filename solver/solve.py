@@ -47,6 +47,17 @@ class Z3:
     def booleans(self):
         return {name for name, sort in self.declared if sort == "Bool"}
 
+    def fix(self, values):
+        sorts = dict(self.declared)
+        terms = []
+        for name, value in values.items():
+            if name not in sorts:
+                raise Failure(f"fixed name {name} is not declared")
+            terms.append(z3.Bool(name) == bool(value) if sorts[name] == "Bool" else z3.Int(name) == value)
+        if self.optimising:
+            raise Failure("values are fixed in a satisfiability model only")
+        self.assertions = list(self.assertions) + terms
+
     # Optimize shows no rlimit count before its first check.
     def count(self, before=False):
         statistics = self.solver.statistics()
@@ -150,6 +161,12 @@ class CpSat:
 
     def booleans(self):
         return self.boolean
+
+    def fix(self, values):
+        for name, value in values.items():
+            if name not in self.index:
+                raise Failure(f"fixed name {name} is not declared")
+            self.model.add(self.model.get_int_var_from_proto_index(self.index[name]) == int(value))
 
     def check(self, literals, allowance):
         cp_model = self.cp_model
@@ -270,6 +287,7 @@ def main():
     parser.add_argument("--seed", type=int, default=1)
     parser.add_argument("--assume", action="extend", nargs="+", default=[], metavar="LIT")
     parser.add_argument("--no-core", action="store_true", help="answer unsat with every assumption as its core")
+    parser.add_argument("--fix", metavar="JSON", help="a file of values that fix named variables")
     args = parser.parse_args()
 
     engine_name = ENGINES.get(os.path.splitext(args.model)[1])
@@ -290,6 +308,15 @@ def main():
     budget = None
     try:
         engine = (Z3 if engine_name == "z3" else CpSat)(text, args.seed)
+        if args.fix:
+            try:
+                with open(args.fix) as handle:
+                    values = json.load(handle)
+            except (OSError, ValueError) as problem:
+                raise Failure(f"{args.fix}: {problem}")
+            if not isinstance(values, dict) or not all(isinstance(value, (int, bool)) for value in values.values()):
+                raise Failure(f"{args.fix}: expected an object of whole numbers")
+            engine.fix(values)
         given = {}
         for written in args.assume:
             given.setdefault(parse_literal(written, engine.booleans()), written)

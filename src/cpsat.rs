@@ -1,15 +1,10 @@
-use crate::smt::{tokens, Model, Token};
+use crate::sexpr::{tokens, Token};
 use crate::{error, Error, Result};
 use std::collections::{BTreeMap, HashMap};
 use std::fmt::Write;
 
 /// Bound of every declared integer either way, in model units (100000 units of 5 nm is 500 um).
 pub const INT_BOUND: i64 = 100_000;
-
-/// A satisfiability model as a CP-SAT CpModelProto in protobuf text format.
-pub fn text(model: &Model) -> Result<String> {
-    from_smt(&model.text())
-}
 
 /// Translates SMT-LIB2 text written in the term language of smt.rs.
 pub fn from_smt(smt: &str) -> Result<String> {

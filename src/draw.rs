@@ -1,7 +1,7 @@
 use crate::netlist::{Cell, Row, GROUND, POWER};
 use crate::place::Problem;
 use crate::route::{active_span, free_crossing, tie_span, trunks_of, Kind, Routing};
-use crate::smt::Solution;
+use crate::solver::Solution;
 use crate::{Error, Result};
 
 #[derive(Debug, Clone, Copy, PartialEq, Eq, PartialOrd, Ord)]

@@ -7,7 +7,9 @@ pub mod place;
 pub mod proof;
 pub mod route;
 pub mod rules;
+pub mod sexpr;
 pub mod smt;
+pub mod solver;
 pub mod template;
 
 use std::fmt;

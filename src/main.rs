@@ -1,14 +1,15 @@
 use flatch::netlist::Cell;
 use flatch::place::Problem;
-use flatch::proof::{check_record, record_json, replay, width_search, Budget, DrawingRecord, Phase, Record, Search, Source};
+use flatch::proof::{check_record, proof_rows, record_json, replay, width_found, width_search, Budget, Closing, DrawingRecord, Phase, Record, Search, Source, State, COMBINED_ENGINE};
 use flatch::rules::Rules;
-use flatch::smt::{Engine, Solver};
+use flatch::solver::{Engine, Solver};
 use flatch::template::Template;
 use flatch::{draw, error, gds, lef, Error, Result};
 use std::path::{Path, PathBuf};
 use std::time::Instant;
 
 const LIMITS: &str = "signoff/flatch.limits.toml";
+const PENDING: &str = "signoff/pending";
 const KIT_LIBERTY: &str = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib";
 
 // KIT CELLS COMPARED
@@ -25,8 +26,8 @@ const KIT_CELLS: &[(&str, &str)] = &[
 
 const USAGE: &str = "usage:
   flatch template [--lef FILE] [--tcl FILE]
-  flatch cells [CELL ...] [--source DIR] [--build DIR] [--budget PHASE:SOLVER=COUNT ...] [--report FILE] [--scale-report FILE]
-  flatch check-proof FILE ... --source DIR
+  flatch cells [CELL ...] [--source DIR] [--build DIR] [--budget PHASE:SOLVER=COUNT ...] [--no-proof] [--pending FILE] [--report FILE] [--scale-report FILE]
+  flatch check-proof FILE ... --source DIR [--pending FILE]
   flatch solve MODEL --limit N [--assume LITERAL ...]";
 
 fn main() {
@@ -77,6 +78,13 @@ fn positional(arguments: &[String], options: &[&str]) -> Vec<String> {
         }
     }
     found
+}
+
+/// Cells that signoff/pending, or another list, names in a todo:proof row.
+fn pending_rows(arguments: &[String]) -> Result<Vec<String>> {
+    let path = option(arguments, "--pending")?.unwrap_or_else(|| PENDING.into());
+    let text = std::fs::read_to_string(&path).map_err(|problem| Error(format!("{path}: {problem}")))?;
+    Ok(proof_rows(&text))
 }
 
 fn write(path: &Path, text: &str) -> Result<()> {
@@ -130,6 +138,7 @@ struct Built {
     spent: Vec<(Phase, Engine, u64)>,
     cuts: usize,
     seconds: f64,
+    closing: Option<Closing>, // none where no proof was made
 }
 
 struct Setting<'a> {
@@ -138,6 +147,8 @@ struct Setting<'a> {
     source: &'a Path,
     build: &'a Path,
     budget: Budget,
+    proof: bool,
+    rows: Vec<String>,
 }
 
 /// What a cell's search spent, kept for the scale report whether or not the cell was built.
@@ -145,9 +156,10 @@ struct Setting<'a> {
 struct Attempt {
     devices: usize,
     spent: Vec<(Phase, Engine, u64)>,
+    timed: Vec<(Phase, Engine, f64)>,
     seconds: f64,
     cuts: usize,
-    decided: Vec<(i64, &'static str)>, // widths decided, with sat or unsat
+    widths: Vec<(i64, &'static str)>, // each width searched, and where it stands
 }
 
 fn build_cell(name: &str, setting: &Setting, attempt: &mut Attempt) -> Result<Built> {
@@ -163,17 +175,29 @@ fn build_cell(name: &str, setting: &Setting, attempt: &mut Attempt) -> Result<Bu
     let _ = std::fs::remove_dir_all(&proof_folder);
     let begun = Instant::now();
     let mut search = Search::new(&problem, setting.solver, &proof_folder, setting.budget.clone())?;
-    let searched = width_search(&mut search).and_then(|found| {
+    let searched = if setting.proof { width_search(&mut search) } else { width_found(&mut search) };
+    let searched = searched.and_then(|found| {
+        if found.undecided() && !setting.rows.contains(&name.to_string()) {
+            let model = search.file("route", found.sites - 1, 0, COMBINED_ENGINE);
+            return Err(search.budget_message(Phase::Combined, COMBINED_ENGINE, found.sites - 1, &model));
+        }
         let finish = search.draw(found.sites, &found.order, &found.routed)?;
         Ok((found, finish))
     });
     attempt.spent = search.spent.clone();
+    attempt.timed = search.seconds.clone();
     attempt.seconds = begun.elapsed().as_secs_f64();
-    attempt.cuts = search.widths.iter().flat_map(|width| &width.records).filter(|record| record.stage == "route" && record.solution.status == flatch::smt::Status::Unsat).count();
-    for width in &search.widths {
-        let closing = width.records.last().map(|record| record.solution.status.name()).unwrap_or("none");
-        let closing = if width.budget_out.is_some() && width.records.last().is_none_or(|record| record.stage != "combined") { "undecided" } else { closing };
-        attempt.decided.push((width.sites, closing));
+    attempt.cuts = search.widths.iter().map(|width| width.cuts.len()).sum();
+    let mut widths: Vec<_> = search.widths.iter().collect();
+    widths.sort_by_key(|width| width.sites);
+    for width in widths {
+        let state = match width.state {
+            State::Open => "passed over",
+            State::Impossible => "unsat",
+            State::Routed(..) => "sat",
+            State::Undecided => "undecided",
+        };
+        attempt.widths.push((width.sites, state));
     }
     let (found, finish) = searched?;
     let drawing = draw::draw(&problem, &finish.routing, &finish.solution, found.sites)?;
@@ -182,13 +206,17 @@ fn build_cell(name: &str, setting: &Setting, attempt: &mut Attempt) -> Result<Bu
     gds::write(&drawing, &gds_path)?;
     write(&build.join("lef").join(format!("{name}.lef")), &lef::text(&drawing, &cell.ports, &schematic)?)?;
 
-    let source = Source { cell: name, schematic: &schematic, folder: name };
-    let record = record_json(&source, &found, &finish.record, template.site, &search)?;
-    let text = serde_json::to_string_pretty(&record).map_err(|problem| Error(problem.to_string()))? + "\n";
-    check_record(&text)?;
-    write(&build.join("proof").join(format!("{name}.json")), &text)?;
+    let record_path = build.join("proof").join(format!("{name}.json"));
+    let _ = std::fs::remove_file(&record_path);
+    if found.narrower.is_some() {
+        let source = Source { cell: name, schematic: &schematic, folder: name };
+        let record = record_json(&source, &found, &finish.record, template.site, &search)?;
+        let text = serde_json::to_string_pretty(&record).map_err(|problem| Error(problem.to_string()))? + "\n";
+        check_record(&text)?;
+        write(&record_path, &text)?;
+    }
 
-    let mut records = found.narrower.records.clone();
+    let mut records = found.narrower.as_ref().map(|width| width.records.clone()).unwrap_or_default();
     records.extend(found.at_width.records.iter().cloned());
     Ok(Built {
         name: name.to_string(),
@@ -199,6 +227,7 @@ fn build_cell(name: &str, setting: &Setting, attempt: &mut Attempt) -> Result<Bu
         spent: search.spent.clone(),
         cuts: attempt.cuts,
         seconds: begun.elapsed().as_secs_f64(),
+        closing: found.narrower.as_ref().map(|width| width.closing()),
     })
 }
 
@@ -229,9 +258,12 @@ fn cells_command(arguments: &[String]) -> Result<()> {
     for text in options(arguments, "--budget")? {
         budget.set(&text)?;
     }
-    let names = cell_names(positional(arguments, &["--build", "--source", "--budget", "--report", "--scale-report"]), &source)?;
+    let proof = !arguments.iter().any(|argument| argument == "--no-proof");
+    let rows = pending_rows(arguments)?;
+    let flags: Vec<String> = arguments.iter().filter(|argument| *argument != "--no-proof").cloned().collect();
+    let names = cell_names(positional(&flags, &["--build", "--source", "--budget", "--report", "--scale-report", "--pending"]), &source)?;
     let solver = Solver::from_environment(Path::new("."));
-    let setting = Setting { template: &template, solver: &solver, source: &source, build: &build, budget };
+    let setting = Setting { template: &template, solver: &solver, source: &source, build: &build, budget, proof, rows };
     let workers = flatch::proof::workers().min(names.len()).max(1);
 
     // one cell a worker, each solve single-threaded
@@ -284,31 +316,57 @@ fn spent_text(spent: &[(Phase, Engine, u64)]) -> String {
     parts.join(", ")
 }
 
-/// One row a cell: its width and one site narrower where the search decided them, or how far it got.
+fn engine_total(spent: &[(Phase, Engine, u64)], engine: Engine) -> u64 {
+    spent.iter().filter(|(_, e, _)| *e == engine).map(|(_, _, count)| count).sum()
+}
+
+/// One row a cell: its width and how one site narrower was decided, or how far the search got.
 fn scale_table(results: &[(String, Result<Built>, Attempt)], source: &Path) -> Result<String> {
     let mut text = format!(
-        "| Case in `{}` | Devices | Sites | W - 1 | Cuts | Spent | Seconds | Outcome |\n|---|---|---|---|---|---|---|---|\n",
+        "| Case in `{}` | Devices | Sites | W - 1 decided by | Cuts | z3 | CP-SAT | Spent by phase | Seconds | Outcome |\n|---|---|---|---|---|---|---|---|---|---|\n",
         source.display()
     );
     for (name, outcome, attempt) in results {
         let (sites, narrower, result) = match outcome {
-            Ok(built) => (built.sites.to_string(), narrower_status(built)?.to_string(), "drawn".to_string()),
+            Ok(built) => (built.sites.to_string(), built.closing.map_or("no proof", Closing::name).to_string(), "drawn".to_string()),
             Err(problem) => {
-                let last = attempt.decided.iter().map(|(sites, status)| format!("{status} at {sites}")).collect::<Vec<_>>().join(", ");
+                let last = attempt.widths.iter().map(|(sites, status)| format!("{status} at {sites}")).collect::<Vec<_>>().join(", ");
                 let message = problem.to_string();
                 let reason = message.split_once(": ").map_or(message.as_str(), |(_, rest)| rest).to_string();
                 ("not decided".into(), if last.is_empty() { "none".into() } else { last }, reason)
             }
         };
         text.push_str(&format!(
-            "| `{name}` | {} | {sites} | {narrower} | {} | {} | {:.1} | {result} |\n",
+            "| `{name}` | {} | {sites} | {narrower} | {} | {} | {} | {} | {:.1} | {result} |\n",
             attempt.devices,
             attempt.cuts,
+            engine_total(&attempt.spent, Engine::Z3),
+            engine_total(&attempt.spent, Engine::CpSat),
             spent_text(&attempt.spent),
             attempt.seconds
         ));
     }
+    text.push_str(&rates_table(results));
     Ok(text)
+}
+
+/// Wall seconds per million units of each budget part, over every solve of the run, the driver's
+/// start included.
+fn rates_table(results: &[(String, Result<Built>, Attempt)]) -> String {
+    let mut text = String::from("\n| Budget part | Solves | Units | Seconds | Seconds per million units |\n|---|---|---|---|---|\n");
+    for phase in Phase::all() {
+        for engine in [Engine::Z3, Engine::CpSat] {
+            let counts: Vec<u64> = results.iter().flat_map(|(_, _, attempt)| &attempt.spent).filter(|(p, e, _)| *p == phase && *e == engine).map(|(_, _, count)| *count).collect();
+            let seconds: f64 = results.iter().flat_map(|(_, _, attempt)| &attempt.timed).filter(|(p, e, _)| *p == phase && *e == engine).map(|(_, _, seconds)| seconds).sum();
+            let units: u64 = counts.iter().sum();
+            if counts.is_empty() {
+                continue;
+            }
+            let rate = if units > 0 { format!("{:.2}", seconds / units as f64 * 1.0e6) } else { "no units counted".into() };
+            text.push_str(&format!("| `{}:{}` | {} | {units} | {seconds:.1} | {rate} |\n", phase.key(), engine.name(), counts.len()));
+        }
+    }
+    text
 }
 
 fn kit_area(kit_cell: &str) -> Result<f64> {
@@ -327,32 +385,24 @@ fn kit_area(kit_cell: &str) -> Result<f64> {
     Ok(area)
 }
 
-/// The last solve one site narrower decides that width.
-fn narrower_status(cell: &Built) -> Result<&'static str> {
-    cell.records
-        .iter()
-        .rev()
-        .find(|record| record.sites == cell.sites - 1)
-        .map(|record| record.solution.status.name())
-        .ok_or_else(|| Error(format!("{}: no solve one site narrower", cell.name)))
-}
-
 fn cells_report(built: &[Built], template: &Template, wall: f64, workers: usize) -> Result<String> {
     let mut text = String::from("# Cells\n\n");
     text.push_str(&format!(
         "Generated by `make report` (its first step is `flatch cells --report`), run on {}. \
 The library took {wall:.1} s of wall time with {workers} workers, one cell a worker and one thread a solve. \
 Widths are in {} um sites and areas are outline areas at the {} um cell height. \
-The relaxation runs on {} and the routing model on {}, chosen by the measurement in the section Solvers. \
+The relaxation runs on {}, each order's routing on {} and the combined model on {}, chosen by the measurement in the section Solvers. \
 Counts are z3's `rlimit count` of each check, parsing left out, and CP-SAT's deterministic time in micro-units, \
-each the unit of its own part of the cell budget. Spent gives the count by phase (cut loop, combined model, drawing) and solver.\n\n",
+each the unit of its own part of the cell budget. Spent gives the count by phase (finding, cut loop, combined model, drawing) and solver. \
+W - 1 decided by names the step that closed one site narrower: the relaxation alone, the cut loop, or the combined model.\n\n",
         chrono::Utc::now().format("%Y-%m-%d %H:%M UTC"),
         template.site as f64 / 1000.0,
         template.height as f64 / 1000.0,
         flatch::proof::RELAXATION_ENGINE.name(),
-        flatch::proof::ROUTING_ENGINE.name()
+        flatch::proof::ROUTING_ENGINE.name(),
+        COMBINED_ENGINE.name()
     ));
-    text.push_str("| Cell | Sites | Area (um2) | Kit cell | Kit area (um2) | Status at W | Status at W - 1 | Cuts | Spent | Seconds |\n|---|---|---|---|---|---|---|---|---|---|\n");
+    text.push_str("| Cell | Sites | Area (um2) | Kit cell | Kit area (um2) | Status at W | W - 1 decided by | Cuts | Spent | Seconds |\n|---|---|---|---|---|---|---|---|---|---|\n");
     for cell in built {
         let (kit, kit_area) = match KIT_CELLS.iter().find(|(ours, _)| *ours == cell.name) {
             Some((_, kit)) => (kit.to_string(), format!("{:.4}", kit_area(kit)?)),
@@ -365,7 +415,7 @@ each the unit of its own part of the cell budget. Spent gives the count by phase
             cell.area_um2,
             kit,
             kit_area,
-            narrower_status(cell)?,
+            cell.closing.map_or("no proof", Closing::name),
             cell.cuts,
             spent_text(&cell.spent),
             cell.seconds
@@ -392,7 +442,8 @@ each the unit of its own part of the cell budget. Spent gives the count by phase
 
 fn check_proof_command(arguments: &[String]) -> Result<()> {
     let source = PathBuf::from(option(arguments, "--source")?.ok_or_else(|| Error("check-proof needs --source, the folder of the schematics".into()))?);
-    let records = positional(arguments, &["--source"]);
+    let records = positional(arguments, &["--source", "--pending"]);
+    let rows = pending_rows(arguments)?;
     if records.is_empty() {
         return error("check-proof needs at least one record");
     }
@@ -400,12 +451,13 @@ fn check_proof_command(arguments: &[String]) -> Result<()> {
     let solver = Solver::from_environment(Path::new("."));
     let problem_of = |schematic: &Path| -> Result<Problem> { Problem::new(&Cell::read(schematic)?, &template) };
     for path in &records {
-        let checked = replay(Path::new(path), &source, &problem_of, &solver)?;
+        let checked = replay(Path::new(path), &source, &problem_of, &solver, &rows)?;
         let orders = match checked.enumerated {
             Some((orders, below, at)) => format!("; of {orders} orders {below} route at {} sites and {at} at {}", checked.sites - 1, checked.sites),
             None => String::new(),
         };
-        println!("{path}: {} sites, unsat at {} ({} models solved again, {} cuts){orders}", checked.sites, checked.sites - 1, checked.resolved, checked.cuts);
+        let narrower = if checked.undecided { "undecided" } else { "unsat" };
+        println!("{path}: {} sites, {narrower} at {} ({} models solved again, {} cuts){orders}", checked.sites, checked.sites - 1, checked.resolved, checked.cuts);
     }
     Ok(())
 }

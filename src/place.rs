@@ -1,5 +1,6 @@
 use crate::netlist::{Cell, Device, Row};
-use crate::smt::{add, and, apart, eq, ge, implies, ite, le, lt, not, num, or, sub, Model, Solution};
+use crate::smt::{add, and, apart, eq, ge, implies, ite, le, lt, not, num, or, sub, Model};
+use crate::solver::Solution;
 use crate::template::Template;
 use crate::{error, Result};
 

@@ -1,7 +1,8 @@
 use crate::netlist::Row;
 use crate::place::{placement_model, Problem};
 use crate::route::{drawing_model, routing_model};
-use crate::smt::{sha256_of, Answer, Engine, Model, Solution, Solver, Status};
+use crate::smt::Model;
+use crate::solver::{model_text, sha256_of, write_model, Answer, Engine, Solution, Solver, Status};
 use crate::{error, Error, Result};
 use serde_json::{json, Value};
 use std::path::{Path, PathBuf};
@@ -15,6 +16,12 @@ pub const ENUMERATED_DEVICES: usize = 6;
 /// The solver of each model kind, chosen by measurement (reports/cells.md).
 pub const RELAXATION_ENGINE: Engine = Engine::CpSat;
 pub const ROUTING_ENGINE: Engine = Engine::Z3;
+pub const COMBINED_ENGINE: Engine = Engine::CpSat;
+/// Proposals routed at one width while finding.
+pub const FIND_ORDERS: usize = 3;
+/// Orders refuted at one width, finding's included, after which the cut loop hands the width to
+/// the combined model (doc/width_proof.rst, "Hand-over").
+pub const CUT_ORDERS: usize = 3;
 
 /// Cells or orders solved at once: FLATCH_JOBS, or one a core.
 pub fn workers() -> usize {
@@ -28,6 +35,7 @@ pub fn workers() -> usize {
 
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
 pub enum Phase {
+    Find,
     Cuts,
     Combined,
     Drawing,
@@ -36,6 +44,7 @@ pub enum Phase {
 impl Phase {
     pub fn name(self) -> &'static str {
         match self {
+            Phase::Find => "finding",
             Phase::Cuts => "cut loop",
             Phase::Combined => "combined model",
             Phase::Drawing => "drawing solve",
@@ -44,32 +53,39 @@ impl Phase {
 
     pub fn key(self) -> &'static str {
         match self {
+            Phase::Find => "find",
             Phase::Cuts => "cuts",
             Phase::Combined => "combined",
             Phase::Drawing => "drawing",
         }
     }
 
-    pub fn all() -> [Phase; 3] {
-        [Phase::Cuts, Phase::Combined, Phase::Drawing]
+    pub fn all() -> [Phase; 4] {
+        [Phase::Find, Phase::Cuts, Phase::Combined, Phase::Drawing]
     }
 }
+
+/// Budget key of the per-order limits of finding, one a solver.
+pub const ORDER_KEY: &str = "order";
 
 #[derive(Debug, Clone, PartialEq)]
 pub struct Budget {
     limits: Vec<(Phase, Engine, u64)>,
+    per_order: Vec<(Engine, u64)>, // one proposal's relaxation and routing while finding
 }
 
 impl Default for Budget {
     fn default() -> Budget {
         Budget {
             limits: vec![
-                (Phase::Cuts, Engine::Z3, 300_000_000),
+                (Phase::Find, Engine::Z3, 1_200_000_000),
+                (Phase::Find, Engine::CpSat, 100_000_000),
+                (Phase::Cuts, Engine::Z3, 100_000_000),
                 (Phase::Cuts, Engine::CpSat, 100_000_000),
-                (Phase::Combined, Engine::Z3, 300_000_000),
-                (Phase::Combined, Engine::CpSat, 100_000_000),
+                (Phase::Combined, Engine::CpSat, 60_000_000),
                 (Phase::Drawing, Engine::Z3, 100_000_000),
             ],
+            per_order: vec![(Engine::Z3, 200_000_000), (Engine::CpSat, 20_000_000)],
         }
     }
 }
@@ -79,14 +95,27 @@ impl Budget {
         self.limits.iter().find(|(p, e, _)| *p == phase && *e == engine).map_or(0, |(_, _, limit)| *limit)
     }
 
-    /// Sets one part from PHASE:ENGINE=COUNT, for example cuts:z3=1000.
+    pub fn per_order(&self, engine: Engine) -> u64 {
+        self.per_order.iter().find(|(e, _)| *e == engine).map_or(0, |(_, limit)| *limit)
+    }
+
+    /// Sets one part from PHASE:SOLVER=COUNT, for example cuts:z3=1000, or a per-order limit of
+    /// finding from order:SOLVER=COUNT.
     pub fn set(&mut self, text: &str) -> Result<()> {
-        let wrong = || Error(format!("--budget {text}: expected PHASE:SOLVER=COUNT with PHASE cuts, combined or drawing and SOLVER z3 or cp-sat"));
+        let wrong = || Error(format!("--budget {text}: expected PHASE:SOLVER=COUNT with PHASE find, cuts, combined, drawing or {ORDER_KEY} and SOLVER z3 or cp-sat"));
         let (part, count) = text.split_once('=').ok_or_else(wrong)?;
-        let (phase, engine) = part.split_once(':').ok_or_else(wrong)?;
-        let phase = Phase::all().into_iter().find(|candidate| candidate.key() == phase).ok_or_else(wrong)?;
-        let engine = [Engine::Z3, Engine::CpSat].into_iter().find(|candidate| candidate.name() == engine).ok_or_else(wrong)?;
         let count: u64 = count.parse().map_err(|_| wrong())?;
+        let (phase, engine) = part.split_once(':').ok_or_else(wrong)?;
+        let engine = [Engine::Z3, Engine::CpSat].into_iter().find(|candidate| candidate.name() == engine).ok_or_else(wrong)?;
+        if phase == ORDER_KEY {
+            self.per_order.retain(|(e, _)| *e != engine);
+            self.per_order.push((engine, count));
+            return Ok(());
+        }
+        let phase = Phase::all().into_iter().find(|candidate| candidate.key() == phase).ok_or_else(wrong)?;
+        if phase == Phase::Combined && engine != COMBINED_ENGINE {
+            return error(format!("--budget {text}: the combined model runs on {} only", COMBINED_ENGINE.name()));
+        }
         self.limits.retain(|(p, e, _)| !(*p == phase && *e == engine));
         self.limits.push((phase, engine, count));
         Ok(())
@@ -96,6 +125,9 @@ impl Budget {
         let mut table = serde_json::Map::new();
         for (phase, engine, limit) in &self.limits {
             table.insert(format!("{}:{}", phase.key(), engine.name()), json!(limit));
+        }
+        for (engine, limit) in &self.per_order {
+            table.insert(format!("{ORDER_KEY}:{}", engine.name()), json!(limit));
         }
         Value::Object(table)
     }
@@ -108,6 +140,7 @@ pub struct Record {
     pub solution: Solution,
     pub cuts: usize,              // relaxation: the cuts it holds
     pub assumptions: Vec<String>, // route: the order's literals
+    pub phase: Phase,
 }
 
 impl Record {
@@ -115,6 +148,7 @@ impl Record {
         let mut entry = json!({
             "stage": self.stage,
             "sites": self.sites,
+            "phase": self.phase.key(),
             "file": self.solution.path.file_name().map(|name| name.to_string_lossy().to_string()),
             "sha256": self.solution.sha256,
             "engine": self.solution.engine.name(),
@@ -138,17 +172,60 @@ impl Record {
     }
 }
 
-pub enum Verdict {
-    Possible(Vec<usize>, Solution), // the order and the routing model's solution for it
-    Impossible,
+/// Where a width stands.
+#[derive(Debug, Clone)]
+pub enum State {
+    Open,                          // passed over, or the cut loop not yet closed
+    Impossible,                    // decided unsat
+    Routed(Vec<usize>, Solution),  // an order and its routing
+    Undecided,                     // the combined model ran out
 }
 
-/// What one width's search did.
+/// How one site narrower was decided.
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Closing {
+    Relaxation,
+    Cuts,
+    Combined,
+    Undecided,
+}
+
+impl Closing {
+    pub fn name(self) -> &'static str {
+        match self {
+            Closing::Relaxation => "relaxation",
+            Closing::Cuts => "cuts",
+            Closing::Combined => "combined",
+            Closing::Undecided => "undecided",
+        }
+    }
+}
+
+/// What the search did at one width.
 #[derive(Debug, Clone)]
 pub struct Width {
     pub sites: i64,
     pub records: Vec<Record>,
+    pub cuts: Vec<Vec<String>>,
+    pub state: State,
     pub budget_out: Option<(&'static str, Engine, u64)>, // where the cut loop ran out, and its count
+    pub handed_over: bool,                               // the cut loop stopped at CUT_ORDERS refuted orders
+    pub combined_out: Option<u64>,                       // the combined model's run-out, and its count
+}
+
+impl Width {
+    fn new(sites: i64) -> Width {
+        Width { sites, records: Vec::new(), cuts: Vec::new(), state: State::Open, budget_out: None, handed_over: false, combined_out: None }
+    }
+
+    pub fn closing(&self) -> Closing {
+        match (&self.state, self.records.last()) {
+            (State::Undecided, _) => Closing::Undecided,
+            (_, Some(record)) if record.stage == "combined" => Closing::Combined,
+            _ if self.cuts.is_empty() => Closing::Relaxation,
+            _ => Closing::Cuts,
+        }
+    }
 }
 
 pub struct Search<'a> {
@@ -160,7 +237,9 @@ pub struct Search<'a> {
     pub relaxation_engine: Engine,
     pub routing_engine: Engine,
     pub spent: Vec<(Phase, Engine, u64)>,
+    pub seconds: Vec<(Phase, Engine, f64)>,
     pub widths: Vec<Width>,
+    pub last_out: Option<String>, // what ran out last, and on which model
 }
 
 enum Outcome {
@@ -168,10 +247,32 @@ enum Outcome {
     Out,
 }
 
+/// How a loop of proposals ended.
+enum Ended {
+    Impossible,
+    Routed(Vec<usize>, Solution),
+    Proposals, // finding's proposals used up
+    Out(Engine),
+    HandOver,    // CUT_ORDERS orders refuted at the width
+    CombinedOut, // after an empty core
+}
+
 impl<'a> Search<'a> {
     pub fn new(problem: &'a Problem, solver: &'a Solver, folder: &Path, budget: Budget) -> Result<Search<'a>> {
         std::fs::create_dir_all(folder).map_err(|problem| Error(format!("{}: {problem}", folder.display())))?;
-        Ok(Search { problem, solver, folder: folder.to_path_buf(), budget, reduced: true, relaxation_engine: RELAXATION_ENGINE, routing_engine: ROUTING_ENGINE, spent: Vec::new(), widths: Vec::new() })
+        Ok(Search {
+            problem,
+            solver,
+            folder: folder.to_path_buf(),
+            budget,
+            reduced: true,
+            relaxation_engine: RELAXATION_ENGINE,
+            routing_engine: ROUTING_ENGINE,
+            spent: Vec::new(),
+            seconds: Vec::new(),
+            widths: Vec::new(),
+            last_out: None,
+        })
     }
 
     pub fn spent(&self, phase: Phase, engine: Engine) -> u64 {
@@ -180,6 +281,17 @@ impl<'a> Search<'a> {
 
     fn left(&self, phase: Phase, engine: Engine) -> u64 {
         self.budget.limit(phase, engine).saturating_sub(self.spent(phase, engine))
+    }
+
+    pub fn width(&self, sites: i64) -> Option<&Width> {
+        self.widths.iter().find(|width| width.sites == sites)
+    }
+
+    fn width_mut(&mut self, sites: i64) -> &mut Width {
+        if self.width(sites).is_none() {
+            self.widths.push(Width::new(sites));
+        }
+        self.widths.iter_mut().find(|width| width.sites == sites).expect("just added")
     }
 
     pub fn budget_message(&self, phase: Phase, engine: Engine, sites: i64, model: &Path) -> Error {
@@ -195,27 +307,26 @@ impl<'a> Search<'a> {
         ))
     }
 
-    fn file(&self, stage: &str, sites: i64, serial: usize, engine: Engine) -> PathBuf {
+    pub fn file(&self, stage: &str, sites: i64, serial: usize, engine: Engine) -> PathBuf {
         self.folder.join(format!("{stage}_w{sites}_{serial}.{}", engine.extension()))
     }
 
-    /// One solve of a written model under what is left of its phase's budget.
-    fn solve(&mut self, phase: Phase, path: &Path, assumptions: &[String]) -> Result<Outcome> {
-        self.solve_as(phase, path, assumptions, false)
-    }
-
-    /// A solve whose unsat needs no core.
-    fn check(&mut self, phase: Phase, path: &Path, assumptions: &[String]) -> Result<Outcome> {
-        self.solve_as(phase, path, assumptions, true)
-    }
-
-    fn solve_as(&mut self, phase: Phase, path: &Path, assumptions: &[String], plain: bool) -> Result<Outcome> {
+    /// One solve of a written model under what is left of its phase's budget, or less.
+    fn solve(&mut self, phase: Phase, path: &Path, assumptions: &[String], cap: Option<u64>, plain: bool) -> Result<Outcome> {
         let engine = Engine::of(path)?;
-        let left = self.left(phase, engine);
+        let budget_left = self.left(phase, engine);
+        let left = budget_left.min(cap.unwrap_or(u64::MAX));
+        let ran_out = match cap {
+            Some(cap) if cap < budget_left => format!("the per-order limit of {cap} {} for {} ran out on {}", engine.unit(), engine.name(), path.display()),
+            _ => format!("the {} budget of {} {} for {} ran out on {}", phase.name(), self.budget.limit(phase, engine), engine.unit(), engine.name(), path.display()),
+        };
         if left < SOLVE_MINIMUM {
+            self.last_out = Some(ran_out);
             return Ok(Outcome::Out);
         }
+        let begun = std::time::Instant::now();
         let answer = if plain { self.solver.check_file(path, left, assumptions)? } else { self.solver.solve_file(path, left, assumptions)? };
+        self.seconds.push((phase, engine, begun.elapsed().as_secs_f64()));
         match answer {
             Answer::Decided(solution) => {
                 self.spent.push((phase, engine, solution.resources));
@@ -223,89 +334,145 @@ impl<'a> Search<'a> {
             }
             Answer::RunOut { resources, .. } => {
                 self.spent.push((phase, engine, resources));
+                self.last_out = Some(ran_out);
                 Ok(Outcome::Out)
             }
         }
     }
 
-    /// Relax, route each proposed order under its literals, cut by each core, until an order
-    /// routes or none is left. A run-out of the loop's budget hands the width to the combined model.
-    pub fn decide(&mut self, sites: i64) -> Result<Verdict> {
-        let mut width = Width { sites, records: Vec::new(), budget_out: None };
+    /// The routing model at a width, written once for each solver that needs it.
+    fn routing_file(&self, sites: i64, engine: Engine) -> Result<PathBuf> {
+        let path = self.file("route", sites, 0, engine);
+        if !path.exists() {
+            write_model(&routing_model(self.problem, sites, self.reduced).model, &path)?;
+        }
+        Ok(path)
+    }
+
+    /// The combined model: the routing model with nothing assumed, on CP-SAT.
+    fn combined(&mut self, sites: i64) -> Result<Option<Solution>> {
+        let path = self.routing_file(sites, COMBINED_ENGINE)?;
+        match self.solve(Phase::Combined, &path, &[], None, true)? {
+            Outcome::Decided(solution) => {
+                self.width_mut(sites).records.push(Record { stage: "combined", sites, solution: solution.clone(), cuts: 0, assumptions: Vec::new(), phase: Phase::Combined });
+                Ok(Some(solution))
+            }
+            Outcome::Out => {
+                let count = self.spent(Phase::Combined, COMBINED_ENGINE);
+                self.width_mut(sites).combined_out = Some(count);
+                Ok(None)
+            }
+        }
+    }
+
+    /// Relax, route each proposed order under its literals, cut by each core. Finding routes at
+    /// most FIND_ORDERS proposals, each under the per-order limit; the cut loop routes until an
+    /// order routes, none is left or its budget runs out. The cuts stay with the width, so the
+    /// cut loop goes on from where finding left it.
+    fn propose(&mut self, sites: i64, phase: Phase) -> Result<Ended> {
         let routing = routing_model(self.problem, sites, self.reduced);
-        let route_file = self.file("route", sites, 0, self.routing_engine);
-        routing.model.write(&route_file)?;
-        let mut cuts: Vec<Vec<String>> = Vec::new();
-        let mut ran_out = self.routing_engine;
-        let verdict = loop {
+        let route_file = self.routing_file(sites, self.routing_engine)?;
+        let cap = |engine: Engine| (phase == Phase::Find).then_some(self.budget.per_order(engine));
+        let (relaxation_cap, routing_cap) = (cap(self.relaxation_engine), cap(self.routing_engine));
+        let mut routed_orders = 0;
+        loop {
+            if phase == Phase::Find && routed_orders == FIND_ORDERS {
+                return Ok(Ended::Proposals);
+            }
+            let cuts = self.width_mut(sites).cuts.clone();
+            if phase == Phase::Cuts && cuts.len() >= CUT_ORDERS {
+                return Ok(Ended::HandOver);
+            }
             let placement = placement_model(self.problem, sites, &cuts, self.reduced);
             let place_file = self.file("place", sites, cuts.len(), self.relaxation_engine);
-            placement.model.write(&place_file)?;
-            let relaxed = match self.solve(Phase::Cuts, &place_file, &[])? {
+            write_model(&placement.model, &place_file)?;
+            let relaxed = match self.solve(phase, &place_file, &[], relaxation_cap, false)? {
                 Outcome::Decided(solution) => solution,
-                Outcome::Out => {
-                    ran_out = self.relaxation_engine;
-                    break None;
-                }
+                Outcome::Out => return Ok(Ended::Out(self.relaxation_engine)),
             };
-            width.records.push(Record { stage: "place", sites, solution: relaxed.clone(), cuts: cuts.len(), assumptions: Vec::new() });
+            self.width_mut(sites).records.push(Record { stage: "place", sites, solution: relaxed.clone(), cuts: cuts.len(), assumptions: Vec::new(), phase });
             if relaxed.status == Status::Unsat {
-                break Some(Verdict::Impossible);
+                return Ok(Ended::Impossible);
             }
             let order = placement.layout.order(&relaxed)?;
             let literals = routing.layout.literals(&order);
-            let routed = match self.solve(Phase::Cuts, &route_file, &literals)? {
+            routed_orders += 1;
+            // Finding takes an unroutable order's literals as its core, with no deletion checks,
+            // because those checks took the whole per-order limit on a 12-device latch.
+            let routed = match self.solve(phase, &route_file, &literals, routing_cap, phase == Phase::Find)? {
                 Outcome::Decided(solution) => solution,
-                Outcome::Out => break None,
+                Outcome::Out => return Ok(Ended::Out(self.routing_engine)),
             };
             let empty = routed.status == Status::Unsat && routed.core.is_empty() && !literals.is_empty();
-            width.records.push(Record { stage: "route", sites, solution: routed.clone(), cuts: 0, assumptions: literals });
+            self.width_mut(sites).records.push(Record { stage: "route", sites, solution: routed.clone(), cuts: 0, assumptions: literals, phase });
             if routed.status == Status::Sat {
-                break Some(Verdict::Possible(order, routed));
+                return Ok(Ended::Routed(order, routed));
             }
 
             // EMPTY CORE
             // A core of nothing says that no order routes, which only a solve with nothing assumed
             // may show. That solve is the combined model, so it stands as the width's verdict.
             if empty {
-                match self.check(Phase::Cuts, &route_file, &[])? {
-                    Outcome::Decided(plain) if plain.status == Status::Unsat => {
-                        width.records.push(Record { stage: "combined", sites, solution: plain, cuts: 0, assumptions: Vec::new() });
-                        break Some(Verdict::Impossible);
-                    }
-                    Outcome::Decided(_) => {
-                        self.widths.push(width);
-                        return error(format!(
-                            "{}: the solver gave an empty core for an order at {sites} sites, but the model with nothing assumed is sat",
-                            route_file.display()
-                        ));
-                    }
-                    Outcome::Out => break None,
-                }
-            }
-            cuts.push(routed.core.clone());
-        };
-        let verdict = match verdict {
-            Some(verdict) => verdict,
-            None => {
-                width.budget_out = Some(("cuts", ran_out, self.spent(Phase::Cuts, ran_out)));
-                let combined = match self.solve(Phase::Combined, &route_file, &[])? {
-                    Outcome::Decided(solution) => solution,
-                    Outcome::Out => {
-                        let message = self.budget_message(Phase::Combined, self.routing_engine, sites, &route_file);
-                        self.widths.push(width);
-                        return Err(message);
-                    }
+                return match self.combined(sites)? {
+                    Some(plain) if plain.status == Status::Unsat => Ok(Ended::Impossible),
+                    Some(_) => error(format!(
+                        "{}: the solver gave an empty core for an order at {sites} sites, but the model with nothing assumed is sat",
+                        route_file.display()
+                    )),
+                    None => Ok(Ended::CombinedOut),
                 };
-                width.records.push(Record { stage: "combined", sites, solution: combined.clone(), cuts: 0, assumptions: Vec::new() });
-                match combined.status {
-                    Status::Sat => Verdict::Possible(routing.layout.order(&combined)?, combined),
-                    Status::Unsat => Verdict::Impossible,
+            }
+            self.width_mut(sites).cuts.push(routed.core.clone());
+        }
+    }
+
+    /// Finding: the relaxation's best-ranked orders at one width, each routed under the
+    /// per-order limit. A width with no routed proposal is passed over undecided.
+    pub fn find(&mut self, sites: i64) -> Result<Option<(Vec<usize>, Solution)>> {
+        let ended = self.propose(sites, Phase::Find)?;
+        let width = self.width_mut(sites);
+        match ended {
+            Ended::Impossible => {
+                width.state = State::Impossible;
+                Ok(None)
+            }
+            Ended::Routed(order, solution) => {
+                width.state = State::Routed(order.clone(), solution.clone());
+                Ok(Some((order, solution)))
+            }
+            Ended::Proposals | Ended::Out(_) | Ended::HandOver | Ended::CombinedOut => Ok(None),
+        }
+    }
+
+    /// Proving: the relaxation and the cut loop, and the combined model once the loop runs out.
+    pub fn prove(&mut self, sites: i64) -> Result<State> {
+        if let State::Impossible | State::Routed(..) | State::Undecided = self.width_mut(sites).state {
+            return Ok(self.width_mut(sites).state.clone());
+        }
+        let state = match self.propose(sites, Phase::Cuts)? {
+            Ended::Impossible => State::Impossible,
+            Ended::Routed(order, solution) => State::Routed(order, solution),
+            Ended::Proposals => unreachable!("the cut loop has no proposal limit"),
+            Ended::CombinedOut => State::Undecided,
+            ended @ (Ended::Out(_) | Ended::HandOver) => {
+                if let Ended::Out(engine) = ended {
+                    let count = self.spent(Phase::Cuts, engine);
+                    self.width_mut(sites).budget_out = Some(("cuts", engine, count));
+                } else {
+                    self.width_mut(sites).handed_over = true;
+                }
+                match self.combined(sites)? {
+                    None => State::Undecided,
+                    Some(solution) if solution.status == Status::Unsat => State::Impossible,
+                    Some(solution) => {
+                        let routing = routing_model(self.problem, sites, self.reduced);
+                        State::Routed(routing.layout.order(&solution)?, solution)
+                    }
                 }
             }
         };
-        self.widths.push(width);
-        Ok(verdict)
+        self.width_mut(sites).state = state.clone();
+        Ok(state)
     }
 
     /// The drawing solve: the routed order with its routing's topology and the drawing objectives.
@@ -314,10 +481,10 @@ impl<'a> Search<'a> {
     /// improve a layout that already routes, so a run-out in either draws what routed before it.
     pub fn draw(&mut self, sites: i64, order: &[usize], routed: &Solution) -> Result<Finish> {
         let routing = routing_model(self.problem, sites, self.reduced);
-        let route_file = self.file("route", sites, 0, self.routing_engine);
+        let route_file = self.routing_file(sites, self.routing_engine)?;
         let mut literals = routing.layout.literals(order);
         literals.extend(routing.shapes.iter().filter(|shape| matches!(shape.kind, crate::route::Kind::Trunk { index, .. } if index > 0)).map(|shape| crate::smt::not(&shape.present)));
-        let (plain, reroute) = match self.check(Phase::Drawing, &route_file, &literals)? {
+        let (plain, reroute) = match self.solve(Phase::Drawing, &route_file, &literals, None, true)? {
             Outcome::Decided(solution) if solution.status == Status::Sat => (Some(solution), "sat"),
             Outcome::Decided(_) => (None, "unsat"),
             Outcome::Out => (None, "run-out"),
@@ -331,10 +498,10 @@ impl<'a> Search<'a> {
         // starting solution through the same shapes.
         let routing = drawing_model(self.problem, routing, order, &start)?;
         let path = self.file("draw", sites, 0, Engine::Z3);
-        routing.model.write(&path)?;
+        write_model(&routing.model, &path)?;
         let sha256 = sha256_of(&path)?;
         let before = self.spent(Phase::Drawing, Engine::Z3);
-        let (solution, drawn, status) = match self.solve(Phase::Drawing, &path, &[])? {
+        let (solution, drawn, status) = match self.solve(Phase::Drawing, &path, &[], None, false)? {
             Outcome::Decided(solution) if solution.status == Status::Sat => (solution, Drawn::Objective, "sat"),
             Outcome::Decided(_) => return error(format!("{}: the drawing solve is unsat for a routed order", path.display())),
             Outcome::Out => (start, start_drawn, "run-out"),
@@ -403,36 +570,64 @@ pub struct Found {
     pub order: Vec<usize>,
     pub routed: Solution,
     pub lower_bound: i64,
-    pub narrower: Width,
+    pub narrower: Option<Width>, // none for a drawing without a proof
     pub at_width: Width,
 }
 
-/// Rises from the lower bound one site at a time; one site narrower is always decided and kept.
-pub fn width_search(search: &mut Search) -> Result<Found> {
+impl Found {
+    pub fn undecided(&self) -> bool {
+        self.narrower.as_ref().is_some_and(|width| matches!(width.state, State::Undecided))
+    }
+}
+
+/// Finding: the width rises from the lower bound to the first one at which a proposal routes.
+pub fn first_routed(search: &mut Search) -> Result<(i64, Vec<usize>, Solution)> {
     let lower_bound = search.problem.lower_bound_sites();
-    let mut sites = lower_bound;
-    loop {
-        if sites > lower_bound + SEARCH_SPAN {
-            return error(format!("{}: no layout up to {} sites", search.problem.cell.name, sites - 1));
-        }
-        match search.decide(sites)? {
-            Verdict::Impossible => sites += 1,
-            Verdict::Possible(order, routed) => {
-                let at_width = search.widths.last().cloned().expect("the width just decided");
-                let below = search.widths.iter().find(|width| width.sites == sites - 1).cloned();
-                let narrower = match below {
-                    Some(width) => width,
-                    None => match search.decide(sites - 1)? {
-                        Verdict::Impossible => search.widths.last().cloned().expect("the width just decided"),
-                        Verdict::Possible(..) => {
-                            return error(format!("{}: routable at {} sites, below the lower bound", search.problem.cell.name, sites - 1));
-                        }
-                    },
-                };
-                return Ok(Found { sites, order, routed, lower_bound, narrower, at_width });
-            }
+    for sites in lower_bound..=lower_bound + SEARCH_SPAN {
+        if let Some((order, routed)) = search.find(sites)? {
+            return Ok((sites, order, routed));
         }
     }
+    let last = search.last_out.as_ref().map(|message| format!("; last, {message}")).unwrap_or_default();
+    error(format!("{}: no proposal routed up to {} sites{last}", search.problem.cell.name, lower_bound + SEARCH_SPAN))
+}
+
+/// Finds a routed width W, then proves W - 1; a routable order at W - 1 steps the search down.
+/// An undecided W - 1 comes back as such, and the caller decides whether it may be drawn.
+pub fn width_search(search: &mut Search) -> Result<Found> {
+    let lower_bound = search.problem.lower_bound_sites();
+    let (mut sites, mut order, mut routed) = first_routed(search)?;
+    loop {
+        match search.prove(sites - 1)? {
+            State::Routed(narrower_order, narrower_routed) => {
+                if sites - 1 < lower_bound {
+                    return error(format!("{}: routable at {} sites, below the lower bound", search.problem.cell.name, sites - 1));
+                }
+                sites -= 1;
+                order = narrower_order;
+                routed = narrower_routed;
+            }
+            State::Impossible | State::Undecided => {
+                let narrower = search.width(sites - 1).cloned();
+                let at_width = search.width(sites).cloned().expect("a routed width");
+                return Ok(Found { sites, order, routed, lower_bound, narrower, at_width });
+            }
+            State::Open => unreachable!("prove leaves no width open"),
+        }
+    }
+}
+
+/// Finding alone, for a drawing that needs no proof.
+pub fn width_found(search: &mut Search) -> Result<Found> {
+    let lower_bound = search.problem.lower_bound_sites();
+    let (sites, order, routed) = first_routed(search)?;
+    let at_width = search.width(sites).cloned().expect("a routed width");
+    Ok(Found { sites, order, routed, lower_bound, narrower: None, at_width })
+}
+
+/// Cells named by a `todo:proof:CELL` row of a pending list.
+pub fn proof_rows(text: &str) -> Vec<String> {
+    text.lines().filter_map(|line| line.split_whitespace().next()?.strip_prefix("todo:proof:")).map(str::to_string).collect()
 }
 
 pub struct Source<'a> {
@@ -450,10 +645,17 @@ fn width_json(width: &Width, status: &str) -> Value {
     if let Some((stage, engine, count)) = width.budget_out {
         entry["budget_out"] = json!({"phase": stage, "engine": engine.name(), "count": count});
     }
+    if width.handed_over {
+        entry["handed_over"] = json!({"refuted": width.cuts.len()});
+    }
+    if let Some(count) = width.combined_out {
+        entry["combined_out"] = json!({"engine": COMBINED_ENGINE.name(), "count": count});
+    }
     entry
 }
 
 pub fn record_json(source: &Source, found: &Found, drawing: &DrawingRecord, site: i64, search: &Search) -> Result<Value> {
+    let narrower = found.narrower.as_ref().ok_or_else(|| Error(format!("{}: no proof one site narrower to record", source.cell)))?;
     let mut spent = serde_json::Map::new();
     for phase in Phase::all() {
         for engine in [Engine::Z3, Engine::CpSat] {
@@ -473,7 +675,7 @@ pub fn record_json(source: &Source, found: &Found, drawing: &DrawingRecord, site
         "lower_bound_sites": found.lower_bound,
         "order": found.order,
         "at_width": width_json(&found.at_width, "sat"),
-        "one_narrower": width_json(&found.narrower, "unsat"),
+        "one_narrower": width_json(narrower, if found.undecided() { "undecided" } else { "unsat" }),
         "drawing": drawing.json(),
         "budget": search.budget.json(),
         "spent": Value::Object(spent),
@@ -518,6 +720,13 @@ pub fn check_record(text: &str) -> Result<i64> {
             (Some(0), _) if engine == Engine::Z3 => return error(format!("{cell}: a model of '{key}' counts nothing spent")),
             _ => {}
         }
+        let phase = model.get("phase").and_then(Value::as_str).unwrap_or("");
+        if !["find", "cuts", "combined"].contains(&phase) {
+            return error(format!("{cell}: a model of '{key}' has the unknown phase '{phase}'"));
+        }
+        if stage_of(model) == "combined" && engine != COMBINED_ENGINE {
+            return error(format!("{cell}: the combined model {file} is not a model for {}", COMBINED_ENGINE.name()));
+        }
         if stage_of(model) == "route" && status == "unsat" && model.get("core").and_then(Value::as_array).is_none() {
             return error(format!("{cell}: an unroutable order of '{key}' has no core"));
         }
@@ -545,29 +754,47 @@ pub fn check_record(text: &str) -> Result<i64> {
     if below.get("sites").and_then(Value::as_i64) != Some(sites - 1) {
         return error(format!("{cell}: the narrower proof is not at {} sites", sites - 1));
     }
-    let below_models = models(below, "one_narrower")?;
-    if below.get("status").and_then(Value::as_str) != Some("unsat") {
-        return error(format!("{cell}: {} sites is not recorded unsat", sites - 1));
-    }
+    let undecided = match below.get("status").and_then(Value::as_str) {
+        Some("unsat") => false,
+        Some("undecided") => true,
+        _ => return error(format!("{cell}: {} sites is not recorded unsat", sites - 1)),
+    };
+
+    // An undecided width has its combined model's run-out, and may have no model decided at all.
+    let below_models = if undecided {
+        let list = below.get("models").and_then(Value::as_array).ok_or_else(|| Error(format!("{cell}: 'one_narrower' lists no models")))?;
+        for model in list {
+            check_model(model, "one_narrower")?;
+        }
+        if below.get("combined_out").and_then(|out| out.get("count")).and_then(Value::as_u64).is_none() {
+            return error(format!("{cell}: {} sites is recorded undecided without a run-out of the combined model", sites - 1));
+        }
+        list.clone()
+    } else {
+        models(below, "one_narrower")?
+    };
     for model in &below_models {
         if model.get("sites").and_then(Value::as_i64) != Some(sites - 1) {
             return error(format!("{cell}: a narrower model was solved at another width"));
         }
     }
-    let closing = below_models.last().expect("checked above");
-    let by_cuts = stage_of(closing) == "place" && status_of(closing) == "unsat";
-    // An unsat combined model closes the width after a run-out of the cut loop, or where a route
-    // just before it gave an empty core.
-    let emptied = below_models.len() >= 2 && {
-        let before = &below_models[below_models.len() - 2];
-        stage_of(before) == "route" && status_of(before) == "unsat" && before.get("core").and_then(Value::as_array).is_some_and(Vec::is_empty)
-    };
-    let by_combined = stage_of(closing) == "combined" && status_of(closing) == "unsat" && (below.get("budget_out").is_some() || emptied);
-    if !by_cuts && !by_combined {
-        return error(format!("{cell}: the narrower search ends neither in an unsat relaxation nor in an unsat combined model after its cut loop ran out or an empty core"));
-    }
     if below_models.iter().any(|model| ["route", "combined"].contains(&stage_of(model)) && status_of(model) == "sat") {
         return error(format!("{cell}: an order was routed at {} sites", sites - 1));
+    }
+    if !undecided {
+        let closing = below_models.last().expect("checked above");
+        let by_cuts = stage_of(closing) == "place" && status_of(closing) == "unsat";
+        // An unsat combined model closes the width after a run-out of the cut loop, or where a route
+        // just before it gave an empty core.
+        let emptied = below_models.len() >= 2 && {
+            let before = &below_models[below_models.len() - 2];
+            stage_of(before) == "route" && status_of(before) == "unsat" && before.get("core").and_then(Value::as_array).is_some_and(Vec::is_empty)
+        };
+        let handed = below.get("handed_over").is_some() || below.get("budget_out").is_some();
+        let by_combined = stage_of(closing) == "combined" && status_of(closing) == "unsat" && (handed || emptied);
+        if !by_cuts && !by_combined {
+            return error(format!("{cell}: the narrower search ends neither in an unsat relaxation nor in an unsat combined model after its cut loop ran out or handed over or an empty core"));
+        }
     }
     check_drawing(part("drawing")?, cell)?;
     Ok(sites)
@@ -636,23 +863,34 @@ pub fn differing_lines(first: &str, second: &str) -> (Vec<String>, Vec<String>) 
 
 pub struct Replay {
     pub sites: i64,
+    pub undecided: bool,
     pub resolved: usize,
     pub cuts: usize,
     pub enumerated: Option<(usize, usize, usize)>, // orders, routable at W - 1, routable at W
 }
 
 /// Checks a record against its files, the schematic it names and fresh solves.
-pub fn replay(record_path: &Path, source: &Path, problem_of: &dyn Fn(&Path) -> Result<Problem>, solver: &Solver) -> Result<Replay> {
+pub fn replay(record_path: &Path, source: &Path, problem_of: &dyn Fn(&Path) -> Result<Problem>, solver: &Solver, rows: &[String]) -> Result<Replay> {
     let name = record_path.display().to_string();
     let text = text_of(record_path)?;
     let sites = check_record(&text).map_err(|problem| Error(format!("{name}: {problem}")))?;
     let record: Value = serde_json::from_str(&text).map_err(|problem| Error(format!("{name}: {problem}")))?;
     let field = |key: &str| record.get(key).and_then(Value::as_str).ok_or_else(|| Error(format!("{name}: no '{key}'")));
     let cell = field("cell")?;
+
+    // UNDECIDED ONLY UNDER ITS ROW
+    let undecided = record["one_narrower"]["status"] == "undecided";
+    let row = rows.iter().any(|listed| listed == cell);
+    if undecided && !row {
+        return error(format!("{name}: {} sites is undecided, and the pending list has no row todo:proof:{cell}", sites - 1));
+    }
+    if row && !undecided {
+        return error(format!("{name}: the pending list holds todo:proof:{cell}, but the record decides {} sites", sites - 1));
+    }
     let folder = record_path.parent().unwrap_or(Path::new(".")).join(field("folder")?);
     let file_of = |model: &Value| folder.join(model["file"].as_str().unwrap_or(""));
     let as_written = |file: &Path, model: &Model| -> Result<()> {
-        if model.text_for(file)? != text_of(file)? {
+        if model_text(model, file)? != text_of(file)? {
             return error(format!("{name}: {} is not the model that the schematic gives", file.display()));
         }
         Ok(())
@@ -660,13 +898,13 @@ pub fn replay(record_path: &Path, source: &Path, problem_of: &dyn Fn(&Path) -> R
     // the largest part of the budget that the record was made with
     let recorded: Vec<u64> = record.get("budget").and_then(Value::as_object).map(|table| table.values().filter_map(Value::as_u64).collect()).unwrap_or_default();
     let limit = recorded.iter().copied().max().ok_or_else(|| Error(format!("{name}: no budget recorded")))?;
-    let solved_again = |file: &Path, assumptions: &[String], expected: Status| -> Result<()> {
+    let solved_again = |file: &Path, assumptions: &[String], expected: Status| -> Result<Solution> {
         let again = solver.check_file(file, limit, assumptions)?.decided(limit)?;
         if again.status != expected {
             let under = if assumptions.is_empty() { String::new() } else { format!(" under {}", assumptions.join(" ")) };
             return error(format!("{name}: {}{under} is {} when solved again", file.display(), again.status.name()));
         }
-        Ok(())
+        Ok(again)
     };
 
     // FILES AND HASHES
@@ -700,6 +938,20 @@ pub fn replay(record_path: &Path, source: &Path, problem_of: &dyn Fn(&Path) -> R
         if let Some(out) = record[key].get("budget_out") {
             let part = format!("cuts:{}", out["engine"].as_str().unwrap_or(""));
             let limit = record["budget"][part.as_str()].as_u64().ok_or_else(|| Error(format!("{name}: the run-out of '{key}' names no part of the budget")))?;
+            let count = out["count"].as_u64().unwrap_or(0);
+            if count + SOLVE_MINIMUM <= limit {
+                return error(format!("{name}: '{key}' records a run-out of {part} after {count} of {limit}"));
+            }
+        }
+        if record[key].get("handed_over").is_some() {
+            let refuted = record[key]["models"].as_array().map_or(0, |models| models.iter().filter(|model| stage_of(model) == "route" && status_of(model) == "unsat").count());
+            if refuted < CUT_ORDERS {
+                return error(format!("{name}: '{key}' records a hand-over after {refuted} refuted orders, fewer than {CUT_ORDERS}"));
+            }
+        }
+        if let Some(out) = record[key].get("combined_out") {
+            let part = format!("combined:{}", COMBINED_ENGINE.name());
+            let limit = record["budget"][part.as_str()].as_u64().ok_or_else(|| Error(format!("{name}: no budget recorded for {part}")))?;
             let count = out["count"].as_u64().unwrap_or(0);
             if count + SOLVE_MINIMUM <= limit {
                 return error(format!("{name}: '{key}' records a run-out of {part} after {count} of {limit}"));
@@ -747,8 +999,8 @@ pub fn replay(record_path: &Path, source: &Path, problem_of: &dyn Fn(&Path) -> R
     if let (Some(wide_file), Some(narrow)) = (first_place("at_width")?, &narrow) {
         // the one line each way that the width changes, in the file's own language
         let expected = differing_lines(
-            &placement_model(&problem, sites, &[], true).model.text_for(&wide_file)?,
-            &placement_model(&problem, sites - 1, &[], true).model.text_for(&wide_file)?,
+            &model_text(&placement_model(&problem, sites, &[], true).model, &wide_file)?,
+            &model_text(&placement_model(&problem, sites - 1, &[], true).model, &wide_file)?,
         );
         let (only_wide, only_narrow) = differing_lines(&text_of(&wide_file)?, narrow);
         if expected.0.len() != 1 || expected.1.len() != 1 || (only_wide.clone(), only_narrow.clone()) != expected {
@@ -764,6 +1016,7 @@ pub fn replay(record_path: &Path, source: &Path, problem_of: &dyn Fn(&Path) -> R
     // BOTH WIDTHS: EVERY MODEL WRITTEN AGAIN, EVERY CUT SOLVED AGAIN UNDER ITS CORE ALONE
     let mut resolved = 0;
     let mut cut_count = 0;
+    let mut routed_again = None;
     for (key, at) in [("at_width", sites), ("one_narrower", sites - 1)] {
         let models = record[key]["models"].as_array().cloned().unwrap_or_default();
         let routing = routing_model(&problem, at, true);
@@ -789,13 +1042,16 @@ pub fn replay(record_path: &Path, source: &Path, problem_of: &dyn Fn(&Path) -> R
                         resolved += 1;
                         cuts.push(core);
                     } else {
-                        solved_again(&file, &assumptions, Status::Sat)?;
+                        routed_again = Some(solved_again(&file, &assumptions, Status::Sat)?);
                         resolved += 1;
                     }
                 }
                 "combined" => {
                     as_written(&file, &routing.model)?;
-                    solved_again(&file, &[], if status_of(model) == "sat" { Status::Sat } else { Status::Unsat })?;
+                    let again = solved_again(&file, &[], if status_of(model) == "sat" { Status::Sat } else { Status::Unsat })?;
+                    if again.status == Status::Sat {
+                        routed_again = Some(again);
+                    }
                     resolved += 1;
                 }
                 other => return error(format!("{name}: stage '{other}' at {at} sites")),
@@ -804,10 +1060,10 @@ pub fn replay(record_path: &Path, source: &Path, problem_of: &dyn Fn(&Path) -> R
         cut_count += cuts.len();
 
         // THE FINAL RELAXATION AT W - 1 IS THE BASE AND EXACTLY THE CUTS, AND IS UNSAT
-        let closing = models.last().expect("checked by the form");
         // The file was checked above against the SMT-LIB model that the schematic and cuts give, so
         // the lines are compared in that model, whatever the file's solver.
-        if at == sites - 1 && stage_of(closing) == "place" {
+        let Some(closing) = models.last() else { continue };
+        if at == sites - 1 && !undecided && stage_of(closing) == "place" {
             let base = placement_model(&problem, at, &[], true).model.text();
             let last = placement_model(&problem, at, &cuts, true).model.text();
             let (extra, missing) = differing_lines(&last, &base);
@@ -820,24 +1076,70 @@ pub fn replay(record_path: &Path, source: &Path, problem_of: &dyn Fn(&Path) -> R
         }
     }
 
+    // THE ROUTED SOLUTION AT W IN THE OTHER SOLVER'S MODEL
+    // A solution of one translation, every named value fixed, must satisfy the other, which
+    // catches a CP-SAT routing model that is tighter than the z3 one.
+    let routed = routed_again.ok_or_else(|| Error(format!("{name}: no routed solution at {sites} sites was solved again")))?;
+    if routed.engine == COMBINED_ENGINE && routing_model(&problem, sites, true).layout.order(&routed)? != order {
+        return error(format!("{name}: the order of the combined model at {sites} sites is not the order recorded"));
+    }
+    let second = folder.join("second");
+    cross_check(&problem, sites, &routed, solver, &second, limit).map_err(|problem| Error(format!("{name}: {problem}")))?;
+    resolved += 1;
+
     // EVERY ORDER OF A SMALL CELL ROUTED AT W - 1 AND W
+    // The combined model on CP-SAT must give the enumeration's answers at both widths, which
+    // catches a translation that is looser than the z3 model.
     let enumerated = if problem.devices().len() <= ENUMERATED_DEVICES {
         let scratch = folder.join("orders");
         let orders = every_order(&problem);
         let below = count_routable(&problem, sites - 1, &orders, solver, &scratch)?;
         let at = count_routable(&problem, sites, &orders, solver, &scratch)?;
-        if below != 0 || at == 0 {
+        if (below != 0 && !undecided) || at == 0 {
             return error(format!(
                 "{name}: of {} orders, {below} route at {} sites and {at} at {sites}, where the search found none and some",
                 orders.len(),
                 sites - 1
             ));
         }
+        for (width, routable) in [(sites - 1, below), (sites, at)] {
+            combined_agrees(&problem, width, routable, orders.len(), solver, &second, limit).map_err(|problem| Error(format!("{name}: {problem}")))?;
+            resolved += 1;
+        }
         Some((orders.len(), below, at))
     } else {
         None
     };
-    Ok(Replay { sites, resolved, cuts: cut_count, enumerated })
+    Ok(Replay { sites, undecided, resolved, cuts: cut_count, enumerated })
+}
+
+// SECOND CHECKS OF THE COMBINED MODEL
+
+/// Fixes every named value of a routed solution in the other solver's routing model at the same
+/// width, which must then be sat. This catches a CP-SAT routing model tighter than the z3 one.
+pub fn cross_check(problem: &Problem, sites: i64, routed: &Solution, solver: &Solver, folder: &Path, limit: u64) -> Result<()> {
+    std::fs::create_dir_all(folder).map_err(|problem| Error(format!("{}: {problem}", folder.display())))?;
+    let other = if routed.engine == Engine::Z3 { Engine::CpSat } else { Engine::Z3 };
+    let crossed = folder.join(format!("route_w{sites}.{}", other.extension()));
+    write_model(&routing_model(problem, sites, true).model, &crossed)?;
+    let fixed = solver.check_fixed(&crossed, limit, &routed.values)?.decided(limit)?;
+    if fixed.status != Status::Sat {
+        return error(format!("the {} solution routed at {sites} sites is unsat in the {} model {}", routed.engine.name(), other.name(), crossed.display()));
+    }
+    Ok(())
+}
+
+/// The combined model at a width must be sat exactly where some enumerated order routes. This
+/// catches a CP-SAT routing model looser than the z3 one.
+pub fn combined_agrees(problem: &Problem, sites: i64, routable: usize, orders: usize, solver: &Solver, folder: &Path, limit: u64) -> Result<()> {
+    std::fs::create_dir_all(folder).map_err(|problem| Error(format!("{}: {problem}", folder.display())))?;
+    let combined = folder.join(format!("route_w{sites}.{}", COMBINED_ENGINE.extension()));
+    write_model(&routing_model(problem, sites, true).model, &combined)?;
+    let answer = solver.check_file(&combined, limit, &[])?.decided(limit)?;
+    if (answer.status == Status::Sat) != (routable > 0) {
+        return error(format!("the combined model {} is {} at {sites} sites, where {routable} of {orders} orders route", combined.display(), answer.status.name()));
+    }
+    Ok(())
 }
 
 /// Width and height of the cell boundary (layer 189/4) in a GDS file, in nanometres.
@@ -914,7 +1216,7 @@ pub fn count_routable(problem: &Problem, sites: i64, orders: &[Vec<usize>], solv
     std::fs::create_dir_all(scratch).map_err(|problem| Error(format!("{}: {problem}", scratch.display())))?;
     let routing = routing_model(problem, sites, false);
     let path = scratch.join(format!("route_w{sites}.{}", ROUTING_ENGINE.extension()));
-    routing.model.write(&path)?;
+    write_model(&routing.model, &path)?;
     let limit = Budget::default().limit(Phase::Cuts, ROUTING_ENGINE);
     let workers = workers().min(orders.len()).max(1);
     let next = std::sync::Mutex::new(0usize);

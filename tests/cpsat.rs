@@ -5,7 +5,8 @@ use flatch::cpsat::from_smt;
 use flatch::netlist::Cell;
 use flatch::place::{placement_model, Problem};
 use flatch::route::routing_model;
-use flatch::smt::{evaluate, Engine, Model, Solution, Solver, Status};
+use flatch::smt::{evaluate, Model};
+use flatch::solver::{Engine, Solution, Solver, Status};
 use std::path::Path;
 
 fn assertions(smt: &str) -> Vec<&str> {

@@ -35,7 +35,11 @@ fn netlist_scale_cases_fold_to_their_device_counts() {
         ("tests/cases/scale/aoi21.spice", 6),
         ("tests/cases/scale/buf4.spice", 8),
         ("tests/cases/scale/mux2.spice", 12),
+        ("tests/cases/scale/tgmux2.spice", 12),
+        ("tests/cases/scale/c2mos_latch.spice", 12),
         ("tests/cases/scale/ao222.spice", 16),
+        ("tests/cases/scale/bufchain.spice", 16),
+        ("tests/cases/scale/dlatch_buf.spice", 18),
         ("cells/fl_xnor2_1.spice", 12),
     ];
     let template = kit_template();

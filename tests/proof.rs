@@ -30,7 +30,7 @@ fn with_one_more_line(models: &Path, from: &str, to: &str) -> String {
         text.replace("(check-sat)", "(assert (< column_0 0))\n(check-sat)")
     };
     std::fs::write(models.join(to), text).unwrap();
-    flatch::smt::sha256_of(&models.join(to)).unwrap()
+    flatch::solver::sha256_of(&models.join(to)).unwrap()
 }
 
 // FORM OF A RECORD
@@ -56,7 +56,19 @@ fn proof_record_needs_unsat_one_site_narrower() {
     let mut routed = recorded();
     routed["one_narrower"]["models"][0]["stage"] = json!("route");
     routed["one_narrower"]["models"][0]["status"] = json!("sat");
-    refused(routed, "ends neither in an unsat relaxation nor in an unsat combined model");
+    refused(routed, "an order was routed at 2 sites");
+
+    let mut unphased = recorded();
+    unphased["one_narrower"]["models"][0]["phase"] = json!("drawing");
+    refused(unphased, "the unknown phase 'drawing'");
+
+    let mut open = recorded();
+    open["one_narrower"]["status"] = json!("undecided");
+    refused(open.clone(), "2 sites is recorded undecided without a run-out of the combined model");
+    open["one_narrower"]["combined_out"] = json!({"engine": "cp-sat", "count": 5});
+    assert_eq!(check_record(&open.to_string()).unwrap(), 3);
+    open["one_narrower"]["models"] = json!([]);
+    assert_eq!(check_record(&open.to_string()).unwrap(), 3);
 
     let mut elsewhere = recorded();
     elsewhere["one_narrower"]["models"][0]["sites"] = json!(1);
@@ -93,7 +105,7 @@ fn proof_record_needs_unsat_one_site_narrower() {
 
     let mut combined = recorded();
     combined["one_narrower"]["models"][0]["stage"] = json!("combined");
-    refused(combined, "ends neither in an unsat relaxation nor in an unsat combined model after its cut loop ran out");
+    refused(combined, "ends neither in an unsat relaxation nor in an unsat combined model after its cut loop ran out or handed over");
 }
 
 #[test]
@@ -137,11 +149,20 @@ fn combined_model_closes_a_width_after_an_empty_core() {
         route["core"] = core;
         let mut combined = route.clone();
         combined["stage"] = json!("combined");
+        combined["phase"] = json!("combined");
+        combined["file"] = json!("route_w2_0.pbtxt");
+        combined["engine"] = json!("cp-sat");
         record["one_narrower"]["models"] = json!([place, route, combined]);
         record
     };
     assert_eq!(check_record(&narrower(json!([])).to_string()).unwrap(), 3);
-    refused(narrower(json!(["in_0_0"])), "nor in an unsat combined model after its cut loop ran out or an empty core");
+
+    // the combined model is the CP-SAT one
+    let mut on_z3 = narrower(json!([]));
+    on_z3["one_narrower"]["models"][2]["file"] = json!("route_w2_0.smt2");
+    on_z3["one_narrower"]["models"][2]["engine"] = json!("z3");
+    refused(on_z3, "the combined model route_w2_0.smt2 is not a model for cp-sat");
+    refused(narrower(json!(["in_0_0"])), "nor in an unsat combined model after its cut loop ran out or handed over or an empty core");
 }
 
 #[test]
@@ -159,7 +180,7 @@ fn proof_of_the_build_replays() {
     let run = flatch(&["check-proof", folder.join("proof/fl_inv_1.json").to_str().unwrap(), "--source", "cells"]);
     assert!(run.ok, "{}{}", run.stdout, run.stderr);
     // one column, or N and P in two columns either way round
-    assert!(run.stdout.contains("3 sites, unsat at 2 (2 models solved again, 0 cuts); of 3 orders 0 route at 2 sites and"), "{}", run.stdout);
+    assert!(run.stdout.contains("3 sites, unsat at 2 (5 models solved again, 0 cuts); of 3 orders 0 route at 2 sites and"), "{}", run.stdout);
 }
 
 #[test]
@@ -190,7 +211,7 @@ fn forged_records_are_refused() {
     let mut invented = record_of(&folder);
     invented["one_narrower"]["budget_out"] = json!({"phase": "cuts", "engine": "z3", "count": 0});
     let run = replayed(&folder, &invented);
-    assert!(!run.ok && run.stderr.contains("records a run-out of cuts:z3 after 0 of 300000000"), "{}", run.stderr);
+    assert!(!run.ok && run.stderr.contains("records a run-out of cuts:z3 after 0 of 100000000"), "{}", run.stderr);
 
     // an order other than the one routed, and one that is no order
     let mut reordered = record_of(&folder);
@@ -287,21 +308,33 @@ fn cut_with_a_literal_dropped_is_refused() {
     let folder = built("proof_cut_dropped", &["--source", "tests/cases/proof", "first_order_unroutable"]);
     let record = case_record(&folder, "first_order_unroutable");
     let run = replayed_case(&folder, &record);
-    assert!(run.ok && run.stdout.contains("5 cuts"), "{}{}", run.stdout, run.stderr);
+    assert!(run.ok && run.stdout.contains("3 cuts"), "{}{}", run.stdout, run.stderr);
 
-    // The first cut at W holds in_1_1 and in_4_0. Without in_1_1 the routing model routes;
-    // without in_4_0 it stays unsat (the driver kept in_4_0 when that check passed its cap), and
+    // finding refutes three orders at 5 sites and routes 6; proving 5 hands the width over at
+    // once, and the combined model routes it, so the search steps down
+    assert_eq!(record["at_width"]["handed_over"]["refuted"], 3);
+    let closing = record["at_width"]["models"].as_array().unwrap().last().cloned().unwrap();
+    assert_eq!((closing["stage"].as_str(), closing["engine"].as_str(), closing["status"].as_str()), (Some("combined"), Some("cp-sat"), Some("sat")));
+
+    // Finding cuts by the whole order, and its first cut at W is in_0_0, in_1_1, in_2_3, in_3_2
+    // and in_4_0. With in_0_0 alone the routing model routes; without in_0_0 it stays unsat, and
     // the next relaxation then no longer matches the recorded cuts.
     let at = first_cut(&record, "at_width");
     let core = record["at_width"]["models"][at]["core"].as_array().unwrap().clone();
-    assert_eq!(core, [json!("in_1_1"), json!("in_4_0")]);
+    assert_eq!(core, [json!("in_0_0"), json!("in_1_1"), json!("in_2_3"), json!("in_3_2"), json!("in_4_0")]);
     let mut dropped = record.clone();
-    dropped["at_width"]["models"][at]["core"] = json!(core[1..]);
-    let run = replayed_case(&folder, &dropped);
-    assert!(!run.ok && run.stderr.contains("route_w5_0.smt2 under") && run.stderr.contains("is sat when solved again"), "{}", run.stderr);
     dropped["at_width"]["models"][at]["core"] = json!(core[..1]);
     let run = replayed_case(&folder, &dropped);
+    assert!(!run.ok && run.stderr.contains("route_w5_0.smt2 under in_0_0 is sat when solved again"), "{}", run.stderr);
+    dropped["at_width"]["models"][at]["core"] = json!(core[1..]);
+    let run = replayed_case(&folder, &dropped);
     assert!(!run.ok && run.stderr.contains("place_w5_1.pbtxt is not the model that the schematic gives"), "{}", run.stderr);
+
+    // a hand-over recorded after fewer refuted orders than the cut loop takes
+    let mut early = record.clone();
+    early["at_width"]["models"].as_array_mut().unwrap().drain(3..5);
+    let run = replayed_case(&folder, &early);
+    assert!(!run.ok && run.stderr.contains("'at_width' records a hand-over after 2 refuted orders, fewer than 3"), "{}", run.stderr);
 
     // a core literal that the order did not assume
     let mut stray = record.clone();
@@ -330,14 +363,11 @@ fn final_relaxation_must_hold_exactly_the_recorded_cuts() {
     let run = replayed_case(&folder, &missing);
     assert!(!run.ok && run.stderr.contains("does not hold the 0 cuts recorded before it"), "{}", run.stderr);
 
-    // a literal added to the core no longer gives the relaxation on file
-    let mut widened = record.clone();
+    // a literal left out of the core no longer gives the relaxation on file
+    let mut narrowed = record.clone();
     let core: Vec<Value> = record["one_narrower"]["models"][at]["core"].as_array().unwrap().clone();
-    let extra = record["one_narrower"]["models"][at]["assumptions"].as_array().unwrap().iter().find(|literal| !core.contains(literal)).cloned().unwrap();
-    let mut larger = core.clone();
-    larger.push(extra);
-    widened["one_narrower"]["models"][at]["core"] = json!(larger);
-    let run = replayed_case(&folder, &widened);
+    narrowed["one_narrower"]["models"][at]["core"] = json!(core[1..]);
+    let run = replayed_case(&folder, &narrowed);
     assert!(!run.ok && run.stderr.contains("is not the model that the schematic gives"), "{}", run.stderr);
 }
 
@@ -392,4 +422,54 @@ fn empty_core_is_refused_where_nothing_assumed_is_sat() {
     let message = format!("{}: the solver gave an empty core for an order at 3 sites, but the model with nothing assumed is sat", model.display());
     assert!(run.stderr.contains(&message), "{}", run.stderr);
     assert!(!folder.join("proof/fl_inv_1.json").exists());
+}
+
+// SECOND CHECKS OF THE COMBINED MODEL
+// The routed solution of one solver must satisfy the other's model, and the combined model must
+// agree with the enumeration of a small cell.
+
+fn inverter() -> flatch::place::Problem {
+    let cell = flatch::netlist::Cell::read(Path::new("cells/fl_inv_1.spice")).unwrap();
+    flatch::place::Problem::new(&cell, &common::kit_template()).unwrap()
+}
+
+fn routed_at(problem: &flatch::place::Problem, sites: i64, folder: &Path, extension: &str) -> flatch::solver::Solution {
+    let solver = flatch::solver::Solver::from_environment(Path::new("."));
+    let path = folder.join(format!("routed_w{sites}.{extension}"));
+    let model = flatch::route::routing_model(problem, sites, true).model;
+    solver.solve(&model, &path, 100_000_000, &[]).unwrap().decided(100_000_000).unwrap()
+}
+
+#[test]
+fn routed_solution_must_satisfy_the_other_solvers_model() {
+    let problem = inverter();
+    let solver = flatch::solver::Solver::from_environment(Path::new("."));
+    let folder = common::scratch("cross_check");
+    for extension in ["smt2", "pbtxt"] {
+        let routed = routed_at(&problem, 3, &folder, extension);
+        flatch::proof::cross_check(&problem, 3, &routed, &solver, &folder.join(extension), 100_000_000).unwrap();
+
+        // one column moved by one grid step no longer routes as drawn
+        let mut moved = routed.clone();
+        let column = moved.values.keys().find(|name| name.starts_with("column_")).cloned().unwrap();
+        *moved.values.get_mut(&column).unwrap() += 1;
+        let problem_text = flatch::proof::cross_check(&problem, 3, &moved, &solver, &folder.join(extension), 100_000_000).unwrap_err().to_string();
+        let other = if extension == "smt2" { "cp-sat" } else { "z3" };
+        assert!(problem_text.contains(&format!("solution routed at 3 sites is unsat in the {other} model")), "{problem_text}");
+    }
+}
+
+#[test]
+fn combined_model_must_give_the_enumerations_answers() {
+    let problem = inverter();
+    let solver = flatch::solver::Solver::from_environment(Path::new("."));
+    let folder = common::scratch("combined_agrees");
+    flatch::proof::combined_agrees(&problem, 2, 0, 3, &solver, &folder, 100_000_000).unwrap();
+    flatch::proof::combined_agrees(&problem, 3, 3, 3, &solver, &folder, 100_000_000).unwrap();
+
+    // an enumeration that disagrees either way fails
+    let sat = flatch::proof::combined_agrees(&problem, 3, 0, 3, &solver, &folder, 100_000_000).unwrap_err().to_string();
+    assert!(sat.contains("is sat at 3 sites, where 0 of 3 orders route"), "{sat}");
+    let unsat = flatch::proof::combined_agrees(&problem, 2, 1, 3, &solver, &folder, 100_000_000).unwrap_err().to_string();
+    assert!(unsat.contains("is unsat at 2 sites, where 1 of 3 orders route"), "{unsat}");
 }

@@ -17,6 +17,6 @@ fn report_areas_match_hand_calculation() {
     let text = std::fs::read_to_string(&report).expect("report written");
 
     // ours: 3 sites of 0.48 um by 3.36 um; the kit's inverter: 3 of its 0.48 um sites by 3.78 um
-    assert!(text.contains("| `fl_inv_1` | 3 | 4.8384 | sg13g2_inv_1 | 5.4432 | sat | unsat |"), "{text}");
+    assert!(text.contains("| `fl_inv_1` | 3 | 4.8384 | sg13g2_inv_1 | 5.4432 | sat | relaxation |"), "{text}");
     assert!(text.contains("| `fl_inv_1` | `place_w2_0.pbtxt` | 2 | cp-sat | unsat |"), "{text}");
 }

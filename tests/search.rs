@@ -5,7 +5,8 @@ use flatch::netlist::Cell;
 use flatch::place::{interchangeable, placement_model, Problem};
 use flatch::proof::{width_search, Budget, Search};
 use flatch::route::{free_crossing, routing_model, Kind};
-use flatch::smt::{evaluate, Solver, Status};
+use flatch::smt::evaluate;
+use flatch::solver::{Solver, Status};
 use std::collections::BTreeMap;
 use std::path::Path;
 
@@ -18,7 +19,7 @@ fn width(problem: &Problem, reduced: bool, folder: &str) -> (i64, i64) {
     let mut search = Search::new(problem, &solver, &scratch(folder), Budget::default()).unwrap();
     search.reduced = reduced;
     let found = width_search(&mut search).unwrap();
-    (found.sites, found.narrower.sites)
+    (found.sites, found.narrower.expect("a proof one site narrower").sites)
 }
 
 // SYMMETRY REDUCTION
@@ -112,7 +113,7 @@ fn hand_cost(problem: &Problem, order: &[usize]) -> (i64, i64) {
     (across.into_iter().max().unwrap_or(0), span)
 }
 
-fn proposal_under(problem: &Problem, sites: i64, folder: &str, limit: u64, literals: &[String]) -> (Vec<usize>, flatch::smt::Solution) {
+fn proposal_under(problem: &Problem, sites: i64, folder: &str, limit: u64, literals: &[String]) -> (Vec<usize>, flatch::solver::Solution) {
     let solver = Solver::from_environment(Path::new("."));
     let placement = placement_model(problem, sites, &[], literals.is_empty());
     let path = scratch(folder).join("place.pbtxt");
@@ -121,12 +122,12 @@ fn proposal_under(problem: &Problem, sites: i64, folder: &str, limit: u64, liter
     (placement.layout.order(&solution).unwrap(), solution)
 }
 
-fn proposal(problem: &Problem, sites: i64, folder: &str) -> (Vec<usize>, flatch::smt::Solution) {
+fn proposal(problem: &Problem, sites: i64, folder: &str) -> (Vec<usize>, flatch::solver::Solution) {
     proposal_under(problem, sites, folder, 100_000_000, &[])
 }
 
 /// The relaxation without the symmetry reduction, under an order's literals.
-fn ranked_order(problem: &Problem, sites: i64, folder: &str, order: &[usize]) -> flatch::smt::Solution {
+fn ranked_order(problem: &Problem, sites: i64, folder: &str, order: &[usize]) -> flatch::solver::Solution {
     let literals = placement_model(problem, sites, &[], false).layout.literals(order);
     proposal_under(problem, sites, folder, 100_000_000, &literals).1
 }

@@ -1,6 +1,6 @@
 mod common;
 
-use flatch::smt::{Engine, Solver};
+use flatch::solver::{Engine, Solver};
 use std::path::{Path, PathBuf};
 use std::process::Command;
 

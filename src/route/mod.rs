@@ -4,7 +4,8 @@ mod pins;
 
 use crate::netlist::Row;
 use crate::place::{layout, Layout, Problem};
-use crate::smt::{add, eq, ge, ite, not, num, sub, Model, Solution};
+use crate::smt::{add, eq, ge, ite, not, num, sub, Model};
+use crate::solver::Solution;
 use crate::Result;
 
 pub use metal1::{area_bound, trunks_of, Kind, Shape};

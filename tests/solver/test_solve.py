@@ -2,6 +2,7 @@ import json
 import os
 import subprocess
 import sys
+import tempfile
 import unittest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
@@ -13,13 +14,15 @@ sys.path.insert(0, os.path.dirname(DRIVER))
 import solve as driver  # noqa: E402
 
 
-def solve(name, limit=1_000_000, seed=1, assume=(), plain=False):
+def solve(name, limit=1_000_000, seed=1, assume=(), plain=False, fix=None):
     path = os.path.join(CASES, name)
     command = [sys.executable, DRIVER, path, "--limit", str(limit), "--seed", str(seed)]
     if assume:
         command += ["--assume", *assume]
     if plain:
         command.append("--no-core")
+    if fix is not None:
+        command += ["--fix", fix]
     run = subprocess.run(command, capture_output=True, text=True)
     lines = run.stdout.strip().splitlines()
     return run.returncode, json.loads(lines[-1]) if lines else None, path
@@ -44,6 +47,39 @@ class EngineTest(unittest.TestCase):
             self.assertEqual(model["y"], model["x"] + 2)
             self.assertTrue(not model["flipped"] or model["x"] > 5)
             self.assertIsInstance(reply["count"], int)
+
+    def fixed(self, text):
+        folder = tempfile.mkdtemp()
+        path = os.path.join(folder, "fixed.json")
+        with open(path, "w") as handle:
+            handle.write(text)
+        return path
+
+    def test_fixed_values_decide_the_model(self):
+        # wide needs x > 5, narrow x < 3 and positive x > 0
+        cases = [
+            ('{"x": 6, "wide": true, "narrow": false, "positive": true}', "sat"),
+            ('{"x": 2, "narrow": 1, "positive": 1}', "sat"),
+            ('{"x": 5, "wide": true}', "unsat"),
+            ('{"x": 0, "positive": true}', "unsat"),
+        ]
+        for extension in ENGINES:
+            for values, expected in cases:
+                code, reply, _ = solve(f"core.{extension}", fix=self.fixed(values), plain=True)
+                self.assertEqual((code, reply["status"]), (0, expected), (extension, values))
+
+    def test_garbled_or_unknown_fixed_values_fail(self):
+        for extension in ENGINES:
+            for values in ('{"z": 1}', '{"x": "four"}', '[4]', '{"x": 4'):
+                code, reply, _ = solve(f"core.{extension}", fix=self.fixed(values), plain=True)
+                self.assertEqual((code, reply["status"]), (2, "error"), (extension, values))
+            code, reply, _ = solve(f"core.{extension}", fix=os.path.join(CASES, "missing.json"), plain=True)
+            self.assertEqual((code, reply["status"]), (2, "error"))
+
+    def test_values_are_not_fixed_in_an_optimisation(self):
+        code, reply, _ = solve("sat.smt2", fix=self.fixed('{"x": 4}'), plain=True)
+        self.assertEqual((code, reply["status"]), (2, "error"))
+        self.assertIn("satisfiability model only", reply["reason"])
 
     def test_unsat_without_assumptions_has_an_empty_core(self):
         for name, _ in self.each("unsat"):
