@@ -13,6 +13,8 @@ pub const SOLVE_MINIMUM: u64 = 10_000;
 pub const SEARCH_SPAN: i64 = 12;
 /// Cells of up to this many devices after folding also have every order routed at W - 1 and W.
 pub const ENUMERATED_DEVICES: usize = 6;
+/// z3 limit of each enumerated order's routing; an order of staggered_pmos takes more than 100 M.
+pub const ENUMERATION_LIMIT: u64 = 300_000_000;
 /// The solver of each model kind, chosen by measurement (reports/cells.md).
 pub const RELAXATION_ENGINE: Engine = Engine::CpSat;
 pub const ROUTING_ENGINE: Engine = Engine::Z3;
@@ -1217,7 +1219,7 @@ pub fn count_routable(problem: &Problem, sites: i64, orders: &[Vec<usize>], solv
     let routing = routing_model(problem, sites, false);
     let path = scratch.join(format!("route_w{sites}.{}", ROUTING_ENGINE.extension()));
     write_model(&routing.model, &path)?;
-    let limit = Budget::default().limit(Phase::Cuts, ROUTING_ENGINE);
+    let limit = ENUMERATION_LIMIT;
     let workers = workers().min(orders.len()).max(1);
     let next = std::sync::Mutex::new(0usize);
     let outcome = std::sync::Mutex::new(Ok(0usize));
