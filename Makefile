@@ -106,7 +106,7 @@ unit: venv
 
 # Every record replayed: hashes, the two base relaxations, fresh solves, and every order of a small cell.
 proofs:
-	$(FLATCH) check-proof $(addprefix build/proof/,$(addsuffix .json,$(CELLS))) --source cells
+	$(FLATCH) check-proof $(addprefix build/proof/,$(addsuffix .json,$(CELLS))) --source cells --all-rows
 	$(FLATCH) check-proof $(addprefix build/cases/proof/,$(addsuffix .json,$(CASES))) --source $(CASES_DIR)
 
 pending:

@@ -27,7 +27,7 @@ const KIT_CELLS: &[(&str, &str)] = &[
 const USAGE: &str = "usage:
   flatch template [--lef FILE] [--tcl FILE]
   flatch cells [CELL ...] [--source DIR] [--build DIR] [--budget PHASE:SOLVER=COUNT ...] [--no-proof] [--pending FILE] [--report FILE] [--scale-report FILE]
-  flatch check-proof FILE ... --source DIR [--pending FILE]
+  flatch check-proof FILE ... --source DIR [--pending FILE] [--all-rows]
   flatch solve MODEL --limit N [--assume LITERAL ...]";
 
 fn main() {
@@ -259,7 +259,7 @@ fn cells_command(arguments: &[String]) -> Result<()> {
         budget.set(&text)?;
     }
     let proof = !arguments.iter().any(|argument| argument == "--no-proof");
-    let rows = pending_rows(arguments)?;
+    let rows = if proof { pending_rows(arguments)? } else { Vec::new() };
     let flags: Vec<String> = arguments.iter().filter(|argument| *argument != "--no-proof").cloned().collect();
     let names = cell_names(positional(&flags, &["--build", "--source", "--budget", "--report", "--scale-report", "--pending"]), &source)?;
     let solver = Solver::from_environment(Path::new("."));
@@ -442,7 +442,9 @@ W - 1 decided by names the step that closed one site narrower: the relaxation al
 
 fn check_proof_command(arguments: &[String]) -> Result<()> {
     let source = PathBuf::from(option(arguments, "--source")?.ok_or_else(|| Error("check-proof needs --source, the folder of the schematics".into()))?);
-    let records = positional(arguments, &["--source", "--pending"]);
+    let every_row = arguments.iter().any(|argument| argument == "--all-rows");
+    let flags: Vec<String> = arguments.iter().filter(|argument| *argument != "--all-rows").cloned().collect();
+    let records = positional(&flags, &["--source", "--pending"]);
     let rows = pending_rows(arguments)?;
     if records.is_empty() {
         return error("check-proof needs at least one record");
@@ -450,6 +452,7 @@ fn check_proof_command(arguments: &[String]) -> Result<()> {
     let template = load_template()?;
     let solver = Solver::from_environment(Path::new("."));
     let problem_of = |schematic: &Path| -> Result<Problem> { Problem::new(&Cell::read(schematic)?, &template) };
+    let mut cells = Vec::new();
     for path in &records {
         let checked = replay(Path::new(path), &source, &problem_of, &solver, &rows)?;
         let orders = match checked.enumerated {
@@ -458,6 +461,14 @@ fn check_proof_command(arguments: &[String]) -> Result<()> {
         };
         let narrower = if checked.undecided { "undecided" } else { "unsat" };
         println!("{path}: {} sites, {narrower} at {} ({} models solved again, {} cuts){orders}", checked.sites, checked.sites - 1, checked.resolved, checked.cuts);
+        cells.push(checked.cell);
+    }
+
+    // A row outlives its reason where no record of its cell is checked.
+    if every_row {
+        if let Some(row) = rows.iter().find(|row| !cells.contains(row)) {
+            return error(format!("the pending list holds todo:proof:{row}, but no record of {row} was checked"));
+        }
     }
     Ok(())
 }

@@ -82,7 +82,7 @@ impl Default for Budget {
             limits: vec![
                 (Phase::Find, Engine::Z3, 1_200_000_000),
                 (Phase::Find, Engine::CpSat, 100_000_000),
-                (Phase::Cuts, Engine::Z3, 100_000_000),
+                (Phase::Cuts, Engine::Z3, 300_000_000),
                 (Phase::Cuts, Engine::CpSat, 100_000_000),
                 (Phase::Combined, Engine::CpSat, 60_000_000),
                 (Phase::Drawing, Engine::Z3, 100_000_000),
@@ -246,7 +246,8 @@ pub struct Search<'a> {
 
 enum Outcome {
     Decided(Solution),
-    Out,
+    Out,    // the phase's budget spent
+    Capped, // the per-order limit reached, with the budget left
 }
 
 /// How a loop of proposals ended.
@@ -255,6 +256,7 @@ enum Ended {
     Routed(Vec<usize>, Solution),
     Proposals, // finding's proposals used up
     Out(Engine),
+    BudgetOut,   // finding's own budget spent
     HandOver,    // CUT_ORDERS orders refuted at the width
     CombinedOut, // after an empty core
 }
@@ -322,9 +324,10 @@ impl<'a> Search<'a> {
             Some(cap) if cap < budget_left => format!("the per-order limit of {cap} {} for {} ran out on {}", engine.unit(), engine.name(), path.display()),
             _ => format!("the {} budget of {} {} for {} ran out on {}", phase.name(), self.budget.limit(phase, engine), engine.unit(), engine.name(), path.display()),
         };
+        let out = if cap.is_some_and(|cap| cap < budget_left) { Outcome::Capped } else { Outcome::Out };
         if left < SOLVE_MINIMUM {
             self.last_out = Some(ran_out);
-            return Ok(Outcome::Out);
+            return Ok(out);
         }
         let begun = std::time::Instant::now();
         let answer = if plain { self.solver.check_file(path, left, assumptions)? } else { self.solver.solve_file(path, left, assumptions)? };
@@ -337,7 +340,7 @@ impl<'a> Search<'a> {
             Answer::RunOut { resources, .. } => {
                 self.spent.push((phase, engine, resources));
                 self.last_out = Some(ran_out);
-                Ok(Outcome::Out)
+                Ok(out)
             }
         }
     }
@@ -359,7 +362,7 @@ impl<'a> Search<'a> {
                 self.width_mut(sites).records.push(Record { stage: "combined", sites, solution: solution.clone(), cuts: 0, assumptions: Vec::new(), phase: Phase::Combined });
                 Ok(Some(solution))
             }
-            Outcome::Out => {
+            Outcome::Out | Outcome::Capped => {
                 let count = self.spent(Phase::Combined, COMBINED_ENGINE);
                 self.width_mut(sites).combined_out = Some(count);
                 Ok(None)
@@ -388,11 +391,21 @@ impl<'a> Search<'a> {
             let placement = placement_model(self.problem, sites, &cuts, self.reduced);
             let place_file = self.file("place", sites, cuts.len(), self.relaxation_engine);
             write_model(&placement.model, &place_file)?;
-            let relaxed = match self.solve(phase, &place_file, &[], relaxation_cap, false)? {
-                Outcome::Decided(solution) => solution,
-                Outcome::Out => return Ok(Ended::Out(self.relaxation_engine)),
+
+            // A relaxation that finding solved with the same cuts is not solved again.
+            let solved = self.width_mut(sites).records.last().filter(|record| record.stage == "place" && record.cuts == cuts.len()).map(|record| record.solution.clone());
+            let relaxed = match solved {
+                Some(solution) => solution,
+                None => match self.solve(phase, &place_file, &[], relaxation_cap, false)? {
+                    Outcome::Decided(solution) => {
+                        self.width_mut(sites).records.push(Record { stage: "place", sites, solution: solution.clone(), cuts: cuts.len(), assumptions: Vec::new(), phase });
+                        solution
+                    }
+                    Outcome::Capped => return Ok(Ended::Out(self.relaxation_engine)),
+                    Outcome::Out if phase == Phase::Find => return Ok(Ended::BudgetOut),
+                    Outcome::Out => return Ok(Ended::Out(self.relaxation_engine)),
+                },
             };
-            self.width_mut(sites).records.push(Record { stage: "place", sites, solution: relaxed.clone(), cuts: cuts.len(), assumptions: Vec::new(), phase });
             if relaxed.status == Status::Unsat {
                 return Ok(Ended::Impossible);
             }
@@ -403,6 +416,8 @@ impl<'a> Search<'a> {
             // because those checks took the whole per-order limit on a 12-device latch.
             let routed = match self.solve(phase, &route_file, &literals, routing_cap, phase == Phase::Find)? {
                 Outcome::Decided(solution) => solution,
+                Outcome::Capped => return Ok(Ended::Out(self.routing_engine)),
+                Outcome::Out if phase == Phase::Find => return Ok(Ended::BudgetOut),
                 Outcome::Out => return Ok(Ended::Out(self.routing_engine)),
             };
             let empty = routed.status == Status::Unsat && routed.core.is_empty() && !literals.is_empty();
@@ -430,8 +445,13 @@ impl<'a> Search<'a> {
 
     /// Finding: the relaxation's best-ranked orders at one width, each routed under the
     /// per-order limit. A width with no routed proposal is passed over undecided.
+    /// Finding's own budget spent fails the cell, because every later width would be passed over.
     pub fn find(&mut self, sites: i64) -> Result<Option<(Vec<usize>, Solution)>> {
         let ended = self.propose(sites, Phase::Find)?;
+        if let Ended::BudgetOut = ended {
+            let message = self.last_out.clone().unwrap_or_default();
+            return error(format!("{}: {message} at {sites} sites", self.problem.cell.name));
+        }
         let width = self.width_mut(sites);
         match ended {
             Ended::Impossible => {
@@ -442,7 +462,7 @@ impl<'a> Search<'a> {
                 width.state = State::Routed(order.clone(), solution.clone());
                 Ok(Some((order, solution)))
             }
-            Ended::Proposals | Ended::Out(_) | Ended::HandOver | Ended::CombinedOut => Ok(None),
+            Ended::Proposals | Ended::Out(_) | Ended::HandOver | Ended::CombinedOut | Ended::BudgetOut => Ok(None),
         }
     }
 
@@ -454,7 +474,7 @@ impl<'a> Search<'a> {
         let state = match self.propose(sites, Phase::Cuts)? {
             Ended::Impossible => State::Impossible,
             Ended::Routed(order, solution) => State::Routed(order, solution),
-            Ended::Proposals => unreachable!("the cut loop has no proposal limit"),
+            Ended::Proposals | Ended::BudgetOut => unreachable!("the cut loop has no proposal limit and no per-order limit"),
             Ended::CombinedOut => State::Undecided,
             ended @ (Ended::Out(_) | Ended::HandOver) => {
                 if let Ended::Out(engine) = ended {
@@ -489,7 +509,7 @@ impl<'a> Search<'a> {
         let (plain, reroute) = match self.solve(Phase::Drawing, &route_file, &literals, None, true)? {
             Outcome::Decided(solution) if solution.status == Status::Sat => (Some(solution), "sat"),
             Outcome::Decided(_) => (None, "unsat"),
-            Outcome::Out => (None, "run-out"),
+            Outcome::Out | Outcome::Capped => (None, "run-out"),
         };
         let (start, start_drawn) = match plain {
             Some(solution) => (solution, Drawn::Rerouted),
@@ -506,7 +526,7 @@ impl<'a> Search<'a> {
         let (solution, drawn, status) = match self.solve(Phase::Drawing, &path, &[], None, false)? {
             Outcome::Decided(solution) if solution.status == Status::Sat => (solution, Drawn::Objective, "sat"),
             Outcome::Decided(_) => return error(format!("{}: the drawing solve is unsat for a routed order", path.display())),
-            Outcome::Out => (start, start_drawn, "run-out"),
+            Outcome::Out | Outcome::Capped => (start, start_drawn, "run-out"),
         };
         let count = self.spent(Phase::Drawing, Engine::Z3) - before;
         let record = DrawingRecord { sites, path, sha256, status, count, reroute, drawn };
@@ -729,6 +749,9 @@ pub fn check_record(text: &str) -> Result<i64> {
         if stage_of(model) == "combined" && engine != COMBINED_ENGINE {
             return error(format!("{cell}: the combined model {file} is not a model for {}", COMBINED_ENGINE.name()));
         }
+        if (stage_of(model) == "combined") != (phase == "combined") {
+            return error(format!("{cell}: a model of '{key}' has the stage '{}' in the phase '{phase}'", stage_of(model)));
+        }
         if stage_of(model) == "route" && status == "unsat" && model.get("core").and_then(Value::as_array).is_none() {
             return error(format!("{cell}: an unroutable order of '{key}' has no core"));
         }
@@ -744,6 +767,16 @@ pub fn check_record(text: &str) -> Result<i64> {
         }
         Ok(list.clone())
     };
+
+    for key in ["at_width", "one_narrower"] {
+        let section = part(key)?;
+        if let Some(over) = section.get("handed_over") {
+            let refuted = section.get("models").and_then(Value::as_array).map_or(0, |list| list.iter().filter(|model| stage_of(model) == "route" && status_of(model) == "unsat").count());
+            if over.get("refuted").and_then(Value::as_u64) != Some(refuted as u64) {
+                return error(format!("{cell}: '{key}' records a hand-over after {} refuted orders, but lists {refuted}", over.get("refuted").unwrap_or(&Value::Null)));
+            }
+        }
+    }
 
     let at = part("at_width")?;
     let at_models = models(at, "at_width")?;
@@ -771,8 +804,18 @@ pub fn check_record(text: &str) -> Result<i64> {
         if below.get("combined_out").and_then(|out| out.get("count")).and_then(Value::as_u64).is_none() {
             return error(format!("{cell}: {} sites is recorded undecided without a run-out of the combined model", sites - 1));
         }
+        let emptied = list.iter().any(|model| stage_of(model) == "route" && status_of(model) == "unsat" && model.get("core").and_then(Value::as_array).is_some_and(Vec::is_empty));
+        if below.get("handed_over").is_none() && below.get("budget_out").is_none() && !emptied {
+            return error(format!("{cell}: {} sites is recorded undecided, but its cut loop neither handed over nor ran out", sites - 1));
+        }
+        if list.last().is_some_and(|last| ["place", "combined"].contains(&stage_of(last)) && status_of(last) == "unsat") {
+            return error(format!("{cell}: {} sites is recorded undecided, but its last model is unsat", sites - 1));
+        }
         list.clone()
     } else {
+        if below.get("combined_out").is_some() {
+            return error(format!("{cell}: {} sites is recorded unsat with a run-out of the combined model", sites - 1));
+        }
         models(below, "one_narrower")?
     };
     for model in &below_models {
@@ -864,6 +907,7 @@ pub fn differing_lines(first: &str, second: &str) -> (Vec<String>, Vec<String>) 
 }
 
 pub struct Replay {
+    pub cell: String,
     pub sites: i64,
     pub undecided: bool,
     pub resolved: usize,
@@ -898,9 +942,14 @@ pub fn replay(record_path: &Path, source: &Path, problem_of: &dyn Fn(&Path) -> R
         Ok(())
     };
     // the largest part of the budget that the record was made with
-    let recorded: Vec<u64> = record.get("budget").and_then(Value::as_object).map(|table| table.values().filter_map(Value::as_u64).collect()).unwrap_or_default();
-    let limit = recorded.iter().copied().max().ok_or_else(|| Error(format!("{name}: no budget recorded")))?;
+    // Each solver's largest recorded part bounds every solve of it again.
+    let limit_of = |engine: Engine| -> Result<u64> {
+        let suffix = format!(":{}", engine.name());
+        let table = record.get("budget").and_then(Value::as_object).ok_or_else(|| Error(format!("{name}: no budget recorded")))?;
+        table.iter().filter(|(key, _)| key.ends_with(&suffix)).filter_map(|(_, value)| value.as_u64()).max().ok_or_else(|| Error(format!("{name}: no budget recorded for {}", engine.name())))
+    };
     let solved_again = |file: &Path, assumptions: &[String], expected: Status| -> Result<Solution> {
+        let limit = limit_of(Engine::of(file)?)?;
         let again = solver.check_file(file, limit, assumptions)?.decided(limit)?;
         if again.status != expected {
             let under = if assumptions.is_empty() { String::new() } else { format!(" under {}", assumptions.join(" ")) };
@@ -1050,9 +1099,12 @@ pub fn replay(record_path: &Path, source: &Path, problem_of: &dyn Fn(&Path) -> R
                 }
                 "combined" => {
                     as_written(&file, &routing.model)?;
-                    let again = solved_again(&file, &[], if status_of(model) == "sat" { Status::Sat } else { Status::Unsat })?;
-                    if again.status == Status::Sat {
-                        routed_again = Some(again);
+                    // A routed combined model at W is solved again under the order recorded, so
+                    // the check holds the order drawn and needs no second search of the same answer.
+                    if status_of(model) == "sat" {
+                        routed_again = Some(solved_again(&file, &routing.layout.literals(&order), Status::Sat)?);
+                    } else {
+                        solved_again(&file, &[], Status::Unsat)?;
                     }
                     resolved += 1;
                 }
@@ -1081,13 +1133,23 @@ pub fn replay(record_path: &Path, source: &Path, problem_of: &dyn Fn(&Path) -> R
     // THE ROUTED SOLUTION AT W IN THE OTHER SOLVER'S MODEL
     // A solution of one translation, every named value fixed, must satisfy the other, which
     // catches a CP-SAT routing model that is tighter than the z3 one.
+    // A W routed by the combined model has its order routed on z3 too, so the z3 routing is
+    // fixed in the CP-SAT model on every record.
     let routed = routed_again.ok_or_else(|| Error(format!("{name}: no routed solution at {sites} sites was solved again")))?;
-    if routed.engine == COMBINED_ENGINE && routing_model(&problem, sites, true).layout.order(&routed)? != order {
-        return error(format!("{name}: the order of the combined model at {sites} sites is not the order recorded"));
-    }
     let second = folder.join("second");
-    cross_check(&problem, sites, &routed, solver, &second, limit).map_err(|problem| Error(format!("{name}: {problem}")))?;
-    resolved += 1;
+    std::fs::create_dir_all(&second).map_err(|problem| Error(format!("{}: {problem}", second.display())))?;
+    let mut crossed = vec![routed.clone()];
+    if routed.engine != ROUTING_ENGINE {
+        let file = second.join(format!("order_w{sites}.{}", ROUTING_ENGINE.extension()));
+        let routing = routing_model(&problem, sites, true);
+        write_model(&routing.model, &file)?;
+        crossed.push(solved_again(&file, &routing.layout.literals(&order), Status::Sat)?);
+    }
+    for solution in &crossed {
+        let other = if solution.engine == Engine::Z3 { Engine::CpSat } else { Engine::Z3 };
+        cross_check(&problem, sites, solution, solver, &second, limit_of(other)?).map_err(|problem| Error(format!("{name}: {problem}")))?;
+        resolved += 1;
+    }
 
     // EVERY ORDER OF A SMALL CELL ROUTED AT W - 1 AND W
     // The combined model on CP-SAT must give the enumeration's answers at both widths, which
@@ -1097,22 +1159,25 @@ pub fn replay(record_path: &Path, source: &Path, problem_of: &dyn Fn(&Path) -> R
         let orders = every_order(&problem);
         let below = count_routable(&problem, sites - 1, &orders, solver, &scratch)?;
         let at = count_routable(&problem, sites, &orders, solver, &scratch)?;
-        if (below != 0 && !undecided) || at == 0 {
+        if below != 0 || at == 0 {
             return error(format!(
                 "{name}: of {} orders, {below} route at {} sites and {at} at {sites}, where the search found none and some",
                 orders.len(),
                 sites - 1
             ));
         }
+        if undecided {
+            return error(format!("{name}: every order is routed at {} sites and none routes, so the width is decided; build the cell again and remove the row todo:proof:{cell}", sites - 1));
+        }
         for (width, routable) in [(sites - 1, below), (sites, at)] {
-            combined_agrees(&problem, width, routable, orders.len(), solver, &second, limit).map_err(|problem| Error(format!("{name}: {problem}")))?;
+            combined_agrees(&problem, width, routable, orders.len(), solver, &second, limit_of(COMBINED_ENGINE)?).map_err(|problem| Error(format!("{name}: {problem}")))?;
             resolved += 1;
         }
         Some((orders.len(), below, at))
     } else {
         None
     };
-    Ok(Replay { sites, undecided, resolved, cuts: cut_count, enumerated })
+    Ok(Replay { cell: cell.to_string(), sites, undecided, resolved, cuts: cut_count, enumerated })
 }
 
 // SECOND CHECKS OF THE COMBINED MODEL

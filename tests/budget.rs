@@ -60,7 +60,7 @@ fn width_whose_proposal_runs_out_is_passed_over_and_proven_after() {
     let (short, folder) = with_budgets("budget_order_short", &[format!("order:z3={}", needed - 1)]);
     assert!(short.ok, "{}", short.stderr);
     assert_eq!(record(&folder)["sites"], 3);
-    assert_eq!(stages(&folder, "at_width"), owned(&[("place", "find", "sat"), ("place", "cuts", "sat"), ("route", "cuts", "sat")]));
+    assert_eq!(stages(&folder, "at_width"), owned(&[("place", "find", "sat"), ("route", "cuts", "sat")]));
     assert!(spent(&folder, "cuts:z3") > 0);
     replays(&folder);
 
@@ -69,6 +69,17 @@ fn width_whose_proposal_runs_out_is_passed_over_and_proven_after() {
     assert!(exact.ok, "{}", exact.stderr);
     assert_eq!(stages(&folder, "at_width"), owned(&[("place", "find", "sat"), ("route", "find", "sat")]));
     assert_eq!(spent(&folder, "cuts:z3"), 0);
+}
+
+#[test]
+fn finding_budget_run_out_fails_at_its_width() {
+    let needed = spent(&built("budget_find_needed", &["fl_inv_1"]), "find:z3");
+    let (run, folder) = with_budgets("budget_find_short", &[format!("find:z3={}", needed - 1)]);
+    assert!(!run.ok);
+    let model = folder.join("proof/fl_inv_1/route_w3_0.smt2");
+    let message = format!("fl_inv_1: the finding budget of {} resource units for z3 ran out on {} at 3 sites", needed - 1, model.display());
+    assert!(run.stderr.contains(&message), "{}", run.stderr);
+    assert!(!folder.join("proof/fl_inv_1/place_w4_0.pbtxt").exists(), "a wider width was searched");
 }
 
 #[test]
@@ -138,7 +149,7 @@ fn undecided_width_without_its_row_fails_the_cell() {
 }
 
 #[test]
-fn undecided_width_under_its_row_is_drawn_and_replays_only_with_the_row() {
+fn undecided_width_under_its_row_is_drawn_and_refused_where_the_enumeration_decides_it() {
     let rows = pending("undecided_row_list", &["todo:proof:fl_inv_1"]);
     let (run, folder) = with_budgets_and("undecided_row", &undecided_budgets(), &["--pending", rows.to_str().unwrap()]);
     assert!(run.ok, "{}", run.stderr);
@@ -147,14 +158,44 @@ fn undecided_width_under_its_row_is_drawn_and_replays_only_with_the_row() {
     assert_eq!(record["one_narrower"]["combined_out"]["count"], 0);
     assert!(folder.join("gds/fl_inv_1.gds").exists());
 
+    // every order of a cell this small is routed again, which decides 2 sites
     let path = folder.join("proof/fl_inv_1.json");
     let run = flatch(&["check-proof", path.to_str().unwrap(), "--source", "cells", "--pending", rows.to_str().unwrap()]);
-    assert!(run.ok && run.stdout.contains("3 sites, undecided at 2"), "{}{}", run.stdout, run.stderr);
+    assert!(!run.ok && run.stderr.contains("every order is routed at 2 sites and none routes, so the width is decided"), "{}", run.stderr);
 
     // the same record against a list without the row
     let without = pending("undecided_row_missing", &["todo:proof:fl_tap"]);
     let run = flatch(&["check-proof", path.to_str().unwrap(), "--source", "cells", "--pending", without.to_str().unwrap()]);
     assert!(!run.ok && run.stderr.contains("2 sites is undecided, and the pending list has no row todo:proof:fl_inv_1"), "{}", run.stderr);
+}
+
+#[test]
+fn undecided_latch_replays_only_under_its_row() {
+    // Finding refutes three orders of the 12-device latch at 8 sites, and the combined model
+    // gets less than one solve's minimum.
+    let rows = pending("undecided_latch_list", &["todo:proof:c2mos_latch"]);
+    let folder = scratch("undecided_latch");
+    let budget = format!("combined:cp-sat={}", flatch::proof::SOLVE_MINIMUM - 1);
+    let run = flatch(&["cells", "--source", "tests/cases/scale", "c2mos_latch", "--build", folder.to_str().unwrap(), "--budget", &budget, "--pending", rows.to_str().unwrap()]);
+    assert!(run.ok, "{}", run.stderr);
+    let path = folder.join("proof/c2mos_latch.json");
+    let check = |list: &Path, extra: &[&str]| {
+        let mut arguments = vec!["check-proof", path.to_str().unwrap(), "--source", "tests/cases/scale", "--pending", list.to_str().unwrap()];
+        arguments.extend_from_slice(extra);
+        flatch(&arguments)
+    };
+    let replay = check(&rows, &[]);
+    assert!(replay.ok && replay.stdout.contains("9 sites, undecided at 8"), "{}{}", replay.stdout, replay.stderr);
+
+    let without = pending("undecided_latch_missing", &["todo:proof:fl_inv_1"]);
+    let replay = check(&without, &[]);
+    assert!(!replay.ok && replay.stderr.contains("8 sites is undecided, and the pending list has no row todo:proof:c2mos_latch"), "{}", replay.stderr);
+
+    // a row whose cell has no record among those checked
+    let extra = pending("undecided_latch_extra", &["todo:proof:c2mos_latch", "todo:proof:fl_dlhq_1"]);
+    let replay = check(&extra, &["--all-rows"]);
+    assert!(!replay.ok && replay.stderr.contains("the pending list holds todo:proof:fl_dlhq_1, but no record of fl_dlhq_1 was checked"), "{}", replay.stderr);
+    assert!(check(&extra, &[]).ok);
 }
 
 #[test]
@@ -187,6 +228,11 @@ fn drawing_without_a_proof_writes_no_record() {
     assert!(!folder.join("proof/fl_inv_1.json").exists(), "a record left from the build before");
     assert!(folder.join("gds/fl_inv_1.gds").exists() && folder.join("lef/fl_inv_1.lef").exists());
     assert!(!folder.join("proof/fl_inv_1/place_w2_0.pbtxt").exists(), "one site narrower was searched");
+
+    // no pending list is read for a drawing without a proof
+    let missing = scratch("no_proof_list").join("pending");
+    let run = flatch(&["cells", "fl_inv_1", "--no-proof", "--build", folder.to_str().unwrap(), "--pending", missing.to_str().unwrap()]);
+    assert!(run.ok, "{}", run.stderr);
 }
 
 // COMBINED MODEL AND DRAWING SOLVE
@@ -196,8 +242,8 @@ fn every_budget_at_one_fails_and_names_the_model() {
     let ones: Vec<String> = ["find:z3", "find:cp-sat", "order:z3", "order:cp-sat", "cuts:z3", "cuts:cp-sat", "combined:cp-sat", "drawing:z3"].iter().map(|part| format!("{part}=1")).collect();
     let (run, folder) = with_budgets("budget_all_one", &ones);
     assert!(!run.ok);
-    let model = folder.join("proof/fl_inv_1/place_w15_0.pbtxt");
-    assert!(run.stderr.contains(&format!("no proposal routed up to 15 sites; last, the finding budget of 1 micro deterministic seconds for cp-sat ran out on {}", model.display())), "{}", run.stderr);
+    let model = folder.join("proof/fl_inv_1/place_w3_0.pbtxt");
+    assert!(run.stderr.contains(&format!("fl_inv_1: the finding budget of 1 micro deterministic seconds for cp-sat ran out on {} at 3 sites", model.display())), "{}", run.stderr);
     assert!(!folder.join("gds/fl_inv_1.gds").exists());
 }
 

@@ -62,13 +62,29 @@ fn proof_record_needs_unsat_one_site_narrower() {
     unphased["one_narrower"]["models"][0]["phase"] = json!("drawing");
     refused(unphased, "the unknown phase 'drawing'");
 
+    // an undecided width needs its combined model's run-out, a hand-over or run-out of its cut
+    // loop before it, and no unsat model last
     let mut open = recorded();
     open["one_narrower"]["status"] = json!("undecided");
     refused(open.clone(), "2 sites is recorded undecided without a run-out of the combined model");
     open["one_narrower"]["combined_out"] = json!({"engine": "cp-sat", "count": 5});
-    assert_eq!(check_record(&open.to_string()).unwrap(), 3);
+    refused(open.clone(), "2 sites is recorded undecided, but its cut loop neither handed over nor ran out");
+    open["one_narrower"]["budget_out"] = json!({"phase": "cuts", "engine": "cp-sat", "count": 5});
+    refused(open.clone(), "2 sites is recorded undecided, but its last model is unsat");
     open["one_narrower"]["models"] = json!([]);
     assert_eq!(check_record(&open.to_string()).unwrap(), 3);
+
+    let mut decided_out = recorded();
+    decided_out["one_narrower"]["combined_out"] = json!({"engine": "cp-sat", "count": 5});
+    refused(decided_out, "2 sites is recorded unsat with a run-out of the combined model");
+
+    let mut restaged = recorded();
+    restaged["at_width"]["models"][1]["phase"] = json!("combined");
+    refused(restaged, "has the stage 'route' in the phase 'combined'");
+
+    let mut miscounted = recorded();
+    miscounted["one_narrower"]["handed_over"] = json!({"refuted": 3});
+    refused(miscounted, "'one_narrower' records a hand-over after 3 refuted orders, but lists 0");
 
     let mut elsewhere = recorded();
     elsewhere["one_narrower"]["models"][0]["sites"] = json!(1);
@@ -105,6 +121,7 @@ fn proof_record_needs_unsat_one_site_narrower() {
 
     let mut combined = recorded();
     combined["one_narrower"]["models"][0]["stage"] = json!("combined");
+    combined["one_narrower"]["models"][0]["phase"] = json!("combined");
     refused(combined, "ends neither in an unsat relaxation nor in an unsat combined model after its cut loop ran out or handed over");
 }
 
@@ -211,7 +228,7 @@ fn forged_records_are_refused() {
     let mut invented = record_of(&folder);
     invented["one_narrower"]["budget_out"] = json!({"phase": "cuts", "engine": "z3", "count": 0});
     let run = replayed(&folder, &invented);
-    assert!(!run.ok && run.stderr.contains("records a run-out of cuts:z3 after 0 of 100000000"), "{}", run.stderr);
+    assert!(!run.ok && run.stderr.contains("records a run-out of cuts:z3 after 0 of 300000000"), "{}", run.stderr);
 
     // an order other than the one routed, and one that is no order
     let mut reordered = record_of(&folder);
@@ -333,6 +350,7 @@ fn cut_with_a_literal_dropped_is_refused() {
     // a hand-over recorded after fewer refuted orders than the cut loop takes
     let mut early = record.clone();
     early["at_width"]["models"].as_array_mut().unwrap().drain(3..5);
+    early["at_width"]["handed_over"]["refuted"] = json!(2);
     let run = replayed_case(&folder, &early);
     assert!(!run.ok && run.stderr.contains("'at_width' records a hand-over after 2 refuted orders, fewer than 3"), "{}", run.stderr);
 

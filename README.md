@@ -21,8 +21,12 @@ The width cases in `tests/cases/width` are drawn by the same generator and
 held to the kit's drc, lvs and lef by `signoff` in a configuration of their
 own. `make proofs` replays every proof record: hashes, the two base
 relaxations, every cut solved again under its core, fresh solves of the
-routed order and the final relaxation, and for cells of up to six devices
-every order routed at W - 1 and W. `make report` writes `reports/cells.md`,
+routed order, the final relaxation and any combined model, the routed
+solution checked in the other solver's model, and for cells of up to six
+devices every order routed at W - 1 and W with the combined model's answers
+compared. A cell whose W - 1 is not decided is drawn only under a hand-written
+row `todo:proof:CELL` in `signoff/pending`, and `make fault-cell` draws a
+patched cell without a proof (`flatch cells --no-proof`). `make report` writes `reports/cells.md`,
 with the scale cases of `tests/cases/scale` and both solvers on the same
 models. `make scale` runs the scale cases alone; it is a benchmark and not
 part of `make test`. `FLATCH_JOBS` limits the cells or orders solved at once
@@ -41,7 +45,7 @@ installs what it uses and then calls `make test`.
 | `signoff` | the project's sign-off: DRC and LVS with the kit's decks, abutment, extraction, LEF and the specification's rows |
 | IHP SG13G2 under `$PDK_ROOT` | rule values, Liberty areas of the kit's cells |
 | Rust (cargo, stable) | the `flatch` generator; crates `gds21`, `lef21`, `toml`, `serde_json`, `sha2` and `chrono` from crates.io |
-| Python 3 with `venv` | `.venv` with `z3-solver` and `ortools` (pinned in `solver/requirements.txt`) and `klayout` (pinned in `tests/requirements.txt`) from PyPI; the relaxation runs on OR-Tools CP-SAT and the routing and drawing models on z3 |
+| Python 3 with `venv` | `.venv` with `z3-solver` and `ortools` (pinned in `solver/requirements.txt`) and `klayout` (pinned in `tests/requirements.txt`) from PyPI; the relaxation and the combined model run on OR-Tools CP-SAT, and each order's routing and the drawing models on z3 |
 | GNU make, patch, git | build and the fault copy |
 
 ## Status
@@ -70,7 +74,7 @@ missing. The row `flatch:faults:drop_cnt_f` gives the reason, and
 
 | Path | Contents |
 |---|---|
-| `src/` | rules reader, template, netlist, placement relaxation (`place.rs`), routing model by shape kind (`route/`: Metal1, Metal2, pins), width search and proof records (`proof.rs`), solver interface, CP-SAT translation, GDS and LEF writers |
+| `src/` | rules reader, template, netlist, placement relaxation (`place.rs`), routing model by shape kind (`route/`: Metal1, Metal2, pins), width search and proof records (`proof.rs`), solver interface (`solver.rs`) above the SMT-LIB terms (`smt.rs`) and the CP-SAT translation (`cpsat.rs`), GDS and LEF writers |
 | `cells/` | cell schematics (SPICE) |
 | `verilog/` | Verilog models of the cells |
 | `lef/` | committed LEF, rebuilt by `make views` and compared by `signoff` |
