@@ -103,6 +103,7 @@ unit: venv
 	cargo test --release --locked
 	$(FLATCH_PYTHON) tests/solver/test_solve.py -v
 	$(FLATCH_PYTHON) tests/faults/test_contact_to_gate.py -v
+	$(FLATCH_PYTHON) tests/cases/scale/logic.py
 
 # Every record replayed: hashes, the two base relaxations, fresh solves, and every order of a small cell.
 proofs:

@@ -864,8 +864,9 @@ Found while building
        that ran out.
      - low
      - The message of a combined model's run-out names the model file.
-     - ``combined_model_run_out_fails_the_cell``,
-       ``every_budget_at_one_fails_and_names_the_model``.
+     - ``undecided_width_without_its_row_fails_the_cell`` (it replaced
+       ``combined_model_run_out_fails_the_cell`` when the combined model
+       moved to CP-SAT), ``every_budget_at_one_fails_and_names_the_model``.
    * - 6
      - With the staggered choice the relaxation of ``fl_xnor2_1`` at 8 sites
        took 19.8 M of CP-SAT to prove unsat, against 4.4 M before, and the
@@ -884,3 +885,205 @@ Found while building
        routes and without ``in_4_0`` it still stays unsat, so both ways of
        refusing a dropped literal are held as before.
      - ``cut_with_a_literal_dropped_is_refused``.
+
+Finding first, proving after
+----------------------------
+
+"Design review of the revised width search" (rows 4 to 7) asked for a search
+that finds a routed width first and proves only W - 1, with the combined
+model on CP-SAT. The search now rises from the lower bound routing at most
+three proposals a width under a per-order limit, then proves W - 1 by the
+relaxation, the cut loop and the combined model, and steps down where W - 1
+routes. The cut loop hands over after three refuted orders at a width. An
+undecided W - 1 is drawn only under a hand-written ``todo:proof`` row, fault
+builds draw without a proof, and ``check-proof`` has two second checks of the
+CP-SAT translation. The solver interface moved to ``src/solver.rs``, above
+``smt.rs`` and ``cpsat.rs``, which no longer import each other.
+``fl_inv_1``, ``fl_tap`` and ``fl_xnor2_1`` keep 3, 2 and 9 sites, and the
+12-device ``c2mos_latch`` is decided at 9 sites with 8 closed by the combined
+model.
+
+One reviewer with no part in the change read commit 1108439 against its
+parent and probed it with small builds and forged records. Rows 1 to 12 are
+its findings, and rows 13 to 18 turned up while building.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 26 26
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 1
+     - ``fl_inv_1`` built with ``order:z3=321280``, ``cuts:z3=1`` and
+       ``combined:cp-sat=9999`` under a ``todo:proof`` row was drawn at 4
+       sites with 3 undecided, and ``check-proof`` passed it although its own
+       enumeration routed all three orders at 3 sites.
+     - high
+     - ``check-proof`` fails every record with an order routed at W - 1, and
+       fails an undecided record whose enumeration decides W - 1, asking for
+       a new build and the row's removal.
+     - ``undecided_width_under_its_row_is_drawn_and_refused_where_the_enumeration_decides_it``.
+   * - 2
+     - A decided record with its status set to ``undecided`` and a
+       ``combined_out`` added passed under a row, also with no models and
+       with a recorded combined budget of 1.
+     - medium
+     - An undecided W - 1 now needs a hand-over, a run-out of its cut loop or
+       an empty core, and may not end in an unsat model. A decided W - 1 may
+       not carry ``combined_out``. No floor is put on the recorded budget:
+       the records that CI checks come from the build under the cell budget,
+       and a record made under a smaller one needs a row written by hand.
+     - ``proof_record_needs_unsat_one_site_narrower``.
+   * - 3
+     - Where the combined model routed W, only its CP-SAT solution was fixed
+       in the z3 model, which catches a translation that is too loose. No
+       z3 routing was fixed in the CP-SAT model, the direction that catches
+       one that is too tight.
+     - medium
+     - A W routed by the combined model also has its order routed on z3, and
+       that solution is fixed in the CP-SAT model, so every record gets the
+       z3 to CP-SAT check. The check runs at W only, because W - 1 has no
+       routing to fix. The note Width proof says so.
+     - ``routed_solution_must_satisfy_the_other_solvers_model`` (both
+       directions); the replay of ``first_order_unroutable``, whose W is
+       routed by the combined model.
+   * - 4
+     - The cut loop hands over after three cuts without solving the
+       relaxation that holds them, so a width whose three cuts empty the
+       relaxation goes to the combined model (seen with both limits lowered
+       to 1 in a copy, on ``transmission_gate``).
+     - medium
+     - None. That relaxation costs ``c2mos_latch`` about 6 M of CP-SAT (two
+       such relaxations took 12.6 M in a run before the hand-over), which
+       would take the latch past its 60 M. Both widths that hand over here
+       (``c2mos_latch`` at 8 sites, ``first_order_unroutable`` at 5) keep a
+       sat relaxation with their three cuts, as runs made before the
+       hand-over showed, and the combined model still decides such a width.
+     - None.
+   * - 5
+     - After a finding run-out at a width, the cut loop proposed the same
+       order and routed it with a z3 part (100 M) smaller than the per-order
+       limit (200 M) it had already spent, and the same relaxation was
+       solved and counted twice.
+     - medium
+     - The cut loop's z3 part is 300 M, above the per-order limit, and a
+       relaxation that finding solved with the same cuts is not solved
+       again.
+     - ``width_whose_proposal_runs_out_is_passed_over_and_proven_after``.
+   * - 6
+     - With ``find:z3`` one unit short, every width up to 15 sites was
+       passed over with its relaxation solved, and the message named a model
+       never solved.
+     - medium
+     - A run-out of finding's own part fails the cell at that width and
+       names its model. Only the per-order limit passes a width over.
+     - ``finding_budget_run_out_fails_at_its_width``,
+       ``every_budget_at_one_fails_and_names_the_model``.
+   * - 7
+     - A ``todo:proof`` row for a cell with no record was never checked.
+     - low
+     - ``make proofs`` passes ``--all-rows`` on the library's records, which
+       fails a row whose cell has no record among them.
+     - ``undecided_latch_replays_only_under_its_row``.
+   * - 8
+     - A route given the phase ``combined``, and ``combined_out`` on a
+       decided width, passed the form check.
+     - low
+     - The combined stage goes with the combined phase only, a decided
+       W - 1 carries no ``combined_out``, and ``handed_over`` must count the
+       refuted orders of its width. A ``budget_out`` with no model of the
+       cut loop stays allowed, because a part with less than one solve's
+       minimum left starts no solve.
+     - ``proof_record_needs_unsat_one_site_narrower``,
+       ``cut_loop_left_under_the_minimum_starts_no_solve``.
+   * - 9
+     - ``--no-proof`` read the pending list, and can draw a wider cell than
+       the library's where finding passes W over.
+     - low
+     - The pending list is not read without a proof. The width is the
+       intended one for a fault build, which judges drc, logic or a
+       specification row on the layout drawn, and the note Width proof says
+       so.
+     - ``drawing_without_a_proof_writes_no_record``.
+   * - 10
+     - "W - 1 decided by" says cuts where only finding's cuts closed the
+       width (``transmission_gate``).
+     - low
+     - None. The scale table's three steps are relaxation, cuts and combined
+       model, and cuts counts finding's and the cut loop's alike.
+     - None.
+   * - 11
+     - ``check-proof`` solved CP-SAT models again under the largest part of
+       any solver (1,200 M of z3 read as 1,200 s), compared the order of a
+       combined W from a fresh search, and the enumeration took the cut
+       loop's budget, which had fallen to 100 M.
+     - low
+     - Each solver's models are solved again under that solver's largest
+       part, a combined W is solved again under the recorded order's
+       literals, and the enumeration has its own limit of 300 M.
+     - ``make proofs``; ``forged_records_are_refused``.
+   * - 12
+     - The note Width proof cited ``reports/cells.md`` before the report had
+       the new tables, and claimed the tight direction for a combined W.
+     - low
+     - The report was made again by one ``make report`` run, and the note
+       was corrected (row 3).
+     - ``reports/cells.md``.
+   * - 13
+     - The relaxation of ``dlatch_buf`` (18 devices) at 9 sites took the
+       whole of finding's 100 M of CP-SAT without a decision, so no wider
+       width was tried.
+     - high
+     - Each relaxation while finding has a per-order limit of 20 M of
+       CP-SAT, and a width that reaches it is passed over.
+     - ``every_budget_at_one_fails_and_names_the_model``; the scale table.
+   * - 14
+     - Finding's first refuted order of ``c2mos_latch`` at 8 sites spent the
+       whole 200 M per-order limit, most of it in the driver's deletion
+       checks of the core, so finding ended at that width after one order.
+     - medium
+     - Finding takes an unroutable order's literals as its cut, with no
+       deletion checks. The cut loop still minimises its cores.
+     - ``cut_with_a_literal_dropped_is_refused`` (the first cut is the whole
+       order).
+   * - 15
+     - ``tgmux2`` (12 devices), ``dlatch_buf`` (18) and ``ao222`` (16) route
+       no proposal up to twelve sites above their lower bound. Both solvers
+       refute ``tgmux2``'s proposal at 10 sites (z3 214 M in 22 s, CP-SAT
+       3.2 M in 14 s), and CP-SAT does not decide the combined model of any
+       of the three at 12 sites within 60 M.
+     - high
+     - None in this change. The three stand in ``signoff/pending`` as listed
+       misses with the counts reached. Their nets may need more horizontal
+       tracks than the Metal1-only routing model offers, which no run here
+       has shown either way.
+     - ``todo:case:scale:tgmux2``, ``todo:case:scale:dlatch_buf``,
+       ``todo:case:scale:ao222``.
+   * - 16
+     - With the cut loop's z3 part at 100 M for a while, the enumeration of
+       ``staggered_pmos`` ran out on one order in ``make proofs``.
+     - medium
+     - The enumeration has a limit of its own (row 11).
+     - ``make proofs``.
+   * - 17
+     - z3's count is no measure of time: one refutation of ``tgmux2`` took
+       214 M in 22 s, where the scale run averaged about 6 M a second.
+     - low
+     - None. ``reports/cells.md`` gives the seconds per million units of each
+       budget part as averages over a run, and budgets stay counts.
+     - Section Scale of ``reports/cells.md``.
+   * - 18
+     - Row 5 of "Checked cores, staggered breaks and the drawing solve" named
+       a test that this change removed.
+     - low
+     - The row names the test that replaced it.
+     - None.
+
+No test steps the search down more than once, and none was written in this
+change. The reviewer read the search, the record form, the replay, the
+driver and the note Width proof, skimmed the CP-SAT translation, and did not
+read the scale cases or the benches. It ran small builds and forgeries, not
+``make test`` or the cases of 12 to 18 devices.

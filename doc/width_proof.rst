@@ -32,7 +32,10 @@ and the combined model are solved by OR-Tools CP-SAT and the routing of one
 order by z3, chosen by the measurement in ``reports/cells.md`` (section
 Solvers, which runs both solvers on every model kind of the scale cases).
 On ``c2mos_latch`` at 8 sites one CP-SAT worker decides the combined model in
-41.6 M (41.6 s of deterministic time). CP-SAT ranks the
+41.6 M (41.6 s of deterministic time). CP-SAT runs one worker with a fixed
+seed, so a model gives the same answer and count on every run. Several
+workers would need two runs that agree in both before their count could
+stand in a record, and no such pair of runs has been made. CP-SAT ranks the
 relaxation of ``fl_xnor2_1`` at 9 sites and decides the unsat one at 8 sites
 about three times faster than z3, and z3 routes faster, cores included. CP-SAT also returns
 the best order found when its limit ends the ranking, where z3's optimiser
@@ -61,8 +64,10 @@ Finding. The width rises from the lower bound. At each width:
 
 Each solve runs under a per-order limit (200 M of z3 for a routing, 20 M of
 CP-SAT for a relaxation). A width at which three proposals are refuted, or
-at which a solve reaches its limit, is passed over undecided, because only
-W - 1 needs a proof. The per-order limit matters most on the largest cases.
+at which a solve reaches its per-order limit, is passed over undecided,
+because only W - 1 needs a proof. Where finding's own budget runs out, the
+cell fails at that width, because every wider width would be passed over in
+turn. The per-order limit matters most on the largest cases.
 The relaxation of ``dlatch_buf`` (18 devices) at 9 sites was still open after
 100 M of CP-SAT, and before the limit it took the whole budget of finding at
 that width.
@@ -99,7 +104,10 @@ hands 5 sites over after three refuted orders, and the combined model routes
 it in 0.23 M, where the cut loop had needed two more cores (46.6 M of z3)
 before it routed. Where finding did not refute three orders at W - 1, which
 is where a solve reached the per-order limit, the cut loop routes with its
-own budget (100 M of z3, 100 M of CP-SAT).
+own budget (300 M of z3, 100 M of CP-SAT). Its z3 part is larger than the
+per-order limit, because its first proposal is the order that finding ran
+out on. A relaxation that finding solved with the same cuts is not solved
+again.
 
 Undecided widths
 ~~~~~~~~~~~~~~~~
@@ -116,7 +124,9 @@ budget and the count spent. An unknown is never recorded as unsat.
 
 Fault builds (``make fault-cell``) judge drc, logic or a specification row,
 never the proof, so they draw the patched cell at its first routed width
-(``flatch cells --no-proof``) and write no proof record.
+(``flatch cells --no-proof``) and write no proof record. That width is wider
+than the library's where finding passes the proven width over, and the fault
+is then judged on the wider layout.
 
 Solving
 ~~~~~~~
@@ -506,11 +516,12 @@ the width cases, and in the Rust tests the cases of ``tests/cases/proof``).
 The combined model is the routing model translated to CP-SAT, so its proof
 has two second checks of its own.
 
-- The routed solution at W, solved again, has every named value fixed in the
-  other solver's routing model at W, which must be sat: a z3 routing in the
-  CP-SAT model, or a combined model's routing in the z3 model. This catches
-  a translation that is too tight, the error that would prove a width unsat
-  wrongly.
+- The routed order at W is routed again on z3, and that solution, every
+  named value fixed, must be sat in the CP-SAT routing model at W. This
+  catches a translation that is too tight, the error that would prove a
+  width unsat wrongly. Where the combined model routed W, its own solution
+  is also fixed in the z3 model, which catches one that is too loose. The
+  check runs at W only, because W - 1 has no routing to fix.
 - For a cell of up to six devices, the combined model is solved at W - 1 and
   at W and must be unsat and sat, the enumeration's answers. This catches a
   translation that is too loose.
@@ -630,7 +641,7 @@ is set with ``--budget PHASE:SOLVER=COUNT``.
      - 200 M
      - 20 M
    * - Cut loop
-     - 100 M
+     - 300 M
      - 100 M
    * - Combined model
      -
@@ -651,9 +662,11 @@ proposal up to twelve sites above the lower bound, the cell fails with a
 message that names the last limit reached and its model file.
 
 Counts bound no wall time, so ``reports/cells.md`` gives the seconds per
-million units that each part took on this machine (section Scale). On the
-scale run CP-SAT's deterministic second took from 2 to 6 s of wall time, and
-z3 ran at about 6 M a second.
+million units that each part took on this machine (section Scale). In the
+scale run of ``make report`` on 2026-12-23 (05:57 UTC), with eight cases at
+once on eight cores, a deterministic second of CP-SAT took 2.3 s of wall time
+in finding's relaxations and 6.5 s in the combined model, and z3 ran at about
+5 M units a second.
 
 The drawing solves only improve a layout that already routes, so a run-out
 in them never fails a cell. Where the re-route without second trunks runs

@@ -394,7 +394,7 @@ Widths are in {} um sites and areas are outline areas at the {} um cell height. 
 The relaxation runs on {}, each order's routing on {} and the combined model on {}, chosen by the measurement in the section Solvers. \
 Counts are z3's `rlimit count` of each check, parsing left out, and CP-SAT's deterministic time in micro-units, \
 each the unit of its own part of the cell budget. Spent gives the count by phase (finding, cut loop, combined model, drawing) and solver. \
-W - 1 decided by names the step that closed one site narrower: the relaxation alone, the cut loop, or the combined model.\n\n",
+W - 1 decided by names the step that closed one site narrower: the relaxation alone, the relaxation with cuts from finding or the cut loop, or the combined model.\n\n",
         chrono::Utc::now().format("%Y-%m-%d %H:%M UTC"),
         template.site as f64 / 1000.0,
         template.height as f64 / 1000.0,

@@ -57,12 +57,15 @@ installs what it uses and then calls `make test`.
 | `fl_xnor2_1` | 9 sites (14.515 um2), at the kit's `sg13g2_xnor2_1`; passes drc, abutment, lvs, pex, lef and original |
 | `fl_dlhq_1`, `fl_dly4_1`, `fl_buf_2`, `fl_fill_1`, `fl_tie`, `fl_ckmux2_1`, `fl_c2mos_1`, `fl_dlclkp_1` | not built yet, listed in `signoff/pending` |
 
-The relaxation proposes the order that needs the fewest tracks by a gate
-matrix count, and for `fl_xnor2_1` and the 12-device `mux2` that first order
-routes. The 16-device `ao222` of `tests/cases/scale` is still not decided: its
-relaxation at 10 sites runs out of the cut loop's CP-SAT budget, and it stands
-in `signoff/pending` with the counts reached (`reports/cells.md`, section
-Scale).
+The search first finds a width that routes and then proves one site
+narrower, with the combined model on CP-SAT where the relaxation and the cut
+loop do not settle it. Of the scale cases in `tests/cases/scale`, the
+12-device C2MOS latch `c2mos_latch` is drawn at 9 sites with 8 sites closed
+by the combined model, in 58.3 M of CP-SAT and 83.7 M of z3 for finding, and
+`mux2` (12 devices) and `bufchain` (16) are drawn with W - 1 closed by the
+relaxation. `tgmux2` (12), `ao222` (16) and `dlatch_buf` (18) route no
+proposal within their finding budget and stand in `signoff/pending` with the
+counts reached (`reports/cells.md`, section Scale).
 
 Widths, areas and solver counts of the last recorded run are in
 `reports/cells.md` (`make report`). The fault `drop_cnt_f` is built and fails
