@@ -1082,8 +1082,11 @@ its findings, and rows 13 to 18 turned up while building.
      - The row names the test that replaced it.
      - None.
 
-No test steps the search down more than once, and none was written in this
-change. The reviewer read the search, the record form, the replay, the
+The reviewer also found no test that steps the search down more than once.
+``search_steps_down_one_site_at_a_time_from_a_wider_first_route`` now passes
+``fl_inv_1``'s widths of 3 to 7 sites over with a per-order limit of 214,806,
+routes 8 sites, and steps down to 3 with a routed order at each width on the
+way. The reviewer read the search, the record form, the replay, the
 driver and the note Width proof, skimmed the CP-SAT translation, and did not
 read the scale cases or the benches. It ran small builds and forgeries, not
 ``make test`` or the cases of 12 to 18 devices.

@@ -505,7 +505,9 @@ the width cases, and in the Rust tests the cases of ``tests/cases/proof``).
   routing and combined model likewise. Every cut is solved again under its
   core alone and must be unsat, and every core may hold only literals that
   its order assumed. The routed order at W is solved again under its
-  literals and must be sat, and a combined model again with nothing assumed.
+  literals and must be sat, an unsat combined model again with nothing
+  assumed, and a routed combined model at W under the recorded order's
+  literals.
 - The final relaxation at W - 1 is the base relaxation plus exactly the
   recorded cuts, compared line by line in the SMT-LIB form that its file was
   checked against, and it is solved again to unsat.
@@ -617,7 +619,9 @@ routes.
 ``fl_xnor2_1`` has 12 devices and is replayed without the enumeration: 9
 sites, unsat at 8, with its routed order and its last relaxation solved again.
 The counts above and this replay are from ``make proofs`` on 2026-12-23, after
-the staggered break went in.
+the staggered break went in, and a ``make proofs`` run on the same day with
+finding first and the second checks gave the same counts. In that run every
+enumerated record also had its combined model unsat at W - 1 and sat at W.
 
 Budget
 ------

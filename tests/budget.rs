@@ -72,6 +72,20 @@ fn width_whose_proposal_runs_out_is_passed_over_and_proven_after() {
 }
 
 #[test]
+fn search_steps_down_one_site_at_a_time_from_a_wider_first_route() {
+    // Under 214806 the orders at 3 to 7 sites run out while finding and 8 sites routes. The cut
+    // loop then routes 7, 6, 5, 4 and 3 sites in turn, and the relaxation closes 2.
+    let (run, folder) = with_budgets("budget_step_down", &["order:z3=214806".to_string()]);
+    assert!(run.ok, "{}", run.stderr);
+    let models = folder.join("proof/fl_inv_1");
+    assert!(models.join("route_w8_0.smt2").exists() && !models.join("route_w9_0.smt2").exists());
+    assert_eq!(record(&folder)["sites"], 3);
+    assert_eq!(stages(&folder, "at_width"), owned(&[("place", "find", "sat"), ("route", "cuts", "sat")]));
+    assert_eq!(stages(&folder, "one_narrower"), owned(&[("place", "cuts", "unsat")]));
+    replays(&folder);
+}
+
+#[test]
 fn finding_budget_run_out_fails_at_its_width() {
     let needed = spent(&built("budget_find_needed", &["fl_inv_1"]), "find:z3");
     let (run, folder) = with_budgets("budget_find_short", &[format!("find:z3={}", needed - 1)]);
