@@ -935,7 +935,8 @@ its findings, and rows 13 to 18 turned up while building.
        an empty core, and may not end in an unsat model. A decided W - 1 may
        not carry ``combined_out``. No floor is put on the recorded budget:
        the records that CI checks come from the build under the cell budget,
-       and a record made under a smaller one needs a row written by hand.
+       and a record made under a smaller one is drawn only under a
+       ``todo:proof`` row, which the build never writes.
      - ``proof_record_needs_unsat_one_site_narrower``.
    * - 3
      - Where the combined model routed W, only its CP-SAT solution was fixed

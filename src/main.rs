@@ -65,6 +65,11 @@ fn options(arguments: &[String], name: &str) -> Result<Vec<String>> {
     Ok(found)
 }
 
+/// Whether a flag is given, and the arguments without it.
+fn flag(arguments: &[String], name: &str) -> (bool, Vec<String>) {
+    (arguments.iter().any(|argument| argument == name), arguments.iter().filter(|argument| *argument != name).cloned().collect())
+}
+
 fn positional(arguments: &[String], options: &[&str]) -> Vec<String> {
     let mut found = Vec::new();
     let mut skip = false;
@@ -258,9 +263,9 @@ fn cells_command(arguments: &[String]) -> Result<()> {
     for text in options(arguments, "--budget")? {
         budget.set(&text)?;
     }
-    let proof = !arguments.iter().any(|argument| argument == "--no-proof");
+    let (no_proof, flags) = flag(arguments, "--no-proof");
+    let proof = !no_proof;
     let rows = if proof { pending_rows(arguments)? } else { Vec::new() };
-    let flags: Vec<String> = arguments.iter().filter(|argument| *argument != "--no-proof").cloned().collect();
     let names = cell_names(positional(&flags, &["--build", "--source", "--budget", "--report", "--scale-report", "--pending"]), &source)?;
     let solver = Solver::from_environment(Path::new("."));
     let setting = Setting { template: &template, solver: &solver, source: &source, build: &build, budget, proof, rows };
@@ -442,8 +447,7 @@ W - 1 decided by names the step that closed one site narrower: the relaxation al
 
 fn check_proof_command(arguments: &[String]) -> Result<()> {
     let source = PathBuf::from(option(arguments, "--source")?.ok_or_else(|| Error("check-proof needs --source, the folder of the schematics".into()))?);
-    let every_row = arguments.iter().any(|argument| argument == "--all-rows");
-    let flags: Vec<String> = arguments.iter().filter(|argument| *argument != "--all-rows").cloned().collect();
+    let (every_row, flags) = flag(arguments, "--all-rows");
     let records = positional(&flags, &["--source", "--pending"]);
     let rows = pending_rows(arguments)?;
     if records.is_empty() {

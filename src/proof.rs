@@ -1,6 +1,6 @@
 use crate::netlist::Row;
 use crate::place::{placement_model, Problem};
-use crate::route::{drawing_model, routing_model};
+use crate::route::{drawing_model, routing_model, Routing};
 use crate::smt::Model;
 use crate::solver::{model_text, sha256_of, write_model, Answer, Engine, Solution, Solver, Status};
 use crate::{error, Error, Result};
@@ -242,6 +242,7 @@ pub struct Search<'a> {
     pub seconds: Vec<(Phase, Engine, f64)>,
     pub widths: Vec<Width>,
     pub last_out: Option<String>, // what ran out last, and on which model
+    written: Vec<PathBuf>,        // routing models on file
 }
 
 enum Outcome {
@@ -276,6 +277,7 @@ impl<'a> Search<'a> {
             seconds: Vec::new(),
             widths: Vec::new(),
             last_out: None,
+            written: Vec::new(),
         })
     }
 
@@ -319,12 +321,10 @@ impl<'a> Search<'a> {
     fn solve(&mut self, phase: Phase, path: &Path, assumptions: &[String], cap: Option<u64>, plain: bool) -> Result<Outcome> {
         let engine = Engine::of(path)?;
         let budget_left = self.left(phase, engine);
-        let left = budget_left.min(cap.unwrap_or(u64::MAX));
-        let ran_out = match cap {
-            Some(cap) if cap < budget_left => format!("the per-order limit of {cap} {} for {} ran out on {}", engine.unit(), engine.name(), path.display()),
-            _ => format!("the {} budget of {} {} for {} ran out on {}", phase.name(), self.budget.limit(phase, engine), engine.unit(), engine.name(), path.display()),
+        let (left, out, ran_out) = match cap {
+            Some(cap) if cap < budget_left => (cap, Outcome::Capped, format!("the per-order limit of {cap} {} for {} ran out on {}", engine.unit(), engine.name(), path.display())),
+            _ => (budget_left, Outcome::Out, format!("the {} budget of {} {} for {} ran out on {}", phase.name(), self.budget.limit(phase, engine), engine.unit(), engine.name(), path.display())),
         };
-        let out = if cap.is_some_and(|cap| cap < budget_left) { Outcome::Capped } else { Outcome::Out };
         if left < SOLVE_MINIMUM {
             self.last_out = Some(ran_out);
             return Ok(out);
@@ -345,18 +345,19 @@ impl<'a> Search<'a> {
         }
     }
 
-    /// The routing model at a width, written once for each solver that needs it.
-    fn routing_file(&self, sites: i64, engine: Engine) -> Result<PathBuf> {
+    /// The routing model at a width in one solver's file, written the first time it is needed.
+    fn routing_file(&mut self, sites: i64, engine: Engine, routing: &Routing) -> Result<PathBuf> {
         let path = self.file("route", sites, 0, engine);
-        if !path.exists() {
-            write_model(&routing_model(self.problem, sites, self.reduced).model, &path)?;
+        if !self.written.contains(&path) {
+            write_model(&routing.model, &path)?;
+            self.written.push(path.clone());
         }
         Ok(path)
     }
 
     /// The combined model: the routing model with nothing assumed, on CP-SAT.
-    fn combined(&mut self, sites: i64) -> Result<Option<Solution>> {
-        let path = self.routing_file(sites, COMBINED_ENGINE)?;
+    fn combined(&mut self, sites: i64, routing: &Routing) -> Result<Option<Solution>> {
+        let path = self.routing_file(sites, COMBINED_ENGINE, routing)?;
         match self.solve(Phase::Combined, &path, &[], None, true)? {
             Outcome::Decided(solution) => {
                 self.width_mut(sites).records.push(Record { stage: "combined", sites, solution: solution.clone(), cuts: 0, assumptions: Vec::new(), phase: Phase::Combined });
@@ -374,11 +375,16 @@ impl<'a> Search<'a> {
     /// most FIND_ORDERS proposals, each under the per-order limit; the cut loop routes until an
     /// order routes, none is left or its budget runs out. The cuts stay with the width, so the
     /// cut loop goes on from where finding left it.
-    fn propose(&mut self, sites: i64, phase: Phase) -> Result<Ended> {
-        let routing = routing_model(self.problem, sites, self.reduced);
-        let route_file = self.routing_file(sites, self.routing_engine)?;
+    fn propose(&mut self, sites: i64, phase: Phase, routing: &Routing) -> Result<Ended> {
+        let route_file = self.routing_file(sites, self.routing_engine, routing)?;
         let cap = |engine: Engine| (phase == Phase::Find).then_some(self.budget.per_order(engine));
         let (relaxation_cap, routing_cap) = (cap(self.relaxation_engine), cap(self.routing_engine));
+
+        // Only finding's own budget ends the search; a per-order limit passes the width over.
+        let ended_by = |outcome: &Outcome, engine: Engine| match outcome {
+            Outcome::Out if phase == Phase::Find => Ended::BudgetOut,
+            _ => Ended::Out(engine),
+        };
         let mut routed_orders = 0;
         loop {
             if phase == Phase::Find && routed_orders == FIND_ORDERS {
@@ -401,9 +407,7 @@ impl<'a> Search<'a> {
                         self.width_mut(sites).records.push(Record { stage: "place", sites, solution: solution.clone(), cuts: cuts.len(), assumptions: Vec::new(), phase });
                         solution
                     }
-                    Outcome::Capped => return Ok(Ended::Out(self.relaxation_engine)),
-                    Outcome::Out if phase == Phase::Find => return Ok(Ended::BudgetOut),
-                    Outcome::Out => return Ok(Ended::Out(self.relaxation_engine)),
+                    outcome => return Ok(ended_by(&outcome, self.relaxation_engine)),
                 },
             };
             if relaxed.status == Status::Unsat {
@@ -416,9 +420,7 @@ impl<'a> Search<'a> {
             // because those checks took the whole per-order limit on a 12-device latch.
             let routed = match self.solve(phase, &route_file, &literals, routing_cap, phase == Phase::Find)? {
                 Outcome::Decided(solution) => solution,
-                Outcome::Capped => return Ok(Ended::Out(self.routing_engine)),
-                Outcome::Out if phase == Phase::Find => return Ok(Ended::BudgetOut),
-                Outcome::Out => return Ok(Ended::Out(self.routing_engine)),
+                outcome => return Ok(ended_by(&outcome, self.routing_engine)),
             };
             let empty = routed.status == Status::Unsat && routed.core.is_empty() && !literals.is_empty();
             self.width_mut(sites).records.push(Record { stage: "route", sites, solution: routed.clone(), cuts: 0, assumptions: literals, phase });
@@ -430,7 +432,7 @@ impl<'a> Search<'a> {
             // A core of nothing says that no order routes, which only a solve with nothing assumed
             // may show. That solve is the combined model, so it stands as the width's verdict.
             if empty {
-                return match self.combined(sites)? {
+                return match self.combined(sites, routing)? {
                     Some(plain) if plain.status == Status::Unsat => Ok(Ended::Impossible),
                     Some(_) => error(format!(
                         "{}: the solver gave an empty core for an order at {sites} sites, but the model with nothing assumed is sat",
@@ -447,54 +449,56 @@ impl<'a> Search<'a> {
     /// per-order limit. A width with no routed proposal is passed over undecided.
     /// Finding's own budget spent fails the cell, because every later width would be passed over.
     pub fn find(&mut self, sites: i64) -> Result<Option<(Vec<usize>, Solution)>> {
-        let ended = self.propose(sites, Phase::Find)?;
-        if let Ended::BudgetOut = ended {
-            let message = self.last_out.clone().unwrap_or_default();
-            return error(format!("{}: {message} at {sites} sites", self.problem.cell.name));
-        }
-        let width = self.width_mut(sites);
-        match ended {
+        let routing = routing_model(self.problem, sites, self.reduced);
+        match self.propose(sites, Phase::Find, &routing)? {
             Ended::Impossible => {
-                width.state = State::Impossible;
+                self.width_mut(sites).state = State::Impossible;
                 Ok(None)
             }
             Ended::Routed(order, solution) => {
-                width.state = State::Routed(order.clone(), solution.clone());
+                self.width_mut(sites).state = State::Routed(order.clone(), solution.clone());
                 Ok(Some((order, solution)))
             }
-            Ended::Proposals | Ended::Out(_) | Ended::HandOver | Ended::CombinedOut | Ended::BudgetOut => Ok(None),
+            Ended::BudgetOut => {
+                let message = self.last_out.clone().unwrap_or_default();
+                error(format!("{}: {message} at {sites} sites", self.problem.cell.name))
+            }
+            Ended::Proposals | Ended::Out(_) | Ended::HandOver | Ended::CombinedOut => Ok(None),
         }
     }
 
-    /// Proving: the relaxation and the cut loop, and the combined model once the loop runs out.
+    /// Proving: the relaxation and the cut loop, and the combined model once the loop hands over.
     pub fn prove(&mut self, sites: i64) -> Result<State> {
         if let State::Impossible | State::Routed(..) | State::Undecided = self.width_mut(sites).state {
             return Ok(self.width_mut(sites).state.clone());
         }
-        let state = match self.propose(sites, Phase::Cuts)? {
+        let routing = routing_model(self.problem, sites, self.reduced);
+        let state = match self.propose(sites, Phase::Cuts, &routing)? {
             Ended::Impossible => State::Impossible,
             Ended::Routed(order, solution) => State::Routed(order, solution),
             Ended::Proposals | Ended::BudgetOut => unreachable!("the cut loop has no proposal limit and no per-order limit"),
             Ended::CombinedOut => State::Undecided,
-            ended @ (Ended::Out(_) | Ended::HandOver) => {
-                if let Ended::Out(engine) = ended {
-                    let count = self.spent(Phase::Cuts, engine);
-                    self.width_mut(sites).budget_out = Some(("cuts", engine, count));
-                } else {
-                    self.width_mut(sites).handed_over = true;
-                }
-                match self.combined(sites)? {
-                    None => State::Undecided,
-                    Some(solution) if solution.status == Status::Unsat => State::Impossible,
-                    Some(solution) => {
-                        let routing = routing_model(self.problem, sites, self.reduced);
-                        State::Routed(routing.layout.order(&solution)?, solution)
-                    }
-                }
+            Ended::Out(engine) => {
+                let count = self.spent(Phase::Cuts, engine);
+                self.width_mut(sites).budget_out = Some(("cuts", engine, count));
+                self.decide_combined(sites, &routing)?
+            }
+            Ended::HandOver => {
+                self.width_mut(sites).handed_over = true;
+                self.decide_combined(sites, &routing)?
             }
         };
         self.width_mut(sites).state = state.clone();
         Ok(state)
+    }
+
+    /// The width as the combined model leaves it.
+    fn decide_combined(&mut self, sites: i64, routing: &Routing) -> Result<State> {
+        Ok(match self.combined(sites, routing)? {
+            None => State::Undecided,
+            Some(solution) if solution.status == Status::Unsat => State::Impossible,
+            Some(solution) => State::Routed(routing.layout.order(&solution)?, solution),
+        })
     }
 
     /// The drawing solve: the routed order with its routing's topology and the drawing objectives.
@@ -503,7 +507,7 @@ impl<'a> Search<'a> {
     /// improve a layout that already routes, so a run-out in either draws what routed before it.
     pub fn draw(&mut self, sites: i64, order: &[usize], routed: &Solution) -> Result<Finish> {
         let routing = routing_model(self.problem, sites, self.reduced);
-        let route_file = self.routing_file(sites, self.routing_engine)?;
+        let route_file = self.routing_file(sites, self.routing_engine, &routing)?;
         let mut literals = routing.layout.literals(order);
         literals.extend(routing.shapes.iter().filter(|shape| matches!(shape.kind, crate::route::Kind::Trunk { index, .. } if index > 0)).map(|shape| crate::smt::not(&shape.present)));
         let (plain, reroute) = match self.solve(Phase::Drawing, &route_file, &literals, None, true)? {
@@ -757,9 +761,10 @@ pub fn check_record(text: &str) -> Result<i64> {
         }
         Ok(())
     };
-    let models = |section: &Value, key: &str| -> Result<Vec<Value>> {
+    // An undecided width may have no model decided at all.
+    let models = |section: &Value, key: &str, may_be_empty: bool| -> Result<Vec<Value>> {
         let list = section.get("models").and_then(Value::as_array).ok_or_else(|| Error(format!("{cell}: '{key}' lists no models")))?;
-        if list.is_empty() {
+        if list.is_empty() && !may_be_empty {
             return error(format!("{cell}: '{key}' was never solved"));
         }
         for model in list {
@@ -779,7 +784,7 @@ pub fn check_record(text: &str) -> Result<i64> {
     }
 
     let at = part("at_width")?;
-    let at_models = models(at, "at_width")?;
+    let at_models = models(at, "at_width", false)?;
     let last = at_models.last().expect("checked above");
     if at.get("sites").and_then(Value::as_i64) != Some(sites) || !["route", "combined"].contains(&stage_of(last)) || status_of(last) != "sat" {
         return error(format!("{cell}: no routed order at {sites} sites"));
@@ -795,29 +800,21 @@ pub fn check_record(text: &str) -> Result<i64> {
         _ => return error(format!("{cell}: {} sites is not recorded unsat", sites - 1)),
     };
 
-    // An undecided width has its combined model's run-out, and may have no model decided at all.
-    let below_models = if undecided {
-        let list = below.get("models").and_then(Value::as_array).ok_or_else(|| Error(format!("{cell}: 'one_narrower' lists no models")))?;
-        for model in list {
-            check_model(model, "one_narrower")?;
-        }
+    let below_models = models(below, "one_narrower", undecided)?;
+    if undecided {
         if below.get("combined_out").and_then(|out| out.get("count")).and_then(Value::as_u64).is_none() {
             return error(format!("{cell}: {} sites is recorded undecided without a run-out of the combined model", sites - 1));
         }
-        let emptied = list.iter().any(|model| stage_of(model) == "route" && status_of(model) == "unsat" && model.get("core").and_then(Value::as_array).is_some_and(Vec::is_empty));
+        let emptied = below_models.iter().any(|model| stage_of(model) == "route" && status_of(model) == "unsat" && model.get("core").and_then(Value::as_array).is_some_and(Vec::is_empty));
         if below.get("handed_over").is_none() && below.get("budget_out").is_none() && !emptied {
             return error(format!("{cell}: {} sites is recorded undecided, but its cut loop neither handed over nor ran out", sites - 1));
         }
-        if list.last().is_some_and(|last| ["place", "combined"].contains(&stage_of(last)) && status_of(last) == "unsat") {
+        if below_models.last().is_some_and(|last| ["place", "combined"].contains(&stage_of(last)) && status_of(last) == "unsat") {
             return error(format!("{cell}: {} sites is recorded undecided, but its last model is unsat", sites - 1));
         }
-        list.clone()
-    } else {
-        if below.get("combined_out").is_some() {
-            return error(format!("{cell}: {} sites is recorded unsat with a run-out of the combined model", sites - 1));
-        }
-        models(below, "one_narrower")?
-    };
+    } else if below.get("combined_out").is_some() {
+        return error(format!("{cell}: {} sites is recorded unsat with a run-out of the combined model", sites - 1));
+    }
     for model in &below_models {
         if model.get("sites").and_then(Value::as_i64) != Some(sites - 1) {
             return error(format!("{cell}: a narrower model was solved at another width"));
@@ -941,7 +938,6 @@ pub fn replay(record_path: &Path, source: &Path, problem_of: &dyn Fn(&Path) -> R
         }
         Ok(())
     };
-    // the largest part of the budget that the record was made with
     // Each solver's largest recorded part bounds every solve of it again.
     let limit_of = |engine: Engine| -> Result<u64> {
         let suffix = format!(":{}", engine.name());
@@ -1131,23 +1127,27 @@ pub fn replay(record_path: &Path, source: &Path, problem_of: &dyn Fn(&Path) -> R
     }
 
     // THE ROUTED SOLUTION AT W IN THE OTHER SOLVER'S MODEL
-    // A solution of one translation, every named value fixed, must satisfy the other, which
-    // catches a CP-SAT routing model that is tighter than the z3 one.
-    // A W routed by the combined model has its order routed on z3 too, so the z3 routing is
-    // fixed in the CP-SAT model on every record.
+    // A solution of one translation, every named value fixed, must satisfy the other. The z3
+    // routing fixed in the CP-SAT model catches a translation that is too tight, so a W routed by
+    // the combined model has its order routed on z3 as well.
     let routed = routed_again.ok_or_else(|| Error(format!("{name}: no routed solution at {sites} sites was solved again")))?;
     let second = folder.join("second");
     std::fs::create_dir_all(&second).map_err(|problem| Error(format!("{}: {problem}", second.display())))?;
+    let routing = routing_model(&problem, sites, true);
+    let written = |engine: Engine| -> Result<PathBuf> {
+        let path = second.join(format!("route_w{sites}.{}", engine.extension()));
+        write_model(&routing.model, &path)?;
+        Ok(path)
+    };
+    let models_at_width = [written(Engine::Z3)?, written(Engine::CpSat)?];
+    let model_for = |engine: Engine| &models_at_width[usize::from(engine == Engine::CpSat)];
     let mut crossed = vec![routed.clone()];
     if routed.engine != ROUTING_ENGINE {
-        let file = second.join(format!("order_w{sites}.{}", ROUTING_ENGINE.extension()));
-        let routing = routing_model(&problem, sites, true);
-        write_model(&routing.model, &file)?;
-        crossed.push(solved_again(&file, &routing.layout.literals(&order), Status::Sat)?);
+        crossed.push(solved_again(model_for(ROUTING_ENGINE), &routing.layout.literals(&order), Status::Sat)?);
     }
     for solution in &crossed {
-        let other = if solution.engine == Engine::Z3 { Engine::CpSat } else { Engine::Z3 };
-        cross_check(&problem, sites, solution, solver, &second, limit_of(other)?).map_err(|problem| Error(format!("{name}: {problem}")))?;
+        let other = solution.engine.other();
+        cross_check(solution, model_for(other), sites, solver, limit_of(other)?).map_err(|problem| Error(format!("{name}: {problem}")))?;
         resolved += 1;
     }
 
@@ -1169,8 +1169,10 @@ pub fn replay(record_path: &Path, source: &Path, problem_of: &dyn Fn(&Path) -> R
         if undecided {
             return error(format!("{name}: every order is routed at {} sites and none routes, so the width is decided; build the cell again and remove the row todo:proof:{cell}", sites - 1));
         }
-        for (width, routable) in [(sites - 1, below), (sites, at)] {
-            combined_agrees(&problem, width, routable, orders.len(), solver, &second, limit_of(COMBINED_ENGINE)?).map_err(|problem| Error(format!("{name}: {problem}")))?;
+        let narrower = second.join(format!("route_w{}.{}", sites - 1, COMBINED_ENGINE.extension()));
+        write_model(&routing_model(&problem, sites - 1, true).model, &narrower)?;
+        for (model, width, routable) in [(&narrower, sites - 1, below), (model_for(COMBINED_ENGINE), sites, at)] {
+            combined_agrees(model, width, routable, orders.len(), solver, limit_of(COMBINED_ENGINE)?).map_err(|problem| Error(format!("{name}: {problem}")))?;
             resolved += 1;
         }
         Some((orders.len(), below, at))
@@ -1183,26 +1185,20 @@ pub fn replay(record_path: &Path, source: &Path, problem_of: &dyn Fn(&Path) -> R
 // SECOND CHECKS OF THE COMBINED MODEL
 
 /// Fixes every named value of a routed solution in the other solver's routing model at the same
-/// width, which must then be sat. This catches a CP-SAT routing model tighter than the z3 one.
-pub fn cross_check(problem: &Problem, sites: i64, routed: &Solution, solver: &Solver, folder: &Path, limit: u64) -> Result<()> {
-    std::fs::create_dir_all(folder).map_err(|problem| Error(format!("{}: {problem}", folder.display())))?;
-    let other = if routed.engine == Engine::Z3 { Engine::CpSat } else { Engine::Z3 };
-    let crossed = folder.join(format!("route_w{sites}.{}", other.extension()));
-    write_model(&routing_model(problem, sites, true).model, &crossed)?;
-    let fixed = solver.check_fixed(&crossed, limit, &routed.values)?.decided(limit)?;
+/// width, which must then be sat.
+pub fn cross_check(routed: &Solution, other_model: &Path, sites: i64, solver: &Solver, limit: u64) -> Result<()> {
+    let fixed = solver.check_fixed(other_model, limit, &routed.values)?.decided(limit)?;
     if fixed.status != Status::Sat {
-        return error(format!("the {} solution routed at {sites} sites is unsat in the {} model {}", routed.engine.name(), other.name(), crossed.display()));
+        let other = Engine::of(other_model)?;
+        return error(format!("the {} solution routed at {sites} sites is unsat in the {} model {}", routed.engine.name(), other.name(), other_model.display()));
     }
     Ok(())
 }
 
 /// The combined model at a width must be sat exactly where some enumerated order routes. This
 /// catches a CP-SAT routing model looser than the z3 one.
-pub fn combined_agrees(problem: &Problem, sites: i64, routable: usize, orders: usize, solver: &Solver, folder: &Path, limit: u64) -> Result<()> {
-    std::fs::create_dir_all(folder).map_err(|problem| Error(format!("{}: {problem}", folder.display())))?;
-    let combined = folder.join(format!("route_w{sites}.{}", COMBINED_ENGINE.extension()));
-    write_model(&routing_model(problem, sites, true).model, &combined)?;
-    let answer = solver.check_file(&combined, limit, &[])?.decided(limit)?;
+pub fn combined_agrees(combined: &Path, sites: i64, routable: usize, orders: usize, solver: &Solver, limit: u64) -> Result<()> {
+    let answer = solver.check_file(combined, limit, &[])?.decided(limit)?;
     if (answer.status == Status::Sat) != (routable > 0) {
         return error(format!("the combined model {} is {} at {sites} sites, where {routable} of {orders} orders route", combined.display(), answer.status.name()));
     }

@@ -47,6 +47,14 @@ impl Engine {
         }
     }
 
+    /// The solver that is not this one.
+    pub fn other(self) -> Engine {
+        match self {
+            Engine::Z3 => Engine::CpSat,
+            Engine::CpSat => Engine::Z3,
+        }
+    }
+
     /// The extension of its model files.
     pub fn extension(self) -> &'static str {
         match self {
@@ -226,7 +234,7 @@ impl Solver {
     /// Sat or unsat with every named variable fixed to the given value, for a second check of
     /// one solver's solution in the other solver's model. The values go beside the model.
     pub fn check_fixed(&self, path: &Path, limit: u64, values: &BTreeMap<String, i64>) -> Result<Answer> {
-        let fixed = path.with_extension("fixed.json");
+        let fixed = PathBuf::from(format!("{}.fixed.json", path.display()));
         let text = serde_json::to_string(values).map_err(|problem| Error(problem.to_string()))?;
         std::fs::write(&fixed, text).map_err(|problem| Error(format!("{}: {problem}", fixed.display())))?;
         self.run_with(path, limit, &[], true, Some(&fixed))

@@ -458,20 +458,28 @@ fn routed_at(problem: &flatch::place::Problem, sites: i64, folder: &Path, extens
     solver.solve(&model, &path, 100_000_000, &[]).unwrap().decided(100_000_000).unwrap()
 }
 
+/// The routing model at a width, written for one solver.
+fn routing_file(problem: &flatch::place::Problem, sites: i64, folder: &Path, extension: &str) -> std::path::PathBuf {
+    let path = folder.join(format!("route_w{sites}.{extension}"));
+    flatch::solver::write_model(&flatch::route::routing_model(problem, sites, true).model, &path).unwrap();
+    path
+}
+
 #[test]
 fn routed_solution_must_satisfy_the_other_solvers_model() {
     let problem = inverter();
     let solver = flatch::solver::Solver::from_environment(Path::new("."));
     let folder = common::scratch("cross_check");
-    for extension in ["smt2", "pbtxt"] {
+    for (extension, other) in [("smt2", "pbtxt"), ("pbtxt", "smt2")] {
         let routed = routed_at(&problem, 3, &folder, extension);
-        flatch::proof::cross_check(&problem, 3, &routed, &solver, &folder.join(extension), 100_000_000).unwrap();
+        let other_model = routing_file(&problem, 3, &folder, other);
+        flatch::proof::cross_check(&routed, &other_model, 3, &solver, 100_000_000).unwrap();
 
         // one column moved by one grid step no longer routes as drawn
         let mut moved = routed.clone();
         let column = moved.values.keys().find(|name| name.starts_with("column_")).cloned().unwrap();
         *moved.values.get_mut(&column).unwrap() += 1;
-        let problem_text = flatch::proof::cross_check(&problem, 3, &moved, &solver, &folder.join(extension), 100_000_000).unwrap_err().to_string();
+        let problem_text = flatch::proof::cross_check(&moved, &other_model, 3, &solver, 100_000_000).unwrap_err().to_string();
         let other = if extension == "smt2" { "cp-sat" } else { "z3" };
         assert!(problem_text.contains(&format!("solution routed at 3 sites is unsat in the {other} model")), "{problem_text}");
     }
@@ -482,12 +490,13 @@ fn combined_model_must_give_the_enumerations_answers() {
     let problem = inverter();
     let solver = flatch::solver::Solver::from_environment(Path::new("."));
     let folder = common::scratch("combined_agrees");
-    flatch::proof::combined_agrees(&problem, 2, 0, 3, &solver, &folder, 100_000_000).unwrap();
-    flatch::proof::combined_agrees(&problem, 3, 3, 3, &solver, &folder, 100_000_000).unwrap();
+    let (narrower, at) = (routing_file(&problem, 2, &folder, "pbtxt"), routing_file(&problem, 3, &folder, "pbtxt"));
+    flatch::proof::combined_agrees(&narrower, 2, 0, 3, &solver, 100_000_000).unwrap();
+    flatch::proof::combined_agrees(&at, 3, 3, 3, &solver, 100_000_000).unwrap();
 
     // an enumeration that disagrees either way fails
-    let sat = flatch::proof::combined_agrees(&problem, 3, 0, 3, &solver, &folder, 100_000_000).unwrap_err().to_string();
+    let sat = flatch::proof::combined_agrees(&at, 3, 0, 3, &solver, 100_000_000).unwrap_err().to_string();
     assert!(sat.contains("is sat at 3 sites, where 0 of 3 orders route"), "{sat}");
-    let unsat = flatch::proof::combined_agrees(&problem, 2, 1, 3, &solver, &folder, 100_000_000).unwrap_err().to_string();
+    let unsat = flatch::proof::combined_agrees(&narrower, 2, 1, 3, &solver, 100_000_000).unwrap_err().to_string();
     assert!(unsat.contains("is unsat at 2 sites, where 1 of 3 orders route"), "{unsat}");
 }
