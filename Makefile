@@ -15,7 +15,7 @@ CASES_DIR := tests/cases/width
 CASES := $(basename $(notdir $(wildcard $(CASES_DIR)/*.spice)))
 SCALE_DIR := tests/cases/scale
 
-.PHONY: all library venv flatch cells cases views report scale test unit proofs signoff pending fault-cell fault-standin clean
+.PHONY: all library venv flatch cells cases views report scale test unit proofs signoff pending fault-cell fault-standin extract-kit studies study-point clean
 
 all: library
 
@@ -55,8 +55,9 @@ views: library
 # The library, the schematics not built yet, the scale cases and both solvers on the same models.
 # A cell that the search does not decide is a row of the scale tables, so those runs may fail.
 REPORT := build/report
-report: venv flatch
+report: venv flatch extract-kit
 	rm -rf $(REPORT) && mkdir -p $(REPORT)
+	$(FLATCH_PYTHON) benches/study.py point --out $(REPORT)/study
 	$(FLATCH) cells $(CELLS) --build $(REPORT)/library --report $(REPORT)/cells.md
 	$(if $(ATTEMPTS),-$(FLATCH) cells $(ATTEMPTS) --build $(REPORT)/attempts --scale-report $(REPORT)/attempts.md,echo 'Every schematic in `cells/` is built.' > $(REPORT)/attempts.md)
 	-$(FLATCH) cells --source $(SCALE_DIR) --build $(REPORT)/scale --scale-report $(REPORT)/scale.md
@@ -64,7 +65,26 @@ report: venv flatch
 	{ cat $(REPORT)/cells.md; \
 	  printf '\n## Schematics not built yet\n\n'; cat $(REPORT)/attempts.md; \
 	  printf '\n## Scale\n\nThe cases of `tests/cases/scale`, each searched with the cell budget on one core.\n\n'; cat $(REPORT)/scale.md; \
-	  printf '\n## Solvers\n\nEach model solved by both solvers through the driver, wall time included (`cargo bench --bench solver`).\n\n'; cat $(REPORT)/solvers/table.md; } > reports/cells.md
+	  printf '\n## Solvers\n\nEach model solved by both solvers through the driver, wall time included (`cargo bench --bench solver`).\n\n'; cat $(REPORT)/solvers/table.md; \
+	  printf '\n## Central circuits on the schematic\n\nThe committed schematics at tt and ss with the kit'"'"'s extracted cells in the same decks (`benches/study.py point`).\n\n'; cat $(REPORT)/study/point.md; } > reports/cells.md
+
+# CIRCUIT STUDIES
+# The kit's cells that the benches compare against, as signoff extracts them.
+KIT_CELLS := sg13g2_dlhq_1 sg13g2_xnor2_1 sg13g2_buf_2 sg13g2_dlygate4sd3_1
+STUDY := build/study
+
+extract-kit:
+	$(SIGNOFF) extract $(CONFIG) $(KIT_CELLS)
+
+# The sweeps behind the sizes in cells/, one after another, each on every core.
+studies: venv extract-kit
+	$(FLATCH_PYTHON) benches/study.py sweep controller --out $(STUDY)
+	$(FLATCH_PYTHON) benches/study.py sweep latch --out $(STUDY)
+	$(FLATCH_PYTHON) benches/study.py sweep delay --out $(STUDY)
+
+# The committed schematics at both corners with the kit beside them and the two second checks.
+study-point: venv extract-kit
+	$(FLATCH_PYTHON) benches/study.py point --out $(STUDY)
 
 # SCALE CASES
 # A benchmark, not part of make test.
@@ -94,6 +114,7 @@ test:
 	set -e; \
 	$(MAKE) --no-print-directory unit; stage "unit tests"; \
 	$(MAKE) --no-print-directory library; stage "cells with proofs"; \
+	$(MAKE) --no-print-directory study-point; stage "circuit studies"; \
 	$(MAKE) --no-print-directory cases BUILT=1; stage "width cases"; \
 	$(MAKE) --no-print-directory proofs; stage "proof records"; \
 	$(MAKE) --no-print-directory fault-standin BUILT=1; stage "fault stand-in"; \
@@ -104,6 +125,7 @@ unit: venv
 	$(FLATCH_PYTHON) tests/solver/test_solve.py -v
 	$(FLATCH_PYTHON) tests/faults/test_contact_to_gate.py -v
 	$(FLATCH_PYTHON) tests/cases/scale/logic.py
+	$(FLATCH_PYTHON) tests/benches/test_study.py -v
 
 # Every record replayed: hashes, the two base relaxations, fresh solves, and every order of a small cell.
 proofs:

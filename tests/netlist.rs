@@ -40,7 +40,10 @@ fn netlist_scale_cases_fold_to_their_device_counts() {
         ("tests/cases/scale/ao222.spice", 16),
         ("tests/cases/scale/bufchain.spice", 16),
         ("tests/cases/scale/dlatch_buf.spice", 18),
+        ("tests/cases/scale/latch_full_band.spice", 12),
         ("cells/fl_xnor2_1.spice", 12),
+        ("cells/fl_dlhq_1.spice", 12),
+        ("cells/fl_dly4_1.spice", 14),
     ];
     let template = kit_template();
     for (path, count) in expected {

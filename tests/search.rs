@@ -136,7 +136,7 @@ fn ranked_order(problem: &Problem, sites: i64, folder: &str, order: &[usize]) ->
 fn the_xnor_proposal_costs_what_a_hand_count_gives() {
     // columns: A inverter, MN3 (B_N), A, A_N, B, MP3 (B_N), B inverter; A spans 2, B 2, A_N 3,
     // B_N 5, Y 2, n1 1, n2 1, p1 3: 19 in all, and four nets cross boundaries 1, 2 and 3
-    let xnor = problem("cells/fl_xnor2_1.spice");
+    let xnor = problem("tests/cases/search/xnor2_aoi22.spice");
     let (order, solution) = proposal(&xnor, 9, "objective_xnor");
     assert_eq!(order, [0, 0, 6, 6, 2, 1, 3, 4, 2, 5, 3, 4]);
     assert_eq!(hand_cost(&xnor, &order), (4, 19));
@@ -186,8 +186,8 @@ fn every_boundary_counts_the_last_one_too() {
 
 #[test]
 fn a_ranking_cut_short_by_its_limit_is_marked() {
-    // one relaxation of fl_xnor2_1 at 9 sites with 1 M: an order, but not the proven best
-    let xnor = problem("cells/fl_xnor2_1.spice");
+    // one relaxation of the AOI22 XNOR at 9 sites with 1 M: an order, but not the proven best
+    let xnor = problem("tests/cases/search/xnor2_aoi22.spice");
     let (order, solution) = proposal_under(&xnor, 9, "objective_cut_short", 1_000_000, &[]);
     assert_eq!((solution.optimal, solution.resources >= 1_000_000), (Some(false), true), "{order:?}");
     let (_, solution) = proposal(&xnor, 9, "objective_proven");

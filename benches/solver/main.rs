@@ -11,7 +11,7 @@ use std::time::Instant;
 
 const EXTENSIONS: [&str; 2] = ["smt2", "pbtxt"];
 const LIMIT: u64 = 4_000_000_000;
-/// Cells whose routing is measured too; fl_xnor2_1's order at 9 sites takes about 20 s on each solver.
+/// Cells whose routing is measured too, up to the 12 devices of fl_xnor2_1.
 const ROUTED_DEVICES: usize = 12;
 
 // CELLS AND WIDTHS
@@ -27,7 +27,7 @@ const CELLS: &[(&str, i64)] = &[
     ("tests/cases/scale/nand2.spice", 4),
     ("tests/cases/scale/aoi21.spice", 5),
     ("tests/cases/scale/buf4.spice", 6),
-    ("cells/fl_xnor2_1.spice", 9),
+    ("cells/fl_xnor2_1.spice", 8),
 ];
 
 // SCALE CASES

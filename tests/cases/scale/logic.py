@@ -25,12 +25,15 @@ CELLS = {
     "tests/cases/scale/ao222.spice": ("X", lambda a1, a2, b1, b2, c1, c2: (a1 and a2) or (b1 and b2) or (c1 and c2)),
     "tests/cases/scale/tgmux2.spice": ("X", lambda a0, a1, s: a1 if s else a0),
     "tests/cases/scale/bufchain.spice": ("X", lambda a: a),
+    "cells/fl_dly4_1.spice": ("X", lambda a: a),
 }
 
 # LATCHES UNDER TEST
 LATCHES = {
     "tests/cases/scale/c2mos_latch.spice": "Q",
     "tests/cases/scale/dlatch_buf.spice": "Q",
+    "tests/cases/scale/latch_full_band.spice": "Q",
+    "cells/fl_dlhq_1.spice": "Q",
 }
 
 # LATCH SEQUENCE

@@ -32,6 +32,14 @@ models. `make scale` runs the scale cases alone; it is a benchmark and not
 part of `make test`. `FLATCH_JOBS` limits the cells or orders solved at once
 (one a core by default).
 
+The central circuits are sized on the schematic by the studies in the note
+Matched delay. `make studies` runs the sweeps that chose the sizes in
+`cells/`, and `make study-point`, which `make test` runs, simulates the
+committed schematics of `fl_xnor2_1`, `fl_dlhq_1` and `fl_dly4_1` at tt and ss
+beside the kit's cells as `signoff extract` gives them. It fails when a run
+fails, when a schematic figure misses the specification's limit or when one
+of its second checks disagrees.
+
 `make test` ends with `signoff run signoff/flatch.toml` and prints
 `signoff/pending`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that every failing item stands in `signoff/pending` with its reason, and
@@ -46,6 +54,7 @@ installs what it uses and then calls `make test`.
 | IHP SG13G2 under `$PDK_ROOT` | rule values, Liberty areas of the kit's cells |
 | Rust (cargo, stable) | the `flatch` generator; crates `gds21`, `lef21`, `toml`, `serde_json`, `sha2` and `chrono` from crates.io |
 | Python 3 with `venv` | `.venv` with `z3-solver` and `ortools` (pinned in `solver/requirements.txt`) and `klayout` (pinned in `tests/requirements.txt`) from PyPI; the relaxation and the combined model run on OR-Tools CP-SAT, and each order's routing and the drawing models on z3 |
+| ngspice | the circuit studies in `benches/`, with the kit's `cornerMOSlv.lib` and `.spiceinit` |
 | GNU make, patch, git | build and the fault copy |
 
 ## Status
@@ -54,8 +63,10 @@ installs what it uses and then calls `make test`.
 |---|---|
 | `fl_inv_1` | 3 sites, below the kit's `sg13g2_inv_1` (5.44 um2); passes drc, abutment, lvs, pex, lef and original |
 | `fl_tap` | 2 sites, tap and endcap; passes drc, abutment, lvs, pex, lef and original |
-| `fl_xnor2_1` | 9 sites (14.515 um2), at the kit's `sg13g2_xnor2_1`; passes drc, abutment, lvs, pex, lef and original |
-| `fl_dlhq_1`, `fl_dly4_1`, `fl_buf_2`, `fl_fill_1`, `fl_tie`, `fl_ckmux2_1`, `fl_c2mos_1`, `fl_dlclkp_1` | not built yet, listed in `signoff/pending` |
+| `fl_xnor2_1` | 8 sites (12.902 um2), below the kit's `sg13g2_xnor2_1` (14.515 um2), each loop event on its own branch; passes drc, abutment, lvs, pex, lef and original |
+| `fl_dlhq_1` | 9 sites (14.515 um2), below the kit's `sg13g2_dlhq_1` (30.845 um2), C2MOS with a clocked keeper; passes drc, abutment, lvs, pex, lef and original |
+| `fl_dly4_1` | 9 sites (14.515 um2), below the kit's `sg13g2_dlygate4sd3_1` (16.330 um2), four stages of the latch-plus-logic structure; passes drc, abutment, lvs, pex, lef and original |
+| `fl_buf_2`, `fl_fill_1`, `fl_tie`, `fl_ckmux2_1`, `fl_c2mos_1`, `fl_dlclkp_1` | not built yet, listed in `signoff/pending` |
 
 The search first finds a width that routes and then proves one site
 narrower, with the combined model on CP-SAT where the relaxation and the cut
@@ -84,6 +95,7 @@ missing. The row `flatch:faults:drop_cnt_f` gives the reason, and
 | `solver/` | `solve.py`, the driver for z3 (`.smt2`) and OR-Tools CP-SAT (`.pbtxt`) |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `tests/` | Rust and Python tests, cases in `tests/cases/` (width cases and their sign-off configuration in `tests/cases/width/`), the fault patches in `tests/faults/` |
-| `doc/` | design review, width proof, rules for parts not built yet |
+| `doc/` | design review, width proof, matched delay (the circuit studies), rules for parts not built yet |
 | `reports/` | `cells.md`, written by `flatch cells --report` |
 | `benches/solver/` | z3 and CP-SAT on the same placement and routing models (`cargo bench --bench solver`) |
+| `benches/` | ngspice decks of the circuit studies (`controller.sp`, `latch.sp`, `latch_hold.sp`, `dly4.sp`) and their driver `study.py` |
