@@ -16,10 +16,11 @@ XDA a_n a VDD VSS fl_inv_1
 XDB b_n b VDD VSS fl_inv_1
 
 * CONTROLLER AND LOAD
-* fl_buf_2 is not drawn yet, so the kit's sg13g2_buf_2 schematic stands for its input.
+* The driver writes bench_load: fl_buf_2's input and 1 fF of wire for the study, a capacitor for the kit's
+* Liberty check. fl_buf_2 is not drawn yet, so the kit's sg13g2_buf_2 schematic stands for it.
 XDUT a b y VDD VSS controller
-XLOAD en y VDD VSS sg13g2_buf_2
-CWIRE y 0 1f
+VSENSE y y_load 0
+XLOAD y_load VDD VSS bench_load
 
 * LOOP EVENTS
 .meas tran xnor_a_rise trig v(a) val={supply/2} rise=1 targ v(y) val={supply/2} fall=1
@@ -32,6 +33,9 @@ CWIRE y 0 1f
 .meas tran slew_b_rise trig v(b) val={0.2*supply} rise=1 targ v(b) val={0.8*supply} rise=1
 .meas tran slew_a_fall trig v(a) val={0.8*supply} fall=1 targ v(a) val={0.2*supply} fall=1
 .meas tran slew_b_fall trig v(b) val={0.8*supply} fall=1 targ v(b) val={0.2*supply} fall=1
+
+* CHARGE INTO THE LOAD WHILE Y RISES ON B
+.meas tran load_charge integ i(VSENSE) from=1.9n to=3.4n
 
 .tran 5p 6.5n 0 5p
 .end

@@ -41,7 +41,10 @@ def corners(path=LIMITS):
     found = {}
     for corner in table.get("corner", []):
         try:
-            found[corner["name"]] = {"process": corner["process"], "vdd": float(corner["vdd"]), "temp": float(corner["temp"])}
+            name = corner["name"]
+            if name in found:
+                raise StudyError(f"{path}: corner {name} is given twice")
+            found[name] = {"process": corner["process"], "vdd": float(corner["vdd"]), "temp": float(corner["temp"])}
         except (KeyError, TypeError, ValueError) as problem:
             raise StudyError(f"{path}: corner {corner.get('name', '?')}: {problem}")
     for name in ("tt", "ss"):
@@ -408,6 +411,13 @@ KIT_EVENT_ARCS = {
     "xnor_b_fall": ("B", "!A", "cell_rise", "slew_b_fall", True),
 }
 WIRE_FF = 1.0  # wire on the controller's output, beside fl_buf_2's input
+BUFFER_LOAD = f".subckt bench_load Y VDD VSS\nX0 unused Y VDD VSS sg13g2_buf_2\nC0 Y 0 {WIRE_FF:g}f\n.ends bench_load\n"
+SENSITIVITY = 1.5  # each event's devices are widened by this much in the sensitivity check
+EVENT_OF_KNOB = {"event_a_rise": "xnor_a_rise", "event_b_rise": "xnor_b_rise", "event_a_fall": "xnor_a_fall", "event_b_fall": "xnor_b_fall"}
+
+
+def capacitor_load(farads):
+    return f".subckt bench_load Y VDD VSS\nC0 Y 0 {farads:.4e}\n.ends bench_load\n"
 
 
 def devices(knobs, point):
@@ -422,9 +432,22 @@ def common_cells():
     return sized(ROOT / "cells/fl_inv_1.spice") + kit_schematic("sg13g2_buf_2")
 
 
-def controller_job(corner, subcircuit, wrapper, deck=None):
-    text = deck_for(deck or (BENCHES / "controller.sp").read_text(), corner)
-    return text, common_cells() + subcircuit + wrapper, EVENTS + SLEWS
+def controller_job(corner, subcircuit, wrapper, load=BUFFER_LOAD):
+    text = deck_for((BENCHES / "controller.sp").read_text(), corner)
+    return text, common_cells() + subcircuit + wrapper + load, EVENTS + SLEWS + ["load_charge"]
+
+
+def load_farads(values, vdd):
+    """The load's charge over the swing while Y rises."""
+    if values["load_charge"] <= 0:
+        raise StudyError(f"load: charge {values['load_charge']} is not positive")
+    return values["load_charge"] / vdd
+
+
+def sensitivity(base, widened, own):
+    """Whether widening one event's devices speeds up that event more than any other."""
+    gains = {event: base[event] - widened[event] for event in EVENTS}
+    return gains[own] > 0 and all(gains[own] > gains[event] for event in EVENTS if event != own)
 
 
 def controller_figures(values):
@@ -600,8 +623,10 @@ DELAY_SWEEP = {
     "stack_n": [370, 450, 550],
     "stack_p": [900, 1120, 1280],
 }
-DELAY_NAMES = ["request_rise", "request_fall", "data_rise", "data_fall", "latch_rise", "latch_fall", "dly4_rise", "dly4_fall",
-               "kit_dly4_rise", "kit_dly4_fall"]
+DELAY_NAMES = ["request_rise", "request_fall", "data_rise", "data_fall", "request_en_rise", "request_en_fall",
+               "data_en_rise", "data_en_fall", "latch_rise", "latch_fall", "dly4_rise", "dly4_fall",
+               "kit_request_rise", "kit_request_fall", "kit_dly4_rise", "kit_dly4_fall"]
+RATIOS = ["ratio_rise", "ratio_fall", "ratio_en_rise", "ratio_en_fall"]
 DELAY_WRAPPER = (".subckt dly4 A X VDD VSS\nX0 A X VDD VSS fl_dly4_1\n.ends dly4\n"
                  ".subckt kit_dly4 A X VDD VSS\nX0 X A VDD VSS sg13g2_dlygate4sd3_1\n.ends kit_dly4\n")
 RATIO_AIM = (1.10, 1.25)
@@ -615,13 +640,18 @@ def delay_job(corner, subcircuit):
 
 
 def delay_figures(values):
-    return {**values, **ratios(values["request_rise"], values["request_fall"], values["data_rise"], values["data_fall"])}
+    """Ratios for a launch by D through open latches and for a launch by EN rising, and the kit's delay cell's."""
+    by_enable = ratios(values["request_en_rise"], values["request_en_fall"], values["data_en_rise"], values["data_en_fall"])
+    kit = ratios(values["kit_request_rise"], values["kit_request_fall"], values["data_rise"], values["data_fall"])
+    return {**values, **ratios(values["request_rise"], values["request_fall"], values["data_rise"], values["data_fall"]),
+            "ratio_en_rise": by_enable["ratio_rise"], "ratio_en_fall": by_enable["ratio_fall"],
+            "kit_ratio_rise": kit["ratio_rise"], "kit_ratio_fall": kit["ratio_fall"]}
 
 
 def aim_distance(row):
-    """How far the worst of the four ratios lies from the middle of the aim."""
+    """How far the worst ratio of both launches, both edges and both corners lies from the middle of the aim."""
     middle = sum(RATIO_AIM) / 2
-    return max(abs(row[corner][ratio] - middle) for corner in ("tt", "ss") for ratio in ("ratio_rise", "ratio_fall"))
+    return max(abs(row[corner][ratio] - middle) for corner in ("tt", "ss") for ratio in RATIOS)
 
 
 def delay_sweep(pool, table_of_corners):
@@ -639,6 +669,8 @@ def delay_sweep(pool, table_of_corners):
 
 
 # SPECIFICATION LIMITS ON THE SCHEMATIC
+SPEC_KEYS = {"name", "figure", "min", "max", "unit", "about", "stretch", "samples", "corners", "reason", "statistic", "at",
+             "cell", "out_of_reach"}
 def spec_limits(path=LIMITS):
     try:
         rows = tomllib.loads(Path(path).read_text()).get("spec", [])
@@ -646,10 +678,19 @@ def spec_limits(path=LIMITS):
         raise StudyError(f"{path}: {problem}")
     found = {}
     for row in rows:
+        unknown = set(row) - SPEC_KEYS
+        if unknown:
+            raise StudyError(f"{path}: spec row {row.get('name', '?')}: unknown key {', '.join(sorted(unknown))}")
         if row.get("stretch"):
             continue
         figure = row.get("figure", "").removeprefix("mousetrap.")
         if figure in ("xnor_skew_pct", "ratio_rise", "ratio_fall"):
+            if figure in found:
+                raise StudyError(f"{path}: two rows for {figure}")
+            if "corners" in row:
+                raise StudyError(f"{path}: spec row {row.get('name', '?')} names its corners, and the studies hold every row at tt and ss")
+            if row.get("min") is None and row.get("max") is None:
+                raise StudyError(f"{path}: spec row {row.get('name', '?')} has no limit")
             found[figure] = (row.get("min"), row.get("max"))
     for figure in ("xnor_skew_pct", "ratio_rise", "ratio_fall"):
         if figure not in found:
@@ -705,8 +746,8 @@ def run_sweep(name, jobs, out):
     elif name == "delay":
         rows, best = delay_sweep(pool, table_of_corners)
         report = sweep_report(name, DELAY_KNOBS, DELAY_SWEEP, best, pool.runs,
-                              ["request_rise", "request_fall", "data_rise", "data_fall", "dly4_rise", "dly4_fall",
-                               "ratio_rise", "ratio_fall"])
+                              ["request_rise", "request_fall", "data_rise", "data_fall", "request_en_rise", "request_en_fall",
+                               "data_en_rise", "data_en_fall", "dly4_rise", "dly4_fall"] + RATIOS)
     else:
         raise StudyError(f"no study {name}")
     out.mkdir(parents=True, exist_ok=True)
@@ -725,21 +766,23 @@ def run_point(jobs, out, tolerance=0.10, step_tolerance=1e-12):
     lines = []
 
     # CONTROLLER
-    ours, kit = {}, {}
+    # The kit's XNOR runs first into the study's load, which gives the load's charge, and then into a
+    # capacitor of that value, the condition of its Liberty tables.
+    ours, kit, loads, checks = {}, {}, {}, {}
     jobs_list = []
     for corner in ("tt", "ss"):
         jobs_list.append(controller_job(table_of_corners[corner], sized(XNOR), CONTROLLER_WRAPPER["ours"]))
         jobs_list.append(controller_job(table_of_corners[corner], kit_extracted("sg13g2_xnor2_1"), CONTROLLER_WRAPPER["kit"]))
     results = pool.map(jobs_list)
-    lines += ["### Controller", "", "| Event | fl_xnor2_1 tt | fl_xnor2_1 ss | sg13g2_xnor2_1 tt | sg13g2_xnor2_1 ss | kit Liberty tt | kit Liberty ss |",
-              "|---|---|---|---|---|---|---|"]
-    checks = {}
     for position, corner in enumerate(("tt", "ss")):
         ours[corner] = controller_figures(results[2 * position])
         kit[corner] = controller_figures(results[2 * position + 1])
-        buffer = liberty_cell(KIT_LIBERTY[corner], "sg13g2_buf_2")
-        load = liberty_capacitance(buffer, "A") + WIRE_FF * 1e-3
-        rows, ordered = kit_controller_check(results[2 * position + 1], KIT_LIBERTY[corner], load, tolerance)
+        loads[corner] = load_farads(results[2 * position + 1], table_of_corners[corner]["vdd"])
+        ours[corner]["load"] = load_farads(results[2 * position], table_of_corners[corner]["vdd"])
+    capacitor_runs = pool.map([controller_job(table_of_corners[corner], kit_extracted("sg13g2_xnor2_1"), CONTROLLER_WRAPPER["kit"],
+                                              capacitor_load(loads[corner])) for corner in ("tt", "ss")])
+    for position, corner in enumerate(("tt", "ss")):
+        rows, ordered = kit_controller_check(capacitor_runs[position], KIT_LIBERTY[corner], loads[corner] * 1e12, tolerance)
         checks[corner] = rows
         for event, row in rows.items():
             if not row["agrees"]:
@@ -748,11 +791,34 @@ def run_point(jobs, out, tolerance=0.10, step_tolerance=1e-12):
             failures.append(f"kit controller at {corner}: a one-stage event is not faster than every two-stage event")
         failures += [f"controller at {corner}: {miss}" for miss in misses({"xnor_skew_pct": ours[corner]["xnor_skew_pct"]},
                                                                           {"xnor_skew_pct": limits["xnor_skew_pct"]})]
+
+    # SENSITIVITY OF EACH EVENT TO ITS OWN DEVICES
+    present = widths(XNOR)
+    knobs = list(EVENT_OF_KNOB)
+    widened = pool.map([controller_job(table_of_corners["tt"], sized(XNOR, {device: snap(present[device] * SENSITIVITY) for device in CONTROLLER_KNOBS[knob]}),
+                                       CONTROLLER_WRAPPER["ours"]) for knob in knobs])
+    gains = {}
+    for knob, values in zip(knobs, widened):
+        event = EVENT_OF_KNOB[knob]
+        gains[knob] = {name: ours["tt"][name] - values[name] for name in EVENTS}
+        if not sensitivity(ours["tt"], values, event):
+            failures.append(f"controller: widening {knob} does not speed up {event} the most")
+
+    lines += ["### Controller", "", "| Event | fl_xnor2_1 tt | fl_xnor2_1 ss | sg13g2_xnor2_1 tt | sg13g2_xnor2_1 ss"
+              " | sg13g2_xnor2_1 into C tt | sg13g2_xnor2_1 into C ss | kit Liberty at C tt | kit Liberty at C ss |",
+              "|---|---|---|---|---|---|---|---|---|"]
     for event in EVENTS:
         lines.append(f"| {event} | {ps(ours['tt'][event])} | {ps(ours['ss'][event])} | {ps(kit['tt'][event])} | {ps(kit['ss'][event])}"
+                     f" | {ps(checks['tt'][event]['measured'])} | {ps(checks['ss'][event]['measured'])}"
                      f" | {ps(checks['tt'][event]['liberty'])} | {ps(checks['ss'][event]['liberty'])} |")
     lines.append(f"| xnor_skew_pct | {ours['tt']['xnor_skew_pct']:.1f} | {ours['ss']['xnor_skew_pct']:.1f}"
-                 f" | {kit['tt']['xnor_skew_pct']:.1f} | {kit['ss']['xnor_skew_pct']:.1f} | | |")
+                 f" | {kit['tt']['xnor_skew_pct']:.1f} | {kit['ss']['xnor_skew_pct']:.1f} | | | | |")
+    lines.append(f"| load at Y (fF) | {ours['tt']['load'] * 1e15:.2f} | {ours['ss']['load'] * 1e15:.2f}"
+                 f" | {loads['tt'] * 1e15:.2f} | {loads['ss'] * 1e15:.2f} | | | | |")
+    lines += ["", f"Each event's devices widened by {SENSITIVITY:g} at tt, and the change of every event (ps, faster positive):", "",
+              "| Widened | " + " | ".join(EVENTS) + " |", "|---|" + "---|" * len(EVENTS)]
+    for knob in knobs:
+        lines.append(f"| {knob} | " + " | ".join(ps(gains[knob][name]) for name in EVENTS) + " |")
 
     # LATCH
     latch = {}
@@ -782,14 +848,16 @@ def run_point(jobs, out, tolerance=0.10, step_tolerance=1e-12):
     results = pool.map([delay_job(table_of_corners[corner], sized(DELAY)) for corner in ("tt", "ss")])
     for position, corner in enumerate(("tt", "ss")):
         delay[corner] = delay_figures(results[position])
-        failures += [f"matched delay at {corner}: {miss}" for miss in
-                     misses({key: delay[corner][key] for key in ("ratio_rise", "ratio_fall")},
-                            {key: limits[key] for key in ("ratio_rise", "ratio_fall")})]
+        for launch in ("", "_en"):
+            failures += [f"matched delay at {corner}: {miss}" for miss in
+                         misses({key: delay[corner][f"ratio{launch}_{edge}"] for key, edge in (("ratio_rise", "rise"), ("ratio_fall", "fall"))},
+                                {key: limits[key] for key in ("ratio_rise", "ratio_fall")})]
     lines += ["", "### Matched delay", "", "| Figure | tt | ss | ss less tt |", "|---|---|---|---|"]
     for figure in ("latch_rise", "latch_fall", "dly4_rise", "dly4_fall", "kit_dly4_rise", "kit_dly4_fall",
-                   "request_rise", "request_fall", "data_rise", "data_fall"):
+                   "request_rise", "request_fall", "data_rise", "data_fall", "request_en_rise", "request_en_fall",
+                   "data_en_rise", "data_en_fall", "kit_request_rise", "kit_request_fall"):
         lines.append(f"| {figure} | {ps(delay['tt'][figure])} | {ps(delay['ss'][figure])} | {ps(delay['ss'][figure] - delay['tt'][figure])} |")
-    for figure in ("ratio_rise", "ratio_fall"):
+    for figure in RATIOS + ["kit_ratio_rise", "kit_ratio_fall"]:
         lines.append(f"| {figure} | {delay['tt'][figure]:.3f} | {delay['ss'][figure]:.3f} | {delay['ss'][figure] - delay['tt'][figure]:+.3f} |")
 
     lines += ["", f"{pool.runs} ngspice runs, one thread each."]
@@ -801,11 +869,18 @@ def run_point(jobs, out, tolerance=0.10, step_tolerance=1e-12):
     return not failures
 
 
+def positive(text):
+    value = int(text)
+    if value < 1:
+        raise argparse.ArgumentTypeError(f"{text} is not a positive count")
+    return value
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="study.py")
     parser.add_argument("command", choices=["sweep", "point"])
     parser.add_argument("study", nargs="?", choices=["controller", "latch", "delay"])
-    parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    parser.add_argument("--jobs", type=positive, default=os.cpu_count() or 1)
     parser.add_argument("--out", type=Path, default=ROOT / "build/study")
     arguments = parser.parse_args(argv)
     try:

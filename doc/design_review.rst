@@ -1091,3 +1091,112 @@ way. The reviewer read the search, the record form, the replay, the
 driver and the note Width proof, skimmed the CP-SAT translation, and did not
 read the scale cases or the benches. It ran small builds and forgeries, not
 ``make test`` or the cases of 12 to 18 devices.
+
+Circuit studies and the central cells
+-------------------------------------
+
+The controller, the latch and the matched delay were sized by schematic
+studies at tt and ss (note Matched delay), and ``fl_dlhq_1`` and
+``fl_dly4_1`` were drawn. ``fl_xnor2_1`` got per-event sizes and separate
+pull-up branches, one series pair for each loop event. The generator was not
+changed. One reviewer with no part in the work read the driver, the decks,
+the tests and the note at commit 4a3b980 and reran the studies. Rows 1 to 7
+are its findings, and rows 8 and 9 turned up while building.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 26 26
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 1
+     - The kit's XNOR rerun with ``xnor_a_rise`` and ``xnor_b_fall``
+       swapped, and ``xnor_b_rise`` and ``xnor_a_fall`` swapped, still agreed
+       with its Liberty within 10% and kept the one-stage events faster. The
+       two one-stage arcs differ by 0.3%, so the Liberty check cannot tell a
+       swap between events with the same number of stages.
+     - medium
+     - ``make study-point`` widens each event's devices of ``fl_xnor2_1`` by
+       1.5 at tt and requires that this event, and no other, gains most. The
+       note says which swaps each check catches.
+     - ``Sensitivity`` tests of ``tests/benches/test_study.py``, and the
+       sensitivity table of ``reports/cells.md``.
+   * - 2
+     - ``dly4.sp`` launched data only through open latches. With both latches
+       opened by EN after D had changed, ``ratio_rise`` fell from 1.231 to
+       1.157 at tt and 1.126 at ss.
+     - medium
+     - The deck launches each edge a second time by EN rising, through the
+       kit's ``sg13g2_buf_2`` schematic standing for ``fl_buf_2``. The sweep
+       keeps the sizing whose worst ratio over both launches lies nearest the
+       aim, and the point run holds both launches to the specification's
+       limits. The delay cell was resized and redrawn (9 sites).
+     - ``test_both_launches_by_hand``; ``ratio_en_rise`` and
+       ``ratio_en_fall`` in the note and the report.
+   * - 3
+     - The ``sg13g2_buf_2`` schematic takes 3.3 fF at tt, not the 2.62 fF of
+       its Liberty pin, so the load is about 4.3 fF, and the Liberty check
+       compared a nonlinear load with tables made for a capacitor.
+     - low
+     - The controller deck measures the charge into its load. The kit's XNOR
+       is then run into a capacitor of that value and compared with its
+       Liberty at that value. The note gives the measured load.
+     - ``test_load_from_charge``; the load row of the report's controller
+       table.
+   * - 4
+     - With the return-code check and the error-line scan removed from
+       ``simulate``, every ngspice test still passed, and ``hold_search`` had
+       no test.
+     - medium
+     - A stand-in ngspice on PATH prints a good value and then exits 1 or
+       prints an error line, and both runs must fail. A missing ngspice must
+       fail. The bisection is tested on a fake pool with known holds in both
+       orders and with a hold outside the bracket. The same mutation now fails
+       two tests.
+     - ``Ngspice`` and ``Hold`` tests.
+   * - 5
+     - The note gave 216 latch sizings (324 were run), 576 delay runs (288),
+       a kit delay ratio of about 1.8 that no run printed, and single-finger
+       widths that ``fl_dly4_1`` does not keep.
+     - low
+     - Corrected from the ``make studies`` and ``make study-point`` runs, which
+       now print the kit's request ratio.
+     - the note, read against ``reports/cells.md``.
+   * - 6
+     - The ratio's ceiling is taken against the slower data edge. Against the
+       faster edge the ratio was 1.295 at tt.
+     - low
+     - None. The specification defines each ratio over the slowest
+       latch-plus-logic path, and the ceiling keeps its meaning there.
+     - the specification's rows ``ratio_rise`` and ``ratio_fall``.
+   * - 7
+     - A spec row with ``maximum`` for ``max`` read as no limit, a second row
+       for a figure replaced the first, ``corners`` was ignored, duplicate
+       corners overwrote each other and ``--jobs -1`` ended in a traceback.
+     - low
+     - Each of these now stops the driver with a message. A hung ngspice has
+       no time-out, because runs are bounded by count, and CI's own limit
+       stops it.
+     - ``Limits`` and ``Corners`` tests.
+   * - 8
+     - The latch sweep over the full band chose 0.77, 1.43 and 0.77 um
+       devices, which the search passed over from 8 to 12 sites, routed at 13
+       and left undecided at 12. The controller with 0.77 um input inverters
+       came out at 11 sites.
+     - medium
+     - The sweeps stop short of the band edges, and ``fl_dlhq_1`` and
+       ``fl_xnor2_1`` are decided at 9 and 8 sites. The search's handling of
+       a device as wide as its band stays open.
+     - scale case ``latch_full_band``, row ``todo:case:scale:latch_full_band``.
+   * - 9
+     - With per-event sizes, the joined AOI22 pull-up was drawn at 12 sites
+       in one probe run and passed over every width up to 14 sites in
+       another, with no device as wide as its band.
+     - medium
+     - Separate pull-up branches, logically the same XNOR because A_N and
+       B_N are true complements, each a series pair of one width.
+     - ``tests/cases/scale/logic.py`` on ``cells/fl_xnor2_1.spice``; the
+       cell's drc and lvs in ``signoff run``.

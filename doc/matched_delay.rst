@@ -47,12 +47,15 @@ Bench conditions
   each cell sees the slew of a gate and its own input capacitance loads its
   driver. Delays are 50% to 50% at the cell's pins.
 - The load is the input of ``fl_buf_2`` plus 1 fF of wire. ``fl_buf_2`` is
-  not drawn yet, so the kit's ``sg13g2_buf_2`` schematic stands for its input
-  (2.62 fF in the kit's typical Liberty), and the load is about 3.6 fF.
+  not drawn yet, so the kit's ``sg13g2_buf_2`` schematic stands for its
+  input. The controller deck measures the charge that the load takes while
+  the output rises, which gives 4.29 fF at tt and 4.13 fF at ss (the kit's
+  typical Liberty gives the buffer's pin 2.62 fF).
 - Each deck runs with a maximum step of 5 ps. Every ngspice run has one
   thread and each worker has its own folder under ``build/study/run``.
-- Device widths stay within one finger of their band (N at most 0.77 um,
-  P at most 1.43 um), so the sizes do not add columns to the layout.
+- The controller and latch devices stay in one finger, short of their band
+  (N 0.77 um, P 1.43 um). The inverters of ``fl_dly4_1`` fold into two
+  fingers, as its section explains.
 
 Controller
 ----------
@@ -90,8 +93,9 @@ The two pull-up branches are separate series pairs (MP2 with MP5 and MP3
 with MP4) where an AOI22 joins the two parallel pairs at one node. The
 function is the same because A_N and B_N are the true complements of A and
 B. Each branch then has two devices of one width, and the generator draws
-the cell at 8 sites, where the joined form with the same sizes came out at
-12 sites in a probe run. The one-stage events get narrow devices and the
+the cell at 8 sites. With per-event sizes the joined form was drawn at 12
+sites in one probe run and passed over every width up to 14 sites in
+another. The one-stage events get narrow devices and the
 two-stage events wide ones, and the input inverters set how late A_N and B_N
 arrive.
 
@@ -134,7 +138,7 @@ sites instead of 8.
      - 550, 640, 700, 740
      - 740
 
-.. list-table:: Chosen sizing, ``make studies`` of 2026-12-23, 08:57 UTC (3,840 runs)
+.. list-table:: Chosen sizing, ``make studies`` of 2026-12-23, 09:49 UTC (3,840 runs)
    :header-rows: 1
    :widths: 40 30 30
 
@@ -177,7 +181,7 @@ stages, against four in ``sg13g2_dlhq_1``, whose D input and Q output are
 buffered. The deck simulates both latches, each from its own drivers into
 its own load, with the kit's latch as ``signoff extract`` gives it.
 
-The sweep varies the five knobs below (216 sizings) and keeps the least total
+The sweep varies the five knobs below (324 sizings) and keeps the least total
 device width among the sizings at or under 0.6 of the kit's D to Q at both
 corners and both edges. The candidates are then checked for hold in that
 order, and the first with a positive hold slack at both corners is chosen.
@@ -219,7 +223,7 @@ order, and the first with a positive hold slack at both corners is chosen.
      - 370, 420, 550
      - 550
 
-.. list-table:: Chosen sizing, ``make studies`` of 2026-12-23, 08:57 UTC (672 runs)
+.. list-table:: Chosen sizing, ``make studies`` of 2026-12-23, 09:49 UTC (672 runs)
    :header-rows: 1
    :widths: 40 15 15 15 15
 
@@ -276,8 +280,8 @@ generator passed over 8 to 12 sites for that latch in a probe run, routed 13
 and left 12 undecided, where the chosen latch is decided at 9. That netlist
 is kept as the scale case ``latch_full_band``.
 
-Matched delay
--------------
+Delay cell
+----------
 
 ``fl_dly4_1`` repeats the stage structure of the path it stands for. The
 request passes the request latch and then an inverter, a two-high stack, an
@@ -287,23 +291,31 @@ levels of ``fl_xnor2_1`` with B tied high, each of which is the input
 inverter on A followed by the two-high branch on A_N. Both kinds of path
 therefore slow down alike from tt to ss.
 
-``dly4.sp`` builds one stage of the pipeline with both latches transparent.
-The request latch drives ``fl_dly4_1`` and, as ``done_N`` does in the
-pipeline, input A of its own controller and input B of the previous stage's
-controller. The data latch drives the two logic levels. Each path ends at
-the D input of the next stage's latch, and the request and one data bit are
-launched together from identical drivers. For each request edge the ratio
-is the request's D to D time over the slower of the two data edges. B is
-tied to VDD on the schematic, where the block will use ``fl_tie`` HI. The
-same request path with ``sg13g2_dlygate4sd3_1`` in place of ``fl_dly4_1``
-runs in the same deck for comparison.
+``dly4.sp`` builds one stage of the pipeline. The request latch drives
+``fl_dly4_1`` and, as ``done_N`` does in the pipeline, input A of its own
+controller and input B of the previous stage's controller. The data latch
+drives the two logic levels. Each path ends at the D input of the next
+stage's latch, and the request and one data bit come from identical drivers.
+Each edge is launched twice:
+
+- by D, with both latches transparent;
+- by EN rising, after D has changed with both latches closed, as after a
+  stall. EN comes through the kit's ``sg13g2_buf_2`` schematic, which stands
+  for ``fl_buf_2``.
+
+For each request edge and each launch the ratio is the request's time to the
+next D over the slower of the two data edges (``ratio_rise``,
+``ratio_fall`` for the launch by D, ``ratio_en_rise``, ``ratio_en_fall``
+for the launch by EN). B is tied to VDD on the schematic, where the block
+will use ``fl_tie`` HI. The same request path with ``sg13g2_dlygate4sd3_1``
+in place of ``fl_dly4_1`` runs in the same deck for comparison.
 
 The sweep varies the widths of the two inverters and of the eight stack
-devices (576 runs for 144 sizings) and keeps the sizing whose worst ratio
-over both edges and both corners lies nearest the middle of the aim, 1.10 to
-1.25. With every device in one finger the ratios did not come below 1.25, so
-the inverters may fold into two fingers. The chosen N inverters (1.10 um)
-fold into two fingers of 0.55 um.
+devices (144 sizings, 288 runs) and keeps the sizing whose worst ratio over
+both launches, both edges and both corners lies nearest the middle of the
+aim, 1.10 to 1.25. With every device in one finger the ratios of the launch
+by D did not come below 1.25, so the inverters may fold into two fingers. The
+chosen N inverters (1.10 um) fold into two fingers of 0.55 um.
 
 .. list-table::
    :header-rows: 1
@@ -320,7 +332,7 @@ fold into two fingers of 0.55 um.
    * - ``inverter_p``
      - MP0, MP3
      - 740, 900, 1120, 1500
-     - 900
+     - 740
    * - ``stack_n``
      - MN1, MN2, MN4, MN5
      - 370, 450, 550
@@ -328,9 +340,9 @@ fold into two fingers of 0.55 um.
    * - ``stack_p``
      - MP1, MP2, MP4, MP5
      - 900, 1120, 1280
-     - 1120
+     - 900
 
-.. list-table:: Chosen sizing, ``make studies`` of 2026-12-23, 08:57 UTC (288 runs)
+.. list-table:: Chosen sizing, ``make studies`` of 2026-12-23, 09:49 UTC (288 runs), and ``make study-point``
    :header-rows: 1
    :widths: 40 20 20 20
 
@@ -338,30 +350,46 @@ fold into two fingers of 0.55 um.
      - tt
      - ss
      - ss less tt
-   * - Request, D to D, rising
-     - 366.4
-     - 572.6
-     - 206.2
-   * - Request, D to D, falling
-     - 362.6
-     - 573.1
-     - 210.5
-   * - Data, D to D, rising
-     - 297.7
-     - 470.1
-     - 172.4
-   * - Data, D to D, falling
+   * - Request, launched by D, rising
+     - 373.1
+     - 582.7
+     - 209.6
+   * - Request, launched by D, falling
+     - 361.4
+     - 570.9
+     - 209.5
+   * - Data, launched by D, rising
+     - 301.1
+     - 475.3
+     - 174.2
+   * - Data, launched by D, falling
      - 283.0
-     - 453.2
+     - 453.3
      - 170.2
+   * - Request, launched by EN, rising
+     - 347.1
+     - 541.2
+     - 194.0
+   * - Request, launched by EN, falling
+     - 378.7
+     - 598.9
+     - 220.1
+   * - Data, launched by EN, rising
+     - 286.9
+     - 451.4
+     - 164.5
+   * - Data, launched by EN, falling
+     - 304.9
+     - 488.6
+     - 183.7
    * - ``fl_dly4_1``, rising
-     - 208.1
-     - 324.8
-     - 116.7
+     - 213.0
+     - 332.2
+     - 119.2
    * - ``fl_dly4_1``, falling
-     - 240.0
-     - 380.1
-     - 140.1
+     - 239.3
+     - 378.6
+     - 139.3
    * - ``sg13g2_dlygate4sd3_1``, rising
      - 418.5
      - 665.3
@@ -370,40 +398,80 @@ fold into two fingers of 0.55 um.
      - 397.5
      - 643.2
      - 245.7
+
+.. list-table:: Ratios of the same runs
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Ratio
+     - tt
+     - ss
+     - ss less tt
    * - ``ratio_rise``
-     - 1.231
-     - 1.218
+     - 1.239
+     - 1.226
      - -0.013
    * - ``ratio_fall``
-     - 1.218
-     - 1.219
+     - 1.200
+     - 1.201
      - +0.001
+   * - ``ratio_en_rise``
+     - 1.138
+     - 1.108
+     - -0.031
+   * - ``ratio_en_fall``
+     - 1.242
+     - 1.226
+     - -0.016
+   * - ``sg13g2_dlygate4sd3_1`` in place, rising
+     - 1.901
+     - 1.908
+     - +0.007
+   * - ``sg13g2_dlygate4sd3_1`` in place, falling
+     - 1.714
+     - 1.747
+     - +0.032
 
-The four ratios lie between 1.218 and 1.231, inside the aim and inside the
-specification's 1.05 to 1.35 at both corners, and they move by at most 0.013
-from tt to ss. The kit's delay cell uses 0.5 um channels, and on its own it
-would give a request path of about 1.8 times the data path at tt.
+The eight ratios lie between 1.108 and 1.242, inside the aim and inside the
+specification's 1.05 to 1.35 at both corners. From tt to ss they move by
+0.031 at most, and the lowest of them, the rising request launched by EN, is
+the one that moves most. It is the lowest because the request then leaves its
+latch on the latch's faster edge (EN to Q 93 ps with Q rising against 111 ps
+with Q falling, in the latch bench), while the ratio divides by the slower
+data edge, which is the falling one. The kit's delay cell, whose stages use 0.5 um channels, would give
+a request path of 1.71 to 1.91 times the data path.
 
 Second checks
 -------------
 
-``make study-point`` makes two checks of figures that ``signoff`` does not
+``make study-point`` makes three checks of figures that ``signoff`` does not
 simulate again.
 
 - The controller bench measures the kit's ``sg13g2_xnor2_1`` (extracted)
-  and compares each loop event with the kit's Liberty arc of the same side
-  state (``when``), interpolated at the slew measured at the pin (20% to
-  80%) and at the bench's load (the ``sg13g2_buf_2`` pin capacitance from
-  the same Liberty plus 1 fF). Every event must agree within 10%, and both
-  one-stage events must come out faster than both two-stage events, so a
-  swapped edge or side state fails. The largest difference is 8.3%
-  (``xnor_b_rise`` at ss, 135.5 ps against 125.1 ps).
+  into the study's load, which gives the load's charge, and then into a
+  capacitor of that value. Each loop event into the capacitor is compared
+  with the kit's Liberty arc of the same side state (``when``), interpolated
+  at the slew measured at the pin (20% to 80%) and at that capacitance.
+  Every event must agree within 10%, and both one-stage events must come out
+  faster than both two-stage events, so a factor of 2 or a swap between a
+  one-stage and a two-stage event fails. The largest difference is 9.4%
+  (``xnor_b_rise`` at ss, 140.3 ps against 128.2 ps).
+- The kit's two one-stage arcs agree within 0.3%, so the Liberty check
+  cannot tell them apart. Each event's own devices of ``fl_xnor2_1`` are
+  therefore widened by 1.5 at tt, and that event must gain more than any
+  other, which catches a measure tied to the wrong event of the same kind.
+  Each widening gains its own event 5 to 20 ps and no other event gains more
+  than 0.6 ps.
 - One latch run at tt is repeated with a 1 ps maximum step, and each D to Q
   edge must agree with the 5 ps run within 1 ps. It gives 112.3 and 95.0 ps
   against 112.4 and 94.9 ps.
 
+The figures of these checks are those of ``make study-point`` in the section
+"Central circuits on the schematic" of ``reports/cells.md``, which names its
+run.
+
 The point run also fails when a schematic figure misses the specification's
-limit (``xnor_skew_pct`` at most 15, ``ratio_rise`` and ``ratio_fall`` from
+limit (``xnor_skew_pct`` at most 15, and each ratio of both launches from
 1.05 to 1.35) or when the hold slack is not positive. The figures of this
 note are schematic figures. The specification's rows are judged by
 ``signoff`` on the extracted chain of ``benches/mousetrap.sp``, which is not

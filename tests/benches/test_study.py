@@ -1,4 +1,6 @@
 #!/usr/bin/env python3
+import os
+import re
 import sys
 import tempfile
 import unittest
@@ -88,6 +90,11 @@ class Corners(unittest.TestCase):
         with self.assertRaises(study.StudyError):
             study.corners(Path("/nonexistent/limits.toml"))
 
+    def test_corner_given_twice_fails(self):
+        corner = '[[corner]]\nname = "{}"\nprocess = "tt"\nvdd = 1.2\ntemp = 25\n'
+        with self.assertRaises(study.StudyError):
+            study.corners(self.write(corner.format("tt") + corner.format("ss") + corner.format("tt")))
+
 
 class Figures(unittest.TestCase):
     def test_spread_by_hand(self):
@@ -122,10 +129,55 @@ class Figures(unittest.TestCase):
             study.least([], lambda value: value)
 
     def test_aim_distance_takes_worst(self):
-        row = {"tt": {"ratio_rise": 1.175, "ratio_fall": 1.20}, "ss": {"ratio_rise": 1.10, "ratio_fall": 1.175}}
+        launch = {"ratio_en_rise": 1.175, "ratio_en_fall": 1.175}
+        row = {"tt": {"ratio_rise": 1.175, "ratio_fall": 1.20, **launch}, "ss": {"ratio_rise": 1.10, "ratio_fall": 1.175, **launch}}
         self.assertAlmostEqual(study.aim_distance(row), 0.075)
         row["tt"]["ratio_fall"] = 1.30
         self.assertAlmostEqual(study.aim_distance(row), 0.125)
+        row["ss"]["ratio_en_rise"] = 1.00
+        self.assertAlmostEqual(study.aim_distance(row), 0.175)
+
+    def test_both_launches_by_hand(self):
+        values = {name: 100e-12 for name in study.DELAY_NAMES}
+        values.update(request_rise=120e-12, request_fall=110e-12, data_rise=100e-12, data_fall=90e-12,
+                      request_en_rise=99e-12, request_en_fall=132e-12, data_en_rise=90e-12, data_en_fall=110e-12,
+                      kit_request_rise=200e-12, kit_request_fall=180e-12)
+        figures = study.delay_figures(values)
+        self.assertAlmostEqual(figures["ratio_rise"], 1.2)
+        self.assertAlmostEqual(figures["ratio_en_rise"], 0.9)
+        self.assertAlmostEqual(figures["ratio_en_fall"], 1.2)
+        self.assertAlmostEqual(figures["kit_ratio_rise"], 2.0)
+
+    def test_load_from_charge(self):
+        self.assertAlmostEqual(study.load_farads({"load_charge": 4.3e-15 * 1.2}, 1.2), 4.3e-15)
+        with self.assertRaises(study.StudyError):
+            study.load_farads({"load_charge": 0.0}, 1.2)
+        self.assertIn("C0 Y 0 4.3000e-15", study.capacitor_load(4.3e-15))
+
+
+class Sensitivity(unittest.TestCase):
+    BASE = {"xnor_a_rise": 80, "xnor_b_rise": 85, "xnor_a_fall": 84, "xnor_b_fall": 84}
+
+    def test_own_event_gains_most(self):
+        widened = {"xnor_a_rise": 61, "xnor_b_rise": 91, "xnor_a_fall": 85, "xnor_b_fall": 86}
+        self.assertTrue(study.sensitivity(self.BASE, widened, "xnor_a_rise"))
+        self.assertFalse(study.sensitivity(self.BASE, widened, "xnor_b_rise"))
+
+    def test_other_event_gaining_more_fails_in_either_order(self):
+        widened = {"xnor_a_rise": 70, "xnor_b_rise": 85, "xnor_a_fall": 84, "xnor_b_fall": 70}
+        self.assertFalse(study.sensitivity(self.BASE, widened, "xnor_a_rise"))
+        self.assertTrue(study.sensitivity(self.BASE, widened, "xnor_b_fall"))
+        widened.update(xnor_a_rise=66, xnor_b_fall=74)
+        self.assertTrue(study.sensitivity(self.BASE, widened, "xnor_a_rise"))
+        self.assertFalse(study.sensitivity(self.BASE, widened, "xnor_b_fall"))
+
+    def test_equal_gains_fail(self):
+        widened = {"xnor_a_rise": 70, "xnor_b_rise": 85, "xnor_a_fall": 84, "xnor_b_fall": 74}
+        self.assertFalse(study.sensitivity(self.BASE, widened, "xnor_a_rise"))
+
+    def test_no_gain_fails(self):
+        widened = {"xnor_a_rise": 80, "xnor_b_rise": 90, "xnor_a_fall": 90, "xnor_b_fall": 90}
+        self.assertFalse(study.sensitivity(self.BASE, widened, "xnor_a_rise"))
 
 
 class Limits(unittest.TestCase):
@@ -149,8 +201,76 @@ class Limits(unittest.TestCase):
         with self.assertRaises(study.StudyError):
             study.misses({"xnor_skew_pct": 1}, self.LIMITS)
 
+    ROWS = ('[[spec]]\nname = "xnor_skew"\nfigure = "mousetrap.xnor_skew_pct"\nmax = 15\n'
+            '[[spec]]\nname = "ratio_rise"\nfigure = "mousetrap.ratio_rise"\nmin = 1.05\nmax = 1.35\n'
+            '[[spec]]\nname = "ratio_fall"\nfigure = "mousetrap.ratio_fall"\nmin = 1.05\nmax = 1.35\n')
+
+    def limits_of(self, text):
+        path = Path(tempfile.mkdtemp()) / "limits.toml"
+        path.write_text(text)
+        return study.spec_limits(path)
+
+    def test_rows_as_written(self):
+        self.assertEqual(self.limits_of(self.ROWS)["ratio_rise"], (1.05, 1.35))
+
+    def test_misspelled_key_fails(self):
+        with self.assertRaises(study.StudyError):
+            self.limits_of(self.ROWS.replace("max = 15", "maximum = 15"))
+
+    def test_second_row_for_a_figure_fails(self):
+        with self.assertRaises(study.StudyError):
+            self.limits_of(self.ROWS + '[[spec]]\nname = "again"\nfigure = "mousetrap.ratio_fall"\nmax = 1.3\n')
+
+    def test_row_with_corners_fails(self):
+        with self.assertRaises(study.StudyError):
+            self.limits_of(self.ROWS.replace('max = 15\n', 'max = 15\ncorners = ["tt"]\n'))
+
+    def test_row_without_limit_fails(self):
+        with self.assertRaises(study.StudyError):
+            self.limits_of(self.ROWS.replace("max = 15\n", ""))
+
+    def test_missing_row_fails(self):
+        with self.assertRaises(study.StudyError):
+            self.limits_of(self.ROWS.split("[[spec]]\nname = \"ratio_fall\"")[0])
+
+
+class FakePool:
+    """Answers the hold deck as a latch whose hold is boundary_rise and boundary_fall (s)."""
+
+    def __init__(self, boundary_rise, boundary_fall, vdd=1.2):
+        self.boundary_rise, self.boundary_fall, self.vdd, self.runs = boundary_rise, boundary_fall, vdd, 0
+
+    def map(self, jobs):
+        answers = []
+        for deck, _, names in jobs:
+            self.runs += 1
+            rise = float(re.search(r"^\.param offset_rise=(\S+)$", deck, re.MULTILINE).group(1))
+            fall = float(re.search(r"^\.param offset_fall=(\S+)$", deck, re.MULTILINE).group(1))
+            answers.append({"en_fall_1": 1e-9, "en_fall_2": 4e-9, "d_rise": 1e-9 + rise, "d_fall": 4e-9 + fall,
+                            "q_peak_rise": 0.0 if rise >= self.boundary_rise else self.vdd,
+                            "q_dip_fall": self.vdd if fall >= self.boundary_fall else 0.0})
+        return answers
+
 
 class Hold(unittest.TestCase):
+    def search(self, rise, fall):
+        pool = FakePool(rise, fall)
+        return study.hold_search(pool, TT, study.sized(ROOT / "cells/fl_dlhq_1.spice")), pool.runs
+
+    def test_bisection_brackets_each_edge(self):
+        for rise, fall in ((20e-12, -30e-12), (-30e-12, 20e-12)):
+            hold, runs = self.search(rise, fall)
+            self.assertTrue(rise <= hold["hold_rise"] < rise + 0.6e-12, hold)
+            self.assertTrue(fall <= hold["hold_fall"] < fall + 0.6e-12, hold)
+            self.assertEqual(runs, 2 + study.HOLD_STEPS)
+            self.assertLess(hold["bracket"], 0.6e-12)
+
+    def test_boundary_outside_the_bracket_fails(self):
+        with self.assertRaises(study.StudyError):
+            self.search(310e-12, 0.0)
+        with self.assertRaises(study.StudyError):
+            self.search(0.0, -310e-12)
+
     def test_glitch_limit_each_side(self):
         vdd = 1.2
         self.assertEqual(study.hold_passes({"q_peak_rise": 0.12, "q_dip_fall": 1.08}, vdd), (True, True))
@@ -244,6 +364,39 @@ class Ngspice(unittest.TestCase):
         folder = Path(tempfile.mkdtemp())
         study.WORKER["folder"] = folder
         return study.simulate(((CASES / name).read_text(), "", names))
+
+    def with_fake(self, script):
+        """Runs rc.sp with a stand-in ngspice on PATH that prints a good value and then misbehaves."""
+        folder = Path(tempfile.mkdtemp())
+        fake = folder / "ngspice"
+        fake.write_text("#!/bin/sh\necho 'delay = 6.931e-10'\n" + script)
+        fake.chmod(0o755)
+        path = os.environ["PATH"]
+        os.environ["PATH"] = f"{folder}:{path}"
+        try:
+            return self.run_deck("rc.sp", ["delay"])
+        finally:
+            os.environ["PATH"] = path
+
+    def test_fake_prints_value(self):
+        self.assertAlmostEqual(self.with_fake("exit 0\n")["delay"], 6.931e-10)
+
+    def test_nonzero_exit_fails(self):
+        with self.assertRaises(study.StudyError):
+            self.with_fake("exit 1\n")
+
+    def test_error_line_fails(self):
+        with self.assertRaises(study.StudyError):
+            self.with_fake("echo 'Error: unknown subckt: x1'\nexit 0\n")
+
+    def test_missing_ngspice_fails(self):
+        path = os.environ["PATH"]
+        os.environ["PATH"] = tempfile.mkdtemp()
+        try:
+            with self.assertRaises(study.StudyError):
+                self.run_deck("rc.sp", ["delay"])
+        finally:
+            os.environ["PATH"] = path
 
     def test_rc_by_hand(self):
         # 1 kOhm into 1 pF: 50% at RC ln 2 = 693 ps
