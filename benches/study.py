@@ -455,18 +455,22 @@ def controller_figures(values):
     return {**events, "xnor_skew_pct": spread(events)}
 
 
-def controller_sweep(pool, table_of_corners):
-    points = [dict(zip(CONTROLLER_SWEEP, combination)) for combination in itertools.product(*CONTROLLER_SWEEP.values())]
+def grid(pool, table_of_corners, schematic, knobs, sweep, job, figures):
+    """Every sizing of the sweep at tt and ss, as rows of the point and its figures at each corner."""
+    points = [dict(zip(sweep, combination)) for combination in itertools.product(*sweep.values())]
     jobs = []
     for point in points:
-        subcircuit = sized(XNOR, devices(CONTROLLER_KNOBS, point))
-        for corner in ("tt", "ss"):
-            jobs.append(controller_job(table_of_corners[corner], subcircuit, CONTROLLER_WRAPPER["ours"]))
+        subcircuit = sized(schematic, devices(knobs, point))
+        jobs += [job(table_of_corners[corner], subcircuit) for corner in ("tt", "ss")]
     results = pool.map(jobs)
-    rows = []
-    for index, point in enumerate(points):
-        tt, ss = (controller_figures(results[2 * index + offset]) for offset in (0, 1))
-        rows.append({"point": point, "tt": tt, "ss": ss})
+    return [{"point": point, "tt": figures(results[2 * index], table_of_corners["tt"]),
+             "ss": figures(results[2 * index + 1], table_of_corners["ss"])} for index, point in enumerate(points)]
+
+
+def controller_sweep(pool, table_of_corners):
+    rows = grid(pool, table_of_corners, XNOR, CONTROLLER_KNOBS, CONTROLLER_SWEEP,
+                lambda corner, subcircuit: controller_job(corner, subcircuit, CONTROLLER_WRAPPER["ours"]),
+                lambda values, corner: controller_figures(values))
     best = least(rows, lambda row: (round(max(row["tt"]["xnor_skew_pct"], row["ss"]["xnor_skew_pct"]), 3), sum(row["point"].values())))
     return rows, best
 
@@ -533,18 +537,10 @@ def latch_figures(values, vdd):
 
 
 def latch_sweep(pool, table_of_corners):
-    points = [dict(zip(LATCH_SWEEP, combination)) for combination in itertools.product(*LATCH_SWEEP.values())]
-    jobs = []
-    for point in points:
-        subcircuit = sized(LATCH, devices(LATCH_KNOBS, point))
-        for corner in ("tt", "ss"):
-            jobs.append(latch_job(table_of_corners[corner], subcircuit))
-    results = pool.map(jobs)
-    rows = []
-    for index, point in enumerate(points):
-        rows.append({"point": point, "width_nm": sum(widths_of(LATCH, devices(LATCH_KNOBS, point)).values()),
-                     "tt": latch_figures(results[2 * index], table_of_corners["tt"]["vdd"]),
-                     "ss": latch_figures(results[2 * index + 1], table_of_corners["ss"]["vdd"])})
+    rows = grid(pool, table_of_corners, LATCH, LATCH_KNOBS, LATCH_SWEEP, latch_job,
+                lambda values, corner: latch_figures(values, corner["vdd"]))
+    for row in rows:
+        row["width_nm"] = sum(widths_of(LATCH, devices(LATCH_KNOBS, row["point"])).values())
     return rows
 
 
@@ -655,15 +651,7 @@ def aim_distance(row):
 
 
 def delay_sweep(pool, table_of_corners):
-    points = [dict(zip(DELAY_SWEEP, combination)) for combination in itertools.product(*DELAY_SWEEP.values())]
-    jobs = []
-    for point in points:
-        subcircuit = sized(DELAY, devices(DELAY_KNOBS, point))
-        for corner in ("tt", "ss"):
-            jobs.append(delay_job(table_of_corners[corner], subcircuit))
-    results = pool.map(jobs)
-    rows = [{"point": point, "tt": delay_figures(results[2 * index]), "ss": delay_figures(results[2 * index + 1])}
-            for index, point in enumerate(points)]
+    rows = grid(pool, table_of_corners, DELAY, DELAY_KNOBS, DELAY_SWEEP, delay_job, lambda values, corner: delay_figures(values))
     best = least(rows, lambda row: (round(aim_distance(row), 4), sum(row["point"].values())))
     return rows, best
 

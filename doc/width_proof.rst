@@ -36,7 +36,7 @@ On ``c2mos_latch`` at 8 sites one CP-SAT worker decides the combined model in
 seed, so a model gives the same answer and count on every run. Several
 workers would need two runs that agree in both before their count could
 stand in a record, and no such pair of runs has been made. CP-SAT ranks the
-relaxation of ``fl_xnor2_1`` at 9 sites and decides the unsat one at 8 sites
+relaxation of the AOI22 form of ``fl_xnor2_1`` at 9 sites and decides the unsat one at 8 sites
 about three times faster than z3, and z3 routes faster, cores included. CP-SAT also returns
 the best order found when its limit ends the ranking, where z3's optimiser
 returns no order at all.
@@ -140,7 +140,7 @@ time, while the routing solve settles them within one call.
 
 Every z3 check that is not an optimisation runs in a fresh solver, and an
 order's literals are asserted in it, not assumed, because z3's preprocessing
-then simplifies the model under them. One order of ``fl_xnor2_1`` at 9 sites
+then simplifies the model under them. One order of the AOI22 ``fl_xnor2_1`` at 9 sites
 was decided in 8 s (88 M) this way and was still open after 100 s as
 assumptions. An earlier driver made a fresh solver only for a check with
 literals, so the last check of a core's deletion, the one with no literal,
@@ -184,7 +184,7 @@ a smaller budget can give another order. Where the ranking finds no order and
 proves none impossible within its limit, the rest of the solve's allowance
 goes to the relaxation without its objective, so the ranking never turns a
 decidable width into a run-out. Ranking costs CP-SAT more than the plain
-relaxation: 2.5 M for the first order of ``fl_xnor2_1`` at 9 sites, where the
+relaxation: 2.5 M for the first order of the AOI22 ``fl_xnor2_1`` at 9 sites, where the
 plain relaxation took 0.06 M, and 4.4 M for the unsat relaxation at 8 sites,
 where it took 2.8 M (section Solvers of ``reports/cells.md`` before and after
 this change). With the staggered break the same two ranked solves take 3.7 M
@@ -192,7 +192,7 @@ and 19.8 M (``make report`` on 2026-12-23). A cell that needs many cuts at one w
 proposals from the cut loop's CP-SAT part than before.
 
 Without it the relaxation proposed orders in whatever sequence CP-SAT found
-them. On ``fl_xnor2_1`` at 9 sites, 339 orders were drawn one after another
+them. On the AOI22 ``fl_xnor2_1`` at 9 sites, 339 orders were drawn one after another
 from the relaxation with each excluded in turn, and the first 121 were routed
 with 600 M of z3 each: two routed, the 46th and the 85th, and the others
 took 12 M to 306 M each to refute. Ranked by the objective, the 85th comes
@@ -616,11 +616,16 @@ routes.
      - 0
      - 36
 
-``fl_xnor2_1`` has 12 devices and is replayed without the enumeration: 9
-sites, unsat at 8, with its routed order and its last relaxation solved again.
-The counts above and this replay are from ``make proofs`` on 2026-12-23, after
-the staggered break went in, and a ``make proofs`` run on the same day with
-finding first and the second checks gave the same counts. In that run every
+The AOI22 form of ``fl_xnor2_1``, which the library held until the circuit
+studies gave each loop event its own branch, has 12 devices and was replayed
+without the enumeration: 9 sites, unsat at 8, with its routed order and its
+last relaxation solved again. That netlist is kept as
+``tests/cases/search/xnor2_aoi22.spice``. The counts above and this replay
+are from ``make proofs`` on 2026-12-23, after the staggered break went in, and
+a ``make proofs`` run on the same day with finding first and the second checks
+gave the same counts. The present ``fl_xnor2_1`` (8 sites, unsat at 7),
+``fl_dlhq_1`` (9, with 8 closed by the combined model) and ``fl_dly4_1`` (9,
+unsat at 8) are replayed the same way without the enumeration. In that run every
 enumerated record also had its combined model unsat at W - 1 and sat at W.
 
 Budget
@@ -667,10 +672,10 @@ message that names the last limit reached and its model file.
 
 Counts bound no wall time, so ``reports/cells.md`` gives the seconds per
 million units that each part took on this machine (section Scale). In the
-scale run of ``make report`` on 2026-12-23 (05:57 UTC), with eight cases at
-once on eight cores, a deterministic second of CP-SAT took 2.3 s of wall time
-in finding's relaxations and 6.5 s in the combined model, and z3 ran at about
-5 M units a second.
+scale run of ``make report`` on 2026-12-23 (10:08 UTC), with eight cases at
+once on eight cores, a deterministic second of CP-SAT took 2.0 s of wall time
+in finding's relaxations and 4.7 s in the combined model, and z3 ran at about
+7 M units a second.
 
 The drawing solves only improve a layout that already routes, so a run-out
 in them never fails a cell. Where the re-route without second trunks runs

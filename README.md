@@ -76,7 +76,10 @@ by the combined model, in 58.3 M of CP-SAT and 83.7 M of z3 for finding, and
 `mux2` (12 devices) and `bufchain` (16) are drawn with W - 1 closed by the
 relaxation. `tgmux2` (12), `ao222` (16) and `dlatch_buf` (18) route no
 proposal within their finding budget and stand in `signoff/pending` with the
-counts reached (`reports/cells.md`, section Scale).
+counts reached (`reports/cells.md`, section Scale). `latch_full_band` is
+`fl_dlhq_1` with devices as wide as their bands, which the search does not
+decide near the width of the narrower latch, so the circuit studies keep
+their widths short of the bands.
 
 Widths, areas and solver counts of the last recorded run are in
 `reports/cells.md` (`make report`). The fault `drop_cnt_f` is built and fails
