@@ -82,7 +82,7 @@ studies: venv extract-kit
 	$(FLATCH_PYTHON) benches/study.py sweep latch --out $(STUDY)
 	$(FLATCH_PYTHON) benches/study.py sweep delay --out $(STUDY)
 
-# The committed schematics at both corners with the kit beside them and the two second checks.
+# The committed schematics at both corners with the kit beside them and the second checks.
 study-point: venv extract-kit
 	$(FLATCH_PYTHON) benches/study.py point --out $(STUDY)
 
