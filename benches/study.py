@@ -238,13 +238,10 @@ def ratios(request_rise, request_fall, data_rise, data_fall):
 
 def least(candidates, key):
     """The candidate with the least key, the first of equals, so ties go to the earlier point."""
-    best = None
-    for candidate in candidates:
-        if best is None or key(candidate) < key(best):
-            best = candidate
-    if best is None:
+    candidates = list(candidates)
+    if not candidates:
         raise StudyError("no candidate to choose from")
-    return best
+    return min(candidates, key=key)
 
 
 def snap(nm):
