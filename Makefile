@@ -14,6 +14,7 @@ ATTEMPTS := $(filter $(UNBUILT),$(SCHEMATICS))
 CASES_DIR := tests/cases/width
 CASES := $(basename $(notdir $(wildcard $(CASES_DIR)/*.spice)))
 SCALE_DIR := tests/cases/scale
+RANDOM_DIR := tests/fixtures/random
 
 .PHONY: all library venv flatch cells cases views report scale test unit proofs signoff pending fault-cell fault-standin extract-kit studies study-point clean
 
@@ -61,10 +62,12 @@ report: venv flatch extract-kit
 	$(FLATCH) cells $(CELLS) --build $(REPORT)/library --report $(REPORT)/cells.md
 	$(if $(ATTEMPTS),-$(FLATCH) cells $(ATTEMPTS) --build $(REPORT)/attempts --scale-report $(REPORT)/attempts.md,echo 'Every schematic in `cells/` is built.' > $(REPORT)/attempts.md)
 	-$(FLATCH) cells --source $(SCALE_DIR) --build $(REPORT)/scale --scale-report $(REPORT)/scale.md
+	-$(FLATCH) cells --source $(RANDOM_DIR) --build $(REPORT)/random --scale-report $(REPORT)/random.md
 	FLATCH_BENCH=$(abspath $(REPORT))/solvers cargo bench --locked --bench solver > /dev/null
 	{ cat $(REPORT)/cells.md; \
 	  printf '\n## Schematics not built yet\n\n'; cat $(REPORT)/attempts.md; \
 	  printf '\n## Scale\n\nThe cases of `tests/cases/scale`, each searched with the cell budget on one core.\n\n'; cat $(REPORT)/scale.md; \
+	  printf '\n### Random netlists\n\nThe netlists of `tests/fixtures/random`, run the same way.\n\n'; cat $(REPORT)/random.md; \
 	  printf '\n## Solvers\n\nEach model solved by both solvers through the driver, wall time included (`cargo bench --bench solver`).\n\n'; cat $(REPORT)/solvers/table.md; \
 	  printf '\n## Central circuits on the schematic\n\nThe committed schematics at tt and ss with the kit'"'"'s extracted cells in the same decks (`benches/study.py point`).\n\n'; cat $(REPORT)/study/point.md; } > reports/cells.md
 
@@ -87,9 +90,12 @@ study-point: venv extract-kit
 	$(FLATCH_PYTHON) benches/study.py point --out $(STUDY)
 
 # SCALE CASES
-# A benchmark, not part of make test.
+# A benchmark, not part of make test. Both sets run before a miss in either fails the target.
 scale: venv flatch
-	$(FLATCH) cells --source $(SCALE_DIR) --build build/scale --scale-report build/scale/scale.md
+	status=0; \
+	$(FLATCH) cells --source $(SCALE_DIR) --build build/scale --scale-report build/scale/scale.md || status=1; \
+	$(FLATCH) cells --source $(RANDOM_DIR) --build build/random --scale-report build/random/scale.md || status=1; \
+	exit $$status
 
 # ONE CELL, FOR A FAULT BUILD
 fault-cell: venv flatch

@@ -119,8 +119,8 @@ The build never writes that row. The record then gives W - 1 as
 ``flatch check-proof`` checks everything else in it. ``check-proof`` fails a
 record that is undecided without its row, and a row whose record is
 decided, so the row can't outlive its reason. Every other undecided W - 1
-fails the cell, with a message that names the combined model's file, the
-budget and the count spent. An unknown is never recorded as unsat.
+fails the cell (section "Budget" gives the message). An unknown is never
+recorded as unsat.
 
 Fault builds (``make fault-cell``) judge drc, logic or a specification row,
 never the proof, so they draw the patched cell at its first routed width
@@ -666,9 +666,30 @@ relaxation spends at most 5 M of CP-SAT on its ranking (section "Which order
 comes first"). A run-out in the cut loop is recorded as ``budget_out`` with
 the solver and its count, and a hand-over after three refuted orders as
 ``handed_over``. Either hands the width to the combined model. A run-out of
-the combined model is recorded as ``combined_out``. Where finding routes no
-proposal up to twelve sites above the lower bound, the cell fails with a
-message that names the last limit reached and its model file.
+the combined model is recorded as ``combined_out``.
+
+A run-out that fails a cell is reported on one line, in the terms of
+``--budget``:
+
+- the width being decided and its place (one narrower than the routed width,
+  or a width tried while finding), so that it does not read as the cell's
+  width;
+- every other width searched and where it stands (unsat, routed, undecided,
+  or passed over after three refuted proposals or at a per-order limit);
+- for the combined model, whether the cut loop handed over after its refuted
+  orders, ran out of its own part, or met an empty core;
+- the part that ran out as its key (``combined:cp-sat``), its limit, and the
+  count spent of it at that width and on the whole cell;
+- the model file of the last solve, and the ``--budget`` setting that raises
+  the part. An undecided W - 1 also names the ``todo:proof`` row that would
+  let the cell be drawn.
+
+Where finding routes no proposal up to twelve sites above the lower bound,
+the message names the per-order limits that stopped it, or says that every
+width refuted its proposals, in which case no budget widens the search.
+A drawing solve that runs out draws the routed layout and prints a note
+with the same parts. The search keeps the count of every solve with its
+width, so that a width's count and the cell's can be told apart.
 
 Counts bound no wall time, so ``reports/cells.md`` gives the seconds per
 million units that each part took on this machine (section Scale). In the

@@ -2,6 +2,7 @@ pub mod cpsat;
 pub mod draw;
 pub mod gds;
 pub mod lef;
+pub mod messages;
 pub mod netlist;
 pub mod place;
 pub mod proof;

@@ -1,6 +1,7 @@
 use flatch::netlist::Cell;
 use flatch::place::Problem;
-use flatch::proof::{check_record, proof_rows, record_json, replay, width_found, width_search, Budget, Closing, DrawingRecord, Phase, Record, Search, Source, State, COMBINED_ENGINE};
+use flatch::messages;
+use flatch::proof::{check_record, proof_rows, record_json, replay, width_found, width_search, Budget, Closing, DrawingRecord, Phase, Record, Search, Source, Spend, COMBINED_ENGINE};
 use flatch::rules::Rules;
 use flatch::solver::{Engine, Solver};
 use flatch::template::Template;
@@ -140,10 +141,11 @@ struct Built {
     area_um2: f64,
     records: Vec<Record>,
     drawing: DrawingRecord,
-    spent: Vec<(Phase, Engine, u64)>,
+    spent: Vec<Spend>,
     cuts: usize,
     seconds: f64,
     closing: Option<Closing>, // none where no proof was made
+    notes: Vec<String>,       // run-outs that the cell was drawn through
 }
 
 struct Setting<'a> {
@@ -154,17 +156,18 @@ struct Setting<'a> {
     budget: Budget,
     proof: bool,
     rows: Vec<String>,
+    pending: PathBuf,
 }
 
 /// What a cell's search spent, kept for the scale report whether or not the cell was built.
 #[derive(Default)]
 struct Attempt {
     devices: usize,
-    spent: Vec<(Phase, Engine, u64)>,
+    spent: Vec<Spend>,
     timed: Vec<(Phase, Engine, f64)>,
     seconds: f64,
     cuts: usize,
-    widths: Vec<(i64, &'static str)>, // each width searched, and where it stands
+    standing: String, // each width searched, and where it stands
 }
 
 fn build_cell(name: &str, setting: &Setting, attempt: &mut Attempt) -> Result<Built> {
@@ -183,8 +186,7 @@ fn build_cell(name: &str, setting: &Setting, attempt: &mut Attempt) -> Result<Bu
     let searched = if setting.proof { width_search(&mut search) } else { width_found(&mut search) };
     let searched = searched.and_then(|found| {
         if found.undecided() && !setting.rows.contains(&name.to_string()) {
-            let model = search.file("route", found.sites - 1, 0, COMBINED_ENGINE);
-            return Err(search.budget_message(Phase::Combined, COMBINED_ENGINE, found.sites - 1, &model));
+            return error(messages::undecided(&search, found.sites, Some(&setting.pending)));
         }
         let finish = search.draw(found.sites, &found.order, &found.routed)?;
         Ok((found, finish))
@@ -193,18 +195,13 @@ fn build_cell(name: &str, setting: &Setting, attempt: &mut Attempt) -> Result<Bu
     attempt.timed = search.seconds.clone();
     attempt.seconds = begun.elapsed().as_secs_f64();
     attempt.cuts = search.widths.iter().map(|width| width.cuts.len()).sum();
-    let mut widths: Vec<_> = search.widths.iter().collect();
-    widths.sort_by_key(|width| width.sites);
-    for width in widths {
-        let state = match width.state {
-            State::Open => "passed over",
-            State::Impossible => "unsat",
-            State::Routed(..) => "sat",
-            State::Undecided => "undecided",
-        };
-        attempt.widths.push((width.sites, state));
-    }
+    attempt.standing = messages::standing(&search, None);
     let (found, finish) = searched?;
+    let mut notes = Vec::new();
+    if found.undecided() {
+        notes.push(messages::undecided(&search, found.sites, None));
+    }
+    notes.extend(messages::drawing_note(&search, &finish.record));
     let drawing = draw::draw(&problem, &finish.routing, &finish.solution, found.sites)?;
     let gds_path = build.join("gds").join(format!("{name}.gds"));
     std::fs::create_dir_all(build.join("gds")).map_err(|problem| Error(format!("{}: {problem}", build.display())))?;
@@ -233,6 +230,7 @@ fn build_cell(name: &str, setting: &Setting, attempt: &mut Attempt) -> Result<Bu
         cuts: attempt.cuts,
         seconds: begun.elapsed().as_secs_f64(),
         closing: found.narrower.as_ref().map(|width| width.closing()),
+        notes,
     })
 }
 
@@ -266,9 +264,10 @@ fn cells_command(arguments: &[String]) -> Result<()> {
     let (no_proof, flags) = flag(arguments, "--no-proof");
     let proof = !no_proof;
     let rows = if proof { pending_rows(arguments)? } else { Vec::new() };
+    let pending = PathBuf::from(option(arguments, "--pending")?.unwrap_or_else(|| PENDING.into()));
     let names = cell_names(positional(&flags, &["--build", "--source", "--budget", "--report", "--scale-report", "--pending"]), &source)?;
     let solver = Solver::from_environment(Path::new("."));
-    let setting = Setting { template: &template, solver: &solver, source: &source, build: &build, budget, proof, rows };
+    let setting = Setting { template: &template, solver: &solver, source: &source, build: &build, budget, proof, rows, pending };
     let workers = flatch::proof::workers().min(names.len()).max(1);
 
     // one cell a worker, each solve single-threaded
@@ -282,9 +281,16 @@ fn cells_command(arguments: &[String]) -> Result<()> {
                 let begun = Instant::now();
                 let mut attempt = Attempt::default();
                 let outcome = build_cell(&name, &setting, &mut attempt);
+                // A run of one cell prints its failure once, as the command's error.
                 match &outcome {
-                    Ok(built) => println!("{}: {} sites, {}, {:.1} s", built.name, built.sites, spent_text(&built.spent), begun.elapsed().as_secs_f64()),
-                    Err(problem) => eprintln!("flatch: {problem}"),
+                    Ok(built) => {
+                        println!("{}: {} sites, {}, {:.1} s", built.name, built.sites, spent_text(&built.spent), begun.elapsed().as_secs_f64());
+                        for note in &built.notes {
+                            println!("{note}");
+                        }
+                    }
+                    Err(problem) if names.len() > 1 => eprintln!("flatch: {problem}"),
+                    Err(_) => {}
                 }
                 results.lock().expect("results").push((name, outcome, attempt));
             });
@@ -294,9 +300,14 @@ fn cells_command(arguments: &[String]) -> Result<()> {
     results.sort_by(|a, b| a.0.cmp(&b.0));
     let wall = started.elapsed().as_secs_f64();
     let failed: Vec<String> = results.iter().filter(|(_, outcome, _)| outcome.is_err()).map(|(name, _, _)| name.clone()).collect();
-    println!("flatch cells: {} built, {} failed, {wall:.1} s on {workers} workers", results.len() - failed.len(), failed.len());
+    if names.len() > 1 {
+        println!("flatch cells: {} built, {} failed, {wall:.1} s on {workers} workers", results.len() - failed.len(), failed.len());
+    }
     if let Some(path) = scale_report {
         write(Path::new(&path), &scale_table(&results, &source)?)?;
+    }
+    if let [(_, Err(problem), _)] = results.as_slice() {
+        return Err(problem.clone());
     }
     if !failed.is_empty() {
         return error(format!("cells failed: {}", failed.join(", ")));
@@ -308,11 +319,11 @@ fn cells_command(arguments: &[String]) -> Result<()> {
     Ok(())
 }
 
-fn spent_text(spent: &[(Phase, Engine, u64)]) -> String {
+fn spent_text(spent: &[Spend]) -> String {
     let mut parts = Vec::new();
     for phase in Phase::all() {
         for engine in [Engine::Z3, Engine::CpSat] {
-            let count: u64 = spent.iter().filter(|(p, e, _)| *p == phase && *e == engine).map(|(_, _, count)| count).sum();
+            let count: u64 = spent.iter().filter(|spend| spend.phase == phase && spend.engine == engine).map(|spend| spend.count).sum();
             if count > 0 {
                 parts.push(format!("{} {} {count}", phase.key(), engine.name()));
             }
@@ -321,8 +332,8 @@ fn spent_text(spent: &[(Phase, Engine, u64)]) -> String {
     parts.join(", ")
 }
 
-fn engine_total(spent: &[(Phase, Engine, u64)], engine: Engine) -> u64 {
-    spent.iter().filter(|(_, e, _)| *e == engine).map(|(_, _, count)| count).sum()
+fn engine_total(spent: &[Spend], engine: Engine) -> u64 {
+    spent.iter().filter(|spend| spend.engine == engine).map(|spend| spend.count).sum()
 }
 
 /// One row a cell: its width and how one site narrower was decided, or how far the search got.
@@ -334,12 +345,7 @@ fn scale_table(results: &[(String, Result<Built>, Attempt)], source: &Path) -> R
     for (name, outcome, attempt) in results {
         let (sites, narrower, result) = match outcome {
             Ok(built) => (built.sites.to_string(), built.closing.map_or("no proof", Closing::name).to_string(), "drawn".to_string()),
-            Err(problem) => {
-                let last = attempt.widths.iter().map(|(sites, status)| format!("{status} at {sites}")).collect::<Vec<_>>().join(", ");
-                let message = problem.to_string();
-                let reason = message.split_once(": ").map_or(message.as_str(), |(_, rest)| rest).to_string();
-                ("not decided".into(), if last.is_empty() { "none".into() } else { last }, reason)
-            }
+            Err(problem) => ("not decided".into(), attempt.standing.clone(), messages::headline(&problem.0).to_string()),
         };
         text.push_str(&format!(
             "| `{name}` | {} | {sites} | {narrower} | {} | {} | {} | {} | {:.1} | {result} |\n",
@@ -361,7 +367,7 @@ fn rates_table(results: &[(String, Result<Built>, Attempt)]) -> String {
     let mut text = String::from("\n| Budget part | Solves | Units | Seconds | Seconds per million units |\n|---|---|---|---|---|\n");
     for phase in Phase::all() {
         for engine in [Engine::Z3, Engine::CpSat] {
-            let counts: Vec<u64> = results.iter().flat_map(|(_, _, attempt)| &attempt.spent).filter(|(p, e, _)| *p == phase && *e == engine).map(|(_, _, count)| *count).collect();
+            let counts: Vec<u64> = results.iter().flat_map(|(_, _, attempt)| &attempt.spent).filter(|spend| spend.phase == phase && spend.engine == engine).map(|spend| spend.count).collect();
             let seconds: f64 = results.iter().flat_map(|(_, _, attempt)| &attempt.timed).filter(|(p, e, _)| *p == phase && *e == engine).map(|(_, _, seconds)| seconds).sum();
             let units: u64 = counts.iter().sum();
             if counts.is_empty() {

@@ -70,6 +70,46 @@ impl Phase {
 /// Budget key of the per-order limits of finding, one a solver.
 pub const ORDER_KEY: &str = "order";
 
+/// A part of the budget as `--budget` names it: a phase in one solver, or finding's per-order limit.
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Part {
+    Phase(Phase, Engine),
+    Order(Engine),
+}
+
+impl Part {
+    pub fn key(self) -> String {
+        match self {
+            Part::Phase(phase, engine) => format!("{}:{}", phase.key(), engine.name()),
+            Part::Order(engine) => format!("{ORDER_KEY}:{}", engine.name()),
+        }
+    }
+
+    pub fn engine(self) -> Engine {
+        match self {
+            Part::Phase(_, engine) | Part::Order(engine) => engine,
+        }
+    }
+}
+
+/// The last solve that a limit stopped.
+#[derive(Debug, Clone)]
+pub struct RunOut {
+    pub part: Part,
+    pub limit: u64,
+    pub sites: i64,
+    pub model: PathBuf,
+}
+
+/// Units spent by one solve, with the width it was made at.
+#[derive(Debug, Clone, Copy)]
+pub struct Spend {
+    pub phase: Phase,
+    pub engine: Engine,
+    pub sites: i64,
+    pub count: u64,
+}
+
 #[derive(Debug, Clone, PartialEq)]
 pub struct Budget {
     limits: Vec<(Phase, Engine, u64)>,
@@ -99,6 +139,13 @@ impl Budget {
 
     pub fn per_order(&self, engine: Engine) -> u64 {
         self.per_order.iter().find(|(e, _)| *e == engine).map_or(0, |(_, limit)| *limit)
+    }
+
+    pub fn of(&self, part: Part) -> u64 {
+        match part {
+            Part::Phase(phase, engine) => self.limit(phase, engine),
+            Part::Order(engine) => self.per_order(engine),
+        }
     }
 
     /// Sets one part from PHASE:SOLVER=COUNT, for example cuts:z3=1000, or a per-order limit of
@@ -213,11 +260,19 @@ pub struct Width {
     pub budget_out: Option<(&'static str, Engine, u64)>, // where the cut loop ran out, and its count
     pub handed_over: bool,                               // the cut loop stopped at CUT_ORDERS refuted orders
     pub combined_out: Option<u64>,                       // the combined model's run-out, and its count
+    pub passed_over: Option<Passed>,                     // why finding left the width open
+}
+
+/// Why finding passed a width over.
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Passed {
+    Refuted,       // FIND_ORDERS proposals refuted
+    Limit(Engine), // a per-order limit reached
 }
 
 impl Width {
     fn new(sites: i64) -> Width {
-        Width { sites, records: Vec::new(), cuts: Vec::new(), state: State::Open, budget_out: None, handed_over: false, combined_out: None }
+        Width { sites, records: Vec::new(), cuts: Vec::new(), state: State::Open, budget_out: None, handed_over: false, combined_out: None, passed_over: None }
     }
 
     pub fn closing(&self) -> Closing {
@@ -238,10 +293,10 @@ pub struct Search<'a> {
     pub reduced: bool,
     pub relaxation_engine: Engine,
     pub routing_engine: Engine,
-    pub spent: Vec<(Phase, Engine, u64)>,
+    pub spent: Vec<Spend>,
     pub seconds: Vec<(Phase, Engine, f64)>,
     pub widths: Vec<Width>,
-    pub last_out: Option<String>, // what ran out last, and on which model
+    pub last_out: Option<RunOut>,
     written: Vec<PathBuf>,        // routing models on file
 }
 
@@ -257,7 +312,7 @@ enum Ended {
     Routed(Vec<usize>, Solution),
     Proposals, // finding's proposals used up
     Out(Engine),
-    BudgetOut,   // finding's own budget spent
+    BudgetOut(Engine), // finding's own budget spent
     HandOver,    // CUT_ORDERS orders refuted at the width
     CombinedOut, // after an empty core
 }
@@ -282,7 +337,11 @@ impl<'a> Search<'a> {
     }
 
     pub fn spent(&self, phase: Phase, engine: Engine) -> u64 {
-        self.spent.iter().filter(|(p, e, _)| *p == phase && *e == engine).map(|(_, _, count)| count).sum()
+        self.spent.iter().filter(|spend| spend.phase == phase && spend.engine == engine).map(|spend| spend.count).sum()
+    }
+
+    pub fn spent_at(&self, phase: Phase, engine: Engine, sites: i64) -> u64 {
+        self.spent.iter().filter(|spend| spend.phase == phase && spend.engine == engine && spend.sites == sites).map(|spend| spend.count).sum()
     }
 
     fn left(&self, phase: Phase, engine: Engine) -> u64 {
@@ -300,31 +359,19 @@ impl<'a> Search<'a> {
         self.widths.iter_mut().find(|width| width.sites == sites).expect("just added")
     }
 
-    pub fn budget_message(&self, phase: Phase, engine: Engine, sites: i64, model: &Path) -> Error {
-        Error(format!(
-            "{}: the {} budget of {} {} for {} ran out at {sites} sites on {} after {} were spent",
-            self.problem.cell.name,
-            phase.name(),
-            self.budget.limit(phase, engine),
-            engine.unit(),
-            engine.name(),
-            model.display(),
-            self.spent(phase, engine)
-        ))
-    }
-
     pub fn file(&self, stage: &str, sites: i64, serial: usize, engine: Engine) -> PathBuf {
         self.folder.join(format!("{stage}_w{sites}_{serial}.{}", engine.extension()))
     }
 
-    /// One solve of a written model under what is left of its phase's budget, or less.
-    fn solve(&mut self, phase: Phase, path: &Path, assumptions: &[String], cap: Option<u64>, plain: bool) -> Result<Outcome> {
+    /// One solve of a written model at a width under what is left of its phase's budget, or less.
+    fn solve(&mut self, phase: Phase, sites: i64, path: &Path, assumptions: &[String], cap: Option<u64>, plain: bool) -> Result<Outcome> {
         let engine = Engine::of(path)?;
         let budget_left = self.left(phase, engine);
-        let (left, out, ran_out) = match cap {
-            Some(cap) if cap < budget_left => (cap, Outcome::Capped, format!("the per-order limit of {cap} {} for {} ran out on {}", engine.unit(), engine.name(), path.display())),
-            _ => (budget_left, Outcome::Out, format!("the {} budget of {} {} for {} ran out on {}", phase.name(), self.budget.limit(phase, engine), engine.unit(), engine.name(), path.display())),
+        let (left, out, part) = match cap {
+            Some(cap) if cap < budget_left => (cap, Outcome::Capped, Part::Order(engine)),
+            _ => (budget_left, Outcome::Out, Part::Phase(phase, engine)),
         };
+        let ran_out = RunOut { part, limit: self.budget.of(part), sites, model: path.to_path_buf() };
         if left < SOLVE_MINIMUM {
             self.last_out = Some(ran_out);
             return Ok(out);
@@ -334,11 +381,11 @@ impl<'a> Search<'a> {
         self.seconds.push((phase, engine, begun.elapsed().as_secs_f64()));
         match answer {
             Answer::Decided(solution) => {
-                self.spent.push((phase, engine, solution.resources));
+                self.spent.push(Spend { phase, engine, sites, count: solution.resources });
                 Ok(Outcome::Decided(solution))
             }
             Answer::RunOut { resources, .. } => {
-                self.spent.push((phase, engine, resources));
+                self.spent.push(Spend { phase, engine, sites, count: resources });
                 self.last_out = Some(ran_out);
                 Ok(out)
             }
@@ -358,7 +405,7 @@ impl<'a> Search<'a> {
     /// The combined model: the routing model with nothing assumed, on CP-SAT.
     fn combined(&mut self, sites: i64, routing: &Routing) -> Result<Option<Solution>> {
         let path = self.routing_file(sites, COMBINED_ENGINE, routing)?;
-        match self.solve(Phase::Combined, &path, &[], None, true)? {
+        match self.solve(Phase::Combined, sites, &path, &[], None, true)? {
             Outcome::Decided(solution) => {
                 self.width_mut(sites).records.push(Record { stage: "combined", sites, solution: solution.clone(), cuts: 0, assumptions: Vec::new(), phase: Phase::Combined });
                 Ok(Some(solution))
@@ -382,7 +429,7 @@ impl<'a> Search<'a> {
 
         // Only finding's own budget ends the search; a per-order limit passes the width over.
         let ended_by = |outcome: &Outcome, engine: Engine| match outcome {
-            Outcome::Out if phase == Phase::Find => Ended::BudgetOut,
+            Outcome::Out if phase == Phase::Find => Ended::BudgetOut(engine),
             _ => Ended::Out(engine),
         };
         let mut routed_orders = 0;
@@ -402,7 +449,7 @@ impl<'a> Search<'a> {
             let solved = self.width_mut(sites).records.last().filter(|record| record.stage == "place" && record.cuts == cuts.len()).map(|record| record.solution.clone());
             let relaxed = match solved {
                 Some(solution) => solution,
-                None => match self.solve(phase, &place_file, &[], relaxation_cap, false)? {
+                None => match self.solve(phase, sites, &place_file, &[], relaxation_cap, false)? {
                     Outcome::Decided(solution) => {
                         self.width_mut(sites).records.push(Record { stage: "place", sites, solution: solution.clone(), cuts: cuts.len(), assumptions: Vec::new(), phase });
                         solution
@@ -418,7 +465,7 @@ impl<'a> Search<'a> {
             routed_orders += 1;
             // Finding takes an unroutable order's literals as its core, with no deletion checks,
             // because those checks took the whole per-order limit on a 12-device latch.
-            let routed = match self.solve(phase, &route_file, &literals, routing_cap, phase == Phase::Find)? {
+            let routed = match self.solve(phase, sites, &route_file, &literals, routing_cap, phase == Phase::Find)? {
                 Outcome::Decided(solution) => solution,
                 outcome => return Ok(ended_by(&outcome, self.routing_engine)),
             };
@@ -459,11 +506,16 @@ impl<'a> Search<'a> {
                 self.width_mut(sites).state = State::Routed(order.clone(), solution.clone());
                 Ok(Some((order, solution)))
             }
-            Ended::BudgetOut => {
-                let message = self.last_out.clone().unwrap_or_default();
-                error(format!("{}: {message} at {sites} sites", self.problem.cell.name))
+            Ended::BudgetOut(engine) => Err(crate::messages::finding_out(self, sites, engine)),
+            Ended::Proposals => {
+                self.width_mut(sites).passed_over = Some(Passed::Refuted);
+                Ok(None)
             }
-            Ended::Proposals | Ended::Out(_) | Ended::HandOver | Ended::CombinedOut => Ok(None),
+            Ended::Out(engine) => {
+                self.width_mut(sites).passed_over = Some(Passed::Limit(engine));
+                Ok(None)
+            }
+            Ended::HandOver | Ended::CombinedOut => Ok(None),
         }
     }
 
@@ -476,7 +528,7 @@ impl<'a> Search<'a> {
         let state = match self.propose(sites, Phase::Cuts, &routing)? {
             Ended::Impossible => State::Impossible,
             Ended::Routed(order, solution) => State::Routed(order, solution),
-            Ended::Proposals | Ended::BudgetOut => unreachable!("the cut loop has no proposal limit and no per-order limit"),
+            Ended::Proposals | Ended::BudgetOut(_) => unreachable!("the cut loop has no proposal limit and no per-order limit"),
             Ended::CombinedOut => State::Undecided,
             Ended::Out(engine) => {
                 let count = self.spent(Phase::Cuts, engine);
@@ -510,7 +562,7 @@ impl<'a> Search<'a> {
         let route_file = self.routing_file(sites, self.routing_engine, &routing)?;
         let mut literals = routing.layout.literals(order);
         literals.extend(routing.shapes.iter().filter(|shape| matches!(shape.kind, crate::route::Kind::Trunk { index, .. } if index > 0)).map(|shape| crate::smt::not(&shape.present)));
-        let (plain, reroute) = match self.solve(Phase::Drawing, &route_file, &literals, None, true)? {
+        let (plain, reroute) = match self.solve(Phase::Drawing, sites, &route_file, &literals, None, true)? {
             Outcome::Decided(solution) if solution.status == Status::Sat => (Some(solution), "sat"),
             Outcome::Decided(_) => (None, "unsat"),
             Outcome::Out | Outcome::Capped => (None, "run-out"),
@@ -527,7 +579,7 @@ impl<'a> Search<'a> {
         write_model(&routing.model, &path)?;
         let sha256 = sha256_of(&path)?;
         let before = self.spent(Phase::Drawing, Engine::Z3);
-        let (solution, drawn, status) = match self.solve(Phase::Drawing, &path, &[], None, false)? {
+        let (solution, drawn, status) = match self.solve(Phase::Drawing, sites, &path, &[], None, false)? {
             Outcome::Decided(solution) if solution.status == Status::Sat => (solution, Drawn::Objective, "sat"),
             Outcome::Decided(_) => return error(format!("{}: the drawing solve is unsat for a routed order", path.display())),
             Outcome::Out | Outcome::Capped => (start, start_drawn, "run-out"),
@@ -614,8 +666,7 @@ pub fn first_routed(search: &mut Search) -> Result<(i64, Vec<usize>, Solution)> 
             return Ok((sites, order, routed));
         }
     }
-    let last = search.last_out.as_ref().map(|message| format!("; last, {message}")).unwrap_or_default();
-    error(format!("{}: no proposal routed up to {} sites{last}", search.problem.cell.name, lower_bound + SEARCH_SPAN))
+    Err(crate::messages::nothing_routed(search, lower_bound, lower_bound + SEARCH_SPAN))
 }
 
 /// Finds a routed width W, then proves W - 1; a routable order at W - 1 steps the search down.

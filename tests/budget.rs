@@ -85,24 +85,67 @@ fn search_steps_down_one_site_at_a_time_from_a_wider_first_route() {
     replays(&folder);
 }
 
+/// The counts of a message's budget at the width it names and on the cell.
+fn counts_in(message: &str, sites: i64) -> (u64, u64) {
+    let tail = format!(" spent at {sites} sites and ");
+    let at = message.find(&tail).unwrap_or_else(|| panic!("no counts at {sites} sites in: {message}"));
+    let before: String = message[..at].chars().rev().take_while(char::is_ascii_digit).collect::<Vec<_>>().into_iter().rev().collect();
+    let after: String = message[at + tail.len()..].chars().take_while(char::is_ascii_digit).collect();
+    (before.parse().unwrap(), after.parse().unwrap())
+}
+
+/// A run of one cell gives its failure on one line.
+fn one_line(run: &common::Run) -> String {
+    assert!(!run.ok);
+    assert_eq!(run.stderr.lines().count(), 1, "{}", run.stderr);
+    assert!(!run.stdout.contains("failed"), "{}", run.stdout);
+    run.stderr.clone()
+}
+
 #[test]
 fn finding_budget_run_out_fails_at_its_width() {
     let needed = spent(&built("budget_find_needed", &["fl_inv_1"]), "find:z3");
     let (run, folder) = with_budgets("budget_find_short", &[format!("find:z3={}", needed - 1)]);
-    assert!(!run.ok);
+    let message = one_line(&run);
     let model = folder.join("proof/fl_inv_1/route_w3_0.smt2");
-    let message = format!("fl_inv_1: the finding budget of {} resource units for z3 ran out on {} at 3 sites", needed - 1, model.display());
-    assert!(run.stderr.contains(&message), "{}", run.stderr);
+    for part in [
+        "fl_inv_1: finding ran out of find:z3 at 3 sites, with no width routed.".to_string(),
+        "Settled: nothing.".into(),
+        format!("Budget: find:z3 ({} resource units: ", needed - 1),
+        format!("the last solve on {}.", model.display()),
+        format!("Raise it with --budget find:z3=COUNT, COUNT above {}.", needed - 1),
+    ] {
+        assert!(message.contains(&part), "{part}\n{message}");
+    }
     assert!(!folder.join("proof/fl_inv_1/place_w4_0.pbtxt").exists(), "a wider width was searched");
+}
+
+#[test]
+fn finding_run_out_counts_its_width_apart_from_the_cell() {
+    // Each routing stops at the per-order limit, so 3 and 4 sites are passed over after one
+    // routing each, and 5 sites gets what is left of finding's budget.
+    let per_order = 214_806;
+    let left = 100_000;
+    let (run, _) = with_budgets("budget_find_widths", &[format!("order:z3={per_order}"), format!("find:z3={}", 2 * per_order + left)]);
+    let message = one_line(&run);
+    assert!(message.contains("finding ran out of find:z3 at 5 sites") && message.contains("Settled: 3 and 4 sites passed over at order:z3."), "{message}");
+    let (at_width, on_cell) = counts_in(&message, 5);
+    assert_eq!((at_width, on_cell), (left, 2 * per_order + left), "{message}");
 }
 
 #[test]
 fn no_routed_proposal_at_any_width_fails_and_names_the_limit() {
     let (run, folder) = with_budgets("budget_order_one", &["order:z3=1".to_string()]);
-    assert!(!run.ok);
+    let message = one_line(&run);
     let model = folder.join("proof/fl_inv_1/route_w15_0.smt2");
-    let message = format!("fl_inv_1: no proposal routed up to 15 sites; last, the per-order limit of 1 resource units for z3 ran out on {}", model.display());
-    assert!(run.stderr.contains(&message), "{}", run.stderr);
+    for part in [
+        "fl_inv_1: no proposal routed from 3 to 15 sites, the search's span.".to_string(),
+        "Settled: 3 to 15 sites passed over at order:z3.".into(),
+        format!("The last solve stopped at order:z3 (1 resource units) at 15 sites, on {}.", model.display()),
+        "Raise it with --budget order:z3=COUNT, COUNT above 1.".into(),
+    ] {
+        assert!(message.contains(&part), "{part}\n{message}");
+    }
     assert!(!folder.join("gds/fl_inv_1.gds").exists());
 }
 
@@ -146,20 +189,58 @@ fn undecided_budgets() -> Vec<String> {
 fn undecided_width_without_its_row_fails_the_cell() {
     let rows = pending("undecided_no_row_list", &["todo:proof:fl_tap"]);
     let (run, folder) = with_budgets_and("undecided_no_row", &undecided_budgets(), &["--pending", rows.to_str().unwrap()]);
-    assert!(!run.ok);
+    let message = one_line(&run);
     let model = folder.join("proof/fl_inv_1/route_w2_0.pbtxt");
-    let message = format!(
-        "fl_inv_1: the combined model budget of {} micro deterministic seconds for cp-sat ran out at 2 sites on {} after 0 were spent",
-        flatch::proof::SOLVE_MINIMUM - 1,
-        model.display()
-    );
-    assert!(run.stderr.contains(&message), "{}", run.stderr);
+    let minimum = flatch::proof::SOLVE_MINIMUM;
+    for part in [
+        "fl_inv_1: 2 sites, one narrower than the 3 sites routed, is not decided: combined:cp-sat ran out.".to_string(),
+        "Settled: 3 sites routed.".into(),
+        "The cut loop ran out of cuts:cp-sat (1 micro deterministic seconds: 0 spent at 2 sites and 0 on the cell) and handed over to the combined model.".into(),
+        format!("Budget: combined:cp-sat ({} micro deterministic seconds: 0 spent at 2 sites and 0 on the cell), the last solve on {}.", minimum - 1, model.display()),
+        format!("Raise it with --budget combined:cp-sat=COUNT, COUNT above {}, or add the row todo:proof:fl_inv_1 to {} to draw the cell at 3 sites with 2 sites undecided.", minimum - 1, rows.display()),
+    ] {
+        assert!(message.contains(&part), "{part}\n{message}");
+    }
     assert!(!folder.join("proof/fl_inv_1.json").exists() && !folder.join("gds/fl_inv_1.gds").exists());
 
     // at the minimum the combined model runs and decides the width
     let (run, folder) = with_budgets_and("undecided_at_minimum", &["cuts:cp-sat=1".to_string(), format!("combined:cp-sat={}", flatch::proof::SOLVE_MINIMUM)], &["--pending", rows.to_str().unwrap()]);
     assert!(run.ok, "{}", run.stderr);
     assert_eq!(stages(&folder, "one_narrower"), owned(&[("combined", "combined", "unsat")]));
+}
+
+#[test]
+fn combined_run_out_after_a_hand_over_names_the_refuted_orders() {
+    // Finding refutes three orders of this cell at 5 sites and routes 6, so the cut loop hands
+    // 5 sites over at once.
+    let folder = scratch("hand_over_out");
+    let cell = |budget: &str, rows: &Path| {
+        let (build, rows) = (folder.to_str().unwrap(), rows.to_str().unwrap());
+        flatch(&["cells", "first_order_unroutable", "--source", "tests/cases/proof", "--build", build, "--budget", budget, "--pending", rows])
+    };
+    let budget = format!("combined:cp-sat={}", flatch::proof::SOLVE_MINIMUM - 1);
+    let message = one_line(&cell(&budget, &pending("hand_over_out_list", &["todo:proof:fl_tap"])));
+    for part in [
+        "first_order_unroutable: 5 sites, one narrower than the 6 sites routed, is not decided: combined:cp-sat ran out.",
+        "Settled: 4 sites unsat, 6 sites routed.",
+        "The cut loop refuted 3 orders at 5 sites, finding's included, and handed over to the combined model.",
+        "--budget combined:cp-sat=COUNT",
+        "add the row todo:proof:first_order_unroutable",
+    ] {
+        assert!(message.contains(part), "{part}\n{message}");
+    }
+    assert!(!message.contains("ran out at"), "{message}");
+
+    // Under its row the cell is drawn, and the note's count is the one the record holds.
+    let run = cell("combined:cp-sat=30000", &pending("hand_over_row_list", &["todo:proof:first_order_unroutable"]));
+    assert!(run.ok, "{}", run.stderr);
+    let note = run.stdout.lines().find(|line| line.contains("left undecided")).unwrap_or_else(|| panic!("no note in {}", run.stdout)).to_string();
+    assert!(note.starts_with("first_order_unroutable: drawn at 6 sites with 5 sites left undecided under the row todo:proof:first_order_unroutable: combined:cp-sat ran out."), "{note}");
+    assert!(!note.contains("add the row"), "{note}");
+    let record: Value = serde_json::from_str(&std::fs::read_to_string(folder.join("proof/first_order_unroutable.json")).unwrap()).unwrap();
+    let recorded = record["one_narrower"]["combined_out"]["count"].as_u64().unwrap();
+    assert!(recorded >= 30000, "{recorded}");
+    assert_eq!(counts_in(&note, 5), (recorded, record["spent"]["combined:cp-sat"].as_u64().unwrap()), "{note}");
 }
 
 #[test]
@@ -255,9 +336,10 @@ fn drawing_without_a_proof_writes_no_record() {
 fn every_budget_at_one_fails_and_names_the_model() {
     let ones: Vec<String> = ["find:z3", "find:cp-sat", "order:z3", "order:cp-sat", "cuts:z3", "cuts:cp-sat", "combined:cp-sat", "drawing:z3"].iter().map(|part| format!("{part}=1")).collect();
     let (run, folder) = with_budgets("budget_all_one", &ones);
-    assert!(!run.ok);
+    let message = one_line(&run);
     let model = folder.join("proof/fl_inv_1/place_w3_0.pbtxt");
-    assert!(run.stderr.contains(&format!("fl_inv_1: the finding budget of 1 micro deterministic seconds for cp-sat ran out on {} at 3 sites", model.display())), "{}", run.stderr);
+    assert!(message.contains("fl_inv_1: finding ran out of find:cp-sat at 3 sites"), "{message}");
+    assert!(message.contains(&format!("the last solve on {}.", model.display())), "{message}");
     assert!(!folder.join("gds/fl_inv_1.gds").exists());
 }
 
@@ -285,6 +367,7 @@ fn drawing_run_out_draws_the_routed_solution_as_it_stands() {
     assert!(enough.ok, "{}", enough.stderr);
     let (status, drawn, reroute, _) = drawing_of(&folder);
     assert_eq!((status.as_str(), drawn.as_str(), reroute.as_str()), ("sat", "objective", "sat"));
+    assert!(!enough.stdout.contains("drawing solve ran out"), "{}", enough.stdout);
 
     // one unit short: the re-route routes, the objective solve runs out, the re-route is drawn
     let (short, folder) = with_budgets("budget_drawing_short", &[format!("drawing:z3={}", needed - 1)]);
@@ -292,12 +375,21 @@ fn drawing_run_out_draws_the_routed_solution_as_it_stands() {
     let (status, drawn, reroute, _) = drawing_of(&folder);
     assert_eq!((status.as_str(), drawn.as_str(), reroute.as_str()), ("run-out", "re-route", "sat"));
     assert!(folder.join("gds/fl_inv_1.gds").exists() && folder.join("lef/fl_inv_1.lef").exists());
+    let note = format!("fl_inv_1: drawn at 3 sites from the re-route's solution as it stands, because the drawing solve ran out of drawing:z3 ({} resource units: ", needed - 1);
+    assert!(short.stdout.contains(&note), "{}", short.stdout);
+    assert_eq!(counts_in(&short.stdout, 3), (spent(&folder, "drawing:z3"), spent(&folder, "drawing:z3")), "{}", short.stdout);
     replays(&folder);
 
     // a budget of 1 starts neither solve, and the search's routed solution is drawn
     let (one, folder) = with_budgets("budget_drawing_one", &["drawing:z3=1".to_string()]);
     assert!(one.ok, "{}", one.stderr);
     assert_eq!(drawing_of(&folder), ("run-out".into(), "routed".into(), "run-out".into(), 0));
+    for part in [
+        "fl_inv_1: drawn at 3 sites from the search's routed solution as it stands, because the drawing solve ran out of drawing:z3 (1 resource units: 0 spent at 3 sites and 0 on the cell).",
+        "Raise it with --budget drawing:z3=COUNT, COUNT above 1, for a drawing that meets the drawing objectives.",
+    ] {
+        assert!(one.stdout.contains(part), "{part}\n{}", one.stdout);
+    }
     assert!(folder.join("gds/fl_inv_1.gds").exists() && folder.join("lef/fl_inv_1.lef").exists());
     replays(&folder);
 }

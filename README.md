@@ -27,10 +27,19 @@ devices every order routed at W - 1 and W with the combined model's answers
 compared. A cell whose W - 1 is not decided is drawn only under a hand-written
 row `todo:proof:CELL` in `signoff/pending`, and `make fault-cell` draws a
 patched cell without a proof (`flatch cells --no-proof`). `make report` writes `reports/cells.md`,
-with the scale cases of `tests/cases/scale` and both solvers on the same
-models. `make scale` runs the scale cases alone; it is a benchmark and not
+with the scale cases of `tests/cases/scale`, the random netlists of
+`tests/fixtures/random` and both solvers on the same models. `make scale`
+runs the scale cases and the random netlists alone; it is a benchmark and not
 part of `make test`. `FLATCH_JOBS` limits the cells or orders solved at once
 (one a core by default).
+
+A cell whose search runs out of a part of its budget fails with one line
+that gives the width being decided, the widths already settled below and
+above it, what the cut loop did before the combined model, the count spent
+of that part at the width and on the cell, and the `--budget` key that
+raises it (`--budget combined:cp-sat=COUNT`). A drawing solve that runs out
+does not fail the cell, which is drawn from its routed solution, and
+`flatch cells` prints a note saying so with the key to raise.
 
 The central circuits are sized on the schematic by the studies in the note
 Matched delay. `make studies` runs the sweeps that chose the sizes in
@@ -91,13 +100,13 @@ missing. The row `flatch:faults:drop_cnt_f` gives the reason, and
 
 | Path | Contents |
 |---|---|
-| `src/` | rules reader, template, netlist, placement relaxation (`place.rs`), routing model by shape kind (`route/`: Metal1, Metal2, pins), width search and proof records (`proof.rs`), solver interface (`solver.rs`) above the SMT-LIB terms (`smt.rs`) and the CP-SAT translation (`cpsat.rs`), GDS and LEF writers |
+| `src/` | rules reader, template, netlist, placement relaxation (`place.rs`), routing model by shape kind (`route/`: Metal1, Metal2, pins), width search and proof records (`proof.rs`), run-out messages (`messages.rs`), solver interface (`solver.rs`) above the SMT-LIB terms (`smt.rs`) and the CP-SAT translation (`cpsat.rs`), GDS and LEF writers |
 | `cells/` | cell schematics (SPICE) |
 | `verilog/` | Verilog models of the cells |
 | `lef/` | committed LEF, rebuilt by `make views` and compared by `signoff` |
 | `solver/` | `solve.py`, the driver for z3 (`.smt2`) and OR-Tools CP-SAT (`.pbtxt`) |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `tests/` | Rust and Python tests, cases in `tests/cases/` (width cases and their sign-off configuration in `tests/cases/width/`), the fault patches in `tests/faults/` |
+| `tests/` | Rust and Python tests, cases in `tests/cases/` (width cases and their sign-off configuration in `tests/cases/width/`), netlists made outside the project in `tests/fixtures/`, the fault patches in `tests/faults/` |
 | `doc/` | design review, width proof, matched delay (the circuit studies), rules for parts not built yet |
 | `reports/` | `cells.md`, written by `flatch cells --report` |
 | `benches/solver/` | z3 and CP-SAT on the same placement and routing models (`cargo bench --bench solver`) |
