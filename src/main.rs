@@ -1,7 +1,7 @@
 use flatch::netlist::Cell;
 use flatch::place::Problem;
 use flatch::messages;
-use flatch::proof::{check_record, proof_rows, record_json, replay, width_found, width_search, Budget, Closing, DrawingRecord, Phase, Record, Search, Source, Spend, COMBINED_ENGINE};
+use flatch::proof::{check_record, proof_rows, record_json, replay, width_found, width_search, Budget, Closing, DrawingRecord, Part, Phase, Record, Search, Source, Spend, COMBINED_ENGINE};
 use flatch::rules::Rules;
 use flatch::solver::{Engine, Solver};
 use flatch::template::Template;
@@ -374,7 +374,7 @@ fn rates_table(results: &[(String, Result<Built>, Attempt)]) -> String {
                 continue;
             }
             let rate = if units > 0 { format!("{:.2}", seconds / units as f64 * 1.0e6) } else { "no units counted".into() };
-            text.push_str(&format!("| `{}:{}` | {} | {units} | {seconds:.1} | {rate} |\n", phase.key(), engine.name(), counts.len()));
+            text.push_str(&format!("| `{}` | {} | {units} | {seconds:.1} | {rate} |\n", Part::Phase(phase, engine).key(), counts.len()));
         }
     }
     text

@@ -44,15 +44,6 @@ pub enum Phase {
 }
 
 impl Phase {
-    pub fn name(self) -> &'static str {
-        match self {
-            Phase::Find => "finding",
-            Phase::Cuts => "cut loop",
-            Phase::Combined => "combined model",
-            Phase::Drawing => "drawing solve",
-        }
-    }
-
     pub fn key(self) -> &'static str {
         match self {
             Phase::Find => "find",
@@ -96,7 +87,6 @@ impl Part {
 #[derive(Debug, Clone)]
 pub struct RunOut {
     pub part: Part,
-    pub limit: u64,
     pub sites: i64,
     pub model: PathBuf,
 }
@@ -173,10 +163,10 @@ impl Budget {
     pub fn json(&self) -> Value {
         let mut table = serde_json::Map::new();
         for (phase, engine, limit) in &self.limits {
-            table.insert(format!("{}:{}", phase.key(), engine.name()), json!(limit));
+            table.insert(Part::Phase(*phase, *engine).key(), json!(limit));
         }
         for (engine, limit) in &self.per_order {
-            table.insert(format!("{ORDER_KEY}:{}", engine.name()), json!(limit));
+            table.insert(Part::Order(*engine).key(), json!(limit));
         }
         Value::Object(table)
     }
@@ -297,7 +287,7 @@ pub struct Search<'a> {
     pub seconds: Vec<(Phase, Engine, f64)>,
     pub widths: Vec<Width>,
     pub last_out: Option<RunOut>,
-    written: Vec<PathBuf>,        // routing models on file
+    written: Vec<PathBuf>, // routing models on file
 }
 
 enum Outcome {
@@ -313,8 +303,8 @@ enum Ended {
     Proposals, // finding's proposals used up
     Out(Engine),
     BudgetOut(Engine), // finding's own budget spent
-    HandOver,    // CUT_ORDERS orders refuted at the width
-    CombinedOut, // after an empty core
+    HandOver,          // CUT_ORDERS orders refuted at the width
+    CombinedOut,       // after an empty core
 }
 
 impl<'a> Search<'a> {
@@ -371,7 +361,7 @@ impl<'a> Search<'a> {
             Some(cap) if cap < budget_left => (cap, Outcome::Capped, Part::Order(engine)),
             _ => (budget_left, Outcome::Out, Part::Phase(phase, engine)),
         };
-        let ran_out = RunOut { part, limit: self.budget.of(part), sites, model: path.to_path_buf() };
+        let ran_out = RunOut { part, sites, model: path.to_path_buf() };
         if left < SOLVE_MINIMUM {
             self.last_out = Some(ran_out);
             return Ok(out);
@@ -738,7 +728,7 @@ pub fn record_json(source: &Source, found: &Found, drawing: &DrawingRecord, site
         for engine in [Engine::Z3, Engine::CpSat] {
             let count = search.spent(phase, engine);
             if count > 0 {
-                spent.insert(format!("{}:{}", phase.key(), engine.name()), json!(count));
+                spent.insert(Part::Phase(phase, engine).key(), json!(count));
             }
         }
     }
