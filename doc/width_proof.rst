@@ -693,10 +693,12 @@ width, so that a width's count and the cell's can be told apart.
 
 Counts bound no wall time, so ``reports/cells.md`` gives the seconds per
 million units that each part took on this machine (section Scale). In the
-scale run of ``make report`` on 2026-12-23 (10:08 UTC), with eight cases at
-once on eight cores, a deterministic second of CP-SAT took 2.0 s of wall time
-in finding's relaxations and 4.7 s in the combined model, and z3 ran at about
-7 M units a second.
+scale run of ``make report`` on 2026-12-23 (18:06 UTC), with eight cases at
+once on eight cores, a deterministic second of CP-SAT took 2.5 s of wall time
+in finding's relaxations and 7.6 s in the combined model, and z3 ran at about
+5 M units a second. The run of 10:08 UTC that day gave 2.0 s, 4.7 s and
+7 M units a second for the same counts, so the wall time of a unit moves by
+up to about 60% from one run to the next.
 
 The drawing solves only improve a layout that already routes, so a run-out
 in them never fails a cell. Where the re-route without second trunks runs

@@ -90,6 +90,14 @@ counts reached (`reports/cells.md`, section Scale). `latch_full_band` is
 decide near the width of the narrower latch, so the circuit studies keep
 their widths short of the bands.
 
+The three random netlists of `tests/fixtures/random`, which the search left
+undecided or undrawn at 655a409, are decided within the cell budget in the
+run of `make report` of 2026-12-23 18:06 UTC: `rf_20261223_5` and
+`rf_20261223_10` at 8 sites with 7 closed by the combined model, and
+`rf_20261223_25` at 7 sites with 6 closed by the relaxation. All three pass
+drc, lvs and lef in a probe `signoff` run. The replay of `rf_20261223_5`'s
+record fails in the enumeration and stands in `signoff/pending`.
+
 Widths, areas and solver counts of the last recorded run are in
 `reports/cells.md` (`make report`). The fault `drop_cnt_f` is built and fails
 the kit's Cnt.f, but `signoff`'s fault check cannot count it while cells are
