@@ -688,7 +688,8 @@ Where finding routes no proposal up to twelve sites above the lower bound,
 the message names the per-order limits that stopped it, or says that every
 width refuted its proposals, in which case no budget widens the search.
 A drawing solve that runs out draws the routed layout and prints a note
-with the same parts. The search keeps the count of every solve with its
+that names the solution drawn, the part with its counts and the setting that
+raises it. The search keeps the count of every solve with its
 width, so that a width's count and the cell's can be told apart.
 
 Counts bound no wall time, so ``reports/cells.md`` gives the seconds per

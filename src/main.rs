@@ -86,10 +86,14 @@ fn positional(arguments: &[String], options: &[&str]) -> Vec<String> {
     found
 }
 
-/// Cells that signoff/pending, or another list, names in a todo:proof row.
-fn pending_rows(arguments: &[String]) -> Result<Vec<String>> {
-    let path = option(arguments, "--pending")?.unwrap_or_else(|| PENDING.into());
-    let text = std::fs::read_to_string(&path).map_err(|problem| Error(format!("{path}: {problem}")))?;
+/// The pending list of --pending, or signoff/pending.
+fn pending_list(arguments: &[String]) -> Result<PathBuf> {
+    Ok(PathBuf::from(option(arguments, "--pending")?.unwrap_or_else(|| PENDING.into())))
+}
+
+/// Cells that a pending list names in a todo:proof row.
+fn pending_rows(path: &Path) -> Result<Vec<String>> {
+    let text = std::fs::read_to_string(path).map_err(|problem| Error(format!("{}: {problem}", path.display())))?;
     Ok(proof_rows(&text))
 }
 
@@ -263,8 +267,8 @@ fn cells_command(arguments: &[String]) -> Result<()> {
     }
     let (no_proof, flags) = flag(arguments, "--no-proof");
     let proof = !no_proof;
-    let rows = if proof { pending_rows(arguments)? } else { Vec::new() };
-    let pending = PathBuf::from(option(arguments, "--pending")?.unwrap_or_else(|| PENDING.into()));
+    let pending = pending_list(arguments)?;
+    let rows = if proof { pending_rows(&pending)? } else { Vec::new() };
     let names = cell_names(positional(&flags, &["--build", "--source", "--budget", "--report", "--scale-report", "--pending"]), &source)?;
     let solver = Solver::from_environment(Path::new("."));
     let setting = Setting { template: &template, solver: &solver, source: &source, build: &build, budget, proof, rows, pending };
@@ -455,7 +459,7 @@ fn check_proof_command(arguments: &[String]) -> Result<()> {
     let source = PathBuf::from(option(arguments, "--source")?.ok_or_else(|| Error("check-proof needs --source, the folder of the schematics".into()))?);
     let (every_row, flags) = flag(arguments, "--all-rows");
     let records = positional(&flags, &["--source", "--pending"]);
-    let rows = pending_rows(arguments)?;
+    let rows = pending_rows(&pending_list(arguments)?)?;
     if records.is_empty() {
         return error("check-proof needs at least one record");
     }

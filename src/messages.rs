@@ -46,13 +46,6 @@ pub fn standing(search: &Search, except: Option<i64>) -> String {
 
 // PARTS AND COUNTS
 
-fn phase_of(part: Part) -> Phase {
-    match part {
-        Part::Phase(phase, _) => phase,
-        Part::Order(_) => Phase::Find,
-    }
-}
-
 fn limit_text(search: &Search, part: Part) -> String {
     format!("{} ({} {})", part.key(), search.budget.of(part), part.engine().unit())
 }
@@ -60,7 +53,7 @@ fn limit_text(search: &Search, part: Part) -> String {
 /// A part with its limit and what was spent of it, as in "cuts:z3 (300 resource units: 290 spent
 /// at 7 sites and 300 on the cell)".
 fn spent_of(search: &Search, part: Part, sites: i64) -> String {
-    let (phase, engine) = (phase_of(part), part.engine());
+    let (phase, engine) = (part.phase(), part.engine());
     format!(
         "{} ({} {}: {} spent at {sites} sites and {} on the cell)",
         part.key(),
@@ -128,14 +121,10 @@ pub fn undecided(search: &Search, routed: i64, pending: Option<&Path>) -> String
         Some(_) => format!("{cell}: {sites} sites, one narrower than the {routed} sites routed, is not decided: {} ran out.", part.key()),
         None => format!("{cell}: drawn at {routed} sites with {sites} sites left undecided under the row todo:proof:{cell}: {} ran out.", part.key()),
     };
-    let story = match search.width(sites) {
-        Some(width) if width.handed_over => format!(" The cut loop refuted {} orders at {sites} sites, finding's included, and handed over to the combined model.", width.cuts.len()),
-        Some(width) if width.budget_out.is_some() => {
-            let (_, engine, _) = width.budget_out.expect("matched");
-            let cuts = Part::Phase(Phase::Cuts, engine);
-            format!(" The cut loop ran out of {} and handed over to the combined model.", spent_of(search, cuts, sites))
-        }
-        Some(_) => format!(" An order at {sites} sites gave an empty core, which only the combined model can confirm."),
+    let story = match search.width(sites).map(|width| (width.handed_over, width.budget_out, width.cuts.len())) {
+        Some((true, _, refuted)) => format!(" The cut loop refuted {refuted} orders at {sites} sites, finding's included, and handed over to the combined model."),
+        Some((false, Some((_, engine, _)), _)) => format!(" The cut loop ran out of {} and handed over to the combined model.", spent_of(search, Part::Phase(Phase::Cuts, engine), sites)),
+        Some((false, None, _)) => format!(" An order at {sites} sites gave an empty core, which only the combined model can confirm."),
         None => String::new(),
     };
     let model = search.file("route", sites, 0, COMBINED_ENGINE);

@@ -81,6 +81,14 @@ impl Part {
             Part::Phase(_, engine) | Part::Order(engine) => engine,
         }
     }
+
+    /// The phase whose count the part is spent from; a per-order limit is spent from finding's.
+    pub fn phase(self) -> Phase {
+        match self {
+            Part::Phase(phase, _) => phase,
+            Part::Order(_) => Phase::Find,
+        }
+    }
 }
 
 /// The last solve that a limit stopped.
