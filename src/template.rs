@@ -36,6 +36,9 @@ pub struct Template {
     pub metal1_space: i64,
     pub metal1_endcap: i64,
     pub metal1_area: i64,
+    pub metal1_wide_space: i64,
+    pub metal1_wide_width: i64,
+    pub metal1_wide_run: i64,
     pub via1: i64,
     pub via1_enclosure: i64,
     pub via1_endcap: i64,
@@ -116,6 +119,9 @@ impl Template {
         let metal1_space = rules.nm("M1_b")?;
         let metal1_endcap = rules.nm("M1_c1")?;
         let metal1_area = rules.nm2("M1_d")?;
+        let metal1_wide_space = rules.nm("M1_e")?;
+        let metal1_wide_width = rules.nm("M1_e_w")?;
+        let metal1_wide_run = rules.nm("M1_e_cr")?;
         let via1 = rules.nm("V1_a")?;
         let via1_enclosure = rules.nm("V1_c")?;
         let via1_endcap = rules.nm("V1_c1")?;
@@ -236,6 +242,9 @@ impl Template {
             metal1_space,
             metal1_endcap,
             metal1_area,
+            metal1_wide_space,
+            metal1_wide_width,
+            metal1_wide_run,
             via1,
             via1_enclosure,
             via1_endcap,

@@ -10,6 +10,16 @@ fn rules_read_from_the_kit() {
     let rules = Rules::load(&pdk_root(), "ihp-sg13g2").expect("kit rules");
     assert_eq!(rules.nm("M1_b").unwrap(), 180);
     assert_eq!(rules.nm2("M1_d").unwrap(), 90_000);
+    let template = Template::derive(&rules).unwrap();
+    assert_eq!((template.metal1_wide_space, template.metal1_wide_width, template.metal1_wide_run), (220, 300, 1000));
+}
+
+#[test]
+fn rules_missing_wide_line_key_fails() {
+    for key in ["M1_e", "M1_e_w", "M1_e_cr"] {
+        let problem = Template::derive(&kit_rules_with(key, None)).unwrap_err().to_string();
+        assert!(problem.contains(&format!("'{key}'")), "{problem}");
+    }
 }
 
 #[test]

@@ -371,6 +371,74 @@ pub fn spacing(model: &mut Model, problem: &Problem, layout: &Layout, shapes: &[
             model.assert(implies(&trunk.present, &ge(&area_bound(&members, strip, trunk_height), &num(area))));
         }
     }
+
+    // WIDE LINES: M1.e
+    if t.metal1_wide_space > t.metal1_space {
+        wide_lines(model, problem, shapes);
+    }
+}
+
+/// Every vertical shape is one contact wide and every rail and trunk is narrower than M1_e_w, so
+/// Metal1 wider than M1_e_w is the band where two overlapping vertical shapes of one net are wider
+/// than that together. Two such shapes join only where one spans the other in y, so the band is
+/// the shorter shape, and it is kept to the parallel run that M1.e allows. A band of a supply net
+/// runs on through the rail into the mirrored row's cell, whose own band may lie on the same line,
+/// so it may reach only half the run past the cell edge. A shape of a band that ends inside a trunk
+/// or overlaps another shape at its own x could continue the wide line, and neither is allowed.
+fn wide_lines(model: &mut Model, problem: &Problem, shapes: &[Shape]) {
+    let t = &problem.template;
+    let u = |nanometres: i64| problem.units(nanometres);
+    let height = u(t.height);
+    let offset = u(t.metal1_wide_width - t.contact); // centre offset past which a pair is wide
+    let run = u(t.metal1_wide_run);
+    let vertical: Vec<usize> = (0..shapes.len()).filter(|&index| shapes[index].kind != Kind::Rail && !shapes[index].is_trunk()).collect();
+    let in_band: Vec<String> = vertical.iter().map(|&index| model.boolean(&format!("{}_wide", shapes[index].name))).collect();
+    let stacked: Vec<String> = vertical.iter().map(|&index| model.boolean(&format!("{}_stacked", shapes[index].name))).collect();
+    let length = |shape: &Shape| sub(&shape.y1, &shape.y0);
+    for (first, &one) in vertical.iter().enumerate() {
+        for (second, &other) in vertical.iter().enumerate().skip(first + 1) {
+            let (a, b) = (&shapes[one], &shapes[other]);
+            let shared: Vec<usize> = a.nets.iter().copied().filter(|net| b.nets.contains(net)).collect();
+            if shared.is_empty() {
+                continue;
+            }
+            let joined = and(&[a.present.clone(), b.present.clone(), eq(&a.net, &b.net), overlapping(a, b)]);
+            model.assert(implies(&and(&[joined.clone(), eq(&a.x0, &b.x0)]), &and(&[stacked[first].clone(), stacked[second].clone()])));
+
+            let apart_by = or(&[apart(&a.x0, &b.x0, offset + 1), apart(&b.x0, &a.x0, offset + 1)]);
+            let band = and(&[joined, apart_by]);
+            model.assert(implies(&band, &and(&[in_band[first].clone(), in_band[second].clone()])));
+            let supply: Vec<usize> = shared.iter().copied().filter(|&net| Cell::is_supply(&problem.nets[net])).collect();
+            let signal = shared.len() > supply.len();
+            for net in supply {
+                let reach = if problem.nets[net] == GROUND {
+                    or(&[le(&a.y1, &num(run / 2)), le(&b.y1, &num(run / 2))])
+                } else {
+                    or(&[ge(&a.y0, &num(height - run / 2)), ge(&b.y0, &num(height - run / 2))])
+                };
+                model.assert(implies(&and(&[band.clone(), eq(&a.net, &num(net as i64))]), &reach));
+            }
+            if signal {
+                let on_supply: Vec<String> = shared.iter().filter(|&&net| Cell::is_supply(&problem.nets[net])).map(|&net| eq(&a.net, &num(net as i64))).collect();
+                let short = or(&[le(&length(a), &num(run)), le(&length(b), &num(run))]);
+                model.assert(implies(&and(&[band.clone(), not(&or(&on_supply))]), &short));
+            }
+        }
+    }
+
+    // A SHAPE OF A BAND: NO END INSIDE A TRUNK, NO OTHER SHAPE AT ITS X
+    for (position, &index) in vertical.iter().enumerate() {
+        let shape = &shapes[index];
+        model.assert(not(&and(&[in_band[position].clone(), stacked[position].clone()])));
+        for &net in shape.nets.iter().filter(|&&net| !Cell::is_supply(&problem.nets[net])) {
+            for trunk in trunks_of(shapes, net) {
+                let across = and(&[lt(&trunk.x0, &shape.x1), lt(&shape.x0, &trunk.x1)]);
+                let inside = |end: &str| and(&[lt(&trunk.y0, end), lt(end, &trunk.y1)]);
+                let ends_inside = and(&[eq(&shape.net, &num(net as i64)), trunk.present.clone(), across, or(&[inside(&shape.y0), inside(&shape.y1)])]);
+                model.assert(implies(&in_band[position], &not(&ends_inside)));
+            }
+        }
+    }
 }
 
 /// A lower bound on the area of the union of a net's rectangles: their sum less an upper bound
