@@ -15,6 +15,8 @@ CASES_DIR := tests/cases/width
 CASES := $(basename $(notdir $(wildcard $(CASES_DIR)/*.spice)))
 SCALE_DIR := tests/cases/scale
 RANDOM_DIR := tests/fixtures/random
+REPLAY_DIR := tests/fixtures/replay
+REPLAY := $(basename $(notdir $(wildcard $(REPLAY_DIR)/*.spice)))
 
 .PHONY: all library venv flatch cells cases views report scale test unit proofs signoff pending fault-cell fault-standin extract-kit studies study-point clean
 
@@ -39,13 +41,17 @@ build/lef/site.lef build/template/tracks.tcl &: flatch
 	$(FLATCH) template --lef build/lef/site.lef --tcl build/template/tracks.tcl > build/template.md
 
 # WIDTH CASES
-# Drawn by the same generator and held to the kit's drc, lvs and lef in a configuration of their own.
+# Drawn by the same generator and held to the kit's drc, lvs and lef in a configuration of their own,
+# with the M1.e cases that tests/wide_lines.rs draws and the netlists of tests/fixtures/replay.
 # make test builds the library once and passes BUILT=1 to the stages after it.
 AFTER_LIBRARY := $(if $(BUILT),,library)
 
 cases: $(AFTER_LIBRARY)
 	$(FLATCH) cells --source $(CASES_DIR) --build build/cases $(CASES)
+	cargo test --release --locked --test wide_lines
 	$(SIGNOFF) run $(CASES_DIR)/signoff.toml --only drc,lvs,lef
+	$(FLATCH) cells --source $(REPLAY_DIR) --build build/cases/replay $(REPLAY)
+	$(SIGNOFF) run tests/cases/replay/signoff.toml --only drc,lvs,lef
 
 # COMMITTED VIEWS
 views: library
@@ -133,10 +139,13 @@ unit: venv
 	$(FLATCH_PYTHON) tests/cases/scale/logic.py
 	$(FLATCH_PYTHON) tests/benches/test_study.py -v
 
-# Every record replayed: hashes, the two base relaxations, fresh solves, and every order of a small cell.
+# Every record replayed in one run, side by side: hashes, every solve again as it was made, and
+# every order of a small cell refuted one site narrower.
 proofs:
-	$(FLATCH) check-proof $(addprefix build/proof/,$(addsuffix .json,$(CELLS))) --source cells --all-rows
-	$(FLATCH) check-proof $(addprefix build/cases/proof/,$(addsuffix .json,$(CASES))) --source $(CASES_DIR)
+	$(FLATCH) check-proof --all-rows --source cells --source $(CASES_DIR) --source $(REPLAY_DIR) \
+	  $(addprefix build/proof/,$(addsuffix .json,$(CELLS))) \
+	  $(addprefix build/cases/proof/,$(addsuffix .json,$(CASES))) \
+	  $(addprefix build/cases/replay/proof/,$(addsuffix .json,$(REPLAY)))
 
 pending:
 	@echo "signoff/pending:"; grep -v '^\s*\(#\|$$\)' signoff/pending

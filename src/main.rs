@@ -28,7 +28,7 @@ const KIT_CELLS: &[(&str, &str)] = &[
 const USAGE: &str = "usage:
   flatch template [--lef FILE] [--tcl FILE]
   flatch cells [CELL ...] [--source DIR] [--build DIR] [--budget PHASE:SOLVER=COUNT ...] [--no-proof] [--pending FILE] [--report FILE] [--scale-report FILE]
-  flatch check-proof FILE ... --source DIR [--pending FILE] [--all-rows]
+  flatch check-proof FILE ... --source DIR ... [--budget PHASE:SOLVER=COUNT ...] [--pending FILE] [--all-rows]
   flatch solve MODEL --limit N [--assume LITERAL ...]";
 
 fn main() {
@@ -261,10 +261,7 @@ fn cells_command(arguments: &[String]) -> Result<()> {
     let source = PathBuf::from(option(arguments, "--source")?.unwrap_or_else(|| "cells".into()));
     let report = option(arguments, "--report")?;
     let scale_report = option(arguments, "--scale-report")?;
-    let mut budget = Budget::default();
-    for text in options(arguments, "--budget")? {
-        budget.set(&text)?;
-    }
+    let budget = budget_of(arguments)?;
     let (no_proof, flags) = flag(arguments, "--no-proof");
     let proof = !no_proof;
     let pending = pending_list(arguments)?;
@@ -371,7 +368,7 @@ fn rates_table(results: &[(String, Result<Built>, Attempt)]) -> String {
     let mut text = String::from("\n| Budget part | Solves | Units | Seconds | Seconds per million units |\n|---|---|---|---|---|\n");
     for phase in Phase::all() {
         for engine in [Engine::Z3, Engine::CpSat] {
-            let counts: Vec<u64> = results.iter().flat_map(|(_, _, attempt)| &attempt.spent).filter(|spend| spend.phase == phase && spend.engine == engine).map(|spend| spend.count).collect();
+            let counts: Vec<u64> = results.iter().flat_map(|(_, _, attempt)| &attempt.spent).filter(|spend| spend.phase == phase && spend.engine == engine && spend.begun).map(|spend| spend.count).collect();
             let seconds: f64 = results.iter().flat_map(|(_, _, attempt)| &attempt.timed).filter(|(p, e, _)| *p == phase && *e == engine).map(|(_, _, seconds)| seconds).sum();
             let units: u64 = counts.iter().sum();
             if counts.is_empty() {
@@ -455,10 +452,24 @@ W - 1 decided by names the step that closed one site narrower: the relaxation al
 
 // PROOF RECORDS AND SOLVER
 
+/// The default budget with every --budget of the command line set on it.
+fn budget_of(arguments: &[String]) -> Result<Budget> {
+    let mut budget = Budget::default();
+    for text in options(arguments, "--budget")? {
+        budget.set(&text)?;
+    }
+    Ok(budget)
+}
+
 fn check_proof_command(arguments: &[String]) -> Result<()> {
-    let source = PathBuf::from(option(arguments, "--source")?.ok_or_else(|| Error("check-proof needs --source, the folder of the schematics".into()))?);
+    // Each record replays against the folder that holds the schematic it names.
+    let sources: Vec<PathBuf> = options(arguments, "--source")?.into_iter().map(PathBuf::from).collect();
+    if sources.is_empty() {
+        return error("check-proof needs --source, the folder of the schematics");
+    }
     let (every_row, flags) = flag(arguments, "--all-rows");
-    let records = positional(&flags, &["--source", "--pending"]);
+    let records = positional(&flags, &["--source", "--pending", "--budget"]);
+    let budget = budget_of(arguments)?;
     let rows = pending_rows(&pending_list(arguments)?)?;
     if records.is_empty() {
         return error("check-proof needs at least one record");
@@ -466,11 +477,31 @@ fn check_proof_command(arguments: &[String]) -> Result<()> {
     let template = load_template()?;
     let solver = Solver::from_environment(Path::new("."));
     let problem_of = |schematic: &Path| -> Result<Problem> { Problem::new(&Cell::read(schematic)?, &template) };
+    // Records replay side by side; the solver holds its processes to one a worker.
+    let mut results: Vec<Option<Result<flatch::proof::Replay>>> = (0..records.len()).map(|_| None).collect();
+    let next = std::sync::Mutex::new(0usize);
+    let done = std::sync::Mutex::new(&mut results);
+    std::thread::scope(|scope| {
+        for _ in 0..flatch::proof::workers().min(records.len()) {
+            scope.spawn(|| loop {
+                let number = {
+                    let mut next = next.lock().expect("queue");
+                    *next += 1;
+                    *next - 1
+                };
+                if number >= records.len() {
+                    break;
+                }
+                let checked = replay(Path::new(&records[number]), &sources, &problem_of, &solver, &rows, &budget);
+                done.lock().expect("results")[number] = Some(checked);
+            });
+        }
+    });
     let mut cells = Vec::new();
-    for path in &records {
-        let checked = replay(Path::new(path), &source, &problem_of, &solver, &rows)?;
+    for (path, checked) in records.iter().zip(results) {
+        let checked = checked.expect("every record replayed")?;
         let orders = match checked.enumerated {
-            Some((orders, below, at)) => format!("; of {orders} orders {below} route at {} sites and {at} at {}", checked.sites - 1, checked.sites),
+            Some((orders, on_cp_sat)) => format!("; all {orders} orders refuted at {} sites, {on_cp_sat} of them on cp-sat", checked.sites - 1),
             None => String::new(),
         };
         let narrower = if checked.undecided { "undecided" } else { "unsat" };

@@ -15,6 +15,8 @@ pub const SEARCH_SPAN: i64 = 12;
 pub const ENUMERATED_DEVICES: usize = 6;
 /// z3 limit of each enumerated order's routing; an order of staggered_pmos takes more than 100 M.
 pub const ENUMERATION_LIMIT: u64 = 300_000_000;
+/// CP-SAT limit of an enumerated order that z3 leaves undecided.
+pub const ENUMERATION_LIMIT_CP_SAT: u64 = 20_000_000;
 /// The solver of each model kind, chosen by measurement (reports/cells.md).
 pub const RELAXATION_ENGINE: Engine = Engine::CpSat;
 pub const ROUTING_ENGINE: Engine = Engine::Z3;
@@ -106,6 +108,7 @@ pub struct Spend {
     pub engine: Engine,
     pub sites: i64,
     pub count: u64,
+    pub begun: bool, // false where less than SOLVE_MINIMUM was left
 }
 
 #[derive(Debug, Clone, PartialEq)]
@@ -188,6 +191,47 @@ pub struct Record {
     pub cuts: usize,              // relaxation: the cuts it holds
     pub assumptions: Vec<String>, // route: the order's literals
     pub phase: Phase,
+    pub serial: usize, // place in the search's ledger of solves
+    pub limit: u64,    // units the solve was given
+}
+
+/// A solve that a limit stopped, or that was not begun because less than SOLVE_MINIMUM was left.
+#[derive(Debug, Clone)]
+pub struct Out {
+    pub stage: &'static str,
+    pub sites: i64,
+    pub phase: Phase,
+    pub path: PathBuf,
+    pub sha256: String,
+    pub engine: Engine,
+    pub assumptions: Vec<String>,
+    pub cuts: usize,
+    pub serial: usize,
+    pub limit: u64,
+    pub count: u64,
+}
+
+impl Out {
+    fn json(&self) -> Value {
+        let mut entry = json!({
+            "stage": self.stage,
+            "sites": self.sites,
+            "phase": self.phase.key(),
+            "file": self.path.file_name().map(|name| name.to_string_lossy().to_string()),
+            "sha256": self.sha256,
+            "engine": self.engine.name(),
+            "status": "run-out",
+            "count": self.count,
+            "serial": self.serial,
+            "limit": self.limit,
+        });
+        match self.stage {
+            "place" => entry["cuts"] = json!(self.cuts),
+            "route" => entry["assumptions"] = json!(self.assumptions),
+            _ => {}
+        }
+        entry
+    }
 }
 
 impl Record {
@@ -201,6 +245,8 @@ impl Record {
             "engine": self.solution.engine.name(),
             "status": self.solution.status.name(),
             "count": self.solution.resources,
+            "serial": self.serial,
+            "limit": self.limit,
         });
         if let Some(optimal) = self.solution.optimal {
             entry["optimal"] = json!(optimal);
@@ -259,6 +305,7 @@ pub struct Width {
     pub handed_over: bool,                               // the cut loop stopped at CUT_ORDERS refuted orders
     pub combined_out: Option<u64>,                       // the combined model's run-out, and its count
     pub passed_over: Option<Passed>,                     // why finding left the width open
+    pub outs: Vec<Out>,                                  // solves that ran out, in the order made
 }
 
 /// Why finding passed a width over.
@@ -270,7 +317,7 @@ pub enum Passed {
 
 impl Width {
     fn new(sites: i64) -> Width {
-        Width { sites, records: Vec::new(), cuts: Vec::new(), state: State::Open, budget_out: None, handed_over: false, combined_out: None, passed_over: None }
+        Width { sites, records: Vec::new(), cuts: Vec::new(), state: State::Open, budget_out: None, handed_over: false, combined_out: None, passed_over: None, outs: Vec::new() }
     }
 
     pub fn closing(&self) -> Closing {
@@ -302,6 +349,13 @@ enum Outcome {
     Decided(Solution),
     Out,    // the phase's budget spent
     Capped, // the per-order limit reached, with the budget left
+}
+
+/// One solve's outcome with its place in the ledger and the units it was given.
+struct Solved {
+    outcome: Outcome,
+    serial: usize,
+    limit: u64,
 }
 
 /// How a loop of proposals ended.
@@ -362,32 +416,41 @@ impl<'a> Search<'a> {
     }
 
     /// One solve of a written model at a width under what is left of its phase's budget, or less.
-    fn solve(&mut self, phase: Phase, sites: i64, path: &Path, assumptions: &[String], cap: Option<u64>, plain: bool) -> Result<Outcome> {
+    /// A solve that runs out or is not begun stays with its width, drawing's excepted.
+    #[allow(clippy::too_many_arguments)]
+    fn solve(&mut self, stage: &'static str, phase: Phase, sites: i64, path: &Path, assumptions: &[String], cuts: usize, cap: Option<u64>, plain: bool) -> Result<Solved> {
         let engine = Engine::of(path)?;
         let budget_left = self.left(phase, engine);
         let (left, out, part) = match cap {
             Some(cap) if cap < budget_left => (cap, Outcome::Capped, Part::Order(engine)),
             _ => (budget_left, Outcome::Out, Part::Phase(phase, engine)),
         };
-        let ran_out = RunOut { part, sites, model: path.to_path_buf() };
-        if left < SOLVE_MINIMUM {
-            self.last_out = Some(ran_out);
-            return Ok(out);
-        }
-        let begun = std::time::Instant::now();
-        let answer = if plain { self.solver.check_file(path, left, assumptions)? } else { self.solver.solve_file(path, left, assumptions)? };
-        self.seconds.push((phase, engine, begun.elapsed().as_secs_f64()));
-        match answer {
-            Answer::Decided(solution) => {
-                self.spent.push(Spend { phase, engine, sites, count: solution.resources });
-                Ok(Outcome::Decided(solution))
+        let serial = self.spent.len();
+        let begun = left >= SOLVE_MINIMUM;
+        let (outcome, count) = if begun {
+            let started = std::time::Instant::now();
+            let answer = if plain { self.solver.check_file(path, left, assumptions)? } else { self.solver.solve_file(path, left, assumptions)? };
+            self.seconds.push((phase, engine, started.elapsed().as_secs_f64()));
+            match answer {
+                Answer::Decided(solution) => {
+                    let count = solution.resources;
+                    (Outcome::Decided(solution), count)
+                }
+                Answer::RunOut { resources, .. } => (out, resources),
             }
-            Answer::RunOut { resources, .. } => {
-                self.spent.push(Spend { phase, engine, sites, count: resources });
-                self.last_out = Some(ran_out);
-                Ok(out)
+        } else {
+            (out, 0)
+        };
+        self.spent.push(Spend { phase, engine, sites, count, begun });
+        if !matches!(outcome, Outcome::Decided(_)) {
+            self.last_out = Some(RunOut { part, sites, model: path.to_path_buf() });
+            if phase != Phase::Drawing {
+                let sha256 = sha256_of(path)?;
+                let assumptions = assumptions.to_vec();
+                self.width_mut(sites).outs.push(Out { stage, sites, phase, path: path.to_path_buf(), sha256, engine, assumptions, cuts, serial, limit: left, count });
             }
         }
+        Ok(Solved { outcome, serial, limit: left })
     }
 
     /// The routing model at a width in one solver's file, written the first time it is needed.
@@ -403,9 +466,11 @@ impl<'a> Search<'a> {
     /// The combined model: the routing model with nothing assumed, on CP-SAT.
     fn combined(&mut self, sites: i64, routing: &Routing) -> Result<Option<Solution>> {
         let path = self.routing_file(sites, COMBINED_ENGINE, routing)?;
-        match self.solve(Phase::Combined, sites, &path, &[], None, true)? {
+        let solved = self.solve("combined", Phase::Combined, sites, &path, &[], 0, None, true)?;
+        match solved.outcome {
             Outcome::Decided(solution) => {
-                self.width_mut(sites).records.push(Record { stage: "combined", sites, solution: solution.clone(), cuts: 0, assumptions: Vec::new(), phase: Phase::Combined });
+                let record = Record { stage: "combined", sites, solution: solution.clone(), cuts: 0, assumptions: Vec::new(), phase: Phase::Combined, serial: solved.serial, limit: solved.limit };
+                self.width_mut(sites).records.push(record);
                 Ok(Some(solution))
             }
             Outcome::Out | Outcome::Capped => {
@@ -447,13 +512,17 @@ impl<'a> Search<'a> {
             let solved = self.width_mut(sites).records.last().filter(|record| record.stage == "place" && record.cuts == cuts.len()).map(|record| record.solution.clone());
             let relaxed = match solved {
                 Some(solution) => solution,
-                None => match self.solve(phase, sites, &place_file, &[], relaxation_cap, false)? {
-                    Outcome::Decided(solution) => {
-                        self.width_mut(sites).records.push(Record { stage: "place", sites, solution: solution.clone(), cuts: cuts.len(), assumptions: Vec::new(), phase });
-                        solution
+                None => {
+                    let solved = self.solve("place", phase, sites, &place_file, &[], cuts.len(), relaxation_cap, false)?;
+                    match solved.outcome {
+                        Outcome::Decided(solution) => {
+                            let record = Record { stage: "place", sites, solution: solution.clone(), cuts: cuts.len(), assumptions: Vec::new(), phase, serial: solved.serial, limit: solved.limit };
+                            self.width_mut(sites).records.push(record);
+                            solution
+                        }
+                        outcome => return Ok(ended_by(&outcome, self.relaxation_engine)),
                     }
-                    outcome => return Ok(ended_by(&outcome, self.relaxation_engine)),
-                },
+                }
             };
             if relaxed.status == Status::Unsat {
                 return Ok(Ended::Impossible);
@@ -463,12 +532,14 @@ impl<'a> Search<'a> {
             routed_orders += 1;
             // Finding takes an unroutable order's literals as its core, with no deletion checks,
             // because those checks took the whole per-order limit on a 12-device latch.
-            let routed = match self.solve(phase, sites, &route_file, &literals, routing_cap, phase == Phase::Find)? {
+            let solved = self.solve("route", phase, sites, &route_file, &literals, cuts.len(), routing_cap, phase == Phase::Find)?;
+            let routed = match solved.outcome {
                 Outcome::Decided(solution) => solution,
                 outcome => return Ok(ended_by(&outcome, self.routing_engine)),
             };
             let empty = routed.status == Status::Unsat && routed.core.is_empty() && !literals.is_empty();
-            self.width_mut(sites).records.push(Record { stage: "route", sites, solution: routed.clone(), cuts: 0, assumptions: literals, phase });
+            let record = Record { stage: "route", sites, solution: routed.clone(), cuts: 0, assumptions: literals, phase, serial: solved.serial, limit: solved.limit };
+            self.width_mut(sites).records.push(record);
             if routed.status == Status::Sat {
                 return Ok(Ended::Routed(order, routed));
             }
@@ -560,7 +631,9 @@ impl<'a> Search<'a> {
         let route_file = self.routing_file(sites, self.routing_engine, &routing)?;
         let mut literals = routing.layout.literals(order);
         literals.extend(routing.shapes.iter().filter(|shape| matches!(shape.kind, crate::route::Kind::Trunk { index, .. } if index > 0)).map(|shape| crate::smt::not(&shape.present)));
-        let (plain, reroute) = match self.solve(Phase::Drawing, sites, &route_file, &literals, None, true)? {
+        let rerouted = self.solve("route", Phase::Drawing, sites, &route_file, &literals, 0, None, true)?;
+        let reroute_solve = Ledger { path: route_file.clone(), serial: rerouted.serial, limit: rerouted.limit, count: self.spent[rerouted.serial].count, assumptions: literals.clone() };
+        let (plain, reroute) = match rerouted.outcome {
             Outcome::Decided(solution) if solution.status == Status::Sat => (Some(solution), "sat"),
             Outcome::Decided(_) => (None, "unsat"),
             Outcome::Out | Outcome::Capped => (None, "run-out"),
@@ -576,14 +649,15 @@ impl<'a> Search<'a> {
         let path = self.file("draw", sites, 0, Engine::Z3);
         write_model(&routing.model, &path)?;
         let sha256 = sha256_of(&path)?;
-        let before = self.spent(Phase::Drawing, Engine::Z3);
-        let (solution, drawn, status) = match self.solve(Phase::Drawing, sites, &path, &[], None, false)? {
+        let drawn_solve = self.solve("draw", Phase::Drawing, sites, &path, &[], 0, None, false)?;
+        let (serial, limit) = (drawn_solve.serial, drawn_solve.limit);
+        let (solution, drawn, status) = match drawn_solve.outcome {
             Outcome::Decided(solution) if solution.status == Status::Sat => (solution, Drawn::Objective, "sat"),
             Outcome::Decided(_) => return error(format!("{}: the drawing solve is unsat for a routed order", path.display())),
             Outcome::Out | Outcome::Capped => (start, start_drawn, "run-out"),
         };
-        let count = self.spent(Phase::Drawing, Engine::Z3) - before;
-        let record = DrawingRecord { sites, path, sha256, status, count, reroute, drawn };
+        let count = self.spent[serial].count;
+        let record = DrawingRecord { sites, path, sha256, status, count, reroute, drawn, serial, limit, reroute_solve };
         Ok(Finish { routing, solution, record })
     }
 }
@@ -616,6 +690,19 @@ pub struct DrawingRecord {
     pub count: u64,
     pub reroute: &'static str, // sat, unsat or run-out
     pub drawn: Drawn,
+    pub serial: usize,
+    pub limit: u64,
+    pub reroute_solve: Ledger,
+}
+
+/// Where a solve stands in the search's ledger, the units it was given and spent, and what it assumed.
+#[derive(Debug, Clone)]
+pub struct Ledger {
+    pub path: PathBuf,
+    pub serial: usize,
+    pub limit: u64,
+    pub count: u64,
+    pub assumptions: Vec<String>,
 }
 
 impl DrawingRecord {
@@ -630,6 +717,15 @@ impl DrawingRecord {
             "count": self.count,
             "reroute": self.reroute,
             "drawn": self.drawn.name(),
+            "serial": self.serial,
+            "limit": self.limit,
+            "reroute_solve": {
+                "serial": self.reroute_solve.serial,
+                "limit": self.reroute_solve.limit,
+                "count": self.reroute_solve.count,
+                "assumptions": self.reroute_solve.assumptions,
+                "file": self.reroute_solve.path.file_name().map(|name| name.to_string_lossy().to_string()),
+            },
         })
     }
 }
@@ -712,10 +808,13 @@ pub struct Source<'a> {
 }
 
 fn width_json(width: &Width, status: &str) -> Value {
+    let mut models: Vec<(usize, Value)> = width.records.iter().map(|record| (record.serial, record.json())).collect();
+    models.extend(width.outs.iter().map(|out| (out.serial, out.json())));
+    models.sort_by_key(|(serial, _)| *serial);
     let mut entry = json!({
         "sites": width.sites,
         "status": status,
-        "models": width.records.iter().map(Record::json).collect::<Vec<_>>(),
+        "models": models.into_iter().map(|(_, model)| model).collect::<Vec<_>>(),
     });
     if let Some((stage, engine, count)) = width.budget_out {
         entry["budget_out"] = json!({"phase": stage, "engine": engine.name(), "count": count});
@@ -740,6 +839,22 @@ pub fn record_json(source: &Source, found: &Found, drawing: &DrawingRecord, site
             }
         }
     }
+    // Every other width the search solved at, in the order first visited.
+    let elsewhere: Vec<Value> = search
+        .widths
+        .iter()
+        .filter(|width| width.sites != found.sites && width.sites != narrower.sites)
+        .filter(|width| !width.records.is_empty() || !width.outs.is_empty())
+        .map(|width| {
+            let status = match width.state {
+                State::Impossible => "unsat",
+                State::Routed(..) => "sat",
+                State::Undecided => "undecided",
+                State::Open => "open",
+            };
+            width_json(width, status)
+        })
+        .collect();
     Ok(json!({
         "cell": source.cell,
         "schematic": source.schematic.display().to_string(),
@@ -751,6 +866,7 @@ pub fn record_json(source: &Source, found: &Found, drawing: &DrawingRecord, site
         "order": found.order,
         "at_width": width_json(&found.at_width, "sat"),
         "one_narrower": width_json(narrower, if found.undecided() { "undecided" } else { "unsat" }),
+        "elsewhere": elsewhere,
         "drawing": drawing.json(),
         "budget": search.budget.json(),
         "spent": Value::Object(spent),
@@ -775,8 +891,13 @@ pub fn check_record(text: &str) -> Result<i64> {
     let part = |key: &str| record.get(key).ok_or_else(|| Error(format!("{cell}: no '{key}' section")));
     let check_model = |model: &Value, key: &str| -> Result<()> {
         let status = status_of(model);
-        if status != "sat" && status != "unsat" {
+        if !["sat", "unsat", "run-out"].contains(&status) {
             return error(format!("{cell}: a model of '{key}' has status '{status}'"));
+        }
+        for field in ["serial", "limit"] {
+            if model.get(field).and_then(Value::as_u64).is_none() {
+                return error(format!("{cell}: a model of '{key}' has no {field}"));
+            }
         }
         if !["place", "route", "combined", "draw"].contains(&stage_of(model)) {
             return error(format!("{cell}: a model of '{key}' has the unknown stage '{}'", stage_of(model)));
@@ -792,7 +913,7 @@ pub fn check_record(text: &str) -> Result<i64> {
             (None, _) => return error(format!("{cell}: a model of '{key}' has no count")),
             (_, None) => return error(format!("{cell}: a model of '{key}' names no solver")),
             (_, Some(named)) if named != engine.name() => return error(format!("{cell}: {file} is a model for {}, not {named}", engine.name())),
-            (Some(0), _) if engine == Engine::Z3 => return error(format!("{cell}: a model of '{key}' counts nothing spent")),
+            (Some(0), _) if engine == Engine::Z3 && status != "run-out" => return error(format!("{cell}: a model of '{key}' counts nothing spent")),
             _ => {}
         }
         let phase = model.get("phase").and_then(Value::as_str).unwrap_or("");
@@ -888,7 +1009,215 @@ pub fn check_record(text: &str) -> Result<i64> {
         }
     }
     check_drawing(part("drawing")?, cell)?;
+    if part("drawing")?.get("sites").and_then(Value::as_i64) != Some(sites) {
+        return error(format!("{cell}: the drawing is not at {sites} sites"));
+    }
+
+    // EVERY WIDTH: ITS SITES, ITS PHASES IN ORDER, ITS RUN-OUTS
+    let mut sections = vec![("at_width".to_string(), at.clone()), ("one_narrower".to_string(), below.clone())];
+    let others = part("elsewhere")?.as_array().ok_or_else(|| Error(format!("{cell}: 'elsewhere' is not a list of widths")))?;
+    for (index, other) in others.iter().enumerate() {
+        let key = format!("elsewhere[{index}]");
+        models(other, &key, false)?;
+        sections.push((key, other.clone()));
+    }
+    let lower_bound = record.get("lower_bound_sites").and_then(Value::as_i64).ok_or_else(|| Error(format!("{cell}: no 'lower_bound_sites'")))?;
+    let mut seen = Vec::new();
+    for (key, section) in &sections {
+        let at = section.get("sites").and_then(Value::as_i64).ok_or_else(|| Error(format!("{cell}: '{key}' names no width")))?;
+        if seen.contains(&at) {
+            return error(format!("{cell}: {at} sites has two sections, the second '{key}'"));
+        }
+        seen.push(at);
+        for model in section["models"].as_array().into_iter().flatten() {
+            if model.get("sites").and_then(Value::as_i64) != Some(at) {
+                return error(format!("{cell}: a model of '{key}' has 'sites' {}, where its section is at {at} sites", model.get("sites").unwrap_or(&Value::Null)));
+            }
+        }
+        check_phases(cell, key, section)?;
+
+        // Finding rises from the lower bound, so each width from there up begins with it.
+        if at >= lower_bound && section["models"].as_array().and_then(|list| list.first()).is_some_and(|first| phase_of(first) != "find") {
+            return error(format!("{cell}: '{key}' at {at} sites, not below 'lower_bound_sites' {lower_bound}, does not begin with finding"));
+        }
+    }
+    if let Some(missing) = (lower_bound..sites).find(|width| !seen.contains(width)) {
+        return error(format!("{cell}: finding rose from 'lower_bound_sites' {lower_bound} to {sites} sites, but the record has no section at {missing} sites"));
+    }
+    check_ledger(cell, &record, &sections)?;
     Ok(sites)
+}
+
+fn phase_of(model: &Value) -> &str {
+    model.get("phase").and_then(Value::as_str).unwrap_or("")
+}
+
+/// The solves of one width in the order that the search makes them: finding's proposals, the cut
+/// loop, then the combined model.
+fn check_phases(cell: &str, key: &str, section: &Value) -> Result<()> {
+    let models = section["models"].as_array().cloned().unwrap_or_default();
+    let rank = |phase: &str| ["find", "cuts", "combined"].iter().position(|known| *known == phase).unwrap_or(0);
+    let mut refuted = 0;
+    let mut routed_in_finding = 0;
+    let mut ended: Option<usize> = None; // the rank of a phase that a run-out ended
+    let mut emptied = false;
+    for (index, model) in models.iter().enumerate() {
+        let phase = phase_of(model);
+        let here = format!("{cell}: model {index} of '{key}' ({} {}, 'phase' {phase})", stage_of(model), status_of(model));
+        if index > 0 && rank(phase) < rank(phase_of(&models[index - 1])) {
+            return error(format!("{here} comes after the phase '{}'", phase_of(&models[index - 1])));
+        }
+        if ended.is_some_and(|stopped| stopped >= rank(phase)) {
+            return error(format!("{here} comes after its phase ran out"));
+        }
+        if index > 0 {
+            let before = &models[index - 1];
+            if stage_of(before) == "place" && status_of(before) == "sat" && stage_of(model) != "route" {
+                return error(format!("{here} follows a sat relaxation, whose order is routed next"));
+            }
+            let closed = status_of(before) == "sat" && stage_of(before) != "place" || status_of(before) == "unsat" && stage_of(before) != "route";
+            if closed {
+                return error(format!("{here} comes after the width was decided"));
+            }
+        }
+        match stage_of(model) {
+            "place" if phase == "find" && routed_in_finding == FIND_ORDERS => {
+                return error(format!("{here}: finding routes {} proposals a width, so a relaxation after them is the cut loop's", FIND_ORDERS));
+            }
+            "place" if phase == "cuts" && refuted >= CUT_ORDERS => {
+                return error(format!("{here}: the cut loop hands the width over after {CUT_ORDERS} refuted orders"));
+            }
+            "route" => {
+                if phase == "find" {
+                    routed_in_finding += 1;
+                }
+                if status_of(model) == "unsat" {
+                    refuted += 1;
+                    emptied = model.get("core").and_then(Value::as_array).is_some_and(Vec::is_empty);
+                }
+            }
+            "combined" => {
+                let ran_out = models[..index].iter().any(|earlier| phase_of(earlier) == "cuts" && status_of(earlier) == "run-out");
+                if !(emptied || ran_out || refuted >= CUT_ORDERS) {
+                    return error(format!("{here} comes before the cut loop handed over, ran out or met an empty core"));
+                }
+            }
+            _ => {}
+        }
+        if status_of(model) == "run-out" {
+            ended = Some(rank(phase));
+        }
+    }
+    Ok(())
+}
+
+/// Every solve of the record in the order made: each given what its budget left, each run-out
+/// stopped at its limit, and every total the sum of the solves.
+fn check_ledger(cell: &str, record: &Value, sections: &[(String, Value)]) -> Result<()> {
+    struct Entry {
+        serial: u64,
+        phase: String,
+        engine: String,
+        count: u64,
+        limit: u64,
+        ran_out: bool,
+        what: String,
+    }
+    let mut entries = Vec::new();
+    for (key, section) in sections {
+        let mut last = None;
+        for model in section["models"].as_array().into_iter().flatten() {
+            let serial = model["serial"].as_u64().unwrap_or(0);
+            if last.is_some_and(|before| before >= serial) {
+                return error(format!("{cell}: the models of '{key}' are not in the order solved"));
+            }
+            last = Some(serial);
+            entries.push(Entry {
+                serial,
+                phase: phase_of(model).to_string(),
+                engine: model["engine"].as_str().unwrap_or("").to_string(),
+                count: model["count"].as_u64().unwrap_or(0),
+                limit: model["limit"].as_u64().unwrap_or(0),
+                ran_out: status_of(model) == "run-out",
+                what: format!("{} at {} sites", model["file"].as_str().unwrap_or(""), section["sites"]),
+            });
+        }
+    }
+    let drawing = &record["drawing"];
+    let reroute = drawing.get("reroute_solve").ok_or_else(|| Error(format!("{cell}: the drawing records no re-route solve")))?;
+    for (solve, ran_out, what) in [(reroute, drawing["reroute"] == "run-out", "the drawing's re-route"), (drawing, drawing["status"] == "run-out", "the drawing solve")] {
+        let field = |name: &str| solve.get(name).and_then(Value::as_u64).ok_or_else(|| Error(format!("{cell}: {what} has no {name}")));
+        entries.push(Entry { serial: field("serial")?, phase: "drawing".into(), engine: Engine::Z3.name().into(), count: field("count")?, limit: field("limit")?, ran_out, what: what.into() });
+    }
+    entries.sort_by_key(|entry| entry.serial);
+    if let Some((index, entry)) = entries.iter().enumerate().find(|(index, entry)| entry.serial != *index as u64) {
+        return error(format!("{cell}: {} has the serial {}, where the ledger's next is {index}", entry.what, entry.serial));
+    }
+
+    // THE LEDGER WALKED
+    let budget = record.get("budget").and_then(Value::as_object).ok_or_else(|| Error(format!("{cell}: no budget recorded")))?;
+    let limit_of = |key: &str| budget.get(key).and_then(Value::as_u64).unwrap_or(0);
+    // Finding ends before the cut loop begins, the combined model may close a width in either, and
+    // the drawing comes last.
+    let mut spent: std::collections::BTreeMap<String, u64> = std::collections::BTreeMap::new();
+    let mut cumulative = Vec::new();
+    let (mut proving, mut drawing_begun) = (false, false);
+    for entry in &entries {
+        if !["find", "cuts", "combined", "drawing"].contains(&entry.phase.as_str()) {
+            return error(format!("{cell}: {} has the unknown phase '{}'", entry.what, entry.phase));
+        }
+        if entry.phase == "find" && proving || entry.phase != "drawing" && drawing_begun {
+            return error(format!("{cell}: {} in the phase '{}' was solved after {}", entry.what, entry.phase, if drawing_begun { "the drawing" } else { "the cut loop began" }));
+        }
+        proving |= entry.phase == "cuts";
+        drawing_begun |= entry.phase == "drawing";
+        let key = format!("{}:{}", entry.phase, entry.engine);
+        let left = limit_of(&key).saturating_sub(spent.get(&key).copied().unwrap_or(0));
+        let cap = limit_of(&format!("{ORDER_KEY}:{}", entry.engine));
+        let given = if entry.phase == "find" && cap < left { cap } else { left };
+        if entry.limit != given {
+            return error(format!("{cell}: {} was given {} units, where the budget of {key} leaves {given}", entry.what, entry.limit));
+        }
+        if given < SOLVE_MINIMUM && !(entry.ran_out && entry.count == 0) {
+            return error(format!("{cell}: {} is recorded solved with {given} units left, less than a solve's minimum of {SOLVE_MINIMUM}", entry.what));
+        }
+        if entry.ran_out && given >= SOLVE_MINIMUM && entry.count < given {
+            return error(format!("{cell}: {} is recorded run out after {} of its {given} units", entry.what, entry.count));
+        }
+        *spent.entry(key.clone()).or_insert(0) += entry.count;
+        cumulative.push((entry.serial, key, spent.clone()));
+    }
+
+    // TOTALS
+    let recorded = record.get("spent").and_then(Value::as_object).ok_or_else(|| Error(format!("{cell}: no 'spent' recorded")))?;
+    for (key, total) in spent.iter().filter(|(_, total)| **total > 0) {
+        if recorded.get(key).and_then(Value::as_u64) != Some(*total) {
+            return error(format!("{cell}: 'spent' records {} of {key}, but its solves sum to {total}", recorded.get(key).unwrap_or(&Value::Null)));
+        }
+    }
+    if let Some((key, _)) = recorded.iter().find(|(key, value)| spent.get(key.as_str()).copied().unwrap_or(0) != value.as_u64().unwrap_or(u64::MAX)) {
+        return error(format!("{cell}: 'spent' records {key}, which no solve of the record spent as much of"));
+    }
+
+    // RUN-OUTS OF THE CUT LOOP AND THE COMBINED MODEL
+    let spent_at = |serial: u64, key: &str| cumulative.iter().find(|(at, _, _)| *at == serial).and_then(|(_, _, totals)| totals.get(key).copied()).unwrap_or(0);
+    for (key, section) in sections {
+        let models = section["models"].as_array().cloned().unwrap_or_default();
+        for (field, phase) in [("budget_out", "cuts"), ("combined_out", "combined")] {
+            let Some(out) = section.get(field) else { continue };
+            let engine = out.get("engine").and_then(Value::as_str).unwrap_or("");
+            let part = format!("{phase}:{engine}");
+            let solve = models.iter().rev().find(|model| phase_of(model) == phase && model["engine"] == engine);
+            let Some(solve) = solve.filter(|model| status_of(model) == "run-out") else {
+                return error(format!("{cell}: '{key}' records a run-out of {part}, but its last solve of {part} did not run out"));
+            };
+            let total = spent_at(solve["serial"].as_u64().unwrap_or(0), &part);
+            if out.get("count").and_then(Value::as_u64) != Some(total) {
+                return error(format!("{cell}: '{key}' records a run-out of {part} after {}, but its solves sum to {total} there", out.get("count").unwrap_or(&Value::Null)));
+            }
+        }
+    }
+    Ok(())
 }
 
 /// The drawing solve: sat and drawn from its own solution, or run out with an earlier routed
@@ -958,11 +1287,11 @@ pub struct Replay {
     pub undecided: bool,
     pub resolved: usize,
     pub cuts: usize,
-    pub enumerated: Option<(usize, usize, usize)>, // orders, routable at W - 1, routable at W
+    pub enumerated: Option<(usize, usize)>, // orders refuted at W - 1, and how many of them on CP-SAT
 }
 
 /// Checks a record against its files, the schematic it names and fresh solves.
-pub fn replay(record_path: &Path, source: &Path, problem_of: &dyn Fn(&Path) -> Result<Problem>, solver: &Solver, rows: &[String]) -> Result<Replay> {
+pub fn replay(record_path: &Path, sources: &[PathBuf], problem_of: &dyn Fn(&Path) -> Result<Problem>, solver: &Solver, rows: &[String], budget: &Budget) -> Result<Replay> {
     let name = record_path.display().to_string();
     let text = text_of(record_path)?;
     let sites = check_record(&text).map_err(|problem| Error(format!("{name}: {problem}")))?;
@@ -1002,6 +1331,36 @@ pub fn replay(record_path: &Path, source: &Path, problem_of: &dyn Fn(&Path) -> R
         }
         Ok(again)
     };
+    // A solve made again as recorded: decided the same way at the same count, or run out again.
+    // One given less than a solve's minimum was never begun and is not solved.
+    let replayed = std::cell::Cell::new(0);
+    let as_solved = |file: &Path, model: &Value, assumptions: &[String], plain: bool| -> Result<Option<Solution>> {
+        let limit = model["limit"].as_u64().unwrap_or(0);
+        if limit < SOLVE_MINIMUM {
+            return Ok(None);
+        }
+        let under = if assumptions.is_empty() { String::new() } else { format!(" under {}", assumptions.join(" ")) };
+        let recorded = status_of(model);
+        let answer = if plain { solver.check_file(file, limit, assumptions)? } else { solver.solve_file(file, limit, assumptions)? };
+        replayed.set(replayed.get() + 1);
+        match answer {
+            Answer::RunOut { .. } if recorded == "run-out" => Ok(None),
+            Answer::RunOut { resources, .. } => error(format!("{name}: {}{under} runs out at {resources} of its recorded limit of {limit} when solved again, where its 'status' is '{recorded}'", file.display())),
+            Answer::Decided(again) if recorded == "run-out" => {
+                error(format!("{name}: {}{under} is {} within its recorded limit of {limit} when solved again, where its 'status' is 'run-out'", file.display(), again.status.name()))
+            }
+            Answer::Decided(again) => {
+                if again.status.name() != recorded {
+                    return error(format!("{name}: {}{under} is {} when solved again", file.display(), again.status.name()));
+                }
+                let count = model["count"].as_u64().unwrap_or(0);
+                if again.resources != count {
+                    return error(format!("{name}: {}{under} spends {} when solved again, where its 'count' is {count}", file.display(), again.resources));
+                }
+                Ok(Some(again))
+            }
+        }
+    };
 
     // FILES AND HASHES
     let all: Vec<Value> = ["at_width", "one_narrower"]
@@ -1017,6 +1376,7 @@ pub fn replay(record_path: &Path, source: &Path, problem_of: &dyn Fn(&Path) -> R
         }
     }
     let schematic = PathBuf::from(field("schematic")?);
+    let source = sources.iter().find(|source| source.join(format!("{cell}.spice")) == schematic).or(sources.first()).ok_or_else(|| Error(format!("{name}: no folder of schematics given")))?;
     if schematic != source.join(format!("{cell}.spice")) {
         return error(format!("{name}: the record was made from {}, not from {}", schematic.display(), source.join(format!("{cell}.spice")).display()));
     }
@@ -1028,29 +1388,18 @@ pub fn replay(record_path: &Path, source: &Path, problem_of: &dyn Fn(&Path) -> R
         return error(format!("{name}: {} holds {}, not {cell}", schematic.display(), problem.cell.name));
     }
 
-    // RUN-OUTS
-    // A recorded run-out of the cut loop left less than one solve's minimum of that part.
+    // THE BUILD'S BUDGET AND LOWER BOUND
+    if record.get("budget") != Some(&budget.json()) {
+        return error(format!("{name}: 'budget' is {}, not the build's {}", record.get("budget").unwrap_or(&Value::Null), budget.json()));
+    }
+    if record.get("lower_bound_sites").and_then(Value::as_i64) != Some(problem.lower_bound_sites()) {
+        return error(format!("{name}: 'lower_bound_sites' is {}, where the schematic gives {} sites", record.get("lower_bound_sites").unwrap_or(&Value::Null), problem.lower_bound_sites()));
+    }
     for key in ["at_width", "one_narrower"] {
-        if let Some(out) = record[key].get("budget_out") {
-            let part = format!("cuts:{}", out["engine"].as_str().unwrap_or(""));
-            let limit = record["budget"][part.as_str()].as_u64().ok_or_else(|| Error(format!("{name}: the run-out of '{key}' names no part of the budget")))?;
-            let count = out["count"].as_u64().unwrap_or(0);
-            if count + SOLVE_MINIMUM <= limit {
-                return error(format!("{name}: '{key}' records a run-out of {part} after {count} of {limit}"));
-            }
-        }
         if record[key].get("handed_over").is_some() {
             let refuted = record[key]["models"].as_array().map_or(0, |models| models.iter().filter(|model| stage_of(model) == "route" && status_of(model) == "unsat").count());
             if refuted < CUT_ORDERS {
                 return error(format!("{name}: '{key}' records a hand-over after {refuted} refuted orders, fewer than {CUT_ORDERS}"));
-            }
-        }
-        if let Some(out) = record[key].get("combined_out") {
-            let part = format!("combined:{}", COMBINED_ENGINE.name());
-            let limit = record["budget"][part.as_str()].as_u64().ok_or_else(|| Error(format!("{name}: no budget recorded for {part}")))?;
-            let count = out["count"].as_u64().unwrap_or(0);
-            if count + SOLVE_MINIMUM <= limit {
-                return error(format!("{name}: '{key}' records a run-out of {part} after {count} of {limit}"));
             }
         }
     }
@@ -1109,16 +1458,28 @@ pub fn replay(record_path: &Path, source: &Path, problem_of: &dyn Fn(&Path) -> R
         }
     }
 
-    // BOTH WIDTHS: EVERY MODEL WRITTEN AGAIN, EVERY CUT SOLVED AGAIN UNDER ITS CORE ALONE
+    // EVERY WIDTH: EVERY MODEL WRITTEN AGAIN AND SOLVED AGAIN AS IT WAS, EVERY CUT UNDER ITS CORE ALONE
+    // Counts are deterministic, so each solve must spend what the record says under the limit it
+    // was given, and a run-out must run out again.
+    let mut sections: Vec<(String, i64, Vec<Value>)> = vec![("at_width".into(), sites, Vec::new()), ("one_narrower".into(), sites - 1, Vec::new())];
+    for (index, other) in record["elsewhere"].as_array().into_iter().flatten().enumerate() {
+        sections.push((format!("elsewhere[{index}]"), other["sites"].as_i64().unwrap_or(0), Vec::new()));
+    }
+    for section in sections.iter_mut() {
+        let value = if section.0.starts_with("elsewhere") { &record["elsewhere"][section.0[10..section.0.len() - 1].parse::<usize>().unwrap_or(0)] } else { &record[section.0.as_str()] };
+        section.2 = value["models"].as_array().cloned().unwrap_or_default();
+    }
     let mut resolved = 0;
     let mut cut_count = 0;
     let mut routed_again = None;
-    for (key, at) in [("at_width", sites), ("one_narrower", sites - 1)] {
-        let models = record[key]["models"].as_array().cloned().unwrap_or_default();
+    let mut narrower_cuts = Vec::new();
+    for (key, at, models) in &sections {
+        let (key, at) = (key.as_str(), *at);
         let routing = routing_model(&problem, at, true);
         let mut cuts: Vec<Vec<String>> = Vec::new();
-        for model in &models {
+        for model in models {
             let file = file_of(model);
+            let assumptions = if stage_of(model) == "route" { strings_of(model.get("assumptions"), &name)? } else { Vec::new() };
             match stage_of(model) {
                 "place" => {
                     if model.get("cuts").and_then(Value::as_u64) != Some(cuts.len() as u64) {
@@ -1126,34 +1487,26 @@ pub fn replay(record_path: &Path, source: &Path, problem_of: &dyn Fn(&Path) -> R
                     }
                     as_written(&file, &placement_model(&problem, at, &cuts, true).model)?;
                 }
-                "route" => {
-                    as_written(&file, &routing.model)?;
-                    let assumptions = strings_of(model.get("assumptions"), &name)?;
-                    if status_of(model) == "unsat" {
-                        let core = strings_of(model.get("core"), &name)?;
-                        if let Some(stray) = core.iter().find(|literal| !assumptions.contains(literal)) {
-                            return error(format!("{name}: the core of a cut holds {stray}, which the order did not assume"));
-                        }
-                        solved_again(&file, &core, Status::Unsat)?;
-                        resolved += 1;
-                        cuts.push(core);
-                    } else {
-                        routed_again = Some(solved_again(&file, &assumptions, Status::Sat)?);
-                        resolved += 1;
-                    }
-                }
-                "combined" => {
-                    as_written(&file, &routing.model)?;
-                    // A routed combined model at W is solved again under the order recorded, so
-                    // the check holds the order drawn and needs no second search of the same answer.
-                    if status_of(model) == "sat" {
-                        routed_again = Some(solved_again(&file, &routing.layout.literals(&order), Status::Sat)?);
-                    } else {
-                        solved_again(&file, &[], Status::Unsat)?;
-                    }
-                    resolved += 1;
-                }
+                "route" | "combined" => as_written(&file, &routing.model)?,
                 other => return error(format!("{name}: stage '{other}' at {at} sites")),
+            }
+            let plain = stage_of(model) == "combined" || stage_of(model) == "route" && phase_of(model) == "find";
+            let Some(again) = as_solved(&file, model, &assumptions, plain)? else { continue };
+            match (stage_of(model), again.status) {
+                ("route", Status::Unsat) => {
+                    let core = strings_of(model.get("core"), &name)?;
+                    if core != again.core {
+                        return error(format!("{name}: {} gives the core {} when solved again, where the record says {}", file.display(), again.core.join(" "), core.join(" ")));
+                    }
+                    if let Some(stray) = core.iter().find(|literal| !assumptions.contains(literal)) {
+                        return error(format!("{name}: the core of a cut holds {stray}, which the order did not assume"));
+                    }
+                    solved_again(&file, &core, Status::Unsat)?;
+                    resolved += 1;
+                    cuts.push(core);
+                }
+                ("route", Status::Sat) | ("combined", Status::Sat) if key == "at_width" => routed_again = Some(again),
+                _ => {}
             }
         }
         cut_count += cuts.len();
@@ -1161,28 +1514,65 @@ pub fn replay(record_path: &Path, source: &Path, problem_of: &dyn Fn(&Path) -> R
         // THE FINAL RELAXATION AT W - 1 IS THE BASE AND EXACTLY THE CUTS, AND IS UNSAT
         // The file was checked above against the SMT-LIB model that the schematic and cuts give, so
         // the lines are compared in that model, whatever the file's solver.
-        let Some(closing) = models.last() else { continue };
-        if at == sites - 1 && !undecided && stage_of(closing) == "place" {
-            let base = placement_model(&problem, at, &[], true).model.text();
-            let last = placement_model(&problem, at, &cuts, true).model.text();
-            let (extra, missing) = differing_lines(&last, &base);
-            let expected: Vec<String> = cuts.iter().map(|core| format!("(assert {})", crate::place::cut(core))).collect();
-            if !missing.is_empty() || extra != expected {
-                return error(format!("{name}: the last relaxation at {at} sites is not the base with exactly the {} recorded cuts", cuts.len()));
+        if key == "one_narrower" {
+            if let Some(closing) = models.last().filter(|closing| !undecided && stage_of(closing) == "place") {
+                let base = placement_model(&problem, at, &[], true).model.text();
+                let last = placement_model(&problem, at, &cuts, true).model.text();
+                let (extra, missing) = differing_lines(&last, &base);
+                let expected: Vec<String> = cuts.iter().map(|core| format!("(assert {})", crate::place::cut(core))).collect();
+                if !missing.is_empty() || extra != expected {
+                    return error(format!("{name}: the last relaxation at {at} sites is not the base with exactly the {} recorded cuts", cuts.len()));
+                }
+                if status_of(closing) != "unsat" {
+                    return error(format!("{name}: the last relaxation at {at} sites is not unsat"));
+                }
             }
-            solved_again(&file_of(closing), &[], Status::Unsat)?;
-            resolved += 1;
+            narrower_cuts = cuts;
         }
     }
+
+    // AN UNDECIDED W - 1 STILL HAS ORDERS TO PROPOSE
+    // Its relaxation with every recorded cut must be sat, or the cuts alone decide the width.
+    if undecided {
+        let placement = placement_model(&problem, sites - 1, &narrower_cuts, true);
+        let path = folder.join("second").join(format!("place_w{}_all_cuts.{}", sites - 1, RELAXATION_ENGINE.extension()));
+        std::fs::create_dir_all(folder.join("second")).map_err(|problem| Error(format!("{}: {problem}", folder.display())))?;
+        write_model(&placement.model, &path)?;
+        // A record's budget may be small, so the build's own budget bounds this solve from below.
+        let limit = limit_of(RELAXATION_ENGINE)?.max(Budget::default().limit(Phase::Cuts, RELAXATION_ENGINE));
+        let again = solver.solve_file(&path, limit, &[])?.decided(limit).map_err(|problem| Error(format!("{name}: {problem}")))?;
+        if again.status != Status::Sat {
+            return error(format!(
+                "{name}: {} sites is recorded undecided, but its relaxation with the {} recorded cuts is unsat, so the width is decided; build the cell again and remove the row todo:proof:{cell}",
+                sites - 1,
+                narrower_cuts.len()
+            ));
+        }
+        resolved += 1;
+    }
+
+    // THE DRAWING'S TWO SOLVES
+    let drawing = &record["drawing"];
+    let reroute = &drawing["reroute_solve"];
+    let reroute_file = folder.join(reroute["file"].as_str().unwrap_or(""));
+    as_written(&reroute_file, &routing_model(&problem, sites, true).model)?;
+    let reroute_status = drawing["reroute"].as_str().unwrap_or("");
+    let reroute_model = json!({"limit": reroute["limit"], "count": reroute["count"], "status": reroute_status});
+    as_solved(&reroute_file, &reroute_model, &strings_of(reroute.get("assumptions"), &name)?, true)?;
+    let drawing_model = json!({"limit": drawing["limit"], "count": drawing["count"], "status": drawing["status"]});
+    as_solved(&file_of(drawing), &drawing_model, &[], false)?;
 
     // THE ROUTED SOLUTION AT W IN THE OTHER SOLVER'S MODEL
     // A solution of one translation, every named value fixed, must satisfy the other. The z3
     // routing fixed in the CP-SAT model catches a translation that is too tight, so a W routed by
     // the combined model has its order routed on z3 as well.
     let routed = routed_again.ok_or_else(|| Error(format!("{name}: no routed solution at {sites} sites was solved again")))?;
+    let routing = routing_model(&problem, sites, true);
+    if routing.layout.order(&routed)? != order {
+        return error(format!("{name}: the routing at {sites} sites solved again gives the order {:?}, not the order recorded", routing.layout.order(&routed)?));
+    }
     let second = folder.join("second");
     std::fs::create_dir_all(&second).map_err(|problem| Error(format!("{}: {problem}", second.display())))?;
-    let routing = routing_model(&problem, sites, true);
     let written = |engine: Engine| -> Result<PathBuf> {
         let path = second.join(format!("route_w{sites}.{}", engine.extension()));
         write_model(&routing.model, &path)?;
@@ -1200,35 +1590,28 @@ pub fn replay(record_path: &Path, source: &Path, problem_of: &dyn Fn(&Path) -> R
         resolved += 1;
     }
 
-    // EVERY ORDER OF A SMALL CELL ROUTED AT W - 1 AND W
-    // The combined model on CP-SAT must give the enumeration's answers at both widths, which
-    // catches a translation that is looser than the z3 model.
+    // EVERY ORDER OF A SMALL CELL REFUTED AT W - 1
+    // W needs one routable order, which the routing above shows, so its orders are not counted.
+    // The combined model on CP-SAT must be unsat at W - 1 and sat at W, which catches a
+    // translation that is looser than the z3 model.
     let enumerated = if problem.devices().len() <= ENUMERATED_DEVICES {
         let scratch = folder.join("orders");
         let orders = every_order(&problem);
-        let below = count_routable(&problem, sites - 1, &orders, solver, &scratch)?;
-        let at = count_routable(&problem, sites, &orders, solver, &scratch)?;
-        if below != 0 || at == 0 {
-            return error(format!(
-                "{name}: of {} orders, {below} route at {} sites and {at} at {sites}, where the search found none and some",
-                orders.len(),
-                sites - 1
-            ));
-        }
+        let refuted = refute_every_order(&problem, sites - 1, &orders, solver, &scratch, (ENUMERATION_LIMIT, ENUMERATION_LIMIT_CP_SAT)).map_err(|problem| Error(format!("{name}: {problem}")))?;
         if undecided {
-            return error(format!("{name}: every order is routed at {} sites and none routes, so the width is decided; build the cell again and remove the row todo:proof:{cell}", sites - 1));
+            return error(format!("{name}: every order is refuted at {} sites, so the width is decided; build the cell again and remove the row todo:proof:{cell}", sites - 1));
         }
         let narrower = second.join(format!("route_w{}.{}", sites - 1, COMBINED_ENGINE.extension()));
         write_model(&routing_model(&problem, sites - 1, true).model, &narrower)?;
-        for (model, width, routable) in [(&narrower, sites - 1, below), (model_for(COMBINED_ENGINE), sites, at)] {
+        for (model, width, routable) in [(&narrower, sites - 1, 0), (model_for(COMBINED_ENGINE), sites, 1)] {
             combined_agrees(model, width, routable, orders.len(), solver, limit_of(COMBINED_ENGINE)?).map_err(|problem| Error(format!("{name}: {problem}")))?;
             resolved += 1;
         }
-        Some((orders.len(), below, at))
+        Some((orders.len(), refuted))
     } else {
         None
     };
-    Ok(Replay { cell: cell.to_string(), sites, undecided, resolved, cuts: cut_count, enumerated })
+    Ok(Replay { cell: cell.to_string(), sites, undecided, resolved: resolved + replayed.get(), cuts: cut_count, enumerated })
 }
 
 // SECOND CHECKS OF THE COMBINED MODEL
@@ -1322,17 +1705,11 @@ fn place_next(problem: &Problem, rows: &[Vec<usize>; 2], row: usize, at: usize, 
     }
 }
 
-/// Routes every order at a width under its literals in the routing model without the symmetry
-/// reduction, one worker a core, and counts the routable ones.
-pub fn count_routable(problem: &Problem, sites: i64, orders: &[Vec<usize>], solver: &Solver, scratch: &Path) -> Result<usize> {
-    std::fs::create_dir_all(scratch).map_err(|problem| Error(format!("{}: {problem}", scratch.display())))?;
-    let routing = routing_model(problem, sites, false);
-    let path = scratch.join(format!("route_w{sites}.{}", ROUTING_ENGINE.extension()));
-    write_model(&routing.model, &path)?;
-    let limit = ENUMERATION_LIMIT;
-    let workers = workers().min(orders.len()).max(1);
+/// One job an order, spread over the workers; the first error stops the rest.
+fn each_order<T: Send>(orders: usize, job: impl Fn(usize) -> Result<T> + Sync) -> Result<Vec<T>> {
+    let workers = workers().min(orders).max(1);
     let next = std::sync::Mutex::new(0usize);
-    let outcome = std::sync::Mutex::new(Ok(0usize));
+    let outcome: std::sync::Mutex<Result<Vec<(usize, T)>>> = std::sync::Mutex::new(Ok(Vec::new()));
     std::thread::scope(|scope| {
         for _ in 0..workers {
             scope.spawn(|| loop {
@@ -1341,21 +1718,67 @@ pub fn count_routable(problem: &Problem, sites: i64, orders: &[Vec<usize>], solv
                     *next += 1;
                     *next - 1
                 };
-                if number >= orders.len() || outcome.lock().expect("outcome").is_err() {
+                if number >= orders || outcome.lock().expect("outcome").is_err() {
                     break;
                 }
-                let result = crate::place::check_order(problem, &orders[number])
-                    .and_then(|_| solver.check_file(&path, limit, &routing.layout.literals(&orders[number])))
-                    .and_then(|answer| answer.decided(limit));
+                let result = job(number);
                 let mut outcome = outcome.lock().expect("outcome");
                 match (result, outcome.as_mut()) {
-                    (Ok(solution), Ok(count)) => *count += usize::from(solution.status == Status::Sat),
+                    (Ok(value), Ok(done)) => done.push((number, value)),
                     (Err(problem), Ok(_)) => *outcome = Err(problem),
                     _ => {}
                 }
             });
         }
     });
+    let mut done = outcome.into_inner().expect("outcome")?;
+    done.sort_by_key(|(number, _)| *number);
+    Ok(done.into_iter().map(|(_, value)| value).collect())
+}
+
+/// Routes every order at a width under its literals in the routing model without the symmetry
+/// reduction, one worker a core, and counts the routable ones.
+pub fn count_routable(problem: &Problem, sites: i64, orders: &[Vec<usize>], solver: &Solver, scratch: &Path) -> Result<usize> {
+    std::fs::create_dir_all(scratch).map_err(|problem| Error(format!("{}: {problem}", scratch.display())))?;
+    let routing = routing_model(problem, sites, false);
+    let path = scratch.join(format!("route_w{sites}.{}", ROUTING_ENGINE.extension()));
+    write_model(&routing.model, &path)?;
+    let routable = each_order(orders.len(), |number| {
+        crate::place::check_order(problem, &orders[number])?;
+        let answer = solver.check_file(&path, ENUMERATION_LIMIT, &routing.layout.literals(&orders[number]))?.decided(ENUMERATION_LIMIT)?;
+        Ok(answer.status == Status::Sat)
+    })?;
     let _ = std::fs::remove_file(&path);
-    outcome.into_inner().expect("outcome")
+    Ok(routable.into_iter().filter(|&sat| sat).count())
+}
+
+/// Routes every order at a width on z3 and, where z3 leaves one undecided, on CP-SAT, each under
+/// its limit, and fails unless each is unsat. Gives how many were decided on CP-SAT.
+pub fn refute_every_order(problem: &Problem, sites: i64, orders: &[Vec<usize>], solver: &Solver, scratch: &Path, limits: (u64, u64)) -> Result<usize> {
+    std::fs::create_dir_all(scratch).map_err(|problem| Error(format!("{}: {problem}", scratch.display())))?;
+    let routing = routing_model(problem, sites, false);
+    let path = |engine: Engine| scratch.join(format!("route_w{sites}.{}", engine.extension()));
+    for engine in [Engine::Z3, Engine::CpSat] {
+        write_model(&routing.model, &path(engine))?;
+    }
+    let on_cp_sat = each_order(orders.len(), |number| {
+        let order = &orders[number];
+        crate::place::check_order(problem, order)?;
+        let literals = routing.layout.literals(order);
+        let mut spent = Vec::new();
+        for (engine, limit) in [(Engine::Z3, limits.0), (Engine::CpSat, limits.1)] {
+            match solver.check_file(&path(engine), limit, &literals)? {
+                Answer::Decided(solution) if solution.status == Status::Sat => {
+                    return error(format!("the order {order:?} routes at {sites} sites on {}, where the search found none", engine.name()));
+                }
+                Answer::Decided(_) => return Ok(engine == Engine::CpSat),
+                Answer::RunOut { resources, .. } => spent.push(format!("{} of {limit} {} on {}", resources, engine.unit(), engine.name())),
+            }
+        }
+        error(format!("the order {order:?} at {sites} sites is undecided on both solvers ({})", spent.join(", ")))
+    })?;
+    for engine in [Engine::Z3, Engine::CpSat] {
+        let _ = std::fs::remove_file(path(engine));
+    }
+    Ok(on_cp_sat.into_iter().filter(|&cp_sat| cp_sat).count())
 }

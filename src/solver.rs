@@ -260,9 +260,11 @@ impl Solver {
         if let Some(fixed) = fixed {
             command.arg("--fix").arg(fixed);
         }
-        let output = command
-            .output()
-            .map_err(|problem| Error(format!("{name}: can't start the solver driver {}: {problem}", self.driver.display())))?;
+        let output = {
+            let _slot = Slot::taken();
+            command.output()
+        }
+        .map_err(|problem| Error(format!("{name}: can't start the solver driver {}: {problem}", self.driver.display())))?;
         let stdout = String::from_utf8_lossy(&output.stdout);
         let line = stdout.lines().rev().find(|line| !line.trim().is_empty());
         let Some(line) = line else {
@@ -333,5 +335,33 @@ impl Solver {
             Some(other) => return error(format!("{name}: an unreadable optimal flag {other}")),
         };
         Ok(Answer::Decided(Solution { path: path.to_path_buf(), sha256, engine, status, resources, values, core, optimal }))
+    }
+}
+
+// DRIVER SLOTS
+// Proof replays run records and orders on threads of their own, so the driver processes are
+// counted here and held to one a worker.
+static SLOTS: std::sync::OnceLock<(std::sync::Mutex<usize>, std::sync::Condvar)> = std::sync::OnceLock::new();
+
+struct Slot;
+
+impl Slot {
+    fn taken() -> Slot {
+        let (count, freed) = SLOTS.get_or_init(|| (std::sync::Mutex::new(0), std::sync::Condvar::new()));
+        let mut running = count.lock().expect("driver slots");
+        while *running >= crate::proof::workers() {
+            running = freed.wait(running).expect("driver slots");
+        }
+        *running += 1;
+        Slot
+    }
+}
+
+impl Drop for Slot {
+    fn drop(&mut self) {
+        if let Some((count, freed)) = SLOTS.get() {
+            *count.lock().expect("driver slots") -= 1;
+            freed.notify_one();
+        }
     }
 }

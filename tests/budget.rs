@@ -28,7 +28,7 @@ fn with_budgets_and(name: &str, budgets: &[String], extra: &[&str]) -> (common::
 }
 
 fn replays(folder: &Path) {
-    let run = flatch(&["check-proof", folder.join("proof/fl_inv_1.json").to_str().unwrap(), "--source", "cells"]);
+    let run = common::check_proof_under_its_budget(&folder.join("proof/fl_inv_1.json"), &["--source", "cells"]);
     assert!(run.ok, "{}{}", run.stdout, run.stderr);
 }
 
@@ -56,11 +56,13 @@ fn pending(name: &str, rows: &[&str]) -> PathBuf {
 fn width_whose_proposal_runs_out_is_passed_over_and_proven_after() {
     let needed = spent(&built("budget_order_needed", &["fl_inv_1"]), "find:z3");
 
-    // one unit short: 3 sites is passed over, 4 routes, and the cut loop routes 3 and steps down
+    // one unit short: 3 sites is passed over, 4 routes, and the cut loop routes 3 and steps down;
+    // the routing that ran out stays in the record with the width
     let (short, folder) = with_budgets("budget_order_short", &[format!("order:z3={}", needed - 1)]);
     assert!(short.ok, "{}", short.stderr);
     assert_eq!(record(&folder)["sites"], 3);
-    assert_eq!(stages(&folder, "at_width"), owned(&[("place", "find", "sat"), ("route", "cuts", "sat")]));
+    assert_eq!(stages(&folder, "at_width"), owned(&[("place", "find", "sat"), ("route", "find", "run-out"), ("route", "cuts", "sat")]));
+    assert_eq!(record(&folder)["at_width"]["models"][1]["count"], needed - 1);
     assert!(spent(&folder, "cuts:z3") > 0);
     replays(&folder);
 
@@ -73,16 +75,24 @@ fn width_whose_proposal_runs_out_is_passed_over_and_proven_after() {
 
 #[test]
 fn search_steps_down_one_site_at_a_time_from_a_wider_first_route() {
-    // Under 214806 the orders at 3 to 7 sites run out while finding and 8 sites routes. The cut
-    // loop then routes 7, 6, 5, 4 and 3 sites in turn, and the relaxation closes 2.
-    let (run, folder) = with_budgets("budget_step_down", &["order:z3=214806".to_string()]);
+    // Under 236418 the orders at 3 and 4 sites run out while finding and 5 sites routes at the
+    // limit. The cut loop then routes 4 and 3 sites in turn, and the relaxation closes 2.
+    let (run, folder) = with_budgets("budget_step_down", &["order:z3=236418".to_string()]);
     assert!(run.ok, "{}", run.stderr);
     let models = folder.join("proof/fl_inv_1");
-    assert!(models.join("route_w8_0.smt2").exists() && !models.join("route_w9_0.smt2").exists());
+    assert!(models.join("route_w5_0.smt2").exists() && !models.join("route_w6_0.smt2").exists());
     assert_eq!(record(&folder)["sites"], 3);
-    assert_eq!(stages(&folder, "at_width"), owned(&[("place", "find", "sat"), ("route", "cuts", "sat")]));
+    assert_eq!(stages(&folder, "at_width"), owned(&[("place", "find", "sat"), ("route", "find", "run-out"), ("route", "cuts", "sat")]));
     assert_eq!(stages(&folder, "one_narrower"), owned(&[("place", "cuts", "unsat")]));
+    let widths: Vec<i64> = record(&folder)["elsewhere"].as_array().unwrap().iter().map(|width| width["sites"].as_i64().unwrap()).collect();
+    assert_eq!(widths, [4, 5]);
     replays(&folder);
+
+    // the cut loop's relaxation at 2 sites relabelled as finding's, after the cut loop began
+    let mut relabelled = record(&folder);
+    relabelled["one_narrower"]["models"][0]["phase"] = serde_json::json!("find");
+    let problem = flatch::proof::check_record(&relabelled.to_string()).unwrap_err().to_string();
+    assert!(problem.contains("place_w2_0.pbtxt at 2 sites in the phase 'find' was solved after the cut loop began"), "{problem}");
 }
 
 /// The counts of a message's budget at the width it names and on the cell.
@@ -159,8 +169,8 @@ fn cut_loop_run_out_hands_the_width_to_the_combined_model() {
     let record = record(&folder);
     assert!(record["at_width"].get("budget_out").is_none());
     assert_eq!(record["one_narrower"]["budget_out"]["engine"], "cp-sat");
-    assert_eq!(stages(&folder, "one_narrower"), owned(&[("combined", "combined", "unsat")]));
-    assert_eq!(record["one_narrower"]["models"][0]["file"], "route_w2_0.pbtxt");
+    assert_eq!(stages(&folder, "one_narrower"), owned(&[("place", "cuts", "run-out"), ("combined", "combined", "unsat")]));
+    assert_eq!(record["one_narrower"]["models"][1]["file"], "route_w2_0.pbtxt");
     replays(&folder);
 }
 
@@ -170,7 +180,9 @@ fn cut_loop_left_under_the_minimum_starts_no_solve() {
     let (run, folder) = with_budgets("budget_loop_minimum", &[format!("cuts:cp-sat={}", minimum - 1)]);
     assert!(run.ok, "{}", run.stderr);
     assert_eq!(spent(&folder, "cuts:cp-sat"), 0);
-    assert_eq!(stages(&folder, "one_narrower"), owned(&[("combined", "combined", "unsat")]));
+    assert_eq!(stages(&folder, "one_narrower"), owned(&[("place", "cuts", "run-out"), ("combined", "combined", "unsat")]));
+    assert_eq!((record(&folder)["one_narrower"]["models"][0]["count"].as_u64(), record(&folder)["one_narrower"]["models"][0]["limit"].as_u64()), (Some(0), Some(minimum - 1)));
+    replays(&folder);
 
     // at the minimum the relaxation runs and decides the width
     let (run, folder) = with_budgets("budget_loop_at_minimum", &[format!("cuts:cp-sat={minimum}")]);
@@ -206,7 +218,7 @@ fn undecided_width_without_its_row_fails_the_cell() {
     // at the minimum the combined model runs and decides the width
     let (run, folder) = with_budgets_and("undecided_at_minimum", &["cuts:cp-sat=1".to_string(), format!("combined:cp-sat={}", flatch::proof::SOLVE_MINIMUM)], &["--pending", rows.to_str().unwrap()]);
     assert!(run.ok, "{}", run.stderr);
-    assert_eq!(stages(&folder, "one_narrower"), owned(&[("combined", "combined", "unsat")]));
+    assert_eq!(stages(&folder, "one_narrower"), owned(&[("place", "cuts", "run-out"), ("combined", "combined", "unsat")]));
 }
 
 #[test]
@@ -255,12 +267,12 @@ fn undecided_width_under_its_row_is_drawn_and_refused_where_the_enumeration_deci
 
     // every order of a cell this small is routed again, which decides 2 sites
     let path = folder.join("proof/fl_inv_1.json");
-    let run = flatch(&["check-proof", path.to_str().unwrap(), "--source", "cells", "--pending", rows.to_str().unwrap()]);
-    assert!(!run.ok && run.stderr.contains("every order is routed at 2 sites and none routes, so the width is decided"), "{}", run.stderr);
+    let run = common::check_proof_under_its_budget(&path, &["--source", "cells", "--pending", rows.to_str().unwrap()]);
+    assert!(!run.ok && run.stderr.contains("2 sites is recorded undecided, but its relaxation with the 0 recorded cuts is unsat, so the width is decided"), "{}", run.stderr);
 
     // the same record against a list without the row
     let without = pending("undecided_row_missing", &["todo:proof:fl_tap"]);
-    let run = flatch(&["check-proof", path.to_str().unwrap(), "--source", "cells", "--pending", without.to_str().unwrap()]);
+    let run = common::check_proof_under_its_budget(&path, &["--source", "cells", "--pending", without.to_str().unwrap()]);
     assert!(!run.ok && run.stderr.contains("2 sites is undecided, and the pending list has no row todo:proof:fl_inv_1"), "{}", run.stderr);
 }
 
@@ -275,9 +287,9 @@ fn undecided_latch_replays_only_under_its_row() {
     assert!(run.ok, "{}", run.stderr);
     let path = folder.join("proof/c2mos_latch.json");
     let check = |list: &Path, extra: &[&str]| {
-        let mut arguments = vec!["check-proof", path.to_str().unwrap(), "--source", "tests/cases/scale", "--pending", list.to_str().unwrap()];
+        let mut arguments = vec!["--source", "tests/cases/scale", "--pending", list.to_str().unwrap()];
         arguments.extend_from_slice(extra);
-        flatch(&arguments)
+        common::check_proof_under_its_budget(&path, &arguments)
     };
     let replay = check(&rows, &[]);
     assert!(replay.ok && replay.stdout.contains("9 sites, undecided at 8"), "{}{}", replay.stdout, replay.stderr);

@@ -23,26 +23,37 @@ fn pending_rows() -> Vec<String> {
 
 // WIDTHS OF THE CASES
 
-#[test]
-fn cases_reach_their_expected_widths_or_stand_as_listed_misses() {
-    let expected: toml::Table = std::fs::read_to_string(format!("{CASES}/expected.toml")).unwrap().parse().unwrap();
-    let folder = built("cases", &["--source", CASES]);
+/// Builds every netlist of a folder and holds each to its width in expected.toml, or to its
+/// pending row todo:case:SET:CASE where it stands as a listed miss.
+fn reach_expected_widths(source: &str, expected: &str, set: &str) {
+    let expected: toml::Table = std::fs::read_to_string(expected).unwrap().parse().unwrap();
+    let folder = built(&format!("cases_{set}"), &["--source", source]);
     let rows = pending_rows();
     let mut misses = Vec::new();
     for (case, width) in &expected {
         let record: serde_json::Value = serde_json::from_str(&std::fs::read_to_string(folder.join(format!("proof/{case}.json"))).unwrap()).unwrap();
         let reached = record["sites"].as_i64().unwrap();
-        let listed = rows.contains(&format!("todo:case:width:{case}"));
+        let listed = rows.contains(&format!("todo:case:{set}:{case}"));
         let wanted = width.as_integer().unwrap();
-        assert!(reached >= wanted || listed, "{case}: {reached} sites, narrower than the hand count of {wanted}");
+        assert!(reached >= wanted || listed, "{case}: {reached} sites, narrower than the expected {wanted}");
         if reached != wanted {
             misses.push(format!("{case}: {reached} sites against {wanted}"));
-            assert!(listed, "{case}: {reached} sites against {wanted}, and signoff/pending has no row todo:case:width:{case}");
+            assert!(listed, "{case}: {reached} sites against {wanted}, and signoff/pending has no row todo:case:{set}:{case}");
         } else {
             assert!(!listed, "{case} reaches {wanted} sites, so its pending row must go");
         }
     }
     println!("listed misses: {misses:?}");
+}
+
+#[test]
+fn cases_reach_their_expected_widths_or_stand_as_listed_misses() {
+    reach_expected_widths(CASES, &format!("{CASES}/expected.toml"), "width");
+}
+
+#[test]
+fn replay_netlists_reach_their_widths() {
+    reach_expected_widths("tests/fixtures/replay", "tests/cases/replay/expected.toml", "replay");
 }
 
 // ONE GATPOLY POLYGON PER GATE NET

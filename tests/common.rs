@@ -66,3 +66,75 @@ pub fn built(name: &str, extra: &[&str]) -> PathBuf {
 pub fn kit_template() -> flatch::template::Template {
     flatch::template::Template::derive(&Rules::load(&pdk_root(), "ihp-sg13g2").expect("kit rules")).expect("template")
 }
+
+/// check-proof with the record's own budget given as --budget options, as the build was given them.
+pub fn check_proof_under_its_budget(record: &std::path::Path, extra: &[&str]) -> Run {
+    let text = std::fs::read_to_string(record).expect("a proof record");
+    let value: serde_json::Value = serde_json::from_str(&text).expect("a readable proof record");
+    let mut arguments = vec!["check-proof".to_string(), record.to_str().expect("a UTF-8 path").into()];
+    arguments.extend(extra.iter().map(|argument| argument.to_string()));
+    for (part, limit) in value["budget"].as_object().expect("a budget") {
+        arguments.extend(["--budget".to_string(), format!("{part}={limit}")]);
+    }
+    flatch(&arguments.iter().map(String::as_str).collect::<Vec<_>>())
+}
+
+/// Makes a changed record's ledger agree with itself, as a careful forger would: serials in the
+/// order given by each solve's "serial" (ties in the order of the sections), the limits that the
+/// budget leaves, run-outs at their limits, every total the sum of the solves.
+pub fn reledger(record: &mut serde_json::Value) {
+    use serde_json::{json, Value};
+    let sections: Vec<String> = ["at_width", "one_narrower"]
+        .iter()
+        .map(|key| format!("/{key}"))
+        .chain((0..record["elsewhere"].as_array().map_or(0, Vec::len)).map(|index| format!("/elsewhere/{index}")))
+        .collect();
+    let mut solves: Vec<(u64, usize, String)> = Vec::new();
+    for section in &sections {
+        for index in 0..record.pointer(&format!("{section}/models")).and_then(Value::as_array).map_or(0, Vec::len) {
+            let path = format!("{section}/models/{index}");
+            solves.push((record.pointer(&path).unwrap()["serial"].as_u64().unwrap_or(0), solves.len(), path));
+        }
+    }
+    for path in ["/drawing/reroute_solve", "/drawing"] {
+        solves.push((record.pointer(path).unwrap()["serial"].as_u64().unwrap_or(0), solves.len(), path.to_string()));
+    }
+    solves.sort();
+    let budget = record["budget"].clone();
+    let limit_of = |key: &str| budget[key].as_u64().unwrap_or(0);
+    let mut spent = std::collections::BTreeMap::<String, u64>::new();
+    let mut at_serial = Vec::new();
+    for (serial, (_, _, path)) in solves.iter().enumerate() {
+        let (phase, engine, ran_out) = if path.starts_with("/drawing") {
+            let status = if path == "/drawing" { record["drawing"]["status"].clone() } else { record["drawing"]["reroute"].clone() };
+            ("drawing".to_string(), "z3".to_string(), status == "run-out")
+        } else {
+            let model = record.pointer(path).unwrap();
+            (model["phase"].as_str().unwrap_or("").to_string(), model["engine"].as_str().unwrap_or("").to_string(), model["status"] == "run-out")
+        };
+        let key = format!("{phase}:{engine}");
+        let left = limit_of(&key).saturating_sub(spent.get(&key).copied().unwrap_or(0));
+        let cap = limit_of(&format!("order:{engine}"));
+        let given = if phase == "find" && cap < left { cap } else { left };
+        let solve = record.pointer_mut(path).unwrap();
+        solve["serial"] = json!(serial);
+        solve["limit"] = json!(given);
+        if ran_out {
+            solve["count"] = json!(if given < flatch::proof::SOLVE_MINIMUM { 0 } else { given });
+        }
+        *spent.entry(key).or_insert(0) += solve["count"].as_u64().unwrap_or(0);
+        at_serial.push(spent.clone());
+    }
+    record["spent"] = json!(spent.iter().filter(|(_, total)| **total > 0).collect::<std::collections::BTreeMap<_, _>>());
+    for section in &sections {
+        for (field, phase) in [("budget_out", "cuts"), ("combined_out", "combined")] {
+            let Some(engine) = record.pointer(&format!("{section}/{field}/engine")).and_then(Value::as_str).map(str::to_string) else { continue };
+            let models = record.pointer(&format!("{section}/models")).and_then(Value::as_array).cloned().unwrap_or_default();
+            let last = models.iter().rev().find(|model| model["phase"] == phase && model["engine"] == engine.as_str());
+            if let Some(last) = last {
+                let total = at_serial[last["serial"].as_u64().unwrap() as usize].get(&format!("{phase}:{engine}")).copied().unwrap_or(0);
+                record.pointer_mut(&format!("{section}/{field}")).unwrap()["count"] = json!(total);
+            }
+        }
+    }
+}

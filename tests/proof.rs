@@ -1,6 +1,6 @@
 mod common;
 
-use common::{built, flatch};
+use common::{built, flatch, reledger};
 use flatch::proof::check_record;
 use serde_json::{json, Value};
 use std::path::{Path, PathBuf};
@@ -11,7 +11,7 @@ fn record_of(folder: &Path) -> Value {
 
 fn refused(record: Value, expected: &str) {
     let problem = check_record(&record.to_string()).unwrap_err().to_string();
-    assert!(problem.contains(expected), "{problem}");
+    assert!(problem.contains(expected), "{problem}\nexpected: {expected}");
 }
 
 /// Writes a changed record beside the build's own and runs check-proof on it.
@@ -71,8 +71,23 @@ fn proof_record_needs_unsat_one_site_narrower() {
     refused(open.clone(), "2 sites is recorded undecided, but its cut loop neither handed over nor ran out");
     open["one_narrower"]["budget_out"] = json!({"phase": "cuts", "engine": "cp-sat", "count": 5});
     refused(open.clone(), "2 sites is recorded undecided, but its last model is unsat");
-    open["one_narrower"]["models"] = json!([]);
+
+    // The run-outs claimed must be solves of the record that ran out. fl_inv_1's lower bound is
+    // 3 sites, so the cut loop alone solved 2 sites.
+    assert_eq!(open["one_narrower"]["models"][0]["phase"], "cuts");
+    open["one_narrower"]["models"][0]["status"] = json!("run-out");
+    reledger(&mut open);
+    refused(open.clone(), "'one_narrower' records a run-out of combined:cp-sat, but its last solve of combined:cp-sat did not run out");
+    let mut combined_out = open["one_narrower"]["models"][0].clone();
+    combined_out["stage"] = json!("combined");
+    combined_out["phase"] = json!("combined");
+    combined_out["file"] = json!("route_w2_0.pbtxt");
+    open["one_narrower"]["models"] = json!([open["one_narrower"]["models"][0], combined_out]);
+    reledger(&mut open);
     assert_eq!(check_record(&open.to_string()).unwrap(), 3);
+    let mut short = open.clone();
+    short["one_narrower"]["models"][0]["count"] = json!(short["one_narrower"]["models"][0]["limit"].as_u64().unwrap() - 1);
+    refused(short, "is recorded run out after 99999999 of its 100000000 units");
 
     let mut decided_out = recorded();
     decided_out["one_narrower"]["combined_out"] = json!({"engine": "cp-sat", "count": 5});
@@ -133,6 +148,7 @@ fn drawing_record_says_what_was_drawn() {
         record["drawing"]["status"] = json!(status);
         record["drawing"]["drawn"] = json!(drawn);
         record["drawing"]["reroute"] = json!(reroute);
+        reledger(&mut record);
         record
     };
     assert_eq!(check_record(&with("sat", "objective", "unsat").to_string()).unwrap(), 3);
@@ -170,6 +186,7 @@ fn combined_model_closes_a_width_after_an_empty_core() {
         combined["file"] = json!("route_w2_0.pbtxt");
         combined["engine"] = json!("cp-sat");
         record["one_narrower"]["models"] = json!([place, route, combined]);
+        reledger(&mut record);
         record
     };
     assert_eq!(check_record(&narrower(json!([])).to_string()).unwrap(), 3);
@@ -197,7 +214,7 @@ fn proof_of_the_build_replays() {
     let run = flatch(&["check-proof", folder.join("proof/fl_inv_1.json").to_str().unwrap(), "--source", "cells"]);
     assert!(run.ok, "{}{}", run.stdout, run.stderr);
     // one column, or N and P in two columns either way round
-    assert!(run.stdout.contains("3 sites, unsat at 2 (5 models solved again, 0 cuts); of 3 orders 0 route at 2 sites and"), "{}", run.stdout);
+    assert!(run.stdout.contains("3 sites, unsat at 2 (8 models solved again, 0 cuts); all 3 orders refuted at 2 sites, 0 of them on cp-sat"), "{}", run.stdout);
 }
 
 #[test]
@@ -228,7 +245,7 @@ fn forged_records_are_refused() {
     let mut invented = record_of(&folder);
     invented["one_narrower"]["budget_out"] = json!({"phase": "cuts", "engine": "z3", "count": 0});
     let run = replayed(&folder, &invented);
-    assert!(!run.ok && run.stderr.contains("records a run-out of cuts:z3 after 0 of 300000000"), "{}", run.stderr);
+    assert!(!run.ok && run.stderr.contains("'one_narrower' records a run-out of cuts:z3, but its last solve of cuts:z3 did not run out"), "{}", run.stderr);
 
     // an order other than the one routed, and one that is no order
     let mut reordered = record_of(&folder);
@@ -325,7 +342,8 @@ fn cut_with_a_literal_dropped_is_refused() {
     let folder = built("proof_cut_dropped", &["--source", "tests/cases/proof", "first_order_unroutable"]);
     let record = case_record(&folder, "first_order_unroutable");
     let run = replayed_case(&folder, &record);
-    assert!(run.ok && run.stdout.contains("3 cuts"), "{}{}", run.stdout, run.stderr);
+    // three cuts at 5 sites and one at 6, where finding refuted an order before routing one
+    assert!(run.ok && run.stdout.contains("4 cuts"), "{}{}", run.stdout, run.stderr);
 
     // finding refutes three orders at 5 sites and routes 6; proving 5 hands the width over at
     // once, and the combined model routes it, so the search steps down
@@ -334,25 +352,26 @@ fn cut_with_a_literal_dropped_is_refused() {
     assert_eq!((closing["stage"].as_str(), closing["engine"].as_str(), closing["status"].as_str()), (Some("combined"), Some("cp-sat"), Some("sat")));
 
     // Finding cuts by the whole order, and its first cut at W is in_0_0, in_1_1, in_2_3, in_3_2
-    // and in_4_0. With in_0_0 alone the routing model routes; without in_0_0 it stays unsat, and
-    // the next relaxation then no longer matches the recorded cuts.
+    // and in_4_0. The route solved again gives that core back, so a core with a literal dropped
+    // either way is refused.
     let at = first_cut(&record, "at_width");
     let core = record["at_width"]["models"][at]["core"].as_array().unwrap().clone();
     assert_eq!(core, [json!("in_0_0"), json!("in_1_1"), json!("in_2_3"), json!("in_3_2"), json!("in_4_0")]);
     let mut dropped = record.clone();
     dropped["at_width"]["models"][at]["core"] = json!(core[..1]);
     let run = replayed_case(&folder, &dropped);
-    assert!(!run.ok && run.stderr.contains("route_w5_0.smt2 under in_0_0 is sat when solved again"), "{}", run.stderr);
+    assert!(!run.ok && run.stderr.contains("gives the core in_0_0 in_1_1 in_2_3 in_3_2 in_4_0 when solved again, where the record says in_0_0\n"), "{}", run.stderr);
     dropped["at_width"]["models"][at]["core"] = json!(core[1..]);
     let run = replayed_case(&folder, &dropped);
-    assert!(!run.ok && run.stderr.contains("place_w5_1.pbtxt is not the model that the schematic gives"), "{}", run.stderr);
+    assert!(!run.ok && run.stderr.contains("where the record says in_1_1 in_2_3 in_3_2 in_4_0\n"), "{}", run.stderr);
 
     // a hand-over recorded after fewer refuted orders than the cut loop takes
     let mut early = record.clone();
     early["at_width"]["models"].as_array_mut().unwrap().drain(3..5);
     early["at_width"]["handed_over"]["refuted"] = json!(2);
+    reledger(&mut early);
     let run = replayed_case(&folder, &early);
-    assert!(!run.ok && run.stderr.contains("'at_width' records a hand-over after 2 refuted orders, fewer than 3"), "{}", run.stderr);
+    assert!(!run.ok && run.stderr.contains("(combined sat, 'phase' combined) comes before the cut loop handed over, ran out or met an empty core"), "{}", run.stderr);
 
     // a core literal that the order did not assume
     let mut stray = record.clone();
@@ -362,7 +381,7 @@ fn cut_with_a_literal_dropped_is_refused() {
     widened.push(unassumed.clone());
     stray["at_width"]["models"][at]["core"] = json!(widened);
     let run = replayed_case(&folder, &stray);
-    assert!(!run.ok && run.stderr.contains(&format!("holds {}, which the order did not assume", unassumed.as_str().unwrap())), "{}", run.stderr);
+    assert!(!run.ok && run.stderr.contains(&format!("where the record says in_0_0 in_1_1 in_2_3 in_3_2 in_4_0 {}", unassumed.as_str().unwrap())), "{}", run.stderr);
 }
 
 #[test]
@@ -372,21 +391,27 @@ fn final_relaxation_must_hold_exactly_the_recorded_cuts() {
     let run = replayed_case(&folder, &record);
     assert!(run.ok, "{}{}", run.stdout, run.stderr);
 
+    // finding rose from the lower bound, so each width from there has a section
+    let mut lower = record.clone();
+    lower["lower_bound_sites"] = json!(2);
+    refused(lower, "finding rose from 'lower_bound_sites' 2 to 4 sites, but the record has no section at 2 sites");
+
     // the routing model at W - 1 is unsat whatever the order, so any core there stays unsat
     let at = first_cut(&record, "one_narrower");
 
     // the cut left out of the record
     let mut missing = record.clone();
     missing["one_narrower"]["models"].as_array_mut().unwrap().remove(at);
+    reledger(&mut missing);
     let run = replayed_case(&folder, &missing);
-    assert!(!run.ok && run.stderr.contains("does not hold the 0 cuts recorded before it"), "{}", run.stderr);
+    assert!(!run.ok && run.stderr.contains("model 1 of 'one_narrower' (place unsat, 'phase' find) follows a sat relaxation, whose order is routed next"), "{}", run.stderr);
 
     // a literal left out of the core no longer gives the relaxation on file
     let mut narrowed = record.clone();
     let core: Vec<Value> = record["one_narrower"]["models"][at]["core"].as_array().unwrap().clone();
     narrowed["one_narrower"]["models"][at]["core"] = json!(core[1..]);
     let run = replayed_case(&folder, &narrowed);
-    assert!(!run.ok && run.stderr.contains("is not the model that the schematic gives"), "{}", run.stderr);
+    assert!(!run.ok && run.stderr.contains("gives the core") && run.stderr.contains("when solved again, where the record says"), "{}", run.stderr);
 }
 
 // EMPTY CORES
@@ -426,7 +451,8 @@ fn empty_core_stands_where_nothing_assumed_is_unsat() {
     assert_eq!(models[1]["core"], json!([]));
     assert!(record["one_narrower"].get("budget_out").is_none());
 
-    let replay = flatch(&["check-proof", folder.join("proof/transmission_gate.json").to_str().unwrap(), "--source", "tests/cases/proof"]);
+    // solved again through the same stand-in, which gives the same empty core
+    let replay = flatch_with(&emptying("empty_core_unsat_python", 3), &["check-proof", folder.join("proof/transmission_gate.json").to_str().unwrap(), "--source", "tests/cases/proof"]);
     assert!(replay.ok, "{}{}", replay.stdout, replay.stderr);
 }
 
@@ -499,4 +525,173 @@ fn combined_model_must_give_the_enumerations_answers() {
     assert!(sat.contains("is sat at 3 sites, where 0 of 3 orders route"), "{sat}");
     let unsat = flatch::proof::combined_agrees(&narrower, 2, 1, 3, &solver, 100_000_000).unwrap_err().to_string();
     assert!(unsat.contains("is unsat at 2 sites, where 1 of 3 orders route"), "{unsat}");
+}
+
+// RECORDS HELD TO THEIR OWN SOLVES
+// Each forgery below has its ledger made to agree with itself, so that only the check it is
+// written for can refuse it.
+
+#[test]
+fn record_fields_are_held_to_the_solves() {
+    let folder = built("proof_ledger", &["fl_inv_1"]);
+
+    let mut count = record_of(&folder);
+    count["at_width"]["models"][1]["count"] = json!(1);
+    reledger(&mut count);
+    assert_eq!(check_record(&count.to_string()).unwrap(), 3);
+    let run = replayed(&folder, &count);
+    assert!(!run.ok && run.stderr.contains("route_w3_0.smt2 under in_0_0 in_1_0 spends") && run.stderr.contains("when solved again, where its 'count' is 1"), "{}", run.stderr);
+
+    let mut sites = record_of(&folder);
+    for model in sites["at_width"]["models"].as_array_mut().unwrap() {
+        model["sites"] = json!(17);
+    }
+    refused(sites, "a model of 'at_width' has 'sites' 17, where its section is at 3 sites");
+
+    let mut spent = record_of(&folder);
+    spent["spent"]["find:z3"] = json!(spent["spent"]["find:z3"].as_u64().unwrap() + 1);
+    refused(spent, "'spent' records");
+
+    let mut limit = record_of(&folder);
+    limit["at_width"]["models"][1]["limit"] = json!(5);
+    refused(limit, "was given 5 units, where the budget of find:z3 leaves 200000000");
+
+    let mut serial = record_of(&folder);
+    serial["at_width"]["models"][1]["serial"] = json!(9);
+    refused(serial, "place_w2_0.pbtxt at 2 sites has the serial 2, where the ledger's next is 1");
+
+    let mut bound = record_of(&folder);
+    bound["lower_bound_sites"] = json!(2);
+    refused(bound.clone(), "'one_narrower' at 2 sites, not below 'lower_bound_sites' 2, does not begin with finding");
+    bound["lower_bound_sites"] = json!(4);
+    let run = replayed(&folder, &bound);
+    assert!(!run.ok && run.stderr.contains("'lower_bound_sites' is 4, where the schematic gives 3 sites"), "{}", run.stderr);
+
+    let mut budget = record_of(&folder);
+    budget["budget"]["cuts:z3"] = json!(1);
+    reledger(&mut budget);
+    let run = replayed(&folder, &budget);
+    assert!(!run.ok && run.stderr.contains("'budget' is"), "{}", run.stderr);
+}
+
+#[test]
+fn replay_limit_is_the_recorded_limit() {
+    // the drawing solve given one unit less than it spends runs out when solved again
+    let folder = built("proof_replay_limit", &["fl_inv_1"]);
+    let path = folder.join("proof/fl_inv_1.json");
+    let drawing = record_of(&folder)["drawing"].clone();
+    let needed = drawing["reroute_solve"]["count"].as_u64().unwrap() + drawing["count"].as_u64().unwrap();
+    for (budget, passes) in [(needed - 1, false), (needed, true)] {
+        let mut record = record_of(&folder);
+        record["budget"]["drawing:z3"] = json!(budget);
+        reledger(&mut record);
+        let forged = folder.join("proof/limited.json");
+        std::fs::write(&forged, record.to_string()).unwrap();
+        let run = common::check_proof_under_its_budget(&forged, &["--source", "cells"]);
+        if passes {
+            assert!(run.ok, "{}{}", run.stdout, run.stderr);
+        } else {
+            let message = format!("draw_w3_0.smt2 runs out at {} of its recorded limit of {} when solved again, where its 'status' is 'sat'", drawing["count"].as_u64().unwrap() - 1, drawing["count"].as_u64().unwrap() - 1);
+            assert!(!run.ok && run.stderr.contains(&message), "{}", run.stderr);
+        }
+    }
+    let _ = path;
+}
+
+#[test]
+fn enumeration_hands_an_undecided_order_to_the_other_solver() {
+    let problem = inverter();
+    let solver = flatch::solver::Solver::from_environment(Path::new("."));
+    let folder = common::scratch("enumeration_limits");
+    let orders = flatch::proof::every_order(&problem);
+
+    // what each order needs on each solver at 2 sites, where none routes
+    let routing = flatch::route::routing_model(&problem, 2, false);
+    let mut needs = Vec::new();
+    for extension in ["smt2", "pbtxt"] {
+        let path = folder.join(format!("needs.{extension}"));
+        flatch::solver::write_model(&routing.model, &path).unwrap();
+        let counts: Vec<u64> = orders.iter().map(|order| solver.check_file(&path, 100_000_000, &routing.layout.literals(order)).unwrap().decided(100_000_000).unwrap().resources).collect();
+        needs.push(counts);
+    }
+    let (z3, cp_sat) = (*needs[0].iter().max().unwrap(), *needs[1].iter().max().unwrap());
+    let hardest = needs[0].iter().position(|&count| count == z3).unwrap();
+    let refute = |limits: (u64, u64)| flatch::proof::refute_every_order(&problem, 2, &orders, &solver, &folder.join("orders"), limits);
+
+    // at z3's need every order is refuted on z3; one unit short, the hardest goes to CP-SAT
+    assert_eq!(refute((z3, 1)).unwrap(), 0);
+    assert!(refute((z3 - 1, cp_sat.max(1))).unwrap() >= 1);
+    if cp_sat > 0 {
+        let both = refute((z3 - 1, cp_sat - 1)).unwrap_err().to_string();
+        assert!(both.contains("is undecided on both solvers") && both.contains(&format!("{} of {} resource units on z3", z3 - 1, z3 - 1)), "{both}");
+    } else {
+        println!("listed miss: CP-SAT decides every order of fl_inv_1 at 2 sites in presolve, so no limit is short of its need (order {hardest})");
+    }
+}
+
+#[test]
+fn cut_loop_run_out_claimed_for_a_deleted_proposal_is_refused() {
+    // first_order_unroutable refutes three orders at 5 sites and hands the width over
+    let folder = built("proof_run_out_claimed", &["--source", "tests/cases/proof", "first_order_unroutable"]);
+    let mut record = case_record(&folder, "first_order_unroutable");
+    let models = record["at_width"]["models"].as_array().unwrap().clone();
+    assert_eq!(models.len(), 7);
+    let mut claimed = models[4].clone();
+    assert_eq!((claimed["stage"].as_str(), claimed["cuts"].as_u64()), (Some("place"), Some(2)));
+    claimed["phase"] = json!("cuts");
+    claimed["status"] = json!("run-out");
+    claimed["serial"] = models[6]["serial"].clone();
+    record["at_width"]["models"] = json!([models[0], models[1], models[2], models[3], claimed, models[6]]);
+    record["at_width"].as_object_mut().unwrap().remove("handed_over");
+    record["at_width"]["budget_out"] = json!({"phase": "cuts", "engine": "cp-sat", "count": 0});
+    reledger(&mut record);
+    assert_eq!(check_record(&record.to_string()).unwrap(), 5);
+    let run = replayed_case(&folder, &record);
+    assert!(!run.ok && run.stderr.contains("place_w5_2.pbtxt is sat within its recorded limit of 100000000 when solved again, where its 'status' is 'run-out'"), "{}", run.stderr);
+}
+
+#[test]
+fn undecided_claim_for_a_width_its_relaxation_decides_is_refused() {
+    // rand7_14 (8 devices) is unsat at 7 sites in its first relaxation
+    let folder = built("proof_undecided_claimed", &["--source", "tests/fixtures/replay", "rand7_14"]);
+    let mut record = case_record(&folder, "rand7_14");
+    let first = record["one_narrower"]["models"][0].clone();
+    assert_eq!((first["stage"].as_str(), first["phase"].as_str(), first["status"].as_str()), (Some("place"), Some("find"), Some("unsat")));
+    let mut found = first.clone();
+    found["status"] = json!("run-out");
+    let mut looped = found.clone();
+    looped["phase"] = json!("cuts");
+    looped["serial"] = record["drawing"]["reroute_solve"]["serial"].clone();
+    let mut combined = looped.clone();
+    combined["stage"] = json!("combined");
+    combined["phase"] = json!("combined");
+    combined["file"] = json!("route_w7_0.pbtxt");
+    // the combined model never ran at 7 sites, so the forger writes its file
+    let cell = flatch::netlist::Cell::read(Path::new("tests/fixtures/replay/rand7_14.spice")).unwrap();
+    let problem = flatch::place::Problem::new(&cell, &common::kit_template()).unwrap();
+    let file = folder.join("proof/rand7_14/route_w7_0.pbtxt");
+    flatch::solver::write_model(&flatch::route::routing_model(&problem, 7, true).model, &file).unwrap();
+    combined["sha256"] = json!(flatch::solver::sha256_of(&file).unwrap());
+    record["one_narrower"]["models"] = json!([found, looped, combined]);
+    record["one_narrower"]["status"] = json!("undecided");
+    record["one_narrower"]["budget_out"] = json!({"phase": "cuts", "engine": "cp-sat", "count": 0});
+    record["one_narrower"]["combined_out"] = json!({"engine": "cp-sat", "count": 0});
+    reledger(&mut record);
+    assert_eq!(check_record(&record.to_string()).unwrap(), 8);
+
+    let rows = common::scratch("proof_undecided_claimed_list").join("pending");
+    std::fs::write(&rows, "todo:proof:rand7_14  held open for a test\n").unwrap();
+    let path = folder.join("proof/forged.json");
+    std::fs::write(&path, record.to_string()).unwrap();
+    let run = flatch(&["check-proof", path.to_str().unwrap(), "--source", "tests/fixtures/replay", "--pending", rows.to_str().unwrap()]);
+    assert!(!run.ok && run.stderr.contains("place_w7_0.pbtxt is unsat within its recorded limit of 20000000 when solved again, where its 'status' is 'run-out'"), "{}", run.stderr);
+
+    // the same claim under a budget shrunk to fit is refused for its budget
+    let mut shrunk = record.clone();
+    shrunk["budget"]["cuts:cp-sat"] = json!(20000);
+    shrunk["budget"]["combined:cp-sat"] = json!(9999);
+    reledger(&mut shrunk);
+    std::fs::write(&path, shrunk.to_string()).unwrap();
+    let run = flatch(&["check-proof", path.to_str().unwrap(), "--source", "tests/fixtures/replay", "--pending", rows.to_str().unwrap()]);
+    assert!(!run.ok && run.stderr.contains("'budget' is"), "{}", run.stderr);
 }
