@@ -1200,3 +1200,147 @@ are its findings, and rows 8 and 9 turned up while building.
        B_N are true complements, each a series pair of one width.
      - ``tests/cases/scale/logic.py`` on ``cells/fl_xnor2_1.spice``; the
        cell's drc and lvs in ``signoff run``.
+
+Metal1 wide lines and records held to their own solves
+------------------------------------------------------
+
+Six faults were found on main at b3e960f by a probe of the width proof and by
+a random draw of 30 netlists of 3 to 6 devices (seed 20261224). The first is
+a drawn cell that fails the kit's M1.e. The others weaken the replay that the
+plan promises without making a width claim false. This change puts M1.e in
+every model that places Metal1, keeps every solve of the search in its record
+with its serial, limit and count, and replays every solve as it was made.
+The twelve netlists of the probe are in ``tests/fixtures/replay`` with their
+widths in ``tests/cases/replay/expected.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 26 26
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 1
+     - ``rf_20261224_6`` (4 devices, 8 sites) failed the kit's M1.e at
+       (1.49, 1.667), where two merged Metal1 shapes face each other at
+       M1.b over more than 1 um beside a band wider than 0.3 um. No model
+       charged M1.e and no note listed it or M1.f.
+     - high
+     - Every band of two vertical shapes of one net wider than M1_e_w is kept
+       to M1_e_cr, read from the kit's rule file (width proof, "Wide
+       Metal1"). M1.f and M1.g are listed as rules no cell can meet. The cell
+       is drawn at 8 sites again and passes drc, lvs and lef.
+     - ``tests/wide_lines.rs``; ``rf_20261224_6`` in ``make cases``.
+   * - 2
+     - ``check-proof`` routed every order of a small cell at W - 1 and at W on
+       z3 under 300 M, and one undecided order failed the replay:
+       ``rv2_core``, ``rand7_8``, ``stagger_chain`` and seven random
+       netlists, every one of them at W, and ``rf_20261224_5`` gave no
+       answer in 20 minutes.
+     - medium
+     - W needs one routable order, which the routed order solved again shows,
+       so only W - 1 is enumerated. An order that z3 leaves undecided goes to
+       CP-SAT (20 M), and the replay fails only where both leave it
+       undecided, naming the order and both counts. All twelve records
+       replay, and ``rf_20261224_5``'s 1248 orders at 7 sites are refuted on
+       z3 alone.
+     - ``make proofs``;
+       ``enumeration_hands_an_undecided_order_to_the_other_solver``.
+   * - 3
+     - A record of ``rand7_14`` (8 devices) claiming run-outs of the cut loop
+       and of the combined model at 7 sites, with its budget shrunk to fit,
+       was accepted under a ``todo:proof`` row, though its relaxation decides
+       7 sites unsat in 51,457 micro deterministic seconds.
+     - medium
+     - Every solve, run-outs included, is recorded and made again under its
+       recorded limit: a decided one must spend exactly its count, a run-out
+       must run out again. The record's budget must be the build's, and an
+       undecided W - 1 must have a sat relaxation with every recorded cut.
+     - ``undecided_claim_for_a_width_its_relaxation_decides_is_refused``;
+       ``undecided_width_under_its_row_is_drawn_and_refused_where_the_enumeration_decides_it``.
+   * - 4
+     - ``fl_dlhq_1``'s record with a proposal and its refuted order deleted
+       at 8 sites and a cut-loop run-out claimed was accepted.
+     - medium
+     - A claimed run-out must be a recorded solve that ran out, at the total
+       that the ledger gives, and it is solved again under its limit. The
+       test makes the same forgery on ``first_order_unroutable``, which
+       builds in seconds, and the relaxation that was claimed to run out is
+       sat within its limit.
+     - ``cut_loop_run_out_claimed_for_a_deleted_proposal_is_refused``.
+   * - 5
+     - A record whose relaxation at W - 1 said phase ``find`` instead of
+       ``cuts``, whose models at W all said 17 sites with a count of 1, and
+       whose ``spent`` and ``lower_bound_sites`` were changed, was accepted.
+     - medium
+     - ``check_record`` holds every model to its section's width, each width
+       to the search's order of phases, the ledger to the budget and every
+       total to the sum of its solves. The replay holds each count to the
+       solve made again and ``lower_bound_sites`` to the schematic.
+     - ``record_fields_are_held_to_the_solves``;
+       ``search_steps_down_one_site_at_a_time_from_a_wider_first_route``.
+   * - 6
+     - ``separated`` in ``src/route/metal1.rs`` keeps M1.b along x or y, where
+       the deck measures it corner to corner, and the restriction was not
+       listed.
+     - low
+     - Listed as a restriction with its reason. Corner distances are
+       quadratic in the models' coordinates, and we did not measure what
+       allowing them would change.
+     - the width proof's list of restrictions.
+
+Found while building
+~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 26 26
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 7
+     - The plan's rule, each pair at most 0.3 um wide together or
+       overlapping by at most 1.0 um, does not hold in a block. A band of VSS
+       or VDD runs through the shared rail, and the mirrored row's band of
+       the same cell lies on the same line, so two bands of 0.9 um make one
+       wide line of 1.8 um. Found by reasoning, with no drawn case.
+     - high
+     - A supply band may reach only M1_e_cr/2 past the cell edge. Every
+       supply node strip reaches 0.55 um, so no supply band is drawn.
+     - ``tests/wide_lines.rs``, the VSS pair of a grounded gate's landing
+       and a node strip.
+   * - 8
+     - The pair rule also misses a band that ends inside a trunk of its net,
+       whose wide part runs on across the trunk, and a shape of a band that
+       overlaps another vertical shape at its own x, whose wide part runs on
+       along it. Found by reasoning, with no drawn case.
+     - medium
+     - Both are forbidden for a shape of a band, and listed as a
+       restriction.
+     - None that draws such a case; the restriction list.
+   * - 9
+     - The first form of the band rule, with its ends as minimum and maximum
+       terms, made ``fl_xnor2_1``'s drawing solve run out of its 100 M.
+     - low
+     - Shapes of a band join only where one spans the other, so the shorter
+       length is compared directly. The drawing took 31.5 M.
+     - the library build.
+   * - 10
+     - ``fl_dlhq_1``'s combined model at 8 sites took 51.0 M of CP-SAT with
+       the rule, of a 60 M part, against 46.4 M before.
+     - low
+     - None in this change. The margin is noted in the width proof, and a
+       larger part would move every record's budget.
+     - the library build and ``make proofs``.
+   * - 11
+     - Replaying every solve as it was made doubled the records' solving, and
+       ``check-proof`` ran records one at a time.
+     - low
+     - Records replay side by side in one run of ``make proofs``, and the
+       solver holds its processes to one a worker.
+     - ``.ci/run``'s stage times.

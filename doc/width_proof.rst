@@ -261,6 +261,47 @@ What the models allow
 - Metal1 minimum area is judged on the merged shape of a trunk and the
   strips that join it, bounded from below by the sum of the rectangles less
   an upper bound on every pairwise overlap.
+- Metal1 wider than M1_e_w (0.3 um) is allowed as a band of two vertical
+  shapes of one net (next section), so M1.e never applies to a cell's
+  Metal1.
+
+Wide Metal1
+-----------
+
+M1.e asks M1_e (0.22 um) beside a line wider than M1_e_w (0.3 um) over a
+parallel run above M1_e_cr (1.0 um). The deck finds the wide part by sizing
+the merged Metal1 down and up by M1_e_w/2 and measures the run on that part's
+edges. No single shape of a cell is that wide: vertical shapes are one
+contact (0.16 um) wide, trunks 0.21 um and rails 0.27 um tall. A 0.3 um
+square fits in the merged Metal1 only where vertical shapes cover it across,
+and a cover wider than 0.3 um is always two overlapping vertical shapes of one
+net with centres more than M1_e_w - Cnt.a (0.14 um) apart. Such shapes join
+only where one spans the other in y, so the wide part is a band as long as
+the shorter shape, and the models keep that band within the run that M1.e
+allows. Its edges are then never long enough for the rule, whatever Metal1
+faces them. The three values come from the kit's rule file, and the rule is
+written only where M1_e exceeds M1.b. Judging M1.e per merged group, as M1.d
+is judged, would be unsafe, because splitting a shape lowers its width.
+
+``rf_20261224_6`` (4 devices) was drawn at 8 sites with two Y strips 0.18 um
+apart over more than 1 um beside a wide band, which the kit's drc reported at
+(1.49, 1.667). With the rule in the models it is drawn at 8 sites again and
+passes drc, lvs and lef (a probe ``signoff run`` on 2026-12-23, and now
+``make cases``). ``fl_inv_1``, ``fl_tap``, ``fl_xnor2_1``, ``fl_dlhq_1``,
+``fl_dly4_1``, the width cases and the twelve netlists of
+``tests/fixtures/replay`` kept their widths. The rule costs solver time:
+``fl_dlhq_1``'s combined model at 8 sites took 51.0 M of CP-SAT in the build
+of 2026-12-23 (21:00 UTC), against 46.4 M without it, of a 60 M part. A
+first form with the band's ends as minimum and maximum terms made
+``fl_xnor2_1``'s drawing solve run out of its 100 M, and the form above, which
+uses the spanning to compare the two lengths directly, took 31.5 M there.
+
+``tests/wide_lines.rs`` fixes two strips into the routing model at the
+limits: Y strips 0.145 um apart (0.305 um together) are unsat with the
+shorter 1.005 um long and sat at 0.995 um, and sat at 0.140 um apart (0.300
+um together) and 1.005 um. Every unsat case is sat again with M1_e lowered
+to M1.b, so the rule alone refuses it, and every sat case is drawn and held
+to the kit's drc, lvs and lef in ``make cases``.
 
 Restrictions
 ------------
@@ -357,6 +398,30 @@ is a defect of the models.
      - One linear rule a break. The vertical gap is fixed by the two widths
        and edges, so the rule is exact for actives at one edge and for
        staggered breaks.
+   * - Two vertical Metal1 shapes of one net whose union is wider than
+       M1_e_w keep the shorter one at most M1_e_cr (1.0 um) long.
+     - The kit asks this only where other Metal1 faces the band within M1_e.
+       Keeping the band short makes M1.e inapplicable with one linear rule a
+       pair, where charging the spacing would need the band's edges and every
+       facing shape.
+   * - Such a band on VSS or VDD reaches at most M1_e_cr/2 (0.5 um) past the
+       cell edge.
+     - The band runs on through the shared rail into the mirrored row,
+       whose own band may lie on the same line (a row of one cell mirrored
+       about the rail), so the two halves together stay within the run.
+       Every supply node strip reaches at least 0.55 um past the edge, so no
+       supply band is drawn at all. ``wide_lines.rs`` shows the VSS landing
+       of a grounded gate beside a VSS node strip unsat at 0.145 um and sat at
+       0.140 um.
+   * - A shape of a band ends inside no trunk of its net and overlaps no
+       other vertical shape of its net at its own x.
+     - Either would let the wide part run on past the band, through the
+       trunk or along the stacked shape, beyond what the band's own rule
+       bounds.
+   * - Diagonal Metal1 shapes keep M1.b along x or along y, where the kit's
+       deck measures M1.b corner to corner.
+     - The corner distance is quadratic in the models' integer coordinates.
+       We have not measured whether allowing it makes any cell narrower.
    * - At a staggered break, each active keeps Gat.d from the other
        device's finger across the whole break, also where the finger of the
        device at the inner edge ends Gat.c past its active and so clears the
@@ -372,6 +437,12 @@ is a defect of the models.
      - Two actives at one edge with a device of the other edge between them
        are then at least a finger and two Gat.d apart, which covers Act.b and
        Cnt.b without a rule between them.
+
+Two rules of the kit's Metal1 table (section 5.16 of the deck, read for this
+list) cannot apply to a cell. M1.f asks 0.6 um beside lines wider than 10 um,
+and no Metal1 of a cell is wider than 0.32 um (two strips together). M1.g
+concerns 45-degree Metal1, and every shape the models place is a rectangle.
+The deck's other tables were not read for such a list in this change.
 
 The relaxation's capacity cut is no restriction, since it only holds what
 every routing implies. It counts, at each column boundary, the nets of gates
@@ -479,41 +550,76 @@ alone (``todo:case:shared_across_column``).
 How each proof is checked
 -------------------------
 
-``flatch check-proof`` runs on every record of ``make test`` (the library and
-the width cases, and in the Rust tests the cases of ``tests/cases/proof``).
+``flatch check-proof`` runs on every record of ``make test`` (the library,
+the width cases and the netlists of ``tests/fixtures/replay``, and in the
+Rust tests the cases of ``tests/cases/proof``), the records side by side with
+the solver's processes held to one a worker.
+
+A record holds every solve of the search: the two widths of the proof, every
+other width that finding or the cut loop solved at (``elsewhere``), and the
+drawing's two solves. Each solve carries its place in the search's ledger
+(``serial``), the units it was given (``limit``) and the units it spent
+(``count``), and a solve that a limit stopped is kept with the status
+``run-out``. A solve that was not begun, because less than one solve's
+minimum (10,000) was left, is kept with a count of zero.
 
 - The record's form: a routed order at W (by finding, the cut loop or the
   combined model), at W - 1 an unsat relaxation as the last model, or an
   unsat combined model after a recorded hand-over or run-out of the cut loop
   or right after an order whose core is empty, no order routed at W - 1,
   every unroutable order with its core, every model with a SHA-256, a phase,
-  a solver and a count, a combined model only on CP-SAT, and no count of
-  zero from z3. CP-SAT reports a deterministic time of zero where its
-  presolve decides a model. An undecided W - 1 needs the combined model's
-  run-out, and its row in ``signoff/pending`` (see "Undecided widths").
-- Run-outs and hand-overs: a recorded run-out must have left less than one
-  solve's minimum (10,000) of its part, and a hand-over needs three refuted
-  orders at its width.
+  a solver, a count, a serial and a limit, a combined model only on CP-SAT,
+  and no count of zero from z3 except for a solve not begun. CP-SAT reports a
+  deterministic time of zero where its presolve decides a model. An
+  undecided W - 1 needs the combined model's run-out, and its row in
+  ``signoff/pending`` (see "Undecided widths").
+- Each width in the search's order: every model at its section's width,
+  finding's proposals before the cut loop and the combined model last, at
+  most three proposals in finding, a routing after every sat relaxation,
+  nothing after a decided width or after a run-out of the same phase, and a
+  combined model only after a hand-over, a run-out of the cut loop or an
+  empty core. Every width from ``lower_bound_sites`` up to W has a section,
+  and each of those begins with finding, because finding rises from the
+  lower bound.
+- The ledger: the serials run from zero without a gap, finding ends before
+  the cut loop begins and the drawing comes last, every solve was given
+  exactly what its budget part left (or finding's per-order limit where that
+  is smaller), every started run-out spent at least its limit, the
+  ``spent`` table is the sum of the solves, and each ``budget_out`` and
+  ``combined_out`` is the total of its part at the solve that ran out.
+- The build's budget and bound: the record's ``budget`` must be the one that
+  ``check-proof`` is given (the default, or the same ``--budget`` options
+  as the build), and ``lower_bound_sites`` the one the schematic gives.
 - The files: every model's SHA-256 against its file, and the schematic's
-  against the one the record names, which must be the cell's own in the
-  folder that ``--source`` gives. The width must equal the drawn cell
+  against the one the record names, which must be the cell's own in one of
+  the folders that ``--source`` gives. The width must equal the drawn cell
   boundary in the GDS and the SIZE in the LEF. Where both widths start with a
   relaxation, the two base relaxations must differ in exactly one line each,
   the one that fixes the width.
-- Both widths, model by model: every relaxation is written again from the
+- Every width, model by model: every relaxation is written again from the
   schematic with the cuts recorded before it and must equal its file; every
-  routing and combined model likewise. Every cut is solved again under its
-  core alone and must be unsat, and every core may hold only literals that
-  its order assumed. The routed order at W is solved again under its
-  literals and must be sat, an unsat combined model again with nothing
-  assumed, and a routed combined model at W under the recorded order's
-  literals.
+  routing and combined model likewise. Every solve is made again as it was
+  made (the same file, assumptions and core deletion, under its recorded
+  limit) and must give the recorded status, the recorded count exactly and,
+  for an unroutable order, the recorded core. Counts are deterministic (one
+  CP-SAT worker, a fixed seed, z3's resource count), so a count that a
+  record understates or overstates fails here, and a run-out must run out
+  again. Every cut is also solved under its core alone and must be unsat, and
+  every core may hold only literals that its order assumed. The drawing's
+  re-route and its objective solve are made again the same way.
 - The final relaxation at W - 1 is the base relaxation plus exactly the
   recorded cuts, compared line by line in the SMT-LIB form that its file was
-  checked against, and it is solved again to unsat.
-- For a cell of up to six devices after folding, every order is routed at
-  W - 1 and at W in the routing model without the symmetry reduction, with no
-  relaxation involved. The count must be zero at W - 1 and at least one at W.
+  checked against.
+- An undecided W - 1 has its relaxation with every recorded cut solved again
+  (with at least the cut loop's own CP-SAT part) and it must be sat, since an
+  unsat one decides the width.
+- For a cell of up to six devices after folding, every order is refuted at
+  W - 1 in the routing model without the symmetry reduction, with no
+  relaxation involved. Each order goes to z3 with 300 M and, where z3 leaves
+  it undecided, to CP-SAT with 20 M, and the replay fails only where both
+  leave it undecided, naming the order and both counts. W needs only one
+  routable order, which the routed order solved again already shows, so the
+  orders at W are not routed.
 
 The combined model is the routing model translated to CP-SAT, so its proof
 has two second checks of its own.
@@ -525,108 +631,214 @@ has two second checks of its own.
   is also fixed in the z3 model, which catches one that is too loose. The
   check runs at W only, because W - 1 has no routing to fix.
 - For a cell of up to six devices, the combined model is solved at W - 1 and
-  at W and must be unsat and sat, the enumeration's answers. This catches a
-  translation that is too loose.
+  at W and must be unsat where every order was refuted and sat where the
+  routed order routes. This catches a translation that is too loose.
 
 Both are product code with tests of their own: a routed solution with one
 column moved by a grid step fails in either direction, and an enumeration
 count that disagrees either way fails.
 
-A cut with a literal dropped from its core fails in one of two ways. Finding
-cuts by the whole order and the cut loop by a checked core, so either kind of
-cut is solved again under what it records. Where
-the routing model turns sat under the smaller core, the cut's own solve
-fails. Where the smaller core stays unsat, the next relaxation's file no
-longer matches the relaxation that the recorded cuts give. At W - 1 every
-core stays unsat, because the routing model there is unsat whatever is
-assumed. A core can also stay unsat at W without a literal, because the
-driver keeps a literal whose deletion check passes its cap. The Rust tests
-hold both ways at W (``first_order_unroutable``, whose first cut at 5 sites
-is the whole order ``in_0_0 in_1_1 in_2_3 in_3_2 in_4_0``: with ``in_0_0``
-alone it routes, without ``in_0_0`` it stays unsat) and the second at W - 1
-(``transmission_gate`` with its cut at 3 sites left out or narrowed). The
-search no longer cuts ``narrow_nand2`` at 4 sites, which showed the first
-way until the relaxation ranked its orders, because its first order now
-routes.
+A cut with a literal dropped from its core fails because the solve made
+again gives the recorded core back: finding cuts by the whole order and the
+cut loop by the core its deletion checks leave, and both are deterministic.
+The Rust tests hold this at W (``first_order_unroutable``, whose first cut at
+5 sites is the whole order ``in_0_0 in_1_1 in_2_3 in_3_2 in_4_0``, with a
+literal dropped either way) and at W - 1 (``transmission_gate`` with its cut
+at 3 sites narrowed). A cut left out of the record leaves a sat relaxation
+followed by another relaxation, which the form refuses.
 
-``make proofs`` gave these counts.
+Forged records are refused with a message that names the field. Each of the
+following has its ledger made to agree with itself first (``reledger`` in
+the tests), so that only the check written for it can refuse it:
+
+- a count of 1 for a routing that spends more (``count``);
+- every model at W given 17 sites (``sites``), a changed ``spent`` total, a
+  limit the budget does not leave, a serial out of its place, a changed
+  ``lower_bound_sites``, and a budget other than the build's;
+- the cut loop's relaxation at W - 1 labelled as finding's (``phase``);
+- a proposal and its refuted order deleted and a run-out of the cut loop
+  claimed in their place (``first_order_unroutable``), which the replay finds
+  decided within its recorded limit (``status``);
+- an undecided W - 1 claimed for ``rand7_14``, whose relaxation at 7 sites is
+  unsat within its recorded limit (``status``).
+
+A replay limit is exact: ``fl_inv_1``'s drawing solve under a budget one unit
+short of what it spent runs out when solved again and fails, and passes at
+the budget itself. The enumeration's hand-over is tested the same way, one
+unit short of z3's need on the hardest order of ``fl_inv_1`` at 2 sites.
+
+The replays gave these counts (check-proof runs of 2026-12-23: the library at
+21:10 UTC, the width cases at 22:04 and the netlists of
+``tests/fixtures/replay`` at 21:30). Solves counts every solve made again, the
+cores alone and the second checks included. A record without orders has more
+than six devices and is not enumerated.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 14 14 14 14
+   :widths: 30 10 12 12 18 18
 
    * - Record
      - Sites
-     - Orders
-     - Routed at W - 1
-     - Routed at W
+     - Solves
+     - Cuts
+     - Orders refuted at W - 1
+     - Of them on CP-SAT
    * - ``fl_inv_1``
      - 3
-     - 3
+     - 8
      - 0
      - 3
+     - 0
    * - ``fl_tap``
      - 2
-     - 1
+     - 8
      - 0
      - 1
-   * - ``stacked_inverter``
+     - 0
+   * - ``fl_xnor2_1``
+     - 8
+     - 7
+     - 0
+     - none
+     -
+   * - ``fl_dly4_1``
+     - 9
+     - 7
+     - 0
+     - none
+     -
+   * - ``fl_dlhq_1``
+     - 9
+     - 17
      - 3
-     - 52
-     - 0
-     - 4
-   * - ``unequal_inverter``
-     - 3
-     - 3
-     - 0
-     - 3
-   * - ``long_gates``
-     - 5
-     - 2
-     - 0
-     - 2
-   * - ``stack3_inverter``
-     - 4
-     - 42
-     - 0
-     - 14
-   * - ``taper_stack``
-     - 4
-     - 42
-     - 0
-     - 10
+     - none
+     -
    * - ``c2mos_stage``
      - 4
+     - 8
+     - 0
      - 30
      - 0
-     - 10
    * - ``cross_coupled``
      - 4
+     - 8
+     - 0
      - 38
      - 0
-     - 22
-   * - ``staggered_pmos``
-     - 4
-     - 52
+   * - ``long_gates``
+     - 5
+     - 9
      - 0
-     - 36
+     - 2
+     - 0
    * - ``overlapped_pmos``
      - 5
+     - 9
+     - 0
      - 52
      - 0
-     - 36
-
-The AOI22 form of ``fl_xnor2_1``, which the library held until the circuit
-studies gave each loop event its own branch, has 12 devices and was replayed
-without the enumeration: 9 sites, unsat at 8, with its routed order and its
-last relaxation solved again. That netlist is kept as
-``tests/cases/search/xnor2_aoi22.spice``. The counts above and this replay
-are from ``make proofs`` on 2026-12-23, after the staggered break went in, and
-a ``make proofs`` run on the same day with finding first and the second checks
-gave the same counts. The present ``fl_xnor2_1`` (8 sites, unsat at 7),
-``fl_dlhq_1`` (9, with 8 closed by the combined model) and ``fl_dly4_1`` (9,
-unsat at 8) are replayed the same way without the enumeration. In that run every
-enumerated record also had its combined model unsat at W - 1 and sat at W.
+   * - ``stack3_inverter``
+     - 4
+     - 8
+     - 0
+     - 42
+     - 0
+   * - ``stacked_inverter``
+     - 3
+     - 8
+     - 0
+     - 52
+     - 0
+   * - ``staggered_pmos``
+     - 4
+     - 8
+     - 0
+     - 52
+     - 0
+   * - ``taper_stack``
+     - 4
+     - 8
+     - 0
+     - 42
+     - 0
+   * - ``unequal_inverter``
+     - 3
+     - 8
+     - 0
+     - 3
+     - 0
+   * - ``rand7_14``
+     - 8
+     - 8
+     - 0
+     - none
+     -
+   * - ``rand7_8``
+     - 6
+     - 8
+     - 0
+     - 144
+     - 0
+   * - ``rf_20261224_14``
+     - 6
+     - 18
+     - 3
+     - 24
+     - 0
+   * - ``rf_20261224_17``
+     - 8
+     - 31
+     - 6
+     - 720
+     - 0
+   * - ``rf_20261224_2``
+     - 6
+     - 18
+     - 3
+     - 168
+     - 0
+   * - ``rf_20261224_22``
+     - 7
+     - 18
+     - 0
+     - 720
+     - 0
+   * - ``rf_20261224_5``
+     - 8
+     - 30
+     - 6
+     - 1248
+     - 0
+   * - ``rf_20261224_6``
+     - 8
+     - 11
+     - 0
+     - 120
+     - 0
+   * - ``rf_20261224_7``
+     - 7
+     - 9
+     - 0
+     - 120
+     - 0
+   * - ``rf_20261224_8``
+     - 7
+     - 30
+     - 6
+     - 120
+     - 0
+   * - ``rv2_core``
+     - 6
+     - 29
+     - 6
+     - 144
+     - 0
+   * - ``stagger_chain``
+     - 5
+     - 8
+     - 0
+     - 42
+     - 0
 
 Budget
 ------
@@ -666,7 +878,9 @@ relaxation spends at most 5 M of CP-SAT on its ranking (section "Which order
 comes first"). A run-out in the cut loop is recorded as ``budget_out`` with
 the solver and its count, and a hand-over after three refuted orders as
 ``handed_over``. Either hands the width to the combined model. A run-out of
-the combined model is recorded as ``combined_out``.
+the combined model is recorded as ``combined_out``. The solve that ran out stays
+in the record's models with the status ``run-out``, its limit and its count,
+and it is solved again under that limit by ``check-proof``.
 
 A run-out that fails a cell is reported on one line, in the terms of
 ``--budget``:

@@ -17,14 +17,17 @@ make          # builds the library into build/ (GDS, LEF, proof records, site LE
 make test     # unit tests, the library, width cases, proof records, fault stand-in and signoff run
 ```
 
-The width cases in `tests/cases/width` are drawn by the same generator and
-held to the kit's drc, lvs and lef by `signoff` in a configuration of their
-own. `make proofs` replays every proof record: hashes, the two base
-relaxations, every cut solved again under its core, fresh solves of the
-routed order, the final relaxation and any combined model, the routed
-solution checked in the other solver's model, and for cells of up to six
-devices every order routed at W - 1 and W with the combined model's answers
-compared. A cell whose W - 1 is not decided is drawn only under a hand-written
+The width cases in `tests/cases/width`, the M1.e cases that
+`tests/wide_lines.rs` draws and the netlists of `tests/fixtures/replay` are
+drawn by the same generator and held to the kit's drc, lvs and lef by
+`signoff` in configurations of their own. `make proofs` replays every proof
+record side by side: hashes, the record's form and ledger against its
+budget, every solve made again as it was made (each must give its recorded
+status, count and core, and each run-out must run out again), every cut
+under its core alone, the final relaxation, the routed solution checked in
+the other solver's model, and for cells of up to six devices every order
+refuted at W - 1 (on z3, and on CP-SAT where z3 leaves it undecided) with the
+combined model's answers compared. A cell whose W - 1 is not decided is drawn only under a hand-written
 row `todo:proof:CELL` in `signoff/pending`, and `make fault-cell` draws a
 patched cell without a proof (`flatch cells --no-proof`). `make report` writes `reports/cells.md`,
 with the scale cases of `tests/cases/scale`, the random netlists of
@@ -95,8 +98,11 @@ undecided or undrawn at 655a409, are decided within the cell budget in the
 run of `make report` of 2026-12-23 18:06 UTC: `rf_20261223_5` and
 `rf_20261223_10` at 8 sites with 7 closed by the combined model, and
 `rf_20261223_25` at 7 sites with 6 closed by the relaxation. All three pass
-drc, lvs and lef in a probe `signoff` run. The replay of `rf_20261223_5`'s
-record fails in the enumeration and stands in `signoff/pending`.
+drc, lvs and lef in a probe `signoff` run. Since the enumeration refutes the
+orders at W - 1 only, `rf_20261223_5`'s record replays (all 720 orders
+refuted at 7 sites on z3, a check-proof run of 2026-12-23 at 22:00 UTC).
+The twelve netlists of `tests/fixtures/replay`, from a probe of the width
+proof and a random draw, are part of `make test` and replay to a verdict.
 
 Widths, areas and solver counts of the last recorded run are in
 `reports/cells.md` (`make report`). The fault `drop_cnt_f` is built and fails
