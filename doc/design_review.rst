@@ -1344,3 +1344,62 @@ Found while building
      - Records replay side by side in one run of ``make proofs``, and the
        solver holds its processes to one a worker.
      - ``.ci/run``'s stage times.
+
+Review of this change
+~~~~~~~~~~~~~~~~~~~~~
+
+One reviewer with no part in the change read commits 24721c1 to 005f322, the
+kit's Metal1 deck and the width proof's sections on wide Metal1, the
+restrictions and the checks. The reviewer built the change, replayed
+``fl_inv_1`` and ran two forgeries, but ran no ``signoff`` probe and no
+``make test``. No Metal1 layout that breaks M1.e was found by reading; the
+mirrored supply bands meet at exactly M1_e_cr, which holds because the deck
+flags a run above it. KLayout's corner mode in ``sized`` was not checked.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 26 26
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 12
+     - In ``rf_20261224_14``'s record, a model of a width outside the proof
+       given a SHA-256 of zeros and its width's status changed to ``sat``
+       replayed, because the hash loop read only W, W - 1 and the drawing,
+       and nothing read such a status. The files were still written again,
+       so no verdict could be forged this way.
+     - low
+     - Every width's models are hashed, and each other width's status must
+       be the one its solves leave.
+     - ``widths_outside_the_proof_are_held_to_the_search``.
+   * - 13
+     - The form allowed a combined model at any width after three orders
+       refuted in finding, where the search never proves. Replayable
+       combined solves at a lower width could spend the combined part, so
+       that W - 1 runs out for real and a record claims it undecided. Not
+       demonstrated, since no record at hand refutes three orders in finding
+       at such a width.
+     - medium
+     - The widest width must be routed by finding, the cut loop and a
+       hand-over stand only at the widths that the search proves, a combined
+       model needs a hand-over or run-out there or an empty core right
+       before it, and every width up to the widest has a section.
+     - ``widths_outside_the_proof_are_held_to_the_search`` (the widest width
+       left out, a combined model below the lower bound with and without a
+       hand-over).
+   * - 14
+     - The comment on ``ENUMERATED_DEVICES`` still said that every order is
+       routed at W - 1 and W, and the width proof said that every model is
+       hashed.
+     - low
+     - Both corrected.
+     - reading.
+
+The reviewer also noted that the cut loop's budget is shared across the
+widths that the search proves, so a verdict at one width depends on what a
+wider one spent (``rf_20261224_22``). The width proof's section Budget now
+says so.
+

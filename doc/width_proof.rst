@@ -577,10 +577,16 @@ minimum (10,000) was left, is kept with a count of zero.
   finding's proposals before the cut loop and the combined model last, at
   most three proposals in finding, a routing after every sat relaxation,
   nothing after a decided width or after a run-out of the same phase, and a
-  combined model only after a hand-over, a run-out of the cut loop or an
-  empty core. Every width from ``lower_bound_sites`` up to W has a section,
-  and each of those begins with finding, because finding rises from the
-  lower bound.
+  combined model only right after an order with an empty core, or after a
+  hand-over or a run-out of the cut loop at a width that the search proves.
+  A run-out of the cut loop or of the combined model stands exactly where
+  ``budget_out`` or ``combined_out`` is recorded.
+- The widths together: the widest one searched was routed by finding, the
+  search proved every width from one below it down to W - 1 and routed each
+  down to W, and the cut loop appears at no other width. Every width from
+  ``lower_bound_sites`` up to the widest has a section, each of those begins
+  with finding, because finding rises from the lower bound, and the status
+  of every other width is the one its solves leave.
 - The ledger: the serials run from zero without a gap, finding ends before
   the cut loop begins and the drawing comes last, every solve was given
   exactly what its budget part left (or finding's per-order limit where that
@@ -590,9 +596,9 @@ minimum (10,000) was left, is kept with a count of zero.
 - The build's budget and bound: the record's ``budget`` must be the one that
   ``check-proof`` is given (the default, or the same ``--budget`` options
   as the build), and ``lower_bound_sites`` the one the schematic gives.
-- The files: every model's SHA-256 against its file, and the schematic's
-  against the one the record names, which must be the cell's own in one of
-  the folders that ``--source`` gives. The width must equal the drawn cell
+- The files: every model's SHA-256 against its file at every width, and the
+  schematic's against the one the record names, which must be the cell's own
+  in one of the folders that ``--source`` gives. The width must equal the drawn cell
   boundary in the GDS and the SIZE in the LEF. Where both widths start with a
   relaxation, the two base relaxations must differ in exactly one line each,
   the one that fixes the width.
@@ -660,7 +666,10 @@ the tests), so that only the check written for it can refuse it:
   claimed in their place (``first_order_unroutable``), which the replay finds
   decided within its recorded limit (``status``);
 - an undecided W - 1 claimed for ``rand7_14``, whose relaxation at 7 sites is
-  unsat within its recorded limit (``status``).
+  unsat within its recorded limit (``status``);
+- at a width outside the proof, a hash of zeros, a changed ``status``, the
+  widest width left out, and a combined model below the lower bound with and
+  without a ``handed_over``.
 
 A replay limit is exact: ``fl_inv_1``'s drawing solve under a budget one unit
 short of what it spent runs out when solved again and fails, and passes at
@@ -880,7 +889,11 @@ the solver and its count, and a hand-over after three refuted orders as
 ``handed_over``. Either hands the width to the combined model. A run-out of
 the combined model is recorded as ``combined_out``. The solve that ran out stays
 in the record's models with the status ``run-out``, its limit and its count,
-and it is solved again under that limit by ``check-proof``.
+and it is solved again under that limit by ``check-proof``. The cut loop's and
+the combined model's parts are shared by every width that the search proves.
+In ``rf_20261224_22`` the order that finding ran out on at 8 sites took the
+whole 300 M of ``cuts:z3`` there, so 7 sites began its cut loop with nothing
+left, and the combined model routed both widths.
 
 A run-out that fails a cell is reported on one line, in the terms of
 ``--budget``:

@@ -11,7 +11,7 @@ use std::path::{Path, PathBuf};
 pub const SOLVE_MINIMUM: u64 = 10_000;
 /// Sites above the lower bound after which the search gives up.
 pub const SEARCH_SPAN: i64 = 12;
-/// Cells of up to this many devices after folding also have every order routed at W - 1 and W.
+/// Cells of up to this many devices after folding also have every order refuted at W - 1.
 pub const ENUMERATED_DEVICES: usize = 6;
 /// z3 limit of each enumerated order's routing; an order of staggered_pmos takes more than 100 M.
 pub const ENUMERATION_LIMIT: u64 = 300_000_000;
@@ -1022,6 +1022,33 @@ pub fn check_record(text: &str) -> Result<i64> {
         sections.push((key, other.clone()));
     }
     let lower_bound = record.get("lower_bound_sites").and_then(Value::as_i64).ok_or_else(|| Error(format!("{cell}: no 'lower_bound_sites'")))?;
+
+    // Finding rose to the widest width searched and routed it there, and the search proved each
+    // width from one below it down to W - 1, routing each down to W.
+    let top = sections.iter().filter_map(|(_, section)| section["sites"].as_i64()).max().unwrap_or(sites);
+    let (top_key, top_section) = sections.iter().find(|(_, section)| section["sites"].as_i64() == Some(top)).expect("a widest section");
+    let routed_by_finding = top_section["models"].as_array().and_then(|list| list.last()).is_some_and(|last| stage_of(last) == "route" && status_of(last) == "sat" && phase_of(last) == "find");
+    if !routed_by_finding {
+        return error(format!("{cell}: '{top_key}' at {top} sites, the widest searched, was not routed by finding"));
+    }
+    for (key, section) in &sections {
+        let at = section["sites"].as_i64().unwrap_or(0);
+        let last = section["models"].as_array().and_then(|list| list.last()).cloned().unwrap_or(Value::Null);
+        let expected: &[&str] = match (stage_of(&last), status_of(&last)) {
+            _ if at >= sites => &["sat"],
+            ("route" | "combined", "sat") => &["sat"],
+            ("place" | "combined", "unsat") => &["unsat"],
+            ("combined", "run-out") => &["undecided", "open"],
+            _ => &["open", "undecided"],
+        };
+        let status = section.get("status").and_then(Value::as_str).unwrap_or("");
+        if key.starts_with("elsewhere") && !expected.contains(&status) {
+            return error(format!("{cell}: '{key}' at {at} sites has the 'status' '{status}', where its solves leave it {}", expected[0]));
+        }
+        if at >= sites && !(["route", "combined"].contains(&stage_of(&last)) && status_of(&last) == "sat") {
+            return error(format!("{cell}: '{key}' at {at} sites lies between W and the widest width searched, but no order routed there"));
+        }
+    }
     let mut seen = Vec::new();
     for (key, section) in &sections {
         let at = section.get("sites").and_then(Value::as_i64).ok_or_else(|| Error(format!("{cell}: '{key}' names no width")))?;
@@ -1034,15 +1061,15 @@ pub fn check_record(text: &str) -> Result<i64> {
                 return error(format!("{cell}: a model of '{key}' has 'sites' {}, where its section is at {at} sites", model.get("sites").unwrap_or(&Value::Null)));
             }
         }
-        check_phases(cell, key, section)?;
+        check_phases(cell, key, section, (sites - 1..top).contains(&at))?;
 
         // Finding rises from the lower bound, so each width from there up begins with it.
         if at >= lower_bound && section["models"].as_array().and_then(|list| list.first()).is_some_and(|first| phase_of(first) != "find") {
             return error(format!("{cell}: '{key}' at {at} sites, not below 'lower_bound_sites' {lower_bound}, does not begin with finding"));
         }
     }
-    if let Some(missing) = (lower_bound..sites).find(|width| !seen.contains(width)) {
-        return error(format!("{cell}: finding rose from 'lower_bound_sites' {lower_bound} to {sites} sites, but the record has no section at {missing} sites"));
+    if let Some(missing) = (lower_bound..=top).find(|width| !seen.contains(width)) {
+        return error(format!("{cell}: finding rose from 'lower_bound_sites' {lower_bound} to {top} sites, but the record has no section at {missing} sites"));
     }
     check_ledger(cell, &record, &sections)?;
     Ok(sites)
@@ -1053,9 +1080,25 @@ fn phase_of(model: &Value) -> &str {
 }
 
 /// The solves of one width in the order that the search makes them: finding's proposals, the cut
-/// loop, then the combined model.
-fn check_phases(cell: &str, key: &str, section: &Value) -> Result<()> {
+/// loop, then the combined model. The cut loop runs only at a width that the search proves.
+fn check_phases(cell: &str, key: &str, section: &Value, proved: bool) -> Result<()> {
     let models = section["models"].as_array().cloned().unwrap_or_default();
+    let at = section["sites"].as_i64().unwrap_or(0);
+    for (field, phase) in [("budget_out", "cuts"), ("combined_out", "combined")] {
+        let ran_out = models.iter().any(|model| phase_of(model) == phase && status_of(model) == "run-out");
+        if ran_out != section.get(field).is_some() {
+            return error(format!("{cell}: '{key}' has {} run-out of the phase '{phase}' and {} '{field}'", if ran_out { "a" } else { "no" }, if ran_out { "no" } else { "a" }));
+        }
+    }
+    if !proved {
+        if let Some(field) = ["budget_out", "handed_over"].into_iter().find(|field| section.get(*field).is_some()) {
+            return error(format!("{cell}: '{key}' at {at} sites records '{field}', but the search proves no width there"));
+        }
+        if models.iter().any(|model| phase_of(model) == "cuts") {
+            return error(format!("{cell}: '{key}' at {at} sites holds a solve of the cut loop, but the search proves no width there"));
+        }
+    }
+    let handed = section.get("handed_over").is_some() || section.get("budget_out").is_some();
     let rank = |phase: &str| ["find", "cuts", "combined"].iter().position(|known| *known == phase).unwrap_or(0);
     let mut refuted = 0;
     let mut routed_in_finding = 0;
@@ -1097,8 +1140,8 @@ fn check_phases(cell: &str, key: &str, section: &Value) -> Result<()> {
                 }
             }
             "combined" => {
-                let ran_out = models[..index].iter().any(|earlier| phase_of(earlier) == "cuts" && status_of(earlier) == "run-out");
-                if !(emptied || ran_out || refuted >= CUT_ORDERS) {
+                let after_empty = index > 0 && emptied && stage_of(&models[index - 1]) == "route";
+                if !(after_empty || proved && handed) {
                     return error(format!("{here} comes before the cut loop handed over, ran out or met an empty core"));
                 }
             }
@@ -1366,6 +1409,7 @@ pub fn replay(record_path: &Path, sources: &[PathBuf], problem_of: &dyn Fn(&Path
     let all: Vec<Value> = ["at_width", "one_narrower"]
         .iter()
         .flat_map(|key| record[*key]["models"].as_array().cloned().unwrap_or_default())
+        .chain(record["elsewhere"].as_array().into_iter().flatten().flat_map(|width| width["models"].as_array().cloned().unwrap_or_default()))
         .chain(std::iter::once(record["drawing"].clone()))
         .collect();
     for model in &all {

@@ -77,7 +77,7 @@ fn proof_record_needs_unsat_one_site_narrower() {
     assert_eq!(open["one_narrower"]["models"][0]["phase"], "cuts");
     open["one_narrower"]["models"][0]["status"] = json!("run-out");
     reledger(&mut open);
-    refused(open.clone(), "'one_narrower' records a run-out of combined:cp-sat, but its last solve of combined:cp-sat did not run out");
+    refused(open.clone(), "'one_narrower' has no run-out of the phase 'combined' and a 'combined_out'");
     let mut combined_out = open["one_narrower"]["models"][0].clone();
     combined_out["stage"] = json!("combined");
     combined_out["phase"] = json!("combined");
@@ -245,7 +245,7 @@ fn forged_records_are_refused() {
     let mut invented = record_of(&folder);
     invented["one_narrower"]["budget_out"] = json!({"phase": "cuts", "engine": "z3", "count": 0});
     let run = replayed(&folder, &invented);
-    assert!(!run.ok && run.stderr.contains("'one_narrower' records a run-out of cuts:z3, but its last solve of cuts:z3 did not run out"), "{}", run.stderr);
+    assert!(!run.ok && run.stderr.contains("'one_narrower' has no run-out of the phase 'cuts' and a 'budget_out'"), "{}", run.stderr);
 
     // an order other than the one routed, and one that is no order
     let mut reordered = record_of(&folder);
@@ -371,7 +371,7 @@ fn cut_with_a_literal_dropped_is_refused() {
     early["at_width"]["handed_over"]["refuted"] = json!(2);
     reledger(&mut early);
     let run = replayed_case(&folder, &early);
-    assert!(!run.ok && run.stderr.contains("(combined sat, 'phase' combined) comes before the cut loop handed over, ran out or met an empty core"), "{}", run.stderr);
+    assert!(!run.ok && run.stderr.contains("'at_width' records a hand-over after 2 refuted orders, fewer than 3"), "{}", run.stderr);
 
     // a core literal that the order did not assume
     let mut stray = record.clone();
@@ -648,6 +648,41 @@ fn cut_loop_run_out_claimed_for_a_deleted_proposal_is_refused() {
     assert_eq!(check_record(&record.to_string()).unwrap(), 5);
     let run = replayed_case(&folder, &record);
     assert!(!run.ok && run.stderr.contains("place_w5_2.pbtxt is sat within its recorded limit of 100000000 when solved again, where its 'status' is 'run-out'"), "{}", run.stderr);
+}
+
+#[test]
+fn widths_outside_the_proof_are_held_to_the_search() {
+    // first_order_unroutable: finding passes 5 sites over and routes 6, and the search proves 5
+    // and 4 sites
+    let folder = built("proof_elsewhere_widths", &["--source", "tests/cases/proof", "first_order_unroutable"]);
+    let record = case_record(&folder, "first_order_unroutable");
+    assert_eq!((record["elsewhere"][0]["sites"].as_i64(), record["elsewhere"][0]["status"].as_str()), (Some(6), Some("sat")));
+
+    let mut hashed = record.clone();
+    hashed["elsewhere"][0]["models"][0]["sha256"] = json!("0".repeat(64));
+    let run = replayed_case(&folder, &hashed);
+    assert!(!run.ok && run.stderr.contains("place_w6_0.pbtxt does not have the recorded SHA-256"), "{}", run.stderr);
+
+    let mut restated = record.clone();
+    restated["elsewhere"][0]["status"] = json!("unsat");
+    refused(restated, "'elsewhere[0]' at 6 sites has the 'status' 'unsat', where its solves leave it sat");
+
+    // the width that finding routed left out
+    let mut dropped = record.clone();
+    dropped["elsewhere"] = json!([]);
+    reledger(&mut dropped);
+    refused(dropped, "'at_width' at 5 sites, the widest searched, was not routed by finding");
+
+    // a combined model at a width below the lower bound, which the search never proves
+    let mut combined = record.clone();
+    let mut solve = record["at_width"]["models"][6].clone();
+    solve["sites"] = json!(3);
+    solve["status"] = json!("unsat");
+    combined["elsewhere"] = json!([record["elsewhere"][0], {"sites": 3, "status": "unsat", "models": [solve]}]);
+    reledger(&mut combined);
+    refused(combined.clone(), "model 0 of 'elsewhere[1]' (combined unsat, 'phase' combined) comes before the cut loop handed over, ran out or met an empty core");
+    combined["elsewhere"][1]["handed_over"] = json!({"refuted": 3});
+    refused(combined, "'elsewhere[1]' at 3 sites records 'handed_over', but the search proves no width there");
 }
 
 #[test]
