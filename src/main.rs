@@ -478,28 +478,10 @@ fn check_proof_command(arguments: &[String]) -> Result<()> {
     let solver = Solver::from_environment(Path::new("."));
     let problem_of = |schematic: &Path| -> Result<Problem> { Problem::new(&Cell::read(schematic)?, &template) };
     // Records replay side by side; the solver holds its processes to one a worker.
-    let mut results: Vec<Option<Result<flatch::proof::Replay>>> = (0..records.len()).map(|_| None).collect();
-    let next = std::sync::Mutex::new(0usize);
-    let done = std::sync::Mutex::new(&mut results);
-    std::thread::scope(|scope| {
-        for _ in 0..flatch::proof::workers().min(records.len()) {
-            scope.spawn(|| loop {
-                let number = {
-                    let mut next = next.lock().expect("queue");
-                    *next += 1;
-                    *next - 1
-                };
-                if number >= records.len() {
-                    break;
-                }
-                let checked = replay(Path::new(&records[number]), &sources, &problem_of, &solver, &rows, &budget);
-                done.lock().expect("results")[number] = Some(checked);
-            });
-        }
-    });
+    let results = flatch::proof::each(records.len(), |number| replay(Path::new(&records[number]), &sources, &problem_of, &solver, &rows, &budget), |_| false);
     let mut cells = Vec::new();
     for (path, checked) in records.iter().zip(results) {
-        let checked = checked.expect("every record replayed")?;
+        let checked = checked?;
         let orders = match checked.enumerated {
             Some((orders, on_cp_sat)) => format!("; all {orders} orders refuted at {} sites, {on_cp_sat} of them on cp-sat", checked.sites - 1),
             None => String::new(),

@@ -1014,13 +1014,11 @@ pub fn check_record(text: &str) -> Result<i64> {
     }
 
     // EVERY WIDTH: ITS SITES, ITS PHASES IN ORDER, ITS RUN-OUTS
-    let mut sections = vec![("at_width".to_string(), at.clone()), ("one_narrower".to_string(), below.clone())];
     let others = part("elsewhere")?.as_array().ok_or_else(|| Error(format!("{cell}: 'elsewhere' is not a list of widths")))?;
     for (index, other) in others.iter().enumerate() {
-        let key = format!("elsewhere[{index}]");
-        models(other, &key, false)?;
-        sections.push((key, other.clone()));
+        models(other, &format!("elsewhere[{index}]"), false)?;
     }
+    let sections = sections_of(&record);
     let lower_bound = record.get("lower_bound_sites").and_then(Value::as_i64).ok_or_else(|| Error(format!("{cell}: no 'lower_bound_sites'")))?;
 
     // Finding rose to the widest width searched and routed it there, and the search proved each
@@ -1031,8 +1029,13 @@ pub fn check_record(text: &str) -> Result<i64> {
     if !routed_by_finding {
         return error(format!("{cell}: '{top_key}' at {top} sites, the widest searched, was not routed by finding"));
     }
+    let mut seen = Vec::new();
     for (key, section) in &sections {
-        let at = section["sites"].as_i64().unwrap_or(0);
+        let at = section.get("sites").and_then(Value::as_i64).ok_or_else(|| Error(format!("{cell}: '{key}' names no width")))?;
+        if seen.contains(&at) {
+            return error(format!("{cell}: {at} sites has two sections, the second '{key}'"));
+        }
+        seen.push(at);
         let last = section["models"].as_array().and_then(|list| list.last()).cloned().unwrap_or(Value::Null);
         let expected: &[&str] = match (stage_of(&last), status_of(&last)) {
             _ if at >= sites => &["sat"],
@@ -1048,14 +1051,6 @@ pub fn check_record(text: &str) -> Result<i64> {
         if at >= sites && !(["route", "combined"].contains(&stage_of(&last)) && status_of(&last) == "sat") {
             return error(format!("{cell}: '{key}' at {at} sites lies between W and the widest width searched, but no order routed there"));
         }
-    }
-    let mut seen = Vec::new();
-    for (key, section) in &sections {
-        let at = section.get("sites").and_then(Value::as_i64).ok_or_else(|| Error(format!("{cell}: '{key}' names no width")))?;
-        if seen.contains(&at) {
-            return error(format!("{cell}: {at} sites has two sections, the second '{key}'"));
-        }
-        seen.push(at);
         for model in section["models"].as_array().into_iter().flatten() {
             if model.get("sites").and_then(Value::as_i64) != Some(at) {
                 return error(format!("{cell}: a model of '{key}' has 'sites' {}, where its section is at {at} sites", model.get("sites").unwrap_or(&Value::Null)));
@@ -1073,6 +1068,15 @@ pub fn check_record(text: &str) -> Result<i64> {
     }
     check_ledger(cell, &record, &sections)?;
     Ok(sites)
+}
+
+/// Every width of a record with its key: W, W - 1, then the others in the order visited.
+fn sections_of(record: &Value) -> Vec<(String, Value)> {
+    let mut sections = vec![("at_width".to_string(), record["at_width"].clone()), ("one_narrower".to_string(), record["one_narrower"].clone())];
+    for (index, other) in record["elsewhere"].as_array().into_iter().flatten().enumerate() {
+        sections.push((format!("elsewhere[{index}]"), other.clone()));
+    }
+    sections
 }
 
 fn phase_of(model: &Value) -> &str {
@@ -1406,10 +1410,10 @@ pub fn replay(record_path: &Path, sources: &[PathBuf], problem_of: &dyn Fn(&Path
     };
 
     // FILES AND HASHES
-    let all: Vec<Value> = ["at_width", "one_narrower"]
+    let sections = sections_of(&record);
+    let all: Vec<Value> = sections
         .iter()
-        .flat_map(|key| record[*key]["models"].as_array().cloned().unwrap_or_default())
-        .chain(record["elsewhere"].as_array().into_iter().flatten().flat_map(|width| width["models"].as_array().cloned().unwrap_or_default()))
+        .flat_map(|(_, section)| section["models"].as_array().cloned().unwrap_or_default())
         .chain(std::iter::once(record["drawing"].clone()))
         .collect();
     for model in &all {
@@ -1505,23 +1509,23 @@ pub fn replay(record_path: &Path, sources: &[PathBuf], problem_of: &dyn Fn(&Path
     // EVERY WIDTH: EVERY MODEL WRITTEN AGAIN AND SOLVED AGAIN AS IT WAS, EVERY CUT UNDER ITS CORE ALONE
     // Counts are deterministic, so each solve must spend what the record says under the limit it
     // was given, and a run-out must run out again.
-    let mut sections: Vec<(String, i64, Vec<Value>)> = vec![("at_width".into(), sites, Vec::new()), ("one_narrower".into(), sites - 1, Vec::new())];
-    for (index, other) in record["elsewhere"].as_array().into_iter().flatten().enumerate() {
-        sections.push((format!("elsewhere[{index}]"), other["sites"].as_i64().unwrap_or(0), Vec::new()));
-    }
-    for section in sections.iter_mut() {
-        let value = if section.0.starts_with("elsewhere") { &record["elsewhere"][section.0[10..section.0.len() - 1].parse::<usize>().unwrap_or(0)] } else { &record[section.0.as_str()] };
-        section.2 = value["models"].as_array().cloned().unwrap_or_default();
-    }
+    let routing_at_width = routing_model(&problem, sites, true);
     let mut resolved = 0;
     let mut cut_count = 0;
     let mut routed_again = None;
     let mut narrower_cuts = Vec::new();
-    for (key, at, models) in &sections {
-        let (key, at) = (key.as_str(), *at);
-        let routing = routing_model(&problem, at, true);
+    for (key, section) in &sections {
+        let (key, at) = (key.as_str(), section["sites"].as_i64().unwrap_or(0));
+        let models = section["models"].as_array().cloned().unwrap_or_default();
+        let narrower_routing;
+        let routing = if at == sites {
+            &routing_at_width
+        } else {
+            narrower_routing = routing_model(&problem, at, true);
+            &narrower_routing
+        };
         let mut cuts: Vec<Vec<String>> = Vec::new();
-        for model in models {
+        for model in &models {
             let file = file_of(model);
             let assumptions = if stage_of(model) == "route" { strings_of(model.get("assumptions"), &name)? } else { Vec::new() };
             match stage_of(model) {
@@ -1599,7 +1603,7 @@ pub fn replay(record_path: &Path, sources: &[PathBuf], problem_of: &dyn Fn(&Path
     let drawing = &record["drawing"];
     let reroute = &drawing["reroute_solve"];
     let reroute_file = folder.join(reroute["file"].as_str().unwrap_or(""));
-    as_written(&reroute_file, &routing_model(&problem, sites, true).model)?;
+    as_written(&reroute_file, &routing_at_width.model)?;
     let reroute_status = drawing["reroute"].as_str().unwrap_or("");
     let reroute_model = json!({"limit": reroute["limit"], "count": reroute["count"], "status": reroute_status});
     as_solved(&reroute_file, &reroute_model, &strings_of(reroute.get("assumptions"), &name)?, true)?;
@@ -1611,7 +1615,7 @@ pub fn replay(record_path: &Path, sources: &[PathBuf], problem_of: &dyn Fn(&Path
     // routing fixed in the CP-SAT model catches a translation that is too tight, so a W routed by
     // the combined model has its order routed on z3 as well.
     let routed = routed_again.ok_or_else(|| Error(format!("{name}: no routed solution at {sites} sites was solved again")))?;
-    let routing = routing_model(&problem, sites, true);
+    let routing = &routing_at_width;
     if routing.layout.order(&routed)? != order {
         return error(format!("{name}: the routing at {sites} sites solved again gives the order {:?}, not the order recorded", routing.layout.order(&routed)?));
     }
@@ -1749,35 +1753,37 @@ fn place_next(problem: &Problem, rows: &[Vec<usize>; 2], row: usize, at: usize, 
     }
 }
 
-/// One job an order, spread over the workers; the first error stops the rest.
-fn each_order<T: Send>(orders: usize, job: impl Fn(usize) -> Result<T> + Sync) -> Result<Vec<T>> {
-    let workers = workers().min(orders).max(1);
+/// Runs job(0) to job(count - 1) over the workers and gives their results in that order. Once a
+/// result meets stop, no further job is begun.
+pub fn each<T: Send>(count: usize, job: impl Fn(usize) -> T + Sync, stop: impl Fn(&T) -> bool + Sync) -> Vec<T> {
     let next = std::sync::Mutex::new(0usize);
-    let outcome: std::sync::Mutex<Result<Vec<(usize, T)>>> = std::sync::Mutex::new(Ok(Vec::new()));
+    let done: std::sync::Mutex<(Vec<(usize, T)>, bool)> = std::sync::Mutex::new((Vec::new(), false));
     std::thread::scope(|scope| {
-        for _ in 0..workers {
+        for _ in 0..workers().min(count).max(1) {
             scope.spawn(|| loop {
                 let number = {
                     let mut next = next.lock().expect("queue");
                     *next += 1;
                     *next - 1
                 };
-                if number >= orders || outcome.lock().expect("outcome").is_err() {
+                if number >= count || done.lock().expect("results").1 {
                     break;
                 }
                 let result = job(number);
-                let mut outcome = outcome.lock().expect("outcome");
-                match (result, outcome.as_mut()) {
-                    (Ok(value), Ok(done)) => done.push((number, value)),
-                    (Err(problem), Ok(_)) => *outcome = Err(problem),
-                    _ => {}
-                }
+                let mut done = done.lock().expect("results");
+                done.1 |= stop(&result);
+                done.0.push((number, result));
             });
         }
     });
-    let mut done = outcome.into_inner().expect("outcome")?;
-    done.sort_by_key(|(number, _)| *number);
-    Ok(done.into_iter().map(|(_, value)| value).collect())
+    let mut results = done.into_inner().expect("results").0;
+    results.sort_by_key(|(number, _)| *number);
+    results.into_iter().map(|(_, result)| result).collect()
+}
+
+/// One job an order; the first error stops the rest.
+fn each_order<T: Send>(orders: usize, job: impl Fn(usize) -> Result<T> + Sync) -> Result<Vec<T>> {
+    each(orders, job, Result::is_err).into_iter().collect()
 }
 
 /// Routes every order at a width under its literals in the routing model without the symmetry

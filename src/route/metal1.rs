@@ -409,8 +409,7 @@ fn wide_lines(model: &mut Model, problem: &Problem, shapes: &[Shape]) {
             let band = and(&[joined, apart_by]);
             model.assert(implies(&band, &and(&[in_band[first].clone(), in_band[second].clone()])));
             let supply: Vec<usize> = shared.iter().copied().filter(|&net| Cell::is_supply(&problem.nets[net])).collect();
-            let signal = shared.len() > supply.len();
-            for net in supply {
+            for &net in &supply {
                 let reach = if problem.nets[net] == GROUND {
                     or(&[le(&a.y1, &num(run / 2)), le(&b.y1, &num(run / 2))])
                 } else {
@@ -418,8 +417,8 @@ fn wide_lines(model: &mut Model, problem: &Problem, shapes: &[Shape]) {
                 };
                 model.assert(implies(&and(&[band.clone(), eq(&a.net, &num(net as i64))]), &reach));
             }
-            if signal {
-                let on_supply: Vec<String> = shared.iter().filter(|&&net| Cell::is_supply(&problem.nets[net])).map(|&net| eq(&a.net, &num(net as i64))).collect();
+            if shared.len() > supply.len() {
+                let on_supply: Vec<String> = supply.iter().map(|&net| eq(&a.net, &num(net as i64))).collect();
                 let short = or(&[le(&length(a), &num(run)), le(&length(b), &num(run))]);
                 model.assert(implies(&and(&[band.clone(), not(&or(&on_supply))]), &short));
             }
