@@ -18,11 +18,11 @@ RANDOM_DIR := tests/fixtures/random
 REPLAY_DIR := tests/fixtures/replay
 REPLAY := $(basename $(notdir $(wildcard $(REPLAY_DIR)/*.spice)))
 
-.PHONY: all library venv flatch cells cases views report scale test unit proofs signoff pending fault-cell fault-standin extract-kit studies study-point clean
+.PHONY: all library venv flatch cells char char-report extract-ours cases views report scale test unit proofs signoff pending fault-cell fault-standin extract-kit studies study-point clean
 
 all: library
 
-library: cells build/lef/site.lef build/template/tracks.tcl
+library: cells build/lef/site.lef build/template/tracks.tcl char
 
 venv: $(VENV)/.done
 
@@ -40,6 +40,23 @@ cells: venv flatch
 build/lef/site.lef build/template/tracks.tcl &: flatch
 	$(FLATCH) template --lef build/lef/site.lef --tcl build/template/tracks.tcl > build/template.md
 
+# CHARACTERISATION
+# Liberty at tt and ss from the netlists that signoff extracts, and the Verilog models from the
+# typical Liberty. fl_tap goes into the Liberty as a cell with no logic.
+EXTRACTED_CELLS := fl_inv_1 fl_xnor2_1 fl_dly4_1 fl_dlhq_1
+
+extract-ours: cells
+	$(SIGNOFF) extract $(CONFIG) $(EXTRACTED_CELLS)
+
+char: extract-ours
+	$(FLATCH) char
+	$(FLATCH) verilog
+
+# The same run, with our figures beside the kit's Liberty written to reports/characterisation.md.
+char-report: extract-ours
+	$(FLATCH) char --report reports/characterisation.md
+	$(FLATCH) verilog
+
 # WIDTH CASES
 # Drawn by the same generator and held to the kit's drc, lvs and lef in a configuration of their own,
 # with the M1.e cases that tests/wide_lines.rs draws and the netlists of tests/fixtures/replay.
@@ -55,8 +72,10 @@ cases: $(AFTER_LIBRARY)
 
 # COMMITTED VIEWS
 views: library
-	mkdir -p lef
+	mkdir -p lef lib verilog
 	cp build/lef/*.lef lef/
+	cp build/lib/*.lib lib/
+	cp build/verilog/*.v verilog/
 
 # REPORT
 # The library, the schematics not built yet, the scale cases and both solvers on the same models.

@@ -1,7 +1,9 @@
+pub mod char;
 pub mod cpsat;
 pub mod draw;
 pub mod gds;
 pub mod lef;
+pub mod liberty;
 pub mod messages;
 pub mod netlist;
 pub mod place;

@@ -29,7 +29,9 @@ const USAGE: &str = "usage:
   flatch template [--lef FILE] [--tcl FILE]
   flatch cells [CELL ...] [--source DIR] [--build DIR] [--budget PHASE:SOLVER=COUNT ...] [--no-proof] [--pending FILE] [--report FILE] [--scale-report FILE]
   flatch check-proof FILE ... --source DIR ... [--budget PHASE:SOLVER=COUNT ...] [--pending FILE] [--all-rows]
-  flatch solve MODEL --limit N [--assume LITERAL ...]";
+  flatch solve MODEL --limit N [--assume LITERAL ...]
+  flatch char [CELL ...] [--netlists DIR] [--lef DIR] [--out DIR] [--runs DIR] [--ngspice PROGRAM] [--report FILE]
+  flatch verilog [--lib FILE] [--out DIR]";
 
 fn main() {
     let arguments: Vec<String> = std::env::args().skip(1).collect();
@@ -45,6 +47,8 @@ fn run(arguments: &[String]) -> Result<()> {
         Some("cells") => cells_command(&arguments[1..]),
         Some("check-proof") => check_proof_command(&arguments[1..]),
         Some("solve") => solve_command(&arguments[1..]),
+        Some("char") => char_command(&arguments[1..]),
+        Some("verilog") => verilog_command(&arguments[1..]),
         _ => error(USAGE),
     }
 }
@@ -522,4 +526,49 @@ fn solve_command(arguments: &[String]) -> Result<()> {
     }
     eprintln!("{model}: {} {} spent by {}", solution.resources, solution.engine.unit(), solution.engine.name());
     Ok(())
+}
+
+// CHARACTERISATION
+fn char_command(arguments: &[String]) -> Result<()> {
+    let valued = ["--netlists", "--lef", "--out", "--runs", "--ngspice", "--report"];
+    let mut cells = Vec::new();
+    let mut at = 0;
+    while at < arguments.len() {
+        if valued.contains(&arguments[at].as_str()) {
+            at += 2;
+            continue;
+        }
+        if arguments[at].starts_with("--") {
+            return error(format!("char: unknown option {}", arguments[at]));
+        }
+        cells.push(arguments[at].clone());
+        at += 1;
+    }
+    let path = |name: &str, default: &str| -> Result<PathBuf> { Ok(PathBuf::from(option(arguments, name)?.unwrap_or_else(|| default.into()))) };
+    let options = flatch::char::Options {
+        cells: if cells.is_empty() { flatch::char::default_cells() } else { cells },
+        netlists: path("--netlists", "build/extracted")?,
+        lef: path("--lef", "build/lef")?,
+        out: path("--out", "build/lib")?,
+        runs: path("--runs", "build/char/run")?,
+        limits: PathBuf::from(LIMITS),
+        ngspice: option(arguments, "--ngspice")?.unwrap_or_else(|| "ngspice".into()),
+        pdk_root: PathBuf::from(std::env::var("PDK_ROOT").map_err(|_| Error("char: PDK_ROOT is not set".into()))?),
+        command: "flatch char (make lib)".into(),
+    };
+    let started = chrono::Utc::now();
+    let results = flatch::char::characterise(&options)?;
+    if let Some(report) = option(arguments, "--report")? {
+        let when = started.format("%Y-%m-%d %H:%M UTC").to_string();
+        let text = flatch::char::report::write(&results, &options.pdk_root, "make char-report", &when)?;
+        std::fs::write(&report, text).map_err(|problem| Error(format!("{report}: {problem}")))?;
+        println!("wrote {report}");
+    }
+    Ok(())
+}
+
+fn verilog_command(arguments: &[String]) -> Result<()> {
+    let library = PathBuf::from(option(arguments, "--lib")?.unwrap_or_else(|| "build/lib/flatch_tt.lib".into()));
+    let out = PathBuf::from(option(arguments, "--out")?.unwrap_or_else(|| "build/verilog".into()));
+    flatch::char::verilog::write_all(&library, &out)
 }

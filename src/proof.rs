@@ -1756,11 +1756,17 @@ fn place_next(problem: &Problem, rows: &[Vec<usize>; 2], row: usize, at: usize, 
 /// Runs job(0) to job(count - 1) over the workers and gives their results in that order. Once a
 /// result meets stop, no further job is begun.
 pub fn each<T: Send>(count: usize, job: impl Fn(usize) -> T + Sync, stop: impl Fn(&T) -> bool + Sync) -> Vec<T> {
+    each_on(count, |_, number| job(number), stop)
+}
+
+/// As each, with the worker's own number (0 to workers - 1) passed to the job beside the job's.
+pub fn each_on<T: Send>(count: usize, job: impl Fn(usize, usize) -> T + Sync, stop: impl Fn(&T) -> bool + Sync) -> Vec<T> {
     let next = std::sync::Mutex::new(0usize);
     let done: std::sync::Mutex<(Vec<(usize, T)>, bool)> = std::sync::Mutex::new((Vec::new(), false));
     std::thread::scope(|scope| {
-        for _ in 0..workers().min(count).max(1) {
-            scope.spawn(|| loop {
+        for worker in 0..workers().min(count).max(1) {
+            let (next, done, job, stop) = (&next, &done, &job, &stop);
+            scope.spawn(move || loop {
                 let number = {
                     let mut next = next.lock().expect("queue");
                     *next += 1;
@@ -1769,7 +1775,7 @@ pub fn each<T: Send>(count: usize, job: impl Fn(usize) -> T + Sync, stop: impl F
                 if number >= count || done.lock().expect("results").1 {
                     break;
                 }
-                let result = job(number);
+                let result = job(worker, number);
                 let mut done = done.lock().expect("results");
                 done.1 |= stop(&result);
                 done.0.push((number, result));

@@ -1,4 +1,5 @@
 // D-latch, transparent while EN is high.
+// Written by flatch verilog.
 `timescale 1ns / 1ps
 module fl_dlhq_1 (D, EN, Q);
   input D;

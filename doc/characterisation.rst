@@ -1,0 +1,213 @@
+Characterisation
+================
+
+The library's timing views come from our own ngspice runs on the netlists
+that ``signoff extract`` writes from the drawn cells, with Magic's coupling
+capacitances. ``flatch char`` (``src/char/``) reads the corners from the
+specification's limits, writes one deck per measurement, and runs ngspice in
+batch mode with one thread a run. Each worker has its own folder
+``build/char/run/WORKER``, and there are as many workers as ``FLATCH_JOBS``
+allows (one a core by default). Every deck includes the kit's
+``cornerMOSlv.lib`` section of its corner and runs under the kit's
+``.spiceinit``. ``flatch verilog`` then writes the models in ``verilog/``
+from the typical Liberty.
+
+``make`` runs both after the cells are drawn and leaves ``build/lib`` and
+``build/verilog``. ``make views`` copies them to ``lib/`` and ``verilog/``,
+and ``signoff``'s ``rebuilt`` check holds the committed files to the built
+ones. ``signoff``'s ``logic``, ``liberty`` and ``arcs`` checks simulate the
+same extracted netlists again.
+
+Corners
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Models
+     - Supply
+     - Temperature
+     - Kit Liberty compared
+   * - tt
+     - ``mos_tt``
+     - 1.2 V
+     - 25 C
+     - ``sg13g2_stdcell_typ_1p20V_25C.lib``
+   * - ss
+     - ``mos_ss``
+     - 1.08 V
+     - 125 C
+     - ``sg13g2_stdcell_slow_1p08V_125C.lib``
+
+Grid
+----
+
+Every delay, slew and energy table has five input slews by five loads.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Index
+     - Values
+   * - Input slew, 20% to 80% (ns)
+     - 0.01, 0.03, 0.07, 0.15, 0.35
+   * - Load (pF)
+     - 0.001, 0.003, 0.008, 0.018, 0.04
+
+The grid spans the nets of the FIFO block rather than the kit's wide range
+(18 ps to 2.5 ns and 1 to 300 fF), so that the 25 points fall where our cells
+work. The FIFO is not placed yet, so the loads are estimated from pin
+capacitances and a wire allowance:
+
+* The smallest nets are one pin beside its driver, such as a latch's D input
+  (3.3 fF) or the input of ``fl_buf_2``, so the grid starts at 1 fF.
+* A data latch's Q drives the next latch's D and, in the logic stage, an
+  ``fl_xnor2_1`` input (6.5 to 7.5 fF), which puts the middle point at 8 fF
+  and the next at 18 fF with wire.
+* The largest net is a stage's enable, with five EN pins of ``fl_dlhq_1``
+  (4.7 fF each, 23.5 fF in all) and the wire over five cells. The last point,
+  40 fF, leaves room for twice the wire we expect.
+
+The EN and D capacitances of ``fl_dlhq_1`` come from a probe run on its
+extracted netlist at tt (charge over swing with 70 ps slews, D with the latch closed). The latch is
+not characterised yet, and its own Liberty will replace these figures. The
+``fl_xnor2_1`` capacitances are from the report below.
+
+The slews run from 10 ps, a strong driver into one pin, to 350 ps. The
+slowest edge the FIFO sees is the controller's output into ``fl_buf_2``.
+In the report, ``fl_xnor2_1``'s slowest slew at the middle load is 249 ps at
+ss (B to Y, falling output), and 350 ps covers it.
+
+Each run drives the input with a straight ramp whose full swing takes the
+slew over 0.6, which is also the driver waveform that the Liberty states.
+
+Measurements
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Figure
+     - Method
+   * - Delay and slew
+     - One run a grid point and side state. The input rises at 0.1 ns and
+       falls one half period later, and each half is the ramp plus 3 ns.
+       Delay is 50% to 50% and slew is 20% to 80% of the output. The output
+       must have settled within 10% of its rail before the next edge, or the
+       cell fails.
+   * - Side states
+     - Every state of the other inputs that lets an input through gets its
+       own arc with a ``when``. An input with more than one such state also
+       gets an arc with no ``when`` that holds, at each grid point, the
+       slowest delay and the largest slew of its states.
+   * - Pin capacitance
+     - Charge drawn from the input's source over the whole edge window at the
+       middle point of the grid, over the swing. ``rise_capacitance`` and
+       ``fall_capacitance`` take the largest of the side states, and
+       ``capacitance`` the larger of the two.
+   * - Leakage
+     - One operating point for every input state. The power is the supply's
+       current plus the current of each high input's source, times the
+       supply. ``cell_leakage_power`` is the worst state.
+   * - Energy
+     - For each arc with a ``when``, from the same runs: the supply's charge
+       over the edge window, less the settled current times the window, times
+       the supply, less the load's C V^2 when the output rises.
+
+A run that prints an error, exits with a failure, leaves a measure out or
+prints one that is not a number fails its cell, and the message names the
+deck and its log.
+
+Run counts
+----------
+
+The runs of a cell at one corner are 25 for every side state of every input
+and one for every input state. The limit of each cell is stated beside its
+function in ``src/char/cells.rs``, and a count above it fails the build
+before any run starts.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Side states
+     - Input states
+     - Runs a corner (limit)
+   * - ``fl_inv_1``
+     - 1
+     - 2
+     - 27
+   * - ``fl_xnor2_1``
+     - 4
+     - 4
+     - 104
+   * - ``fl_dly4_1``
+     - 1
+     - 2
+     - 27
+
+The three cells take 316 runs for both corners. The run behind
+``reports/characterisation.md`` took 40 s on 8 workers, which is under the
+budget of 2 minutes.
+
+Views
+-----
+
+``lib/flatch_tt.lib`` and ``lib/flatch_ss.lib`` use ns, pF, V, uA and pW,
+with 50% delay thresholds, 20% and 80% slew thresholds and
+``slew_derate_from_library`` of 1. Each cell's area is its LEF outline.
+``fl_tap`` is written with its area and no pins, marked ``dont_use`` and
+``dont_touch``. ``fl_dlhq_1`` is left out until its setup, hold and pulse
+width are measured, and stands in ``signoff/pending`` for ``liberty`` and
+``arcs``.
+
+Each model in ``verilog/`` keeps the cell's function as a primitive. A
+combinational cell's model has a ``specify`` block whose rise and fall delays
+are the typical Liberty's entries at 0.07 ns and 8 fF for the input's arc with
+no ``when``.
+
+Tests
+-----
+
+``make test`` runs ``tests/char.rs``. It covers the picks of the slowest side
+state, the largest slew and the worst leakage state, each with unequal values
+in both orders, and a missing output, a garbled measure and an ngspice error,
+each of which must fail the cell and name the deck. A run count at its limit
+passes and one past it fails. Two figures that ``signoff`` does not simulate
+again are checked a second way:
+
+* The run count of each cell against a count by hand of its grid and states.
+* Each ``specify`` delay against the Liberty table it came from, read by
+  interpolation at the grid's middle point, which also tells rise from fall.
+
+An inverter is characterised end to end from ``tests/cases/char`` at both
+corners, and its Liberty is read back.
+
+Against the kit
+---------------
+
+``make char-report`` repeats the characterisation and writes
+``reports/characterisation.md``, with each central cell's figures at the
+middle point beside the kit's cell at the same slew and load. In the run of
+2026-12-24 00:45 UTC:
+
+* ``fl_inv_1`` is within 9% of ``sg13g2_inv_1`` in delay at both corners, and
+  its input capacitance is 1.44 to 1.49 times the kit's.
+* ``fl_xnor2_1`` matches ``sg13g2_xnor2_1`` in rise delay from A (1.03 to
+  1.04) but is slower on a falling output (1.36 to 2.05) and has slews of 1.3
+  to 2.5 times the kit's, because its output is driven straight from the
+  series stacks that the controller study sized for equal loop events.
+* ``fl_dly4_1`` takes 0.58 to 0.65 of ``sg13g2_dlygate4sd3_1``'s delay, since
+  it is sized to match our latch-plus-logic path and not the kit's gate. Its
+  input capacitance is about three times the kit's.
+
+Known differences
+-----------------
+
+``signoff``'s ``arcs`` check finds ``fl_xnor2_1``'s A capacitance at 5.54 to
+5.63 fF at tt, where our Liberty gives 6.49 fF. The check passes, as it
+allows a factor of 1.35. Our window runs until the next edge and so holds the
+charge that the output's late swing couples back into A through the gate, and
+we have not established which part of the difference that explains.

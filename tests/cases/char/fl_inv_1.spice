@@ -1,0 +1,6 @@
+* fl_inv_1 as a netlist of kit devices, for the characteriser's tests
+.subckt fl_inv_1 A Y VDD VSS
+X0 Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u
+X1 Y A VDD VDD sg13_lv_pmos w=1.12u l=0.13u
+C0 Y VSS 0.5f
+.ends fl_inv_1

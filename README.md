@@ -13,7 +13,7 @@ rules.
 ## Building and testing
 
 ```
-make          # builds the library into build/ (GDS, LEF, proof records, site LEF, track Tcl)
+make          # builds the library into build/ (GDS, LEF, proof records, site LEF, track Tcl, Liberty, Verilog)
 make test     # unit tests, the library, width cases, proof records, fault stand-in and signoff run
 ```
 
@@ -44,6 +44,15 @@ raises it (`--budget combined:cp-sat=COUNT`). A drawing solve that runs out
 does not fail the cell, which is drawn from its routed solution, and
 `flatch cells` prints a note saying so with the key to raise.
 
+After the cells are drawn, `make` extracts them with `signoff extract`,
+characterises them in ngspice at tt and ss (`flatch char`, the note
+Characterisation) and writes `build/lib/flatch_tt.lib`,
+`build/lib/flatch_ss.lib` and the Verilog models in `build/verilog`.
+`make views` copies the LEF, Liberty and Verilog into `lef/`, `lib/` and
+`verilog/`, where `signoff` holds them to the built ones. `make char-report`
+repeats the characterisation and writes `reports/characterisation.md`, our
+figures beside the kit's Liberty.
+
 The central circuits are sized on the schematic by the studies in the note
 Matched delay. `make studies` runs the sweeps that chose the sizes in
 `cells/`, and `make study-point`, which `make test` runs, simulates the
@@ -66,18 +75,18 @@ installs what it uses and then calls `make test`.
 | IHP SG13G2 under `$PDK_ROOT` | rule values, Liberty areas of the kit's cells |
 | Rust (cargo, stable) | the `flatch` generator; crates `gds21`, `lef21`, `toml`, `serde_json`, `sha2` and `chrono` from crates.io |
 | Python 3 with `venv` | `.venv` with `z3-solver` and `ortools` (pinned in `solver/requirements.txt`) and `klayout` (pinned in `tests/requirements.txt`) from PyPI; the relaxation and the combined model run on OR-Tools CP-SAT, and each order's routing and the drawing models on z3 |
-| ngspice | the circuit studies in `benches/`, with the kit's `cornerMOSlv.lib` and `.spiceinit` |
+| ngspice | the characterisation (`flatch char`) and the circuit studies in `benches/`, with the kit's `cornerMOSlv.lib` and `.spiceinit` |
 | GNU make, patch, git | build and the fault copy |
 
 ## Status
 
 | Cell | State |
 |---|---|
-| `fl_inv_1` | 3 sites, below the kit's `sg13g2_inv_1` (5.44 um2); passes drc, abutment, lvs, pex, lef and original |
-| `fl_tap` | 2 sites, tap and endcap; passes drc, abutment, lvs, pex, lef and original |
-| `fl_xnor2_1` | 8 sites (12.902 um2), below the kit's `sg13g2_xnor2_1` (14.515 um2), each loop event on its own branch; passes drc, abutment, lvs, pex, lef and original |
-| `fl_dlhq_1` | 9 sites (14.515 um2), below the kit's `sg13g2_dlhq_1` (30.845 um2), C2MOS with a clocked keeper; passes drc, abutment, lvs, pex, lef and original |
-| `fl_dly4_1` | 9 sites (14.515 um2), below the kit's `sg13g2_dlygate4sd3_1` (16.330 um2), four stages of the latch-plus-logic structure; passes drc, abutment, lvs, pex, lef and original |
+| `fl_inv_1` | 3 sites, below the kit's `sg13g2_inv_1` (5.44 um2); passes drc, abutment, lvs, pex, lef and original, and logic, liberty and arcs at tt and ss |
+| `fl_tap` | 2 sites, tap and endcap; passes drc, abutment, lvs, pex, lef and original; in the Liberty as a cell with no logic |
+| `fl_xnor2_1` | 8 sites (12.902 um2), below the kit's `sg13g2_xnor2_1` (14.515 um2), each loop event on its own branch; passes drc, abutment, lvs, pex, lef and original, and logic, liberty and arcs at tt and ss |
+| `fl_dlhq_1` | 9 sites (14.515 um2), below the kit's `sg13g2_dlhq_1` (30.845 um2), C2MOS with a clocked keeper; passes drc, abutment, lvs, pex, lef and original; logic passes, and it is not in the Liberty until its constraints are characterised |
+| `fl_dly4_1` | 9 sites (14.515 um2), below the kit's `sg13g2_dlygate4sd3_1` (16.330 um2), four stages of the latch-plus-logic structure; passes drc, abutment, lvs, pex, lef and original, and logic, liberty and arcs at tt and ss |
 | `fl_buf_2`, `fl_fill_1`, `fl_tie`, `fl_ckmux2_1`, `fl_c2mos_1`, `fl_dlclkp_1` | not built yet, listed in `signoff/pending` |
 
 The search first finds a width that routes and then proves one site
@@ -114,14 +123,15 @@ missing. The row `flatch:faults:drop_cnt_f` gives the reason, and
 
 | Path | Contents |
 |---|---|
-| `src/` | rules reader, template, netlist, placement relaxation (`place.rs`), routing model by shape kind (`route/`: Metal1, Metal2, pins), width search and proof records (`proof.rs`), run-out messages (`messages.rs`), solver interface (`solver.rs`) above the SMT-LIB terms (`smt.rs`) and the CP-SAT translation (`cpsat.rs`), GDS and LEF writers |
+| `src/` | characteriser and the Liberty and Verilog writers (`char/`), Liberty reader (`liberty.rs`), rules reader, template, netlist, placement relaxation (`place.rs`), routing model by shape kind (`route/`: Metal1, Metal2, pins), width search and proof records (`proof.rs`), run-out messages (`messages.rs`), solver interface (`solver.rs`) above the SMT-LIB terms (`smt.rs`) and the CP-SAT translation (`cpsat.rs`), GDS and LEF writers |
 | `cells/` | cell schematics (SPICE) |
-| `verilog/` | Verilog models of the cells |
+| `verilog/` | Verilog models of the cells, written by `flatch verilog` |
+| `lib/` | Liberty at tt and ss, written by `flatch char` |
 | `lef/` | committed LEF, rebuilt by `make views` and compared by `signoff` |
 | `solver/` | `solve.py`, the driver for z3 (`.smt2`) and OR-Tools CP-SAT (`.pbtxt`) |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `tests/` | Rust and Python tests, cases in `tests/cases/` (width cases and their sign-off configuration in `tests/cases/width/`), netlists made outside the project in `tests/fixtures/`, the fault patches in `tests/faults/` |
-| `doc/` | design review, width proof, matched delay (the circuit studies), rules for parts not built yet |
-| `reports/` | `cells.md`, written by `flatch cells --report` |
+| `doc/` | design review, width proof, matched delay (the circuit studies), characterisation, rules for parts not built yet |
+| `reports/` | `cells.md`, written by `flatch cells --report`, and `characterisation.md`, written by `make char-report` |
 | `benches/solver/` | z3 and CP-SAT on the same placement and routing models (`cargo bench --bench solver`) |
 | `benches/` | ngspice decks of the circuit studies (`controller.sp`, `latch.sp`, `latch_hold.sp`, `dly4.sp`) and their driver `study.py` |
