@@ -92,33 +92,42 @@ Measurements
    * - Figure
      - Method
    * - Delay and slew
-     - One run a grid point and side state. The input rises at 0.1 ns and
-       falls one half period later, and each half is the ramp plus 3 ns.
-       Delay is 50% to 50% and slew is 20% to 80% of the output. The output
-       must have settled within 10% of its rail before the next edge, or the
-       cell fails.
+     - One run a grid point and side state, with two copies of the cell.
+       Each copy has its own input, load and supply, and starts from its own
+       operating point. One copy's input rises at 0.1 ns and the other's
+       falls, and the run lasts for the ramp plus 3 ns. Delay is 50% to 50%
+       and slew is 20% to 80% of the output. Each output must end within 10%
+       of its rail, or the cell fails.
    * - Side states
      - Every state of the other inputs that lets an input through gets its
        own arc with a ``when``. An input with more than one such state also
        gets an arc with no ``when`` that holds, at each grid point, the
        slowest delay and the largest slew of its states.
    * - Pin capacitance
-     - Charge drawn from the input's source over the whole edge window at the
-       middle point of the grid, over the swing. ``rise_capacitance`` and
+     - Charge drawn from the input's source from the start of the ramp to the
+       end of the run at the middle point of the grid, over the swing. ``rise_capacitance`` and
        ``fall_capacitance`` take the largest of the side states, and
        ``capacitance`` the larger of the two.
    * - Leakage
-     - One operating point for every input state. The power is the supply's
-       current plus the current of each high input's source, times the
-       supply. ``cell_leakage_power`` is the worst state.
+     - One operating point for every input state. The power is what the
+       supply and the high inputs' sources deliver. ``cell_leakage_power``
+       is the worst state.
    * - Energy
-     - For each arc with a ``when``, from the same runs: the supply's charge
-       over the edge window, less the settled current times the window, times
-       the supply, less the load's C V^2 when the output rises.
+     - For each arc of one side state (a one-input cell's only arc, or an arc
+       with a ``when``), from the same runs: the copy's supply charge from the
+       start of the ramp to the end of the run, less its settled current
+       times that window, times the supply, less the load's C V^2 when the
+       output rises.
 
-A run that prints an error, exits with a failure, leaves a measure out or
-prints one that is not a number fails its cell, and the message names the
-deck and its log.
+A run that prints an error, exits with a failure, leaves a measure out,
+prints one that is not a number, or measures over a window that ngspice cut
+short fails its cell, and the message names the deck and its log.
+
+The second edge in one copy was tried first. There the stack nodes of
+``fl_xnor2_1`` start where the first edge left them, since they relax only
+by leakage, and the falling input read fast by up to 7.4%. The arc without a
+``when`` then held the wrong side state at some points. Each edge now has a
+copy of its own, at the same run count.
 
 Run counts
 ----------
@@ -149,8 +158,9 @@ before any run starts.
      - 27
 
 The three cells take 316 runs for both corners. The run behind
-``reports/characterisation.md`` took 40 s on 8 workers, which is under the
-budget of 2 minutes.
+``reports/characterisation.md`` took 41 s on 8 workers, under the budget of
+2 minutes. ``make char-report`` is the benchmark, and the report gives its
+run count and time beside the budget.
 
 Views
 -----
@@ -191,15 +201,15 @@ Against the kit
 ``make char-report`` repeats the characterisation and writes
 ``reports/characterisation.md``, with each central cell's figures at the
 middle point beside the kit's cell at the same slew and load. In the run of
-2026-12-24 00:45 UTC:
+2026-12-24 01:15 UTC:
 
 * ``fl_inv_1`` is within 9% of ``sg13g2_inv_1`` in delay at both corners, and
   its input capacitance is 1.44 to 1.49 times the kit's.
 * ``fl_xnor2_1`` matches ``sg13g2_xnor2_1`` in rise delay from A (1.03 to
-  1.04) but is slower on a falling output (1.36 to 2.05) and has slews of 1.3
+  1.05) but is slower on a falling output (1.36 to 2.10) and has slews of 1.4
   to 2.5 times the kit's, because its output is driven straight from the
   series stacks that the controller study sized for equal loop events.
-* ``fl_dly4_1`` takes 0.58 to 0.65 of ``sg13g2_dlygate4sd3_1``'s delay, since
+* ``fl_dly4_1`` takes 0.58 to 0.66 of ``sg13g2_dlygate4sd3_1``'s delay, since
   it is sized to match our latch-plus-logic path and not the kit's gate. Its
   input capacitance is about three times the kit's.
 
@@ -207,7 +217,12 @@ Known differences
 -----------------
 
 ``signoff``'s ``arcs`` check finds ``fl_xnor2_1``'s A capacitance at 5.54 to
-5.63 fF at tt, where our Liberty gives 6.49 fF. The check passes, as it
-allows a factor of 1.35. Our window runs until the next edge and so holds the
-charge that the output's late swing couples back into A through the gate, and
-we have not established which part of the difference that explains.
+5.63 fF at tt, where our Liberty gives 6.52 fF. The check passes, as it
+allows a factor of 1.35. We take the larger of A's two side states (B low,
+6.52 fF), and with B high the charge over swing is 5.54 fF, which is the
+state that ``signoff`` reports. The window's length is not the cause. In a
+probe of the tt decks at the middle point, ending the window at 0.4 ns instead
+of 3.2 ns moved the charge by 1.1% with B low and 0.3% with B high.
+
+ngspice runs have no time-out. A time limit would make the verdict depend
+on the machine's load, and a hung run stops ``make`` where it can be seen.

@@ -1403,3 +1403,99 @@ widths that the search proves, so a verdict at one width depends on what a
 wider one spent (``rf_20261224_22``). The width proof's section Budget now
 says so.
 
+
+Characterisation
+----------------
+
+``flatch char`` and the Liberty and Verilog writers came in commit 879f077
+(the note Characterisation). One reviewer with no part in the change read
+that commit, the plan's section on characterisation and ``signoff help
+models``, rebuilt the Liberty on two workers (equal to the committed files),
+ran the characteriser's tests and checked figures in about 90 decks of its
+own at tt. It did not check the second edge at ss, and did not read the
+proof code beyond the worker pool.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 26 26
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 1
+     - Each deck ran the falling input as a second edge in the same copy of
+       the cell, so ``fl_xnor2_1``'s stack nodes started where the first edge
+       left them. A with B low at 10 ps and 8 fF read 89.99 ps against
+       97.20 ps from the operating point (-7.4%), and the arc without a
+       ``when`` held the B-high state (93.38 ps) where B low is slower.
+       ``signoff`` passed it only because the gap was under 5%.
+     - high
+     - Two copies of the cell in each deck, each with its own input, load
+       and supply, one edge each from its own operating point, at the same
+       run count.
+     - ``falling_input_starts_from_its_operating_point`` (the deck against a
+       single edge from the operating point, within 1%).
+   * - 2
+     - No test could see a swapped edge or sense, a wrong sign of energy or
+       a negative capacitance; reversing ``follows()`` passed every test.
+     - medium
+     - Each measure given a distinct value and the tables checked by hand,
+       energy included, for a negative and a positive cell. A charge over
+       swing of zero or less fails the cell.
+     - ``edges_map_to_tables_by_hand``,
+       ``unsettled_outputs_and_negative_charges_fail``.
+   * - 3
+     - The run-count tests checked a formula apart from the job list that
+       ``characterise`` enforced, and the limit test passed literal numbers.
+     - medium
+     - One plan of runs (``runs``) feeds both the count and the decks. The
+       limit is the cell's own, and a test lowers it on a copy of the cell.
+     - ``run_counts_by_hand``,
+       ``run_count_at_its_limit_passes_and_one_past_fails``,
+       ``run_count_past_its_limit_fails_before_any_run`` (with a stand-in
+       that would fail any run, and no run folder made).
+   * - 4
+     - ngspice clips a measure's window to the run and prints a value
+       without an error, so a later change of timing could shorten the
+       charge and leakage windows silently.
+     - low
+     - Each deck lists its windows, and the echoed ``from`` and ``to`` must
+       agree within one time step.
+     - ``windows_cut_short_fail``.
+   * - 5
+     - No time-out on an ngspice run.
+     - low
+     - None. Limits are by count, and a time-out would make the verdict
+       depend on the machine's load. A hung run stops ``make`` visibly.
+     - none.
+   * - 6
+     - The note blamed the window's length for the gap between our A
+       capacitance of ``fl_xnor2_1`` and ``signoff``'s. The gap is our pick
+       of the larger side state (B low, 6.49 fF at the time), where ``signoff`` reports
+       the B-high state (5.54 fF).
+     - low
+     - The note says so.
+     - reading.
+   * - 7
+     - The Liberty's first line named a ``make lib`` target that does not
+       exist, the note's figures differed from the report's run, and the
+       note said energy is written only for arcs with a ``when``.
+     - low
+     - The line names ``make char``, the figures come from the report's
+       final run, and the energy row names one-input cells.
+     - reading.
+   * - 8
+     - The budget of 2 minutes had no benchmark.
+     - low
+     - ``make char-report`` is the benchmark. The report gives the run
+       count, the seconds and the budget.
+     - ``reports/characterisation.md``.
+   * - 9
+     - Leakage took the absolute value of the inputs' current, which would
+       add a current that a source absorbs.
+     - low
+     - The power is what the supply and the high inputs' sources deliver,
+       with signs.
+     - ``arcs`` leakage items in ``signoff run``.

@@ -1,4 +1,4 @@
-/* Written by flatch char (make lib); from the netlists of signoff extract, in ngspice at corner ss. */
+/* Written by flatch char (make char); from the netlists of signoff extract, in ngspice at corner ss. */
 library (flatch_ss) {
   delay_model : table_lookup;
   time_unit : "1ns";
@@ -67,9 +67,9 @@ library (flatch_ss) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.004015935;
-      rise_capacitance : 0.004015935;
-      fall_capacitance : 0.004014324;
+      capacitance : 0.004015991;
+      rise_capacitance : 0.004015861;
+      fall_capacitance : 0.004015991;
     }
     pin (Y) {
       direction : output;
@@ -80,38 +80,38 @@ library (flatch_ss) {
         timing_type : combinational;
         cell_rise (delay_5x5) {
           values ( \
-            "0.02619038, 0.03557041, 0.05777646, 0.1012449, 0.1963048", \
-            "0.03431772, 0.04368409, 0.06618006, 0.1099638, 0.2052471", \
-            "0.05091154, 0.06134983, 0.08368999, 0.1276448, 0.2231889", \
-            "0.0723543, 0.08959518, 0.1194293, 0.1636593, 0.2593166", \
-            "0.1035704, 0.1327042, 0.1835572, 0.2502554, 0.3505253" \
+            "0.0261906, 0.03557063, 0.05777671, 0.1012453, 0.1963053", \
+            "0.03431772, 0.0436841, 0.06618082, 0.1099638, 0.2052468", \
+            "0.050912, 0.06135001, 0.08369029, 0.1276451, 0.2231886", \
+            "0.07235253, 0.0895941, 0.1194288, 0.1636588, 0.2593163", \
+            "0.1035695, 0.1326998, 0.1835575, 0.2502562, 0.3505259" \
           );
         }
         rise_transition (delay_5x5) {
           values ( \
-            "0.01957117, 0.03191522, 0.06279651, 0.1245514, 0.2604388", \
-            "0.0195628, 0.03191719, 0.06279609, 0.1245516, 0.2604393", \
-            "0.02717003, 0.03574065, 0.06303521, 0.1245526, 0.2604386", \
-            "0.04593206, 0.05559479, 0.0753685, 0.1270423, 0.2604394", \
-            "0.08084695, 0.0970907, 0.1250985, 0.1647892, 0.2713988" \
+            "0.01957117, 0.03191523, 0.06279651, 0.1245576, 0.2604391", \
+            "0.0195628, 0.03191719, 0.06279609, 0.1245579, 0.2604396", \
+            "0.02716996, 0.03574087, 0.06303524, 0.124559, 0.2604389", \
+            "0.04593402, 0.05559598, 0.075369, 0.1270489, 0.2604397", \
+            "0.08084786, 0.09709584, 0.1250978, 0.1647915, 0.2713986" \
           );
         }
         cell_fall (delay_5x5) {
           values ( \
-            "0.02381947, 0.03174764, 0.05054698, 0.08743199, 0.1681746", \
-            "0.03221928, 0.04023598, 0.05934378, 0.09649131, 0.1774027", \
-            "0.04870082, 0.05840039, 0.07744419, 0.1147792, 0.1959022", \
-            "0.07062875, 0.08635401, 0.1135419, 0.1518934, 0.2330995", \
-            "0.1047088, 0.1314143, 0.1778992, 0.238724, 0.3270047" \
+            "0.0238195, 0.03174775, 0.05054712, 0.08743211, 0.1681747", \
+            "0.03221929, 0.04023599, 0.05934384, 0.09649172, 0.1774032", \
+            "0.04870085, 0.05840046, 0.07744443, 0.1147794, 0.1959023", \
+            "0.0706271, 0.08635274, 0.113541, 0.1518927, 0.2330989", \
+            "0.1047087, 0.1314142, 0.1778991, 0.2387239, 0.3270045" \
           );
         }
         fall_transition (delay_5x5) {
           values ( \
             "0.01556517, 0.02540425, 0.05001466, 0.09924413, 0.207546", \
             "0.01556589, 0.02540551, 0.05001354, 0.09924347, 0.2075465", \
-            "0.0235826, 0.02973108, 0.05061275, 0.09924363, 0.2075465", \
-            "0.04081417, 0.04879206, 0.06387745, 0.1028287, 0.2075461", \
-            "0.07444614, 0.08826347, 0.1115934, 0.1429463, 0.2216613" \
+            "0.02358257, 0.02973103, 0.05061269, 0.09924363, 0.2075465", \
+            "0.04081608, 0.04879344, 0.0638783, 0.102829, 0.2075461", \
+            "0.07444621, 0.08826358, 0.1115935, 0.1429464, 0.2216614" \
           );
         }
       }
@@ -119,20 +119,20 @@ library (flatch_ss) {
         related_pin : "A";
         rise_power (energy_5x5) {
           values ( \
-            "0.004328285, 0.004429546, 0.00451195, 0.004553962, 0.00457621", \
-            "0.004149994, 0.004259236, 0.004392822, 0.004484514, 0.00454089", \
-            "0.004055237, 0.004128278, 0.004254681, 0.004380177, 0.004478673", \
-            "0.004053416, 0.004082198, 0.004155303, 0.004265463, 0.004389987", \
-            "0.004225027, 0.004196613, 0.004181071, 0.004207639, 0.004289827" \
+            "0.004328253, 0.004429481, 0.00451195, 0.00455407, 0.004576102", \
+            "0.004149984, 0.004259204, 0.004392714, 0.004484622, 0.00454089", \
+            "0.004056296, 0.004129228, 0.004255761, 0.004381365, 0.004479645", \
+            "0.004053405, 0.004082187, 0.004155303, 0.004265571, 0.004389879", \
+            "0.004225017, 0.00419644, 0.004181071, 0.004207855, 0.004289935" \
           );
         }
         fall_power (energy_5x5) {
           values ( \
-            "-8.029754e-4, -7.097801e-4, -6.389256e-4, -6.045945e-4, -5.870089e-4", \
-            "-9.902221e-4, -8.735162e-4, -0.000744292, -6.633633e-4, -6.166241e-4", \
-            "-0.001105994, -0.001018324, -8.779972e-4, -7.549819e-4, -6.678724e-4", \
-            "-0.001119999, -0.001082556, -9.908314e-4, -8.668344e-4, -0.000745491", \
-            "-9.419692e-4, -9.684141e-4, -9.768586e-4, -9.349859e-4, -8.387245e-4" \
+            "-8.029387e-4, -7.097444e-4, -6.388953e-4, -6.045719e-4, -5.869905e-4", \
+            "-9.902188e-4, -0.000873514, -7.442812e-4, -6.632737e-4, -6.164578e-4", \
+            "-0.001105929, -0.001018243, -8.778535e-4, -7.548426e-4, -6.677536e-4", \
+            "-0.001119913, -0.00108248, -9.907525e-4, -8.667556e-4, -7.454273e-4", \
+            "-9.419422e-4, -9.683871e-4, -9.768338e-4, -9.349611e-4, -8.387007e-4" \
           );
         }
       }
@@ -159,15 +159,15 @@ library (flatch_ss) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.006304824;
-      rise_capacitance : 0.006304824;
-      fall_capacitance : 0.006299861;
+      capacitance : 0.00632913;
+      rise_capacitance : 0.006304778;
+      fall_capacitance : 0.00632913;
     }
     pin (B) {
       direction : input;
-      capacitance : 0.007340231;
-      rise_capacitance : 0.007340231;
-      fall_capacitance : 0.007302176;
+      capacitance : 0.007340065;
+      rise_capacitance : 0.007340065;
+      fall_capacitance : 0.007305583;
     }
     pin (Y) {
       direction : output;
@@ -180,38 +180,38 @@ library (flatch_ss) {
         timing_type : combinational;
         cell_rise (delay_5x5) {
           values ( \
-            "0.05536334, 0.07829737, 0.1404588, 0.2773393, 0.5762644", \
-            "0.06358865, 0.08671628, 0.1492825, 0.286348, 0.5853997", \
-            "0.07871199, 0.1020705, 0.1641618, 0.3015043, 0.6007701", \
-            "0.1060031, 0.1312224, 0.1918861, 0.3295876, 0.6292146", \
-            "0.1508022, 0.1857248, 0.2588081, 0.3987984, 0.6991368" \
+            "0.05687308, 0.08332441, 0.1521312, 0.2888576, 0.5882371", \
+            "0.06519446, 0.09192895, 0.1610504, 0.2979689, 0.597462", \
+            "0.08030879, 0.1068643, 0.1762073, 0.3133924, 0.6130689", \
+            "0.1076641, 0.1348739, 0.2040873, 0.3416097, 0.6415733", \
+            "0.1530694, 0.1900547, 0.272056, 0.4108784, 0.7114109" \
           );
         }
         rise_transition (delay_5x5) {
           values ( \
-            "0.06418761, 0.1031107, 0.2041411, 0.4048793, 0.8156681", \
-            "0.06423949, 0.1031623, 0.2044643, 0.4049064, 0.8156683", \
-            "0.06363755, 0.1027194, 0.203152, 0.4048199, 0.8156683", \
-            "0.07219037, 0.1082965, 0.2016605, 0.4044212, 0.8156681", \
-            "0.1052436, 0.1422937, 0.2228749, 0.4132957, 0.8156581" \
+            "0.06891006, 0.1108862, 0.2133425, 0.4051642, 0.8156666", \
+            "0.06900043, 0.1110539, 0.2135642, 0.4051745, 0.8156669", \
+            "0.06823443, 0.1100785, 0.2128158, 0.405148, 0.8156669", \
+            "0.07600549, 0.1141088, 0.2117382, 0.4050042, 0.815667", \
+            "0.1093091, 0.1473412, 0.2324653, 0.4114218, 0.815663" \
           );
         }
         cell_fall (delay_5x5) {
           values ( \
-            "0.07181544, 0.1030059, 0.1775471, 0.3239563, 0.6433023", \
-            "0.07871685, 0.1103383, 0.1852162, 0.3318449, 0.6513233", \
-            "0.09376428, 0.1258843, 0.201092, 0.34801, 0.6676928", \
-            "0.1266423, 0.1584441, 0.2336242, 0.3807286, 0.7006277", \
-            "0.1940895, 0.2377801, 0.3175653, 0.4640331, 0.7837703" \
+            "0.0718097, 0.1029963, 0.1775304, 0.32394, 0.643295", \
+            "0.07871209, 0.1103298, 0.1851995, 0.3318287, 0.6513165", \
+            "0.09376284, 0.1258759, 0.2010757, 0.3479933, 0.6676857", \
+            "0.1266413, 0.1584344, 0.2336076, 0.3807121, 0.7006205", \
+            "0.1940189, 0.2377573, 0.3175264, 0.464001, 0.7837433" \
           );
         }
         fall_transition (delay_5x5) {
           values ( \
-            "0.09464937, 0.1388669, 0.2460651, 0.4418543, 0.8651849", \
-            "0.0940353, 0.1384096, 0.2458661, 0.4418538, 0.8651848", \
-            "0.09324004, 0.137311, 0.2452498, 0.4418516, 0.8651848", \
-            "0.1037467, 0.1426266, 0.2447348, 0.4418412, 0.8651847", \
-            "0.1539321, 0.1853888, 0.2708224, 0.4460425, 0.8651848" \
+            "0.09464253, 0.1388568, 0.2460469, 0.4418311, 0.8651733", \
+            "0.09402924, 0.1384007, 0.2458483, 0.4418304, 0.8651736", \
+            "0.09323786, 0.137302, 0.2452321, 0.4418283, 0.8651736", \
+            "0.1037459, 0.1426175, 0.2447177, 0.4418181, 0.8651735", \
+            "0.1539025, 0.1853857, 0.2708149, 0.4460246, 0.8651738" \
           );
         }
       }
@@ -223,38 +223,38 @@ library (flatch_ss) {
         timing_type : combinational;
         cell_rise (delay_5x5) {
           values ( \
-            "0.0915404, 0.1074651, 0.1466839, 0.2252783, 0.3989389", \
-            "0.1002941, 0.1163764, 0.1557528, 0.2343845, 0.408024", \
-            "0.1176919, 0.1340277, 0.1738228, 0.2527133, 0.4264261", \
-            "0.1499717, 0.1665192, 0.2067958, 0.2861492, 0.460103", \
-            "0.2078208, 0.2246282, 0.2651216, 0.344796, 0.5190168" \
+            "0.09154089, 0.1074658, 0.1466824, 0.2252764, 0.398937", \
+            "0.1002945, 0.1163768, 0.1557514, 0.2343822, 0.4080222", \
+            "0.117692, 0.1340278, 0.173821, 0.2527099, 0.4264226", \
+            "0.1499707, 0.166518, 0.2067931, 0.2861465, 0.4601006", \
+            "0.2078199, 0.2246281, 0.2651199, 0.3447937, 0.5190138" \
           );
         }
         rise_transition (delay_5x5) {
           values ( \
-            "0.05188713, 0.0736735, 0.128256, 0.2374002, 0.4774135", \
-            "0.05193951, 0.07374148, 0.1283514, 0.2375169, 0.4775327", \
-            "0.05198716, 0.07377086, 0.1283868, 0.2375707, 0.4776057", \
-            "0.05251835, 0.07395718, 0.1284169, 0.2375938, 0.4776427", \
-            "0.05529634, 0.07527496, 0.1285401, 0.2373538, 0.4776753" \
+            "0.05188658, 0.07369127, 0.1282653, 0.2374048, 0.4774151", \
+            "0.05193896, 0.07375683, 0.1283608, 0.2375215, 0.4775342", \
+            "0.05198662, 0.07378598, 0.1283963, 0.2375753, 0.4776073", \
+            "0.0525184, 0.07397234, 0.1284262, 0.2375985, 0.4776443", \
+            "0.05531939, 0.07530335, 0.1285539, 0.2373595, 0.4776769" \
           );
         }
         cell_fall (delay_5x5) {
           values ( \
-            "0.1097482, 0.1299819, 0.178019, 0.2723782, 0.4794357", \
-            "0.1178981, 0.1382269, 0.1864021, 0.2807948, 0.487805", \
-            "0.1348216, 0.1552079, 0.2037142, 0.2984193, 0.5055652", \
-            "0.1671379, 0.1875571, 0.2364858, 0.3318066, 0.5393905", \
-            "0.2254201, 0.2460248, 0.2951163, 0.3908528, 0.5989249" \
+            "0.1097442, 0.1299717, 0.1780073, 0.272371, 0.4794369", \
+            "0.1178931, 0.1382156, 0.1863899, 0.2807856, 0.4878046", \
+            "0.1348169, 0.1551973, 0.2037034, 0.2984111, 0.5055665", \
+            "0.1671243, 0.1875411, 0.2364714, 0.3317963, 0.5393882", \
+            "0.2253795, 0.2459874, 0.2950952, 0.3908357, 0.5989116" \
           );
         }
         fall_transition (delay_5x5) {
           values ( \
-            "0.05546028, 0.07995669, 0.141881, 0.2664049, 0.5406378", \
-            "0.05546141, 0.07995484, 0.1418789, 0.2664049, 0.540638", \
-            "0.05553232, 0.07998502, 0.1418825, 0.2664049, 0.5406376", \
-            "0.05604106, 0.08022245, 0.1419267, 0.266407, 0.5406378", \
-            "0.06047775, 0.08314033, 0.1432864, 0.2668375, 0.5406408" \
+            "0.05547283, 0.07995463, 0.1418779, 0.2664034, 0.540637", \
+            "0.05547313, 0.07995005, 0.1418758, 0.2664034, 0.5406372", \
+            "0.05554415, 0.07998048, 0.1418795, 0.2664034, 0.5406369", \
+            "0.05605434, 0.08021897, 0.1419237, 0.2664056, 0.5406371", \
+            "0.06047953, 0.08314156, 0.1432839, 0.2668362, 0.5406401" \
           );
         }
       }
@@ -264,38 +264,38 @@ library (flatch_ss) {
         timing_type : combinational;
         cell_rise (delay_5x5) {
           values ( \
-            "0.0915404, 0.1074651, 0.1466839, 0.2773393, 0.5762644", \
-            "0.1002941, 0.1163764, 0.1557528, 0.286348, 0.5853997", \
-            "0.1176919, 0.1340277, 0.1738228, 0.3015043, 0.6007701", \
-            "0.1499717, 0.1665192, 0.2067958, 0.3295876, 0.6292146", \
-            "0.2078208, 0.2246282, 0.2651216, 0.3987984, 0.6991368" \
+            "0.09154089, 0.1074658, 0.1521312, 0.2888576, 0.5882371", \
+            "0.1002945, 0.1163768, 0.1610504, 0.2979689, 0.597462", \
+            "0.117692, 0.1340278, 0.1762073, 0.3133924, 0.6130689", \
+            "0.1499707, 0.166518, 0.2067931, 0.3416097, 0.6415733", \
+            "0.2078199, 0.2246281, 0.272056, 0.4108784, 0.7114109" \
           );
         }
         rise_transition (delay_5x5) {
           values ( \
-            "0.06418761, 0.1031107, 0.2041411, 0.4048793, 0.8156681", \
-            "0.06423949, 0.1031623, 0.2044643, 0.4049064, 0.8156683", \
-            "0.06363755, 0.1027194, 0.203152, 0.4048199, 0.8156683", \
-            "0.07219037, 0.1082965, 0.2016605, 0.4044212, 0.8156681", \
-            "0.1052436, 0.1422937, 0.2228749, 0.4132957, 0.8156581" \
+            "0.06891006, 0.1108862, 0.2133425, 0.4051642, 0.8156666", \
+            "0.06900043, 0.1110539, 0.2135642, 0.4051745, 0.8156669", \
+            "0.06823443, 0.1100785, 0.2128158, 0.405148, 0.8156669", \
+            "0.07600549, 0.1141088, 0.2117382, 0.4050042, 0.815667", \
+            "0.1093091, 0.1473412, 0.2324653, 0.4114218, 0.815663" \
           );
         }
         cell_fall (delay_5x5) {
           values ( \
-            "0.1097482, 0.1299819, 0.178019, 0.3239563, 0.6433023", \
-            "0.1178981, 0.1382269, 0.1864021, 0.3318449, 0.6513233", \
-            "0.1348216, 0.1552079, 0.2037142, 0.34801, 0.6676928", \
-            "0.1671379, 0.1875571, 0.2364858, 0.3807286, 0.7006277", \
-            "0.2254201, 0.2460248, 0.3175653, 0.4640331, 0.7837703" \
+            "0.1097442, 0.1299717, 0.1780073, 0.32394, 0.643295", \
+            "0.1178931, 0.1382156, 0.1863899, 0.3318287, 0.6513165", \
+            "0.1348169, 0.1551973, 0.2037034, 0.3479933, 0.6676857", \
+            "0.1671243, 0.1875411, 0.2364714, 0.3807121, 0.7006205", \
+            "0.2253795, 0.2459874, 0.3175264, 0.464001, 0.7837433" \
           );
         }
         fall_transition (delay_5x5) {
           values ( \
-            "0.09464937, 0.1388669, 0.2460651, 0.4418543, 0.8651849", \
-            "0.0940353, 0.1384096, 0.2458661, 0.4418538, 0.8651848", \
-            "0.09324004, 0.137311, 0.2452498, 0.4418516, 0.8651848", \
-            "0.1037467, 0.1426266, 0.2447348, 0.4418412, 0.8651847", \
-            "0.1539321, 0.1853888, 0.2708224, 0.4460425, 0.8651848" \
+            "0.09464253, 0.1388568, 0.2460469, 0.4418311, 0.8651733", \
+            "0.09402924, 0.1384007, 0.2458483, 0.4418304, 0.8651736", \
+            "0.09323786, 0.137302, 0.2452321, 0.4418283, 0.8651736", \
+            "0.1037459, 0.1426175, 0.2447177, 0.4418181, 0.8651735", \
+            "0.1539025, 0.1853857, 0.2708149, 0.4460246, 0.8651738" \
           );
         }
       }
@@ -307,38 +307,38 @@ library (flatch_ss) {
         timing_type : combinational;
         cell_rise (delay_5x5) {
           values ( \
-            "0.08631894, 0.1144825, 0.1834475, 0.3199293, 0.6190399", \
-            "0.09193104, 0.1205199, 0.1900255, 0.326893, 0.626254", \
-            "0.1058002, 0.1344982, 0.2044177, 0.3417644, 0.6415295", \
-            "0.1364657, 0.1647107, 0.2344746, 0.3720898, 0.6722903", \
-            "0.1981328, 0.2370317, 0.3127821, 0.4496744, 0.7498256" \
+            "0.08633347, 0.1144965, 0.1834523, 0.3199364, 0.6190447", \
+            "0.09194537, 0.1205336, 0.1900299, 0.3268995, 0.6262582", \
+            "0.1058153, 0.1345125, 0.2044228, 0.3417714, 0.641534", \
+            "0.1364784, 0.1647213, 0.2344792, 0.3720953, 0.6722936", \
+            "0.1981518, 0.237046, 0.3127927, 0.449679, 0.7498283" \
           );
         }
         rise_transition (delay_5x5) {
           values ( \
-            "0.0874989, 0.1251695, 0.2185812, 0.405054, 0.8151795", \
-            "0.08736573, 0.1251383, 0.2185955, 0.4050767, 0.8152154", \
-            "0.08687855, 0.1249678, 0.2186228, 0.4051439, 0.8153288", \
-            "0.0944072, 0.1278207, 0.218491, 0.405207, 0.8154463", \
-            "0.1392267, 0.167516, 0.2392751, 0.4073444, 0.8155207" \
+            "0.08747101, 0.1251603, 0.2185723, 0.4050501, 0.8151787", \
+            "0.08733956, 0.1251273, 0.2185866, 0.4050728, 0.8152144", \
+            "0.08686347, 0.1249522, 0.2186136, 0.4051398, 0.8153275", \
+            "0.09439545, 0.1277894, 0.2184818, 0.4052029, 0.8154451", \
+            "0.1392094, 0.1674419, 0.2392635, 0.4073388, 0.8155196" \
           );
         }
         cell_fall (delay_5x5) {
           values ( \
-            "0.06256789, 0.08194019, 0.1295189, 0.2239201, 0.4311305", \
-            "0.07116443, 0.09089382, 0.1388609, 0.2335043, 0.4408562", \
-            "0.08641203, 0.1063867, 0.154822, 0.2498591, 0.4574775", \
-            "0.1158305, 0.1365426, 0.1854241, 0.2810499, 0.4891407", \
-            "0.1695248, 0.199981, 0.2605723, 0.358902, 0.5679397" \
+            "0.06256719, 0.08193377, 0.1295111, 0.2239157, 0.4311268", \
+            "0.07116406, 0.09088856, 0.138854, 0.233501, 0.4408533", \
+            "0.08641135, 0.1063828, 0.1548174, 0.2498584, 0.4574805", \
+            "0.1158306, 0.1365416, 0.1854206, 0.281049, 0.4891403", \
+            "0.1695215, 0.1999807, 0.2605723, 0.3589015, 0.5679395" \
           );
         }
         fall_transition (delay_5x5) {
           values ( \
-            "0.05385587, 0.07903439, 0.1415673, 0.2662517, 0.5404464", \
-            "0.05386972, 0.07905322, 0.1415777, 0.2662541, 0.5404481", \
-            "0.05337218, 0.07883111, 0.1415519, 0.2662807, 0.5404781", \
-            "0.05996929, 0.08229318, 0.1416508, 0.2662976, 0.540522", \
-            "0.09091143, 0.1129613, 0.1625308, 0.2723862, 0.5405446" \
+            "0.05386948, 0.0790405, 0.1415702, 0.2662552, 0.5404483", \
+            "0.05388356, 0.07906078, 0.1415806, 0.2662575, 0.54045", \
+            "0.05338774, 0.07883939, 0.1415548, 0.2662842, 0.54048", \
+            "0.0599772, 0.08230422, 0.1416545, 0.2663011, 0.5405238", \
+            "0.09091656, 0.1129618, 0.1625369, 0.2723895, 0.5405465" \
           );
         }
       }
@@ -350,38 +350,38 @@ library (flatch_ss) {
         timing_type : combinational;
         cell_rise (delay_5x5) {
           values ( \
-            "0.09094471, 0.1062994, 0.1452316, 0.2239288, 0.3978485", \
-            "0.100145, 0.1155339, 0.1543735, 0.2329064, 0.4066736", \
-            "0.1185111, 0.1341822, 0.1731871, 0.2516468, 0.4252494", \
-            "0.1497708, 0.165781, 0.2051796, 0.2837642, 0.4572577", \
-            "0.2025063, 0.2187687, 0.2584106, 0.3372904, 0.5108825" \
+            "0.09094549, 0.1062993, 0.1452319, 0.2239291, 0.3978495", \
+            "0.100146, 0.1155347, 0.1543748, 0.2329082, 0.4066765", \
+            "0.1185103, 0.1341813, 0.1731861, 0.2516466, 0.4252503", \
+            "0.1497681, 0.1657803, 0.2051804, 0.2837648, 0.4572595", \
+            "0.2025135, 0.2187845, 0.258416, 0.3372899, 0.5108793" \
           );
         }
         rise_transition (delay_5x5) {
           values ( \
-            "0.05203024, 0.07383137, 0.1284311, 0.2376283, 0.477705", \
-            "0.05200963, 0.0738204, 0.1284287, 0.2376276, 0.4777048", \
-            "0.05201031, 0.07381556, 0.1284287, 0.2376283, 0.4777051", \
-            "0.05235832, 0.07395058, 0.1284442, 0.2376281, 0.4777052", \
-            "0.05288184, 0.07392398, 0.1280525, 0.2373443, 0.4777532" \
+            "0.05203024, 0.07385084, 0.1284347, 0.2376317, 0.477706", \
+            "0.05200962, 0.07383992, 0.1284324, 0.2376309, 0.4777058", \
+            "0.05201031, 0.07383499, 0.1284327, 0.2376317, 0.477706", \
+            "0.05235871, 0.07397111, 0.1284481, 0.2376315, 0.4777062", \
+            "0.05290822, 0.07394672, 0.1280555, 0.2373477, 0.4777542" \
           );
         }
         cell_fall (delay_5x5) {
           values ( \
-            "0.1501871, 0.1778132, 0.2480276, 0.3906655, 0.7070727", \
-            "0.159644, 0.1874334, 0.257652, 0.4000836, 0.7162501", \
-            "0.1784138, 0.2066564, 0.2772057, 0.4194605, 0.735138", \
-            "0.2103168, 0.2391571, 0.3104372, 0.4529302, 0.7682418", \
-            "0.2622693, 0.2912217, 0.3638737, 0.5072034, 0.8225874" \
+            "0.1571808, 0.1851813, 0.255943, 0.3990592, 0.7158751", \
+            "0.1664038, 0.1946191, 0.2654413, 0.4083912, 0.7249973", \
+            "0.1841187, 0.2129273, 0.2843171, 0.4273143, 0.743614", \
+            "0.2146015, 0.2441084, 0.3164968, 0.4600702, 0.7763168", \
+            "0.2649592, 0.2945966, 0.3683497, 0.5130954, 0.829905" \
           );
         }
         fall_transition (delay_5x5) {
           values ( \
-            "0.1128191, 0.1518092, 0.2486666, 0.4415476, 0.864726", \
-            "0.1128737, 0.15189, 0.2487961, 0.4417339, 0.8649648", \
-            "0.1128825, 0.1519073, 0.2488305, 0.4417907, 0.8650551", \
-            "0.1129531, 0.1519399, 0.2488467, 0.4418164, 0.8651", \
-            "0.110166, 0.149417, 0.2471435, 0.4420293, 0.8651285" \
+            "0.1127404, 0.1517616, 0.2486576, 0.4415427, 0.8647263", \
+            "0.1127984, 0.1518431, 0.2487854, 0.4417264, 0.8649617", \
+            "0.1128156, 0.1518634, 0.2488196, 0.4417825, 0.8650514", \
+            "0.1128702, 0.1518894, 0.2488352, 0.4418083, 0.8650959", \
+            "0.1101547, 0.1494713, 0.2473008, 0.4419505, 0.8651245" \
           );
         }
       }
@@ -391,38 +391,38 @@ library (flatch_ss) {
         timing_type : combinational;
         cell_rise (delay_5x5) {
           values ( \
-            "0.09094471, 0.1144825, 0.1834475, 0.3199293, 0.6190399", \
-            "0.100145, 0.1205199, 0.1900255, 0.326893, 0.626254", \
-            "0.1185111, 0.1344982, 0.2044177, 0.3417644, 0.6415295", \
-            "0.1497708, 0.165781, 0.2344746, 0.3720898, 0.6722903", \
-            "0.2025063, 0.2370317, 0.3127821, 0.4496744, 0.7498256" \
+            "0.09094549, 0.1144965, 0.1834523, 0.3199364, 0.6190447", \
+            "0.100146, 0.1205336, 0.1900299, 0.3268995, 0.6262582", \
+            "0.1185103, 0.1345125, 0.2044228, 0.3417714, 0.641534", \
+            "0.1497681, 0.1657803, 0.2344792, 0.3720953, 0.6722936", \
+            "0.2025135, 0.237046, 0.3127927, 0.449679, 0.7498283" \
           );
         }
         rise_transition (delay_5x5) {
           values ( \
-            "0.0874989, 0.1251695, 0.2185812, 0.405054, 0.8151795", \
-            "0.08736573, 0.1251383, 0.2185955, 0.4050767, 0.8152154", \
-            "0.08687855, 0.1249678, 0.2186228, 0.4051439, 0.8153288", \
-            "0.0944072, 0.1278207, 0.218491, 0.405207, 0.8154463", \
-            "0.1392267, 0.167516, 0.2392751, 0.4073444, 0.8155207" \
+            "0.08747101, 0.1251603, 0.2185723, 0.4050501, 0.8151787", \
+            "0.08733956, 0.1251273, 0.2185866, 0.4050728, 0.8152144", \
+            "0.08686347, 0.1249522, 0.2186136, 0.4051398, 0.8153275", \
+            "0.09439545, 0.1277894, 0.2184818, 0.4052029, 0.8154451", \
+            "0.1392094, 0.1674419, 0.2392635, 0.4073388, 0.8155196" \
           );
         }
         cell_fall (delay_5x5) {
           values ( \
-            "0.1501871, 0.1778132, 0.2480276, 0.3906655, 0.7070727", \
-            "0.159644, 0.1874334, 0.257652, 0.4000836, 0.7162501", \
-            "0.1784138, 0.2066564, 0.2772057, 0.4194605, 0.735138", \
-            "0.2103168, 0.2391571, 0.3104372, 0.4529302, 0.7682418", \
-            "0.2622693, 0.2912217, 0.3638737, 0.5072034, 0.8225874" \
+            "0.1571808, 0.1851813, 0.255943, 0.3990592, 0.7158751", \
+            "0.1664038, 0.1946191, 0.2654413, 0.4083912, 0.7249973", \
+            "0.1841187, 0.2129273, 0.2843171, 0.4273143, 0.743614", \
+            "0.2146015, 0.2441084, 0.3164968, 0.4600702, 0.7763168", \
+            "0.2649592, 0.2945966, 0.3683497, 0.5130954, 0.829905" \
           );
         }
         fall_transition (delay_5x5) {
           values ( \
-            "0.1128191, 0.1518092, 0.2486666, 0.4415476, 0.864726", \
-            "0.1128737, 0.15189, 0.2487961, 0.4417339, 0.8649648", \
-            "0.1128825, 0.1519073, 0.2488305, 0.4417907, 0.8650551", \
-            "0.1129531, 0.1519399, 0.2488467, 0.4418164, 0.8651", \
-            "0.110166, 0.149417, 0.2471435, 0.4420293, 0.8651285" \
+            "0.1127404, 0.1517616, 0.2486576, 0.4415427, 0.8647263", \
+            "0.1127984, 0.1518431, 0.2487854, 0.4417264, 0.8649617", \
+            "0.1128156, 0.1518634, 0.2488196, 0.4417825, 0.8650514", \
+            "0.1128702, 0.1518894, 0.2488352, 0.4418083, 0.8650959", \
+            "0.1101547, 0.1494713, 0.2473008, 0.4419505, 0.8651245" \
           );
         }
       }
@@ -431,20 +431,20 @@ library (flatch_ss) {
         when : "!B";
         rise_power (energy_5x5) {
           values ( \
-            "0.008792452, 0.008742797, 0.008718347, 0.008717272, 0.00824412", \
-            "0.00858133, 0.008543416, 0.008537567, 0.008547486, 0.008085332", \
-            "0.008420139, 0.008401259, 0.008390084, 0.008411417, 0.007968961", \
-            "0.008357735, 0.008361006, 0.008320884, 0.008352102, 0.00794622", \
-            "0.008487481, 0.008485969, 0.008413423, 0.008443557, 0.008107348" \
+            "0.009061735, 0.009080337, 0.009095153, 0.009098247, 0.008634401", \
+            "0.008850147, 0.008882719, 0.008914047, 0.008928027, 0.008474302", \
+            "0.008687674, 0.008724344, 0.008767103, 0.008792605, 0.008356909", \
+            "0.008620562, 0.008650296, 0.00869498, 0.008730259, 0.008328554", \
+            "0.00874297, 0.008754668, 0.008782219, 0.008816634, 0.008481937" \
           );
         }
         fall_power (energy_5x5) {
           values ( \
-            "0.001429488, 0.001440505, 0.001448233, 0.001445397, 0.001415735", \
-            "0.001204525, 0.001230203, 0.001254811, 0.001263313, 0.001240691", \
-            "0.001013705, 0.001045994, 0.001084045, 0.001105072, 0.001091665", \
-            "0.0009330649, 0.0009574828, 0.0009956279, 0.001024885, 0.001021202", \
-            "0.001104751, 0.001101838, 0.001109692, 0.00112639, 0.001124758" \
+            "0.001429273, 0.001440268, 0.001447706, 0.001444839, 0.001415511", \
+            "0.001204321, 0.001229977, 0.001254263, 0.001262744, 0.001240478", \
+            "0.001013782, 0.001045973, 0.001083745, 0.00110474, 0.001091668", \
+            "0.0009331067, 0.0009573416, 0.0009952382, 0.001024467, 0.001021129", \
+            "0.001103629, 0.001101277, 0.001108809, 0.001125551, 0.001124201" \
           );
         }
       }
@@ -453,20 +453,20 @@ library (flatch_ss) {
         when : "B";
         rise_power (energy_5x5) {
           values ( \
-            "0.00399823, 0.00397268, 0.003910238, 0.003842798, 0.00378212", \
-            "0.003842678, 0.0038287, 0.003776347, 0.003708563, 0.003642152", \
-            "0.003639287, 0.003646177, 0.003626575, 0.003577339, 0.003514067", \
-            "0.003467231, 0.003494817, 0.003515457, 0.003501713, 0.003455508", \
-            "0.003466723, 0.003501996, 0.003550682, 0.003577852, 0.003565609" \
+            "0.00399851, 0.003973263, 0.003910238, 0.00384269, 0.003782012", \
+            "0.003842915, 0.003829165, 0.003776347, 0.003708456, 0.003641937", \
+            "0.003639773, 0.003646923, 0.003626791, 0.003577447, 0.003514067", \
+            "0.003467442, 0.003495514, 0.003515668, 0.003501926, 0.003455614", \
+            "0.003467569, 0.00350298, 0.003551213, 0.003578276, 0.003565926" \
           );
         }
         fall_power (energy_5x5) {
           values ( \
-            "0.00948864, 0.009549401, 0.009584328, 0.009582114, 0.009568952", \
-            "0.009328956, 0.009396435, 0.009441374, 0.009442259, 0.009426637", \
-            "0.009160487, 0.009231044, 0.009297734, 0.009319053, 0.00931242", \
-            "0.00901837, 0.009091108, 0.009186375, 0.009247049, 0.009267512", \
-            "0.009041439, 0.00910086, 0.009201365, 0.009297496, 0.009360129" \
+            "0.009569813, 0.009629861, 0.009664604, 0.009662412, 0.009648926", \
+            "0.009407807, 0.009474497, 0.009519306, 0.009520149, 0.009504322", \
+            "0.009236994, 0.00930673, 0.009373312, 0.009394534, 0.00938761", \
+            "0.009088656, 0.009160779, 0.009255873, 0.009316504, 0.009336611", \
+            "0.009105634, 0.009165012, 0.009265971, 0.009361983, 0.009424" \
           );
         }
       }
@@ -475,20 +475,20 @@ library (flatch_ss) {
         when : "!A";
         rise_power (energy_5x5) {
           values ( \
-            "0.008539199, 0.00855779, 0.008573597, 0.008578336, 0.008073978", \
-            "0.008310086, 0.008348484, 0.008389427, 0.008411712, 0.007924874", \
-            "0.008138738, 0.008182937, 0.00824291, 0.008286182, 0.007826027", \
-            "0.008080567, 0.008112139, 0.008169527, 0.008226516, 0.007807685", \
-            "0.00826537, 0.008267408, 0.008285648, 0.00832374, 0.007963999" \
+            "0.008574664, 0.008593212, 0.008608695, 0.008613431, 0.008108738", \
+            "0.008345497, 0.008383906, 0.008424524, 0.008446808, 0.007959527", \
+            "0.008175534, 0.008219657, 0.008279306, 0.008322469, 0.007862166", \
+            "0.008115297, 0.008146804, 0.008203977, 0.008260964, 0.007841693", \
+            "0.00829876, 0.008300777, 0.008318801, 0.008356675, 0.007996496" \
           );
         }
         fall_power (energy_5x5) {
           values ( \
-            "0.002029497, 0.002054423, 0.002075375, 0.002086413, 0.002092122", \
-            "0.001818827, 0.001866087, 0.001912182, 0.001939452, 0.001954775", \
-            "0.001630959, 0.001690511, 0.001761434, 0.001810672, 0.001841053", \
-            "0.001533605, 0.001588383, 0.001671954, 0.001744692, 0.001796972", \
-            "0.001652683, 0.001683539, 0.001747129, 0.001827546, 0.001905547" \
+            "0.002029562, 0.002054175, 0.002075105, 0.002086478, 0.002092263", \
+            "0.001819431, 0.00186612, 0.00191216, 0.001939765, 0.001955153", \
+            "0.001631208, 0.001690338, 0.001761294, 0.001810823, 0.001841344", \
+            "0.001533875, 0.001588416, 0.001671802, 0.001744821, 0.001797177", \
+            "0.001653623, 0.001683787, 0.001747399, 0.001827633, 0.001905698" \
           );
         }
       }
@@ -497,20 +497,20 @@ library (flatch_ss) {
         when : "A";
         rise_power (energy_5x5) {
           values ( \
-            "0.005172018, 0.005105429, 0.005021546, 0.004957226, 0.004906662", \
-            "0.005073015, 0.005009502, 0.00491906, 0.004842529, 0.004780439", \
-            "0.004977109, 0.004934856, 0.004856966, 0.004774802, 0.004700326", \
-            "0.004937219, 0.004919097, 0.00487021, 0.004796875, 0.004713802", \
-            "0.005056784, 0.005056979, 0.005043776, 0.00500119, 0.004924915" \
+            "0.005172029, 0.005105797, 0.005021546, 0.004957226, 0.004906662", \
+            "0.005073198, 0.005010053, 0.004919276, 0.004842745, 0.004780763", \
+            "0.004977163, 0.004935267, 0.004856966, 0.00477491, 0.004700434", \
+            "0.004937208, 0.004919583, 0.004870211, 0.004796983, 0.004714018", \
+            "0.005057724, 0.005058048, 0.005043992, 0.005001406, 0.004925024" \
           );
         }
         fall_power (energy_5x5) {
           values ( \
-            "0.008102535, 0.007995927, 0.007836994, 0.007691449, 0.007553401", \
-            "0.008005127, 0.007904632, 0.007744408, 0.007587504, 0.007434865", \
-            "0.007952825, 0.007870546, 0.007723012, 0.007557472, 0.007382583", \
-            "0.007954151, 0.007896082, 0.007777731, 0.00762075, 0.007429618", \
-            "0.008096349, 0.008067518, 0.00799365, 0.007869403, 0.007681228" \
+            "0.008136387, 0.008044625, 0.007907154, 0.007780507, 0.00765719", \
+            "0.008028951, 0.00794559, 0.007809235, 0.007672935, 0.00753639", \
+            "0.007933515, 0.007874361, 0.00776082, 0.007625287, 0.007474155", \
+            "0.007870373, 0.007840039, 0.007767155, 0.007654265, 0.007499716", \
+            "0.007936486, 0.007931826, 0.00790617, 0.007840459, 0.007709323" \
           );
         }
       }
@@ -529,9 +529,9 @@ library (flatch_ss) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.004452037;
-      rise_capacitance : 0.004452037;
-      fall_capacitance : 0.004451898;
+      capacitance : 0.004453806;
+      rise_capacitance : 0.004452028;
+      fall_capacitance : 0.004453806;
     }
     pin (X) {
       direction : output;
@@ -542,38 +542,38 @@ library (flatch_ss) {
         timing_type : combinational;
         cell_rise (delay_5x5) {
           values ( \
-            "0.2425264, 0.2675692, 0.3258578, 0.4389169, 0.6856651", \
-            "0.251386, 0.2764267, 0.3347089, 0.4477945, 0.6945418", \
-            "0.2681666, 0.2931757, 0.3514806, 0.4645505, 0.711287", \
-            "0.2977295, 0.3227522, 0.3810403, 0.4941127, 0.7408666", \
-            "0.3490799, 0.3741088, 0.4323731, 0.5454518, 0.7922189" \
+            "0.2425516, 0.2675762, 0.3258668, 0.4389357, 0.6856841", \
+            "0.251411, 0.2764399, 0.3347159, 0.4478007, 0.69455", \
+            "0.2681748, 0.2931831, 0.3514846, 0.4645546, 0.711291", \
+            "0.2977365, 0.3227604, 0.3810461, 0.4941178, 0.7408718", \
+            "0.3490835, 0.3741, 0.4323747, 0.5454521, 0.7922194" \
           );
         }
         rise_transition (delay_5x5) {
           values ( \
-            "0.04668499, 0.07727089, 0.1540362, 0.3077706, 0.6460974", \
-            "0.04668555, 0.0772714, 0.1540356, 0.307771, 0.6460971", \
-            "0.04668791, 0.0772727, 0.1540365, 0.3077709, 0.6460974", \
-            "0.04668766, 0.07727255, 0.1540363, 0.3077709, 0.6460973", \
-            "0.04668698, 0.07727299, 0.154037, 0.3077721, 0.6460983" \
+            "0.04669116, 0.07727392, 0.154036, 0.3077705, 0.6460985", \
+            "0.04669227, 0.07727469, 0.1540355, 0.3077708, 0.6460981", \
+            "0.04669447, 0.07727624, 0.1540365, 0.3077707, 0.6460978", \
+            "0.04669363, 0.07727553, 0.1540363, 0.3077707, 0.6460978", \
+            "0.04669151, 0.07727594, 0.1540383, 0.307772, 0.6460988" \
           );
         }
         cell_fall (delay_5x5) {
           values ( \
-            "0.3189025, 0.3418899, 0.3924863, 0.4884442, 0.6965889", \
-            "0.326104, 0.3490875, 0.3996819, 0.4956406, 0.703791", \
-            "0.3429874, 0.3659737, 0.4165707, 0.5125317, 0.7206923", \
-            "0.3782988, 0.4012862, 0.4518841, 0.5478485, 0.7560255", \
-            "0.4569394, 0.4799213, 0.5305216, 0.6264956, 0.8346998" \
+            "0.3242983, 0.3473188, 0.3979581, 0.4939429, 0.7021659", \
+            "0.3314902, 0.3545108, 0.4051491, 0.5011341, 0.7093496", \
+            "0.3483698, 0.3713881, 0.4220276, 0.518015, 0.7262394", \
+            "0.3836347, 0.4066547, 0.4572924, 0.5532816, 0.761501", \
+            "0.4625994, 0.4856312, 0.5362595, 0.632255, 0.8404931" \
           );
         }
         fall_transition (delay_5x5) {
           values ( \
-            "0.04444113, 0.0685215, 0.1297334, 0.2538679, 0.5280958", \
-            "0.04444094, 0.06852095, 0.1297336, 0.2538678, 0.5280961", \
-            "0.04444042, 0.06852096, 0.1297332, 0.2538678, 0.5280961", \
-            "0.04443668, 0.06851794, 0.1297322, 0.253867, 0.5280957", \
-            "0.04443726, 0.06851851, 0.1297317, 0.2538662, 0.5280951" \
+            "0.04426736, 0.06839918, 0.1296774, 0.2538475, 0.5280864", \
+            "0.04426393, 0.06839818, 0.1296768, 0.2538475, 0.5280865", \
+            "0.04426656, 0.06839897, 0.1296772, 0.2538473, 0.5280862", \
+            "0.04426504, 0.06839936, 0.1296772, 0.2538475, 0.5280865", \
+            "0.04426998, 0.06840272, 0.1296774, 0.2538466, 0.5280861" \
           );
         }
       }
@@ -581,20 +581,20 @@ library (flatch_ss) {
         related_pin : "A";
         rise_power (energy_5x5) {
           values ( \
-            "0.01170191, 0.01181095, 0.01190512, 0.01194523, 0.01180947", \
-            "0.01155892, 0.01166753, 0.01176137, 0.01180299, 0.01166898", \
-            "0.01132253, 0.01142974, 0.01152475, 0.01156539, 0.01143464", \
-            "0.01110986, 0.0112176, 0.01131153, 0.01135226, 0.01123236", \
-            "0.0110218, 0.01112922, 0.01122195, 0.01126298, 0.01117481" \
+            "0.01170353, 0.01181096, 0.01190555, 0.0119462, 0.01181054", \
+            "0.01156076, 0.01166818, 0.01176191, 0.01180342, 0.01166962", \
+            "0.0113234, 0.01142974, 0.01152486, 0.01156561, 0.01143497", \
+            "0.01111051, 0.0112176, 0.01131175, 0.01135247, 0.01123258", \
+            "0.0110217, 0.01112835, 0.01122195, 0.01126298, 0.01117481" \
           );
         }
         fall_power (energy_5x5) {
           values ( \
-            "0.01580337, 0.01592392, 0.0160358, 0.01609105, 0.01611682", \
-            "0.0155858, 0.01570614, 0.01581791, 0.01587326, 0.01589915", \
-            "0.01541661, 0.01553706, 0.01564883, 0.0157044, 0.01573051", \
-            "0.01527062, 0.01539118, 0.01550306, 0.01555873, 0.01558528", \
-            "0.01521476, 0.01533499, 0.01544697, 0.01550329, 0.01552976" \
+            "0.01603225, 0.01615574, 0.01627055, 0.01632688, 0.01634985", \
+            "0.01581404, 0.01593742, 0.01605233, 0.01610856, 0.0161312", \
+            "0.01564572, 0.0157691, 0.01588391, 0.01594035, 0.01596343", \
+            "0.01549584, 0.01561923, 0.01573403, 0.01579058, 0.01581356", \
+            "0.01542979, 0.01555393, 0.01566777, 0.01572484, 0.01574883" \
           );
         }
       }

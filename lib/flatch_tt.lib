@@ -1,4 +1,4 @@
-/* Written by flatch char (make lib); from the netlists of signoff extract, in ngspice at corner tt. */
+/* Written by flatch char (make char); from the netlists of signoff extract, in ngspice at corner tt. */
 library (flatch_tt) {
   delay_model : table_lookup;
   time_unit : "1ns";
@@ -67,9 +67,9 @@ library (flatch_tt) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.004134242;
-      rise_capacitance : 0.004134242;
-      fall_capacitance : 0.004132708;
+      capacitance : 0.004134425;
+      rise_capacitance : 0.004134267;
+      fall_capacitance : 0.004134425;
     }
     pin (Y) {
       direction : output;
@@ -80,38 +80,38 @@ library (flatch_tt) {
         timing_type : combinational;
         cell_rise (delay_5x5) {
           values ( \
-            "0.01769123, 0.02374929, 0.03806809, 0.06591693, 0.1266461", \
-            "0.02592607, 0.03178139, 0.04614086, 0.07420068, 0.1351314", \
-            "0.03756294, 0.04687227, 0.06312718, 0.0911458, 0.1522159", \
-            "0.05117592, 0.06574802, 0.09143934, 0.1257361, 0.1867514", \
-            "0.06995173, 0.09284193, 0.1345378, 0.1911718, 0.2728643" \
+            "0.01769147, 0.02374951, 0.03806836, 0.06591716, 0.1266475", \
+            "0.02592607, 0.0317814, 0.04614047, 0.07420055, 0.135132", \
+            "0.03756285, 0.04687254, 0.0631275, 0.09114621, 0.1522172", \
+            "0.05117331, 0.06574899, 0.09143884, 0.125736, 0.1867523", \
+            "0.06995187, 0.09284208, 0.1345375, 0.1911714, 0.2728646" \
           );
         }
         rise_transition (delay_5x5) {
           values ( \
-            "0.01241831, 0.02041719, 0.04039297, 0.08034748, 0.1682622", \
-            "0.01428807, 0.02089961, 0.04039128, 0.080349, 0.1682624", \
-            "0.02429713, 0.02984528, 0.04416477, 0.08048549, 0.168263", \
-            "0.039104, 0.04790745, 0.06362411, 0.09124395, 0.1692114", \
-            "0.06566036, 0.0803516, 0.1061186, 0.1405741, 0.2002041" \
+            "0.01241833, 0.02041719, 0.04039297, 0.0803502, 0.1682646", \
+            "0.01428807, 0.02089961, 0.04039128, 0.08035187, 0.1682648", \
+            "0.0242975, 0.02984536, 0.04416485, 0.0804886, 0.1682654", \
+            "0.03910684, 0.0479063, 0.06362465, 0.09124713, 0.1692139", \
+            "0.06566076, 0.08035233, 0.1061191, 0.1405742, 0.2002044" \
           );
         }
         cell_fall (delay_5x5) {
           values ( \
-            "0.01577678, 0.02059735, 0.03194216, 0.05405969, 0.102366", \
-            "0.02429353, 0.02913724, 0.04060096, 0.06290259, 0.1113509", \
-            "0.03605585, 0.04425111, 0.05851049, 0.08082221, 0.1293908", \
-            "0.05087695, 0.0638932, 0.08662417, 0.1166797, 0.1657403", \
-            "0.0731963, 0.09418006, 0.1318083, 0.1821649, 0.253952" \
+            "0.01577678, 0.02059746, 0.03194231, 0.05405983, 0.1023666", \
+            "0.02429353, 0.02913724, 0.04060012, 0.06290328, 0.1113516", \
+            "0.03605586, 0.04425114, 0.05851057, 0.08082245, 0.129391", \
+            "0.05087636, 0.06389289, 0.0866233, 0.1166793, 0.16574", \
+            "0.0731963, 0.09418005, 0.1318082, 0.1821648, 0.2539519" \
           );
         }
         fall_transition (delay_5x5) {
           values ( \
-            "0.009226077, 0.01516033, 0.03000131, 0.05967716, 0.1249716", \
-            "0.0113046, 0.01591082, 0.03000132, 0.05967553, 0.1249713", \
-            "0.02033183, 0.02478245, 0.03451315, 0.06024905, 0.1249716", \
-            "0.03425224, 0.04124976, 0.05345589, 0.07243856, 0.1271382", \
-            "0.06019887, 0.0723432, 0.09302336, 0.1199504, 0.1617084" \
+            "0.009226077, 0.01516034, 0.03000131, 0.05967715, 0.1249716", \
+            "0.0113046, 0.01591081, 0.03000132, 0.05967552, 0.1249713", \
+            "0.02033182, 0.02478242, 0.03451308, 0.06024899, 0.1249716", \
+            "0.03425295, 0.04125011, 0.05345686, 0.07243893, 0.1271383", \
+            "0.06019888, 0.07234321, 0.09302339, 0.1199505, 0.1617084" \
           );
         }
       }
@@ -119,20 +119,20 @@ library (flatch_tt) {
         related_pin : "A";
         rise_power (energy_5x5) {
           values ( \
-            "0.005275891, 0.005427295, 0.005575447, 0.005660407, 0.005707567", \
-            "0.005082294, 0.005195754, 0.005373126, 0.005526246, 0.005634126", \
-            "0.005052999, 0.005099667, 0.005211603, 0.005365563, 0.005521203", \
-            "0.005208298, 0.005188546, 0.005198158, 0.005267758, 0.005401438", \
-            "0.00582595, 0.005707126, 0.005557426, 0.005448106, 0.005413426" \
+            "0.005275843, 0.005427199, 0.005575327, 0.005660527, 0.005707447", \
+            "0.00508227, 0.005195706, 0.005373006, 0.005526126, 0.005634246", \
+            "0.005054295, 0.005100879, 0.005212803, 0.005367003, 0.005522643", \
+            "0.00520807, 0.005188642, 0.005198278, 0.005268118, 0.005401558", \
+            "0.005825974, 0.005707102, 0.005557306, 0.005448106, 0.005413546" \
           );
         }
         fall_power (energy_5x5) {
           values ( \
-            "-0.001228879, -0.001082017, -0.000953731, -8.865166e-4, -8.511958e-4", \
-            "-0.001456665, -0.001320453, -0.001134755, -0.00099679, -9.091648e-4", \
-            "-0.001523664, -0.001454928, -0.001309272, -0.001142387, -0.001000257", \
-            "-0.00139664, -0.001403384, -0.001364924, -0.00125924, -0.001109706", \
-            "-8.040052e-4, -0.000919114, -0.001054941, -0.001134832, -0.001125795" \
+            "-0.001228867, -0.001081986, -9.537082e-4, -8.865022e-4, -8.511334e-4", \
+            "-0.001456665, -0.001320453, -0.001134782, -9.966316e-4, -9.090088e-4", \
+            "-0.001523664, -0.001454928, -0.001309248, -0.00114233, -0.001000197", \
+            "-0.001396628, -0.001403372, -0.0013649, -0.001259204, -0.00110967", \
+            "-8.039848e-4, -0.000919096, -0.001054924, -0.001134815, -0.001125779" \
           );
         }
       }
@@ -159,15 +159,15 @@ library (flatch_tt) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.00649185;
-      rise_capacitance : 0.00649185;
-      fall_capacitance : 0.006486967;
+      capacitance : 0.006522308;
+      rise_capacitance : 0.006491917;
+      fall_capacitance : 0.006522308;
     }
     pin (B) {
       direction : input;
-      capacitance : 0.007544733;
-      rise_capacitance : 0.007544733;
-      fall_capacitance : 0.007505025;
+      capacitance : 0.00754465;
+      rise_capacitance : 0.00754465;
+      fall_capacitance : 0.007508575;
     }
     pin (Y) {
       direction : output;
@@ -180,38 +180,38 @@ library (flatch_tt) {
         timing_type : combinational;
         cell_rise (delay_5x5) {
           values ( \
-            "0.03600429, 0.05024492, 0.08999869, 0.1768501, 0.3666029", \
-            "0.04326548, 0.05770337, 0.09746672, 0.1845115, 0.3743833", \
-            "0.05678622, 0.07146764, 0.110272, 0.1975659, 0.3876271", \
-            "0.07541709, 0.09428251, 0.1353889, 0.2228863, 0.4132245", \
-            "0.1027548, 0.1301395, 0.1858189, 0.2859378, 0.4769544" \
+            "0.03698208, 0.0535716, 0.09720344, 0.1839269, 0.3736717", \
+            "0.04434702, 0.06102283, 0.1048825, 0.1917975, 0.3816645", \
+            "0.05788771, 0.07405075, 0.1178569, 0.2050018, 0.395052", \
+            "0.07675148, 0.09679981, 0.1429795, 0.2303586, 0.4206757", \
+            "0.1044314, 0.1330955, 0.1956354, 0.2935438, 0.4843862" \
           );
         }
         rise_transition (delay_5x5) {
           values ( \
-            "0.0404871, 0.06527008, 0.13105, 0.2598543, 0.5239115", \
-            "0.04012044, 0.06516788, 0.1307599, 0.2598382, 0.5239115", \
-            "0.04256542, 0.0665356, 0.1288861, 0.2596309, 0.5239114", \
-            "0.05546552, 0.07794304, 0.1338686, 0.2604331, 0.5239108", \
-            "0.08434651, 0.1117032, 0.1668456, 0.2831358, 0.5267756" \
+            "0.04345698, 0.0705272, 0.136602, 0.260074, 0.5239105", \
+            "0.04312386, 0.0702989, 0.1364845, 0.2600708, 0.5239104", \
+            "0.04513343, 0.07062937, 0.135153, 0.2599926, 0.5239103", \
+            "0.05779493, 0.08098118, 0.1399697, 0.2602617, 0.5239101", \
+            "0.08706021, 0.1151515, 0.1729124, 0.2804339, 0.5259641" \
           );
         }
         cell_fall (delay_5x5) {
           values ( \
-            "0.04163594, 0.06004675, 0.1039123, 0.1899048, 0.3773849", \
-            "0.04856473, 0.06730265, 0.1114216, 0.1976002, 0.3851991", \
-            "0.06384802, 0.0826707, 0.1268871, 0.2132299, 0.4009704", \
-            "0.09157785, 0.1144823, 0.1587665, 0.2450301, 0.4328199", \
-            "0.1375412, 0.171972, 0.2348409, 0.3262002, 0.5133017" \
+            "0.04163551, 0.06004635, 0.1039013, 0.1898935, 0.3773803", \
+            "0.04856485, 0.06730289, 0.1114115, 0.1975887, 0.3851949", \
+            "0.06384777, 0.08267045, 0.1268774, 0.2132183, 0.4009663", \
+            "0.09153994, 0.1144637, 0.1587561, 0.2450166, 0.4328124", \
+            "0.1374643, 0.1719202, 0.2347993, 0.3261469, 0.5132805" \
           );
         }
         fall_transition (delay_5x5) {
           values ( \
-            "0.05419299, 0.08042672, 0.1443522, 0.2609016, 0.5111837", \
-            "0.05352151, 0.07987179, 0.1440276, 0.2608994, 0.5111839", \
-            "0.05695324, 0.08094641, 0.1431426, 0.2608895, 0.511184", \
-            "0.07531493, 0.09523763, 0.1505334, 0.2609038, 0.5111839", \
-            "0.1198722, 0.1447828, 0.1943189, 0.2850054, 0.5118954" \
+            "0.05419257, 0.08042636, 0.1443412, 0.2608915, 0.5111761", \
+            "0.05352117, 0.07987153, 0.144017, 0.2608884, 0.5111762", \
+            "0.05695285, 0.08094607, 0.1431326, 0.2608787, 0.5111764", \
+            "0.07529414, 0.09522997, 0.1505267, 0.260894, 0.5111763", \
+            "0.1198315, 0.1447604, 0.1943214, 0.2850294, 0.511889" \
           );
         }
       }
@@ -223,38 +223,38 @@ library (flatch_tt) {
         timing_type : combinational;
         cell_rise (delay_5x5) {
           values ( \
-            "0.05826956, 0.06843919, 0.09337758, 0.1432872, 0.2535599", \
-            "0.06669961, 0.07701902, 0.1021573, 0.1521561, 0.262436", \
-            "0.08275871, 0.09328, 0.1187983, 0.1690928, 0.2794985", \
-            "0.1073617, 0.1179602, 0.1437199, 0.1942778, 0.3048665", \
-            "0.1476051, 0.1586914, 0.1845371, 0.2352407, 0.3458649" \
+            "0.05826953, 0.06843915, 0.09337761, 0.1432874, 0.25356", \
+            "0.06669984, 0.07701933, 0.1021584, 0.1521571, 0.2624368", \
+            "0.08275869, 0.09328007, 0.1187985, 0.1690929, 0.2794983", \
+            "0.1073609, 0.1179594, 0.1437196, 0.194277, 0.3048653", \
+            "0.147601, 0.1586857, 0.1845368, 0.235239, 0.345863" \
           );
         }
         rise_transition (delay_5x5) {
           values ( \
-            "0.03333852, 0.0473932, 0.08258323, 0.152951, 0.3077043", \
-            "0.03337678, 0.0474251, 0.08263267, 0.1530185, 0.3077818", \
-            "0.03349646, 0.04747379, 0.08264695, 0.1530364, 0.3078112", \
-            "0.03411456, 0.04776247, 0.08260463, 0.1531035, 0.307822", \
-            "0.03856532, 0.05034114, 0.08306519, 0.1526751, 0.3074455" \
+            "0.03333853, 0.04740051, 0.08258963, 0.152955, 0.3077061", \
+            "0.03337677, 0.04743579, 0.08263922, 0.1530223, 0.3077836", \
+            "0.03349646, 0.04748208, 0.08265412, 0.1530403, 0.307813", \
+            "0.0341148, 0.04777392, 0.08261229, 0.1531076, 0.3078237", \
+            "0.0385673, 0.05036177, 0.08308405, 0.1526839, 0.3074477" \
           );
         }
         cell_fall (delay_5x5) {
           values ( \
-            "0.06899972, 0.08126001, 0.1100964, 0.1664776, 0.2900468", \
-            "0.07686849, 0.08917092, 0.1181422, 0.1746102, 0.2981928", \
-            "0.09270641, 0.1050506, 0.1343139, 0.1911201, 0.3149079", \
-            "0.1177517, 0.1302864, 0.1597449, 0.2168342, 0.3409036", \
-            "0.157184, 0.170082, 0.1997289, 0.257002, 0.3813522" \
+            "0.068995, 0.08125576, 0.1100889, 0.1664724, 0.2900442", \
+            "0.0768635, 0.0891663, 0.1181332, 0.1746037, 0.2981903", \
+            "0.09270133, 0.1050456, 0.1343048, 0.1911139, 0.3149057", \
+            "0.1177447, 0.1302729, 0.1597338, 0.2168244, 0.3408963", \
+            "0.1571603, 0.1700686, 0.1997201, 0.2569932, 0.3813441" \
           );
         }
         fall_transition (delay_5x5) {
           values ( \
-            "0.03328398, 0.04793746, 0.08506625, 0.1598704, 0.3247268", \
-            "0.0333074, 0.04794594, 0.08506853, 0.15987, 0.3247266", \
-            "0.03348552, 0.04803274, 0.08508666, 0.1598703, 0.3247266", \
-            "0.03524975, 0.04921474, 0.08557412, 0.1599145, 0.324727", \
-            "0.04027602, 0.05296491, 0.08749375, 0.1609025, 0.3250874" \
+            "0.03328404, 0.04793863, 0.08506637, 0.1598706, 0.3247265", \
+            "0.03330733, 0.04794917, 0.08506651, 0.15987, 0.3247264", \
+            "0.03348567, 0.04803453, 0.08508444, 0.1598705, 0.3247264", \
+            "0.03525036, 0.04921302, 0.08557324, 0.1599147, 0.3247268", \
+            "0.04027872, 0.05297836, 0.08749972, 0.1609025, 0.3250872" \
           );
         }
       }
@@ -264,38 +264,38 @@ library (flatch_tt) {
         timing_type : combinational;
         cell_rise (delay_5x5) {
           values ( \
-            "0.05826956, 0.06843919, 0.09337758, 0.1768501, 0.3666029", \
-            "0.06669961, 0.07701902, 0.1021573, 0.1845115, 0.3743833", \
-            "0.08275871, 0.09328, 0.1187983, 0.1975659, 0.3876271", \
-            "0.1073617, 0.1179602, 0.1437199, 0.2228863, 0.4132245", \
-            "0.1476051, 0.1586914, 0.1858189, 0.2859378, 0.4769544" \
+            "0.05826953, 0.06843915, 0.09720344, 0.1839269, 0.3736717", \
+            "0.06669984, 0.07701933, 0.1048825, 0.1917975, 0.3816645", \
+            "0.08275869, 0.09328007, 0.1187985, 0.2050018, 0.395052", \
+            "0.1073609, 0.1179594, 0.1437196, 0.2303586, 0.4206757", \
+            "0.147601, 0.1586857, 0.1956354, 0.2935438, 0.4843862" \
           );
         }
         rise_transition (delay_5x5) {
           values ( \
-            "0.0404871, 0.06527008, 0.13105, 0.2598543, 0.5239115", \
-            "0.04012044, 0.06516788, 0.1307599, 0.2598382, 0.5239115", \
-            "0.04256542, 0.0665356, 0.1288861, 0.2596309, 0.5239114", \
-            "0.05546552, 0.07794304, 0.1338686, 0.2604331, 0.5239108", \
-            "0.08434651, 0.1117032, 0.1668456, 0.2831358, 0.5267756" \
+            "0.04345698, 0.0705272, 0.136602, 0.260074, 0.5239105", \
+            "0.04312386, 0.0702989, 0.1364845, 0.2600708, 0.5239104", \
+            "0.04513343, 0.07062937, 0.135153, 0.2599926, 0.5239103", \
+            "0.05779493, 0.08098118, 0.1399697, 0.2602617, 0.5239101", \
+            "0.08706021, 0.1151515, 0.1729124, 0.2804339, 0.5259641" \
           );
         }
         cell_fall (delay_5x5) {
           values ( \
-            "0.06899972, 0.08126001, 0.1100964, 0.1899048, 0.3773849", \
-            "0.07686849, 0.08917092, 0.1181422, 0.1976002, 0.3851991", \
-            "0.09270641, 0.1050506, 0.1343139, 0.2132299, 0.4009704", \
-            "0.1177517, 0.1302864, 0.1597449, 0.2450301, 0.4328199", \
-            "0.157184, 0.171972, 0.2348409, 0.3262002, 0.5133017" \
+            "0.068995, 0.08125576, 0.1100889, 0.1898935, 0.3773803", \
+            "0.0768635, 0.0891663, 0.1181332, 0.1975887, 0.3851949", \
+            "0.09270133, 0.1050456, 0.1343048, 0.2132183, 0.4009663", \
+            "0.1177447, 0.1302729, 0.1597338, 0.2450166, 0.4328124", \
+            "0.1571603, 0.1719202, 0.2347993, 0.3261469, 0.5132805" \
           );
         }
         fall_transition (delay_5x5) {
           values ( \
-            "0.05419299, 0.08042672, 0.1443522, 0.2609016, 0.5111837", \
-            "0.05352151, 0.07987179, 0.1440276, 0.2608994, 0.5111839", \
-            "0.05695324, 0.08094641, 0.1431426, 0.2608895, 0.511184", \
-            "0.07531493, 0.09523763, 0.1505334, 0.2609038, 0.5111839", \
-            "0.1198722, 0.1447828, 0.1943189, 0.2850054, 0.5118954" \
+            "0.05419257, 0.08042636, 0.1443412, 0.2608915, 0.5111761", \
+            "0.05352117, 0.07987153, 0.144017, 0.2608884, 0.5111762", \
+            "0.05695285, 0.08094607, 0.1431326, 0.2608787, 0.5111764", \
+            "0.07529414, 0.09522997, 0.1505267, 0.260894, 0.5111763", \
+            "0.1198315, 0.1447604, 0.1943214, 0.2850294, 0.511889" \
           );
         }
       }
@@ -307,38 +307,38 @@ library (flatch_tt) {
         timing_type : combinational;
         cell_rise (delay_5x5) {
           values ( \
-            "0.0550881, 0.073142, 0.1170533, 0.2036799, 0.3933202", \
-            "0.06092895, 0.07920144, 0.1235156, 0.210495, 0.40039", \
-            "0.07502193, 0.09309496, 0.1374534, 0.2247021, 0.4149116", \
-            "0.1022171, 0.1229171, 0.1667952, 0.2538576, 0.4441984", \
-            "0.1441322, 0.1753954, 0.236842, 0.3290814, 0.5186441" \
+            "0.05509893, 0.07315269, 0.1170636, 0.2036878, 0.3933282", \
+            "0.06093986, 0.07921205, 0.1235256, 0.2105025, 0.4003973", \
+            "0.07503304, 0.09310554, 0.1374639, 0.2247104, 0.4149198", \
+            "0.1022308, 0.1229277, 0.1668044, 0.2538646, 0.4442054", \
+            "0.1441544, 0.175412, 0.2368544, 0.3290899, 0.5186516" \
           );
         }
         rise_transition (delay_5x5) {
           values ( \
-            "0.05600155, 0.0802504, 0.1402806, 0.2601136, 0.5237175", \
-            "0.05579802, 0.08018527, 0.1402905, 0.260137, 0.5237574", \
-            "0.05723957, 0.07997654, 0.140264, 0.2601772, 0.523834", \
-            "0.07363723, 0.09218297, 0.1438224, 0.2601591, 0.523869", \
-            "0.112899, 0.13674, 0.183313, 0.2777021, 0.5240059" \
+            "0.05598394, 0.08024142, 0.1402809, 0.2601102, 0.5237169", \
+            "0.05578272, 0.08017372, 0.1402905, 0.2601333, 0.5237564", \
+            "0.05722406, 0.07995895, 0.1402633, 0.2601733, 0.5238324", \
+            "0.0736238, 0.09214382, 0.1438177, 0.2601549, 0.5238673", \
+            "0.1128737, 0.1366659, 0.1832951, 0.2776943, 0.5240037" \
           );
         }
         cell_fall (delay_5x5) {
           values ( \
-            "0.03901682, 0.05071822, 0.0792515, 0.1356576, 0.2593251", \
-            "0.04657483, 0.05851446, 0.08737151, 0.1440059, 0.267814", \
-            "0.06053917, 0.07247023, 0.1016524, 0.1586429, 0.2827146", \
-            "0.08230036, 0.09801009, 0.1301984, 0.1876385, 0.3121538", \
-            "0.1175291, 0.1416494, 0.1883737, 0.258646, 0.3855905" \
+            "0.03902223, 0.050724, 0.07925369, 0.1356619, 0.2593308", \
+            "0.04657535, 0.05851495, 0.08736827, 0.1440044, 0.2678136", \
+            "0.06053942, 0.07247046, 0.1016499, 0.1586417, 0.2827143", \
+            "0.08230109, 0.09801069, 0.1301988, 0.1876377, 0.312154", \
+            "0.1175275, 0.1416502, 0.1883758, 0.2586473, 0.3855916" \
           );
         }
         fall_transition (delay_5x5) {
           values ( \
-            "0.03204641, 0.04719034, 0.08480819, 0.1597808, 0.3246318", \
-            "0.03190205, 0.04712511, 0.08479697, 0.1597866, 0.3246388", \
-            "0.03357651, 0.04765809, 0.08466106, 0.1598035, 0.3246692", \
-            "0.04530953, 0.05820456, 0.0900036, 0.1603501, 0.3246898", \
-            "0.07379364, 0.08927585, 0.1223156, 0.1812263, 0.3292536" \
+            "0.03204684, 0.04719205, 0.08480614, 0.1597853, 0.3246344", \
+            "0.03190205, 0.04712651, 0.08479487, 0.1597912, 0.3246414", \
+            "0.03357639, 0.04766108, 0.08465956, 0.1598081, 0.3246717", \
+            "0.04530914, 0.05820461, 0.09000488, 0.1603541, 0.3246924", \
+            "0.07378904, 0.08927921, 0.1223145, 0.18123, 0.329256" \
           );
         }
       }
@@ -350,38 +350,38 @@ library (flatch_tt) {
         timing_type : combinational;
         cell_rise (delay_5x5) {
           values ( \
-            "0.05796789, 0.06771152, 0.09239737, 0.142327, 0.2527316", \
-            "0.06688645, 0.07675499, 0.1014602, 0.1512962, 0.2615843", \
-            "0.08302855, 0.09313993, 0.1180701, 0.167934, 0.2781306", \
-            "0.1055749, 0.1157752, 0.1410204, 0.1910755, 0.3012615", \
-            "0.1416784, 0.1522969, 0.1777453, 0.2278494, 0.3379262" \
+            "0.05796813, 0.06771182, 0.09239791, 0.1423278, 0.2527327", \
+            "0.06688733, 0.0767561, 0.1014617, 0.1512983, 0.2615871", \
+            "0.08302949, 0.09313987, 0.1180706, 0.1679348, 0.2781319", \
+            "0.1055747, 0.1157752, 0.1410197, 0.1910753, 0.3012614", \
+            "0.1416911, 0.152301, 0.1777479, 0.2278494, 0.337926" \
           );
         }
         rise_transition (delay_5x5) {
           values ( \
-            "0.03341867, 0.04747139, 0.08265816, 0.1530499, 0.307835", \
-            "0.03340624, 0.04746436, 0.08265717, 0.15305, 0.307835", \
-            "0.033462, 0.0474823, 0.08265988, 0.1530496, 0.3078349", \
-            "0.03325087, 0.04741171, 0.08258361, 0.1531386, 0.3078349", \
-            "0.03545283, 0.04863213, 0.08264472, 0.1523933, 0.3074681" \
+            "0.03341866, 0.04748102, 0.08266505, 0.1530517, 0.3078358", \
+            "0.03340621, 0.04747392, 0.08266387, 0.1530523, 0.3078358", \
+            "0.03346205, 0.04749186, 0.0826667, 0.1530519, 0.3078357", \
+            "0.03325087, 0.04741951, 0.08259, 0.1531407, 0.3078357", \
+            "0.03545523, 0.04864674, 0.08265616, 0.1523978, 0.3074689" \
           );
         }
         cell_fall (delay_5x5) {
           values ( \
-            "0.09098952, 0.1071777, 0.1483437, 0.2320062, 0.4177289", \
-            "0.09990447, 0.1162833, 0.1575159, 0.241016, 0.4264929", \
-            "0.1163174, 0.1330653, 0.1746547, 0.2581533, 0.4433361", \
-            "0.1387939, 0.1559944, 0.1981166, 0.2819003, 0.4669446", \
-            "0.1738603, 0.1914265, 0.2339779, 0.3175666, 0.5028513" \
+            "0.09512496, 0.1115435, 0.1530144, 0.2369739, 0.4229272", \
+            "0.1036598, 0.120326, 0.1619495, 0.245825, 0.431597", \
+            "0.1192427, 0.1363684, 0.1785291, 0.2625925, 0.4482324", \
+            "0.140898, 0.158452, 0.2012718, 0.2858274, 0.4715601", \
+            "0.1752715, 0.1930394, 0.2361214, 0.3205974, 0.5068689" \
           );
         }
         fall_transition (delay_5x5) {
           values ( \
-            "0.06676659, 0.08973073, 0.1468818, 0.2608283, 0.5110428", \
-            "0.06677447, 0.08974431, 0.1469174, 0.2608898, 0.5111369", \
-            "0.06679577, 0.08975603, 0.1469259, 0.2609028, 0.5111613", \
-            "0.06611333, 0.08932585, 0.1471739, 0.2609111, 0.511171", \
-            "0.06460517, 0.08705559, 0.1438842, 0.258585, 0.5105625" \
+            "0.06671909, 0.08970272, 0.1468616, 0.2608222, 0.5110408", \
+            "0.066731, 0.08972211, 0.1468991, 0.2608827, 0.5111341", \
+            "0.06675562, 0.08973446, 0.1469069, 0.2608969, 0.5111584", \
+            "0.06617195, 0.08941343, 0.1470784, 0.260903, 0.5111683", \
+            "0.06454608, 0.08700049, 0.1439093, 0.2586488, 0.5106607" \
           );
         }
       }
@@ -391,38 +391,38 @@ library (flatch_tt) {
         timing_type : combinational;
         cell_rise (delay_5x5) {
           values ( \
-            "0.05796789, 0.073142, 0.1170533, 0.2036799, 0.3933202", \
-            "0.06688645, 0.07920144, 0.1235156, 0.210495, 0.40039", \
-            "0.08302855, 0.09313993, 0.1374534, 0.2247021, 0.4149116", \
-            "0.1055749, 0.1229171, 0.1667952, 0.2538576, 0.4441984", \
-            "0.1441322, 0.1753954, 0.236842, 0.3290814, 0.5186441" \
+            "0.05796813, 0.07315269, 0.1170636, 0.2036878, 0.3933282", \
+            "0.06688733, 0.07921205, 0.1235256, 0.2105025, 0.4003973", \
+            "0.08302949, 0.09313987, 0.1374639, 0.2247104, 0.4149198", \
+            "0.1055747, 0.1229277, 0.1668044, 0.2538646, 0.4442054", \
+            "0.1441544, 0.175412, 0.2368544, 0.3290899, 0.5186516" \
           );
         }
         rise_transition (delay_5x5) {
           values ( \
-            "0.05600155, 0.0802504, 0.1402806, 0.2601136, 0.5237175", \
-            "0.05579802, 0.08018527, 0.1402905, 0.260137, 0.5237574", \
-            "0.05723957, 0.07997654, 0.140264, 0.2601772, 0.523834", \
-            "0.07363723, 0.09218297, 0.1438224, 0.2601591, 0.523869", \
-            "0.112899, 0.13674, 0.183313, 0.2777021, 0.5240059" \
+            "0.05598394, 0.08024142, 0.1402809, 0.2601102, 0.5237169", \
+            "0.05578272, 0.08017372, 0.1402905, 0.2601333, 0.5237564", \
+            "0.05722406, 0.07995895, 0.1402633, 0.2601733, 0.5238324", \
+            "0.0736238, 0.09214382, 0.1438177, 0.2601549, 0.5238673", \
+            "0.1128737, 0.1366659, 0.1832951, 0.2776943, 0.5240037" \
           );
         }
         cell_fall (delay_5x5) {
           values ( \
-            "0.09098952, 0.1071777, 0.1483437, 0.2320062, 0.4177289", \
-            "0.09990447, 0.1162833, 0.1575159, 0.241016, 0.4264929", \
-            "0.1163174, 0.1330653, 0.1746547, 0.2581533, 0.4433361", \
-            "0.1387939, 0.1559944, 0.1981166, 0.2819003, 0.4669446", \
-            "0.1738603, 0.1914265, 0.2339779, 0.3175666, 0.5028513" \
+            "0.09512496, 0.1115435, 0.1530144, 0.2369739, 0.4229272", \
+            "0.1036598, 0.120326, 0.1619495, 0.245825, 0.431597", \
+            "0.1192427, 0.1363684, 0.1785291, 0.2625925, 0.4482324", \
+            "0.140898, 0.158452, 0.2012718, 0.2858274, 0.4715601", \
+            "0.1752715, 0.1930394, 0.2361214, 0.3205974, 0.5068689" \
           );
         }
         fall_transition (delay_5x5) {
           values ( \
-            "0.06676659, 0.08973073, 0.1468818, 0.2608283, 0.5110428", \
-            "0.06677447, 0.08974431, 0.1469174, 0.2608898, 0.5111369", \
-            "0.06679577, 0.08975603, 0.1469259, 0.2609028, 0.5111613", \
-            "0.06611333, 0.08932585, 0.1471739, 0.2609111, 0.511171", \
-            "0.07379364, 0.08927585, 0.1438842, 0.258585, 0.5105625" \
+            "0.06671909, 0.08970272, 0.1468616, 0.2608222, 0.5110408", \
+            "0.066731, 0.08972211, 0.1468991, 0.2608827, 0.5111341", \
+            "0.06675562, 0.08973446, 0.1469069, 0.2608969, 0.5111584", \
+            "0.06617195, 0.08941343, 0.1470784, 0.260903, 0.5111683", \
+            "0.07378904, 0.08927921, 0.1439093, 0.2586488, 0.5106607" \
           );
         }
       }
@@ -431,20 +431,20 @@ library (flatch_tt) {
         when : "!B";
         rise_power (energy_5x5) {
           values ( \
-            "0.01085385, 0.01079359, 0.01080259, 0.0108174, 0.01080211", \
-            "0.01056513, 0.01052635, 0.01054839, 0.01058131, 0.0105782", \
-            "0.01043837, 0.01043484, 0.01041992, 0.01046818, 0.01047978", \
-            "0.01053234, 0.01053541, 0.01047681, 0.01052901, 0.01055554", \
-            "0.01118451, 0.01115761, 0.01103078, 0.01104533, 0.01106427" \
+            "0.01119029, 0.01122817, 0.01126237, 0.01127934, 0.01126967", \
+            "0.0109001, 0.01095142, 0.01100805, 0.011043, 0.01104551", \
+            "0.0107721, 0.0108166, 0.01088042, 0.01093084, 0.01094807", \
+            "0.01085959, 0.01088345, 0.01093251, 0.01098745, 0.01101965", \
+            "0.01148914, 0.01147506, 0.01147255, 0.01149381, 0.01152077" \
           );
         }
         fall_power (energy_5x5) {
           values ( \
-            "0.001266368, 0.001290773, 0.001313881, 0.001323961, 0.001320309", \
-            "0.0009467372, 0.0009884107, 0.001035443, 0.001063734, 0.001071956", \
-            "0.0007768566, 0.0008143542, 0.0008689353, 0.0009112369, 0.0009321341", \
-            "0.0008681811, 0.0008791191, 0.0009093009, 0.000947964, 0.0009754748", \
-            "0.001592929, 0.00154939, 0.001501801, 0.001480493, 0.001476262" \
+            "0.001266297, 0.001290701, 0.001313186, 0.001323206, 0.001319974", \
+            "0.0009467768, 0.000988463, 0.00103489, 0.001063025, 0.00107175", \
+            "0.0007768085, 0.0008143165, 0.0008683527, 0.000910451, 0.0009318274", \
+            "0.0008670054, 0.0008782746, 0.0009087304, 0.0009471386, 0.0009750374", \
+            "0.00159131, 0.001548155, 0.001500699, 0.001478767, 0.001475425" \
           );
         }
       }
@@ -453,20 +453,20 @@ library (flatch_tt) {
         when : "B";
         rise_power (energy_5x5) {
           values ( \
-            "0.004801377, 0.004776495, 0.004701809, 0.004617344, 0.004546388", \
-            "0.0045402, 0.004537517, 0.004491307, 0.004416566, 0.004341535", \
-            "0.00426566, 0.004296682, 0.004308729, 0.004276708, 0.004217521", \
-            "0.004178769, 0.004224402, 0.004278191, 0.004294888, 0.004266533", \
-            "0.00454446, 0.004582967, 0.004651801, 0.004712192, 0.004732139" \
+            "0.0048014, 0.004776734, 0.004701929, 0.004617224, 0.004546268", \
+            "0.004540332, 0.004537949, 0.004491547, 0.004416566, 0.004341415", \
+            "0.00426572, 0.00429697, 0.004308849, 0.004276588, 0.004217401", \
+            "0.004178877, 0.004224913, 0.004278544, 0.004295002, 0.004266528", \
+            "0.004544756, 0.004584041, 0.004652875, 0.004712664, 0.004732374" \
           );
         }
         fall_power (energy_5x5) {
           values ( \
-            "0.01171944, 0.01180748, 0.01186627, 0.01187217, 0.01186035", \
-            "0.01148023, 0.01157289, 0.01165006, 0.01166815, 0.01165875", \
-            "0.01127543, 0.01137209, 0.01148811, 0.01155054, 0.01156745", \
-            "0.01125327, 0.01134241, 0.01147717, 0.01158551, 0.01164249", \
-            "0.01169049, 0.01175132, 0.01187156, 0.01200634, 0.0121141" \
+            "0.0118368, 0.0119249, 0.01198304, 0.01198897, 0.01197702", \
+            "0.01159383, 0.01168651, 0.01176294, 0.01178123, 0.01177179", \
+            "0.01138478, 0.01148142, 0.01159656, 0.01165921, 0.01167614", \
+            "0.01135415, 0.01144229, 0.01157727, 0.01168573, 0.0117426", \
+            "0.01178305, 0.01184465, 0.01196501, 0.01209994, 0.01220746" \
           );
         }
       }
@@ -475,20 +475,20 @@ library (flatch_tt) {
         when : "!A";
         rise_power (energy_5x5) {
           values ( \
-            "0.01049862, 0.01053844, 0.01057631, 0.01059689, 0.01058979", \
-            "0.01019317, 0.01025295, 0.0103269, 0.01037848, 0.0103928", \
-            "0.0100693, 0.01011701, 0.01019759, 0.01027346, 0.01031404", \
-            "0.010214, 0.01022806, 0.01027163, 0.01033922, 0.01039627", \
-            "0.01102975, 0.01099007, 0.01094349, 0.0109264, 0.01093893" \
+            "0.01054623, 0.01058608, 0.0106237, 0.01064404, 0.01063694", \
+            "0.01024079, 0.01030059, 0.01037442, 0.01042576, 0.01044007", \
+            "0.01011841, 0.01016621, 0.01024655, 0.01032218, 0.01036264", \
+            "0.01026045, 0.01027473, 0.01031818, 0.01038541, 0.01044246", \
+            "0.01107439, 0.01103483, 0.01098824, 0.01097116, 0.01098333" \
           );
         }
         fall_power (energy_5x5) {
           values ( \
-            "0.002315192, 0.002361752, 0.002403165, 0.002425173, 0.002437005", \
-            "0.002007024, 0.00208212, 0.002163648, 0.002214744, 0.002244805", \
-            "0.001820083, 0.001898143, 0.002006767, 0.002091535, 0.002148343", \
-            "0.001855149, 0.001909989, 0.002010957, 0.002118129, 0.002207073", \
-            "0.002472695, 0.002479607, 0.002516291, 0.002590115, 0.002686991" \
+            "0.002315864, 0.00236228, 0.002403009, 0.002425461, 0.002437533", \
+            "0.002007312, 0.002082432, 0.002163252, 0.002214768, 0.002245021", \
+            "0.001820119, 0.001898203, 0.002006215, 0.002091343, 0.002148343", \
+            "0.001855233, 0.001910061, 0.002010945, 0.002117997, 0.002207133", \
+            "0.002474075, 0.002480819, 0.002517179, 0.002590799, 0.002687555" \
           );
         }
       }
@@ -497,20 +497,20 @@ library (flatch_tt) {
         when : "A";
         rise_power (energy_5x5) {
           values ( \
-            "0.006440767, 0.006356255, 0.006246265, 0.006161488, 0.006101911", \
-            "0.006286519, 0.00622057, 0.006113746, 0.006015405, 0.005938536", \
-            "0.006194767, 0.006163542, 0.006089076, 0.005994206, 0.005903397", \
-            "0.006261726, 0.006256241, 0.006223901, 0.006154099, 0.006060507", \
-            "0.006757231, 0.006765824, 0.006768755, 0.006744671, 0.006676272" \
+            "0.006440803, 0.006356555, 0.006246505, 0.006161608, 0.006101911", \
+            "0.006286712, 0.006221074, 0.006114226, 0.006015645, 0.005938897", \
+            "0.006194851, 0.006163759, 0.006089197, 0.005994206, 0.005903517", \
+            "0.006261738, 0.006256157, 0.006223902, 0.006154219, 0.006060507", \
+            "0.006757987, 0.00676658, 0.006768995, 0.006744551, 0.006676272" \
           );
         }
         fall_power (energy_5x5) {
           values ( \
-            "0.009874408, 0.009740422, 0.009541717, 0.009362498, 0.009219149", \
-            "0.009760664, 0.009642174, 0.00944772, 0.009252061, 0.009083395", \
-            "0.009741033, 0.009654211, 0.009489674, 0.009292699, 0.009096964", \
-            "0.009874113, 0.009822663, 0.009702042, 0.009527608, 0.009317891", \
-            "0.01041469, 0.010403, 0.01034953, 0.01023041, 0.01003688" \
+            "0.00990144, 0.009786732, 0.009613816, 0.009459241, 0.009334862", \
+            "0.009753695, 0.009659847, 0.00949904, 0.009335067, 0.009191093", \
+            "0.009660371, 0.009606407, 0.009491595, 0.009342779, 0.009185751", \
+            "0.009708095, 0.009688713, 0.009629741, 0.009521857, 0.009370846", \
+            "0.01016766, 0.01017434, 0.01016986, 0.01012596, 0.0100181" \
           );
         }
       }
@@ -529,9 +529,9 @@ library (flatch_tt) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.004579483;
-      rise_capacitance : 0.004579483;
-      fall_capacitance : 0.004579408;
+      capacitance : 0.004581375;
+      rise_capacitance : 0.004579608;
+      fall_capacitance : 0.004581375;
     }
     pin (X) {
       direction : output;
@@ -542,38 +542,38 @@ library (flatch_tt) {
         timing_type : combinational;
         cell_rise (delay_5x5) {
           values ( \
-            "0.1531695, 0.169252, 0.2064372, 0.2782947, 0.4349486", \
-            "0.161296, 0.1773721, 0.2145609, 0.2864203, 0.4430746", \
-            "0.176107, 0.192185, 0.2293591, 0.3012201, 0.4578758", \
-            "0.1975733, 0.2136499, 0.2508306, 0.3226935, 0.4793529", \
-            "0.2318601, 0.2479083, 0.2850908, 0.3569775, 0.5136607" \
+            "0.1531805, 0.1692619, 0.2064447, 0.2783027, 0.4349548", \
+            "0.1613084, 0.177387, 0.2145682, 0.2864267, 0.4430803", \
+            "0.1761178, 0.1921946, 0.2293741, 0.301233, 0.4578876", \
+            "0.197584, 0.2136576, 0.2508367, 0.3226982, 0.4793571", \
+            "0.2318678, 0.2479097, 0.2850935, 0.3569773, 0.5136601" \
           );
         }
         rise_transition (delay_5x5) {
           values ( \
-            "0.02971906, 0.04939148, 0.09879556, 0.1977707, 0.4156395", \
-            "0.02972063, 0.04939078, 0.09879614, 0.1977698, 0.4156398", \
-            "0.02971817, 0.04939107, 0.09879548, 0.1977708, 0.4156398", \
-            "0.02971558, 0.04938946, 0.09879493, 0.1977705, 0.4156394", \
-            "0.02970387, 0.04934401, 0.09877833, 0.1977613, 0.4156392" \
+            "0.02972232, 0.04939449, 0.09879602, 0.1977705, 0.4156397", \
+            "0.02972326, 0.04939327, 0.09879652, 0.1977697, 0.4156397", \
+            "0.02972133, 0.04939409, 0.09879598, 0.1977705, 0.4156396", \
+            "0.02971883, 0.04939222, 0.09879599, 0.1977703, 0.4156393", \
+            "0.02971095, 0.04935624, 0.09878105, 0.1977613, 0.4156391" \
           );
         }
         cell_fall (delay_5x5) {
           values ( \
-            "0.1987285, 0.2128827, 0.243441, 0.3008468, 0.4251059", \
-            "0.2061481, 0.2203004, 0.2508609, 0.3082664, 0.4325252", \
-            "0.2227877, 0.2369402, 0.2674999, 0.3249081, 0.4491682", \
-            "0.2550615, 0.2692135, 0.2997749, 0.3571849, 0.4814478", \
-            "0.3138724, 0.3280007, 0.3585686, 0.4159927, 0.5402703" \
+            "0.2021521, 0.2163352, 0.2469258, 0.3043483, 0.4286197", \
+            "0.2095714, 0.2237541, 0.2543442, 0.311767, 0.43604", \
+            "0.2262106, 0.2403932, 0.2709847, 0.3284096, 0.4526819", \
+            "0.2585533, 0.2727357, 0.3033252, 0.3607502, 0.4850274", \
+            "0.3179811, 0.3321488, 0.3627469, 0.4201866, 0.5444717" \
           );
         }
         fall_transition (delay_5x5) {
           values ( \
-            "0.0271008, 0.04152827, 0.07816107, 0.1526093, 0.3173853", \
-            "0.02710631, 0.04153073, 0.07816109, 0.1526094, 0.3173849", \
-            "0.02710148, 0.04152887, 0.07816065, 0.152609, 0.3173853", \
-            "0.02710698, 0.04153085, 0.07816046, 0.152609, 0.3173847", \
-            "0.02710111, 0.0415342, 0.07816464, 0.1526107, 0.317385" \
+            "0.02699289, 0.0414462, 0.07811815, 0.1525947, 0.3173798", \
+            "0.02698917, 0.04144528, 0.07811811, 0.1525943, 0.3173802", \
+            "0.02699317, 0.04144641, 0.07811852, 0.1525947, 0.3173798", \
+            "0.02698911, 0.0414467, 0.07811823, 0.1525942, 0.3173802", \
+            "0.02699123, 0.04145178, 0.07812461, 0.1525963, 0.31738" \
           );
         }
       }
@@ -581,20 +581,20 @@ library (flatch_tt) {
         related_pin : "A";
         rise_power (energy_5x5) {
           values ( \
-            "0.01463387, 0.01478569, 0.01492091, 0.01498271, 0.01500276", \
-            "0.01434753, 0.01449851, 0.0146342, 0.01469625, 0.01471619", \
-            "0.014033, 0.01418423, 0.01431787, 0.01438003, 0.01440015", \
-            "0.01386853, 0.01401939, 0.01415388, 0.01421615, 0.01423678", \
+            "0.01463435, 0.01478533, 0.01492079, 0.01498283, 0.01500264", \
+            "0.01434837, 0.01449899, 0.01463408, 0.01469625, 0.01471619", \
+            "0.0140336, 0.01418399, 0.01431872, 0.01438087, 0.01440099", \
+            "0.01386949, 0.01401951, 0.014154, 0.01421639, 0.01423714", \
             "0.01407054, 0.01421781, 0.01435349, 0.01441803, 0.01444121" \
           );
         }
         fall_power (energy_5x5) {
           values ( \
-            "0.01958615, 0.01975198, 0.01990506, 0.01998196, 0.0200157", \
-            "0.01930274, 0.01946832, 0.01962152, 0.01969855, 0.01973216", \
-            "0.01911422, 0.01927993, 0.01943312, 0.01951039, 0.01954424", \
-            "0.01902926, 0.01919485, 0.01934816, 0.01942567, 0.01945987", \
-            "0.01929217, 0.01945476, 0.01960903, 0.01968856, 0.01972468" \
+            "0.01987819, 0.02004894, 0.02020719, 0.02028626, 0.02032071", \
+            "0.01959477, 0.0197654, 0.01992353, 0.02000272, 0.02003741", \
+            "0.01940794, 0.01957857, 0.01973694, 0.01981636, 0.01985106", \
+            "0.01931637, 0.01948724, 0.01964513, 0.01972479, 0.01975983", \
+            "0.01956736, 0.01973716, 0.01989588, 0.01997746, 0.02001406" \
           );
         }
       }

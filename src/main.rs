@@ -546,7 +546,7 @@ fn char_command(arguments: &[String]) -> Result<()> {
     }
     let path = |name: &str, default: &str| -> Result<PathBuf> { Ok(PathBuf::from(option(arguments, name)?.unwrap_or_else(|| default.into()))) };
     let options = flatch::char::Options {
-        cells: if cells.is_empty() { flatch::char::default_cells() } else { cells },
+        cells: if cells.is_empty() { flatch::char::default_cells() } else { cells.iter().map(|name| flatch::char::cells::spec(name).copied()).collect::<Result<_>>()? },
         netlists: path("--netlists", "build/extracted")?,
         lef: path("--lef", "build/lef")?,
         out: path("--out", "build/lib")?,
@@ -554,13 +554,14 @@ fn char_command(arguments: &[String]) -> Result<()> {
         limits: PathBuf::from(LIMITS),
         ngspice: option(arguments, "--ngspice")?.unwrap_or_else(|| "ngspice".into()),
         pdk_root: PathBuf::from(std::env::var("PDK_ROOT").map_err(|_| Error("char: PDK_ROOT is not set".into()))?),
-        command: "flatch char (make lib)".into(),
+        command: "flatch char (make char)".into(),
     };
     let started = chrono::Utc::now();
     let results = flatch::char::characterise(&options)?;
     if let Some(report) = option(arguments, "--report")? {
         let when = started.format("%Y-%m-%d %H:%M UTC").to_string();
-        let text = flatch::char::report::write(&results, &options.pdk_root, "make char-report", &when)?;
+        let command = format!("flatch {}", std::iter::once("char").chain(arguments.iter().map(String::as_str)).collect::<Vec<_>>().join(" "));
+        let text = flatch::char::report::write(&results, &options.pdk_root, &command, &when)?;
         std::fs::write(&report, text).map_err(|problem| Error(format!("{report}: {problem}")))?;
         println!("wrote {report}");
     }

@@ -1,9 +1,11 @@
 mod common;
 
 use common::{pdk_root, scratch};
-use flatch::char::cells::{sides, spec, Sense, Side, CELLS, Kind};
-use flatch::char::figures::{arcs, Edge, SideTables};
-use flatch::char::{cell_figures, characterise, check_runs, planned_runs, verilog, Options};
+use flatch::char::cells::{sides, spec, CellSpec, Kind, Sense, Side, CELLS};
+use flatch::char::deck::{self, LOADS_PF, SLEWS_NS};
+use flatch::char::figures::{arcs, side_tables, Edge, SideTables};
+use flatch::char::run::{Simulator, Values};
+use flatch::char::{cell_figures, characterise, counted_runs, runs, verilog, Corner, Options};
 use flatch::liberty;
 use std::path::{Path, PathBuf};
 
@@ -12,7 +14,7 @@ const CASES: &str = concat!(env!("CARGO_MANIFEST_DIR"), "/tests/cases/char");
 fn options(name: &str, netlists: &str, ngspice: &str) -> Options {
     let folder = scratch(name);
     Options {
-        cells: vec!["fl_inv_1".into()],
+        cells: vec![*spec("fl_inv_1").unwrap()],
         netlists: PathBuf::from(CASES).join(netlists),
         lef: PathBuf::from(CASES).join(netlists),
         out: folder.join("lib"),
@@ -31,7 +33,8 @@ fn run_counts_by_hand() {
     let by_hand = [("fl_inv_1", 25 + 2), ("fl_xnor2_1", 2 * 2 * 25 + 4), ("fl_dly4_1", 25 + 2)];
     for (name, count) in by_hand {
         let cell = spec(name).unwrap();
-        assert_eq!(planned_runs(cell).unwrap(), count, "{name}");
+        assert_eq!(runs(cell).unwrap().len(), count, "{name}");
+        assert_eq!(counted_runs(cell, "tt").unwrap().len(), count, "{name}");
         assert_eq!(cell.runs, count, "{name}: the stated limit");
     }
     assert_eq!(CELLS.iter().filter(|cell| cell.kind == Kind::Combinational).count(), by_hand.len());
@@ -39,9 +42,21 @@ fn run_counts_by_hand() {
 
 #[test]
 fn run_count_at_its_limit_passes_and_one_past_fails() {
-    assert!(check_runs("fl_xnor2_1", "tt", 104, 104).is_ok());
-    let past = check_runs("fl_xnor2_1", "ss", 105, 104).unwrap_err();
-    assert!(past.0.contains("fl_xnor2_1 at ss: 105 ngspice runs, above the limit of 104"), "{past}");
+    let at_limit = CellSpec { runs: 104, ..*spec("fl_xnor2_1").unwrap() };
+    assert_eq!(counted_runs(&at_limit, "tt").unwrap().len(), 104);
+    let below = CellSpec { runs: 103, ..at_limit };
+    let past = counted_runs(&below, "ss").unwrap_err();
+    assert!(past.0.contains("fl_xnor2_1 at ss: 104 ngspice runs, above the limit of 103"), "{past}");
+}
+
+#[test]
+fn run_count_past_its_limit_fails_before_any_run() {
+    // The stand-in would fail every run with a missing value, so the count must fail first.
+    let mut run = options("char_limit", ".", &format!("{CASES}/ngspice_silent"));
+    run.cells = vec![CellSpec { runs: 26, ..*spec("fl_inv_1").unwrap() }];
+    let failed = characterise(&run).err().expect("one run too many");
+    assert!(failed.0.contains("fl_inv_1 at tt: 27 ngspice runs, above the limit of 26"), "{failed}");
+    assert!(!run.runs.exists(), "a run was started");
 }
 
 // WORST CASES
@@ -91,6 +106,97 @@ fn worst_leakage_state_in_both_orders() {
         assert_eq!(figures.cell_leakage_pw, 78.5);
     }
     assert!(cell_figures(cell, 4.8384, &of_cell, Vec::new()).is_err());
+}
+
+// ONE RUN TO THE TABLES
+fn corner(vdd: f64) -> Corner {
+    Corner { name: "tt".into(), process: "tt".into(), vdd, temp: 25.0 }
+}
+
+fn distinct(output_rises_on_rising_input: bool, vdd: f64) -> Values {
+    let (after_rise, after_fall) = if output_rises_on_rising_input { (vdd, 0.0) } else { (0.0, vdd) };
+    Values::from([
+        ("delay_rise_edge", 11e-12),
+        ("delay_fall_edge", 13e-12),
+        ("slew_rise_edge", 17e-12),
+        ("slew_fall_edge", 19e-12),
+        ("charge_in_rise_edge", -5e-15),
+        ("charge_in_fall_edge", 6e-15),
+        ("charge_vdd_rise_edge", -1e-15),
+        ("charge_vdd_fall_edge", -20e-15),
+        ("current_after_rise_edge", -1e-10),
+        ("current_after_fall_edge", -2e-10),
+        ("level_after_rise_edge", after_rise),
+        ("level_after_fall_edge", after_fall),
+    ])
+}
+
+fn close(value: f64, expected: f64) -> bool {
+    (value - expected).abs() < 1e-12
+}
+
+#[test]
+fn edges_map_to_tables_by_hand() {
+    // By hand at 10 ps and 1 fF: a window of 0.01 / 0.6 + 3 = 3.016667 ns.
+    let window = 3.0166667e-9;
+    let energy_of = |charge: f64, current: f64, load_share: f64| 1.2 * (charge - current * window - load_share) * 1e12;
+
+    // Inverter: a rising input gives the falling output.
+    let inverter = &sides(spec("fl_inv_1").unwrap()).unwrap()[0];
+    let tables = side_tables(inverter, &corner(1.2), &vec![distinct(false, 1.2); 25]).unwrap();
+    assert!(close(tables.fall[0][0].delay_ns, 0.011) && close(tables.fall[0][0].slew_ns, 0.017));
+    assert!(close(tables.rise[0][0].delay_ns, 0.013) && close(tables.rise[0][0].slew_ns, 0.019));
+    assert!((tables.rise[0][0].energy_pj - energy_of(20e-15, 2e-10, 1.2e-15)).abs() < 1e-9);
+    assert!((tables.fall[0][0].energy_pj - energy_of(1e-15, 1e-10, 0.0)).abs() < 1e-9);
+    assert!((tables.rise[0][0].energy_pj - 0.02255928).abs() < 1e-7, "{}", tables.rise[0][0].energy_pj);
+
+    // Delay cell: a rising input gives the rising output, which pays the load.
+    let buffer = &sides(spec("fl_dly4_1").unwrap()).unwrap()[0];
+    let tables = side_tables(buffer, &corner(1.2), &vec![distinct(true, 1.2); 25]).unwrap();
+    assert!(close(tables.rise[0][0].delay_ns, 0.011) && close(tables.fall[0][0].delay_ns, 0.013));
+    assert!((tables.rise[0][0].energy_pj - energy_of(1e-15, 1e-10, 1.2e-15)).abs() < 1e-9);
+    assert!((tables.fall[0][0].energy_pj - energy_of(20e-15, 2e-10, 0.0)).abs() < 1e-9);
+    assert!((tables.rise[4][4].energy_pj - 1.2 * (1e-15 - 1e-10 * (0.35 / 0.6 + 3.0) * 1e-9 - 40e-15 * 1.2) * 1e12).abs() < 1e-9);
+
+    // Charge over swing at the middle point.
+    assert!((tables.charge_rise_pf - 5e-15 / 1.2 * 1e12).abs() < 1e-12);
+    assert!((tables.charge_fall_pf - 0.005).abs() < 1e-12);
+}
+
+#[test]
+fn unsettled_outputs_and_negative_charges_fail() {
+    let inverter = &sides(spec("fl_inv_1").unwrap()).unwrap()[0];
+    let mut stuck = distinct(false, 1.2);
+    stuck.insert("level_after_fall_edge", 0.9);
+    let (place, problem) = side_tables(inverter, &corner(1.2), &vec![stuck; 25]).unwrap_err();
+    assert_eq!(place, 0);
+    assert!(problem.0.contains("not settled"), "{problem}");
+    let mut reversed = distinct(false, 1.2);
+    reversed.insert("charge_in_rise_edge", 5e-15);
+    let mut runs = vec![distinct(false, 1.2); 25];
+    runs[7] = reversed;
+    let (place, problem) = side_tables(inverter, &corner(1.2), &runs).unwrap_err();
+    assert_eq!(place, 7);
+    assert!(problem.0.contains("not positive"), "{problem}");
+}
+
+// EACH EDGE FROM ITS OWN OPERATING POINT
+#[test]
+fn falling_input_starts_from_its_operating_point() {
+    // The stack node of a second edge in the same copy would read about 7% fast here.
+    let cell = spec("fl_xnor2_1").unwrap();
+    let side = sides(cell).unwrap().into_iter().find(|side| side.pin == "A" && side.when().as_deref() == Some("!B")).unwrap();
+    let netlist = format!("{CASES}/fl_xnor2_1.spice");
+    let ports: Vec<String> = ["A", "B", "Y", "VDD", "VSS"].iter().map(|port| port.to_string()).collect();
+    let tt = corner(1.2);
+    assert_eq!((SLEWS_NS[0], LOADS_PF[2]), (0.01, 0.008));
+    let ours = deck::delay(cell, &tt, &netlist, &ports, &side, 0, 2);
+    let hand = std::fs::read_to_string(format!("{CASES}/xnor_fall_from_dc.sp")).unwrap().replace("fl_xnor2_1.spice", &netlist);
+    let alone = deck::Deck { name: "xnor_fall_from_dc".into(), text: hand, names: vec!["delay_fall_edge"], windows: Vec::new() };
+    let simulator = Simulator { program: "ngspice".into(), folder: scratch("char_from_dc"), pdk_root: pdk_root() };
+    let both = simulator.run(0, &ours).unwrap()["delay_fall_edge"];
+    let single = simulator.run(0, &alone).unwrap()["delay_fall_edge"];
+    assert!((both - single).abs() < 0.01 * single, "{both:e} in the characterisation deck against {single:e} alone");
 }
 
 // FAILED RUNS

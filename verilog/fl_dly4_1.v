@@ -9,6 +9,6 @@ module fl_dly4_1 (A, X);
   buf (X, A);
 
   specify
-    (A => X) = (0.2294, 0.2675);
+    (A => X) = (0.2294, 0.2710);
   endspecify
 endmodule

@@ -11,6 +11,6 @@ module fl_xnor2_1 (A, B, Y);
 
   specify
     (A => Y) = (0.1188, 0.1343);
-    (B => Y) = (0.1375, 0.1747);
+    (B => Y) = (0.1375, 0.1785);
   endspecify
 endmodule

@@ -7,7 +7,7 @@ pub enum Kind {
     NoLogic, // ties and fill: rails and wells only
 }
 
-#[derive(Debug, Clone, Copy)]
+#[derive(Debug, Clone, Copy, PartialEq)]
 pub struct CellSpec {
     pub name: &'static str,
     pub about: &'static str,

@@ -28,11 +28,13 @@ pub struct Deck {
     pub name: String,
     pub text: String,
     pub names: Vec<&'static str>,
+    pub windows: Vec<(&'static str, f64, f64)>, // measures over a window, with its bounds in s
 }
 
 // DELAY, SLEW, CHARGE AND ENERGY
-// The input rises at START_NS and falls one half later. Each edge's figures are measured from its
-// own start to the start of the next edge.
+// Two copies of the cell, each with its own input, load and supply: one sees the input rise and
+// the other sees it fall, each from its own operating point. A second edge in one copy would start
+// with the stack nodes where the first edge left them, and read fast by up to 7%.
 pub const DELAY_NAMES: [&str; 12] = [
     "delay_rise_edge",
     "delay_fall_edge",
@@ -48,60 +50,70 @@ pub const DELAY_NAMES: [&str; 12] = [
     "level_after_fall_edge",
 ];
 
-pub struct Timing {
-    pub half_ns: f64,
-    pub stop_ns: f64,
-}
-
-pub fn timing(slew_ns: f64) -> Timing {
-    let half_ns = ramp_ns(slew_ns) + SETTLE_NS;
-    Timing { half_ns, stop_ns: START_NS + 2.0 * half_ns }
+/// The window of each edge: from the start of its ramp to the end of the run, in ns.
+pub fn window_ns(slew_ns: f64) -> (f64, f64) {
+    (START_NS, START_NS + ramp_ns(slew_ns) + SETTLE_NS)
 }
 
 #[allow(clippy::too_many_arguments)]
 pub fn delay(cell: &CellSpec, corner: &Corner, netlist: &str, ports: &[String], side: &Side, slew: usize, load: usize) -> Deck {
     let vdd = corner.vdd;
     let ramp = ramp_ns(SLEWS_NS[slew]);
-    let Timing { half_ns: half, stop_ns: stop } = timing(SLEWS_NS[slew]);
-    let pin = &side.pin;
+    let (from, to) = window_ns(SLEWS_NS[slew]);
+    let settled = to - TAIL * (to - from);
+    let pin = side.pin.as_str();
     let output = cell.output;
-    let (out_on_rise, out_on_fall) = if side.follows() { ("rise", "fall") } else { ("fall", "rise") };
-    let second = START_NS + half;
     let name = format!("{}.{}.{}.{}.s{}.l{}", cell.name, corner.name, pin, side_label(side), slew, load);
 
     let mut text = String::new();
     let when = side.when().unwrap_or_else(|| "no other input".into());
     let _ = writeln!(text, "* {} {} to {} with {}, slew {} ns, load {} pF, corner {}", cell.name, pin, output, when, SLEWS_NS[slew], LOADS_PF[load], corner.name);
     header(&mut text, corner, netlist);
-    let _ = writeln!(
-        text,
-        "VIN {pin} 0 PWL(0 0 {START_NS}n 0 {:.6}n {vdd} {second:.6}n {vdd} {:.6}n 0)",
-        START_NS + ramp,
-        second + ramp
-    );
+    let _ = writeln!(text, "VVSS VSS 0 0");
     for (other, high) in &side.state {
         let _ = writeln!(text, "V{other} {other} 0 {}", if *high { vdd } else { 0.0 });
     }
-    let _ = writeln!(text, "XDUT {} {}", ports.join(" "), cell.name);
-    let _ = writeln!(text, "CLOAD {output} 0 {}p", LOADS_PF[load]);
-    let _ = writeln!(text, ".tran 1p {stop:.6}n 0 1p");
 
-    // MEASURES
+    let mut windows = Vec::new();
     let middle = DELAY_THRESHOLD * vdd;
     let (low, high) = (SLEW_LOW * vdd, SLEW_HIGH * vdd);
-    for (edge, trigger, out, from) in [("rise_edge", "rise", out_on_rise, START_NS), ("fall_edge", "fall", out_on_fall, second)] {
-        let (first, last) = if out == "rise" { (low, high) } else { (high, low) };
-        let to = from + half;
-        let settled = to - TAIL * half;
-        let _ = writeln!(text, ".meas tran delay_{edge} trig v({pin}) val={middle} {trigger}=1 targ v({output}) val={middle} td={from}n {out}=1");
-        let _ = writeln!(text, ".meas tran slew_{edge} trig v({output}) val={first} td={from}n {out}=1 targ v({output}) val={last} td={from}n {out}=1");
-        let _ = writeln!(text, ".meas tran charge_in_{edge} integ i(VIN) from={from:.6}n to={to:.6}n");
-        let _ = writeln!(text, ".meas tran charge_vdd_{edge} integ i(VVDD) from={from:.6}n to={to:.6}n");
-        let _ = writeln!(text, ".meas tran current_after_{edge} avg i(VVDD) from={settled:.6}n to={to:.6}n");
-        let _ = writeln!(text, ".meas tran level_after_{edge} avg v({output}) from={settled:.6}n to={to:.6}n");
+    for (edge, copy, input_rises) in [("rise_edge", "r", true), ("fall_edge", "f", false)] {
+        let (start, end) = if input_rises { (0.0, vdd) } else { (vdd, 0.0) };
+        let output_rises = input_rises == side.follows();
+        let (trigger, out) = (if input_rises { "rise" } else { "fall" }, if output_rises { "rise" } else { "fall" });
+        let (first, last) = if output_rises { (low, high) } else { (high, low) };
+        let node = |port: &str| -> String {
+            match port {
+                _ if port == pin => format!("in_{copy}"),
+                _ if port == output => format!("out_{copy}"),
+                "VDD" => format!("vdd_{copy}"),
+                other => other.to_string(),
+            }
+        };
+
+        let _ = writeln!(text, "\n* INPUT {}", if input_rises { "RISING" } else { "FALLING" });
+        let _ = writeln!(text, "VVDD_{copy} vdd_{copy} 0 {vdd}");
+        let _ = writeln!(text, "VIN_{copy} in_{copy} 0 PWL(0 {start} {START_NS}n {start} {:.6}n {end})", START_NS + ramp);
+        let _ = writeln!(text, "X{copy} {} {}", ports.iter().map(|port| node(port)).collect::<Vec<_>>().join(" "), cell.name);
+        let _ = writeln!(text, "CLOAD_{copy} out_{copy} 0 {}p", LOADS_PF[load]);
+        let _ = writeln!(text, ".meas tran delay_{edge} trig v(in_{copy}) val={middle} {trigger}=1 targ v(out_{copy}) val={middle} {out}=1");
+        let _ = writeln!(text, ".meas tran slew_{edge} trig v(out_{copy}) val={first} {out}=1 targ v(out_{copy}) val={last} {out}=1");
+        let _ = writeln!(text, ".meas tran charge_in_{edge} integ i(VIN_{copy}) from={from:.6}n to={to:.6}n");
+        let _ = writeln!(text, ".meas tran charge_vdd_{edge} integ i(VVDD_{copy}) from={from:.6}n to={to:.6}n");
+        let _ = writeln!(text, ".meas tran current_after_{edge} avg i(VVDD_{copy}) from={settled:.6}n to={to:.6}n");
+        let _ = writeln!(text, ".meas tran level_after_{edge} avg v(out_{copy}) from={settled:.6}n to={to:.6}n");
+        for (measure, begin) in [("charge_in", from), ("charge_vdd", from), ("current_after", settled), ("level_after", settled)] {
+            let key = DELAY_NAMES.iter().find(|known| **known == format!("{measure}_{edge}")).expect("a measure name");
+            windows.push((*key, rounded(begin) * 1e-9, rounded(to) * 1e-9));
+        }
     }
-    text.push_str(".end\n");
-    Deck { name, text, names: DELAY_NAMES.to_vec() }
+    let _ = writeln!(text, "\n.tran 1p {to:.6}n 0 1p\n.end");
+    Deck { name, text, names: DELAY_NAMES.to_vec(), windows }
+}
+
+/// A time as the deck prints it, to 1e-6 ns.
+fn rounded(value_ns: f64) -> f64 {
+    format!("{value_ns:.6}").parse().expect("a printed number")
 }
 
 pub fn side_label(side: &Side) -> String {
@@ -120,6 +132,7 @@ pub fn leakage(cell: &CellSpec, corner: &Corner, netlist: &str, ports: &[String]
     let mut text = String::new();
     let _ = writeln!(text, "* {} leakage with {}, corner {}", cell.name, super::cells::state_when(cell, state), corner.name);
     header(&mut text, corner, netlist);
+    let _ = writeln!(text, "VVDD VDD 0 {}\nVVSS VSS 0 0", corner.vdd);
     for (pin, high) in cell.inputs.iter().zip(state) {
         let _ = writeln!(text, "V{pin} {pin} 0 {}", if *high { corner.vdd } else { 0.0 });
     }
@@ -130,13 +143,11 @@ pub fn leakage(cell: &CellSpec, corner: &Corner, netlist: &str, ports: &[String]
     text.push_str(".control\nop\nlet current_vdd = i(VVDD)\n");
     let _ = writeln!(text, "let current_inputs = {}", if inputs.is_empty() { "0".to_string() } else { inputs.join("+") });
     text.push_str("print current_vdd current_inputs\n.endc\n.end\n");
-    Deck { name, text, names: LEAKAGE_NAMES.to_vec() }
+    Deck { name, text, names: LEAKAGE_NAMES.to_vec(), windows: Vec::new() }
 }
 
 fn header(text: &mut String, corner: &Corner, netlist: &str) {
     let _ = writeln!(text, ".lib cornerMOSlv.lib mos_{}", corner.process);
     let _ = writeln!(text, ".temp {}", corner.temp);
     let _ = writeln!(text, ".include {netlist}");
-    let _ = writeln!(text, "VVDD VDD 0 {}", corner.vdd);
-    let _ = writeln!(text, "VVSS VSS 0 0");
 }

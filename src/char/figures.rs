@@ -1,5 +1,5 @@
 use super::cells::{joined_sense, CellSpec, Sense, Side};
-use super::deck::{timing, LOADS_PF, MIDDLE, SLEWS_NS};
+use super::deck::{window_ns, LOADS_PF, MIDDLE, SLEWS_NS};
 use super::run::Values;
 use super::Corner;
 use crate::{error, Result};
@@ -45,6 +45,7 @@ pub struct PinCapacitance {
 
 #[derive(Debug, Clone, PartialEq)]
 pub struct CellFigures {
+    pub spec: CellSpec,
     pub name: String,
     pub area_um2: f64,
     pub arcs: Vec<Arc>,
@@ -69,20 +70,21 @@ pub fn worst<T: Copy>(values: impl IntoIterator<Item = (T, f64)>, what: &str) ->
 }
 
 // ONE RUN
-/// Both edges of one delay run. The output must reach the other rail's side within 10% before
-/// each next edge, since the energy window ends there.
+/// Both edges of one delay run, as (input rising, input falling, charge over swing of each).
+/// The output must end within 10% of its rail, since the energy window ends there.
 pub fn edges(values: &Values, side: &Side, corner: &Corner, slew: usize, load: usize) -> Result<(Edge, Edge, f64, f64)> {
     let vdd = corner.vdd;
-    let half = timing(SLEWS_NS[slew]).half_ns * 1e-9;
+    let (from, to) = window_ns(SLEWS_NS[slew]);
+    let window = (to - from) * 1e-9;
     let load_pf = LOADS_PF[load];
-    let output_rises_first = side.follows();
 
     let mut found = Vec::new();
-    for (edge, rises) in [("rise_edge", output_rises_first), ("fall_edge", !output_rises_first)] {
+    for (edge, input_rises) in [("rise_edge", true), ("fall_edge", false)] {
+        let output_rises = input_rises == side.follows();
         let level = values[format!("level_after_{edge}").as_str()];
-        let target = if rises { vdd } else { 0.0 };
+        let target = if output_rises { vdd } else { 0.0 };
         if (level - target).abs() > 0.1 * vdd {
-            return error(format!("output at {level:.3} V, not settled near {target} V before the next edge"));
+            return error(format!("{edge}: output at {level:.3} V, not settled near {target} V at the end of the run"));
         }
         let delay = values[format!("delay_{edge}").as_str()];
         let slew = values[format!("slew_{edge}").as_str()];
@@ -92,20 +94,23 @@ pub fn edges(values: &Values, side: &Side, corner: &Corner, slew: usize, load: u
 
         // The supply's current is negative while it feeds the cell.
         let drawn = -values[format!("charge_vdd_{edge}").as_str()];
-        let leaking = -values[format!("current_after_{edge}").as_str()] * half;
-        let load_share = if rises { load_pf * 1e-12 * vdd } else { 0.0 };
+        let leaking = -values[format!("current_after_{edge}").as_str()] * window;
+        let load_share = if output_rises { load_pf * 1e-12 * vdd } else { 0.0 };
         let energy_pj = vdd * (drawn - leaking - load_share) * 1e12;
         found.push(Edge { delay_ns: delay * 1e9, slew_ns: slew * 1e9, energy_pj });
     }
     let charge_rise_pf = -values["charge_in_rise_edge"] / vdd * 1e12;
     let charge_fall_pf = values["charge_in_fall_edge"] / vdd * 1e12;
+    if charge_rise_pf <= 0.0 || charge_fall_pf <= 0.0 {
+        return error(format!("input charge over swing {charge_rise_pf:e} pF rising, {charge_fall_pf:e} pF falling, is not positive"));
+    }
     Ok((found[0], found[1], charge_rise_pf, charge_fall_pf))
 }
 
-/// A side state's tables from its 25 runs, in slew-major order.
-pub fn side_tables(side: &Side, corner: &Corner, runs: &[Values]) -> Result<SideTables> {
+/// A side state's tables from its 25 runs, in slew-major order. A failure gives the run's place.
+pub fn side_tables(side: &Side, corner: &Corner, runs: &[Values]) -> std::result::Result<SideTables, (usize, crate::Error)> {
     if runs.len() != 25 {
-        return error(format!("{} runs for one side state, not 25", runs.len()));
+        return Err((0, crate::Error(format!("{} runs for one side state, not 25", runs.len()))));
     }
     let mut tables = SideTables {
         side: side.clone(),
@@ -116,8 +121,9 @@ pub fn side_tables(side: &Side, corner: &Corner, runs: &[Values]) -> Result<Side
     };
     for slew in 0..5 {
         for load in 0..5 {
-            let (first, second, charge_rise, charge_fall) = edges(&runs[slew * 5 + load], side, corner, slew, load)?;
-            let (rise, fall) = if side.follows() { (first, second) } else { (second, first) };
+            let place = slew * 5 + load;
+            let (input_rise, input_fall, charge_rise, charge_fall) = edges(&runs[place], side, corner, slew, load).map_err(|problem| (place, problem))?;
+            let (rise, fall) = if side.follows() { (input_rise, input_fall) } else { (input_fall, input_rise) };
             tables.rise[slew][load] = rise;
             tables.fall[slew][load] = fall;
             if slew == MIDDLE && load == MIDDLE {
@@ -195,9 +201,9 @@ pub fn pins(cell: &CellSpec, tables: &[SideTables]) -> Result<Vec<PinCapacitance
     Ok(found)
 }
 
-/// Leakage power of one state: the supply's and the high inputs' current at the supply's voltage.
+/// Leakage power of one state: the power that the supply and the high inputs' sources deliver.
 pub fn leakage_pw(values: &Values, corner: &Corner) -> Result<f64> {
-    let current = -values["current_vdd"] + values["current_inputs"].abs();
+    let current = -(values["current_vdd"] + values["current_inputs"]);
     if current <= 0.0 {
         return error(format!("leakage current {current:e} A is not positive"));
     }

@@ -7,7 +7,7 @@ pub mod verilog;
 pub mod writer;
 
 use crate::{error, Error, Result};
-use cells::{sides, spec, states, state_when, CellSpec, Kind, Side};
+use cells::{sides, states, state_when, CellSpec, Kind, Side};
 use deck::Deck;
 use figures::{CellFigures, SideTables};
 use run::{Simulator, Values};
@@ -49,18 +49,37 @@ pub fn corners(path: &Path) -> Result<Vec<Corner>> {
     Ok(found)
 }
 
-// RUN COUNTS
-/// Runs of one cell at one corner: 25 grid points for every side state of every input, and one
-/// operating point for every input state.
-pub fn planned_runs(cell: &CellSpec) -> Result<usize> {
-    Ok(sides(cell)?.len() * deck::SLEWS_NS.len() * deck::LOADS_PF.len() + states(cell).len())
+// RUNS
+/// One ngspice run of a cell at a corner.
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Run {
+    Delay { side: usize, slew: usize, load: usize },
+    Leakage { state: usize },
 }
 
-pub fn check_runs(cell: &str, corner: &str, count: usize, limit: usize) -> Result<()> {
-    if count > limit {
-        return error(format!("{cell} at {corner}: {count} ngspice runs, above the limit of {limit} in src/char/cells.rs"));
+/// Every run of a cell at one corner: 25 grid points for every side state of every input, and
+/// one operating point for every input state.
+pub fn runs(cell: &CellSpec) -> Result<Vec<Run>> {
+    let mut found = Vec::new();
+    for side in 0..sides(cell)?.len() {
+        for slew in 0..deck::SLEWS_NS.len() {
+            for load in 0..deck::LOADS_PF.len() {
+                found.push(Run::Delay { side, slew, load });
+            }
+        }
     }
-    Ok(())
+    found.extend((0..states(cell).len()).map(|state| Run::Leakage { state }));
+    Ok(found)
+}
+
+/// The cell's runs at a corner, printed, and failed when above the cell's stated limit.
+pub fn counted_runs(cell: &CellSpec, corner: &str) -> Result<Vec<Run>> {
+    let planned = runs(cell)?;
+    println!("{} at {corner}: {} ngspice runs (limit {})", cell.name, planned.len(), cell.runs);
+    if planned.len() > cell.runs {
+        return error(format!("{} at {corner}: {} ngspice runs, above the limit of {} in src/char/cells.rs", cell.name, planned.len(), cell.runs));
+    }
+    Ok(planned)
 }
 
 // OUTLINE
@@ -79,7 +98,7 @@ pub fn outline_area(lef: &Path) -> Result<f64> {
 
 // CHARACTERISATION
 pub struct Options {
-    pub cells: Vec<String>,
+    pub cells: Vec<CellSpec>,
     pub netlists: PathBuf,
     pub lef: PathBuf,
     pub out: PathBuf,
@@ -98,29 +117,24 @@ pub struct CornerResult {
     pub seconds: f64,
 }
 
-enum Job {
-    Delay { cell: usize, side: usize, slew: usize, load: usize },
-    Leakage { cell: usize, state: usize },
-}
-
 struct Planned {
-    spec: &'static CellSpec,
+    spec: CellSpec,
     netlist: PathBuf,
     ports: Vec<String>,
     sides: Vec<Side>,
     states: Vec<Vec<bool>>,
 }
 
-pub fn default_cells() -> Vec<String> {
-    cells::CELLS.iter().filter(|cell| cell.kind != Kind::Latch).map(|cell| cell.name.to_string()).collect()
+pub fn default_cells() -> Vec<CellSpec> {
+    cells::CELLS.iter().filter(|cell| cell.kind != Kind::Latch).copied().collect()
 }
 
 pub fn characterise(options: &Options) -> Result<Vec<CornerResult>> {
     let corners = corners(&options.limits)?;
     let mut planned = Vec::new();
     let mut bare = Vec::new();
-    for name in &options.cells {
-        let spec = spec(name)?;
+    for spec in &options.cells {
+        let name = spec.name;
         let area = outline_area(&options.lef.join(format!("{name}.lef")))?;
         match spec.kind {
             Kind::NoLogic => bare.push((spec.name, area)),
@@ -128,13 +142,15 @@ pub fn characterise(options: &Options) -> Result<Vec<CornerResult>> {
             Kind::Combinational => {
                 let netlist = options.netlists.join(format!("{name}.spice"));
                 let ports = run::ports(&netlist, name)?;
-                let netlist = netlist.canonicalize().map_err(|problem| Error(format!("{}: {problem}", netlist.display())))?;
-                for pin in spec.inputs.iter().chain([&spec.output]) {
-                    if !ports.iter().any(|port| port == pin) {
-                        return error(format!("{}: {name} has no port {pin}", netlist.display()));
-                    }
+                let mut expected: Vec<&str> = spec.inputs.iter().copied().chain([spec.output, "VDD", "VSS"]).collect();
+                let mut given: Vec<&str> = ports.iter().map(String::as_str).collect();
+                expected.sort_unstable();
+                given.sort_unstable();
+                if expected != given {
+                    return error(format!("{}: {name} has ports {}, not {}", netlist.display(), ports.join(" "), expected.join(" ")));
                 }
-                planned.push((Planned { spec, netlist, ports, sides: sides(spec)?, states: states(spec) }, area));
+                let netlist = netlist.canonicalize().map_err(|problem| Error(format!("{}: {problem}", netlist.display())))?;
+                planned.push((Planned { spec: *spec, netlist, ports, sides: sides(spec)?, states: states(spec) }, area));
             }
         }
     }
@@ -144,41 +160,21 @@ pub fn characterise(options: &Options) -> Result<Vec<CornerResult>> {
     let mut results = Vec::new();
     for corner in &corners {
         let started = Instant::now();
-        let mut jobs = Vec::new();
+        let mut decks: Vec<(usize, Deck)> = Vec::new();
         let mut counts = Vec::new();
         for (index, (cell, _)) in planned.iter().enumerate() {
-            let before = jobs.len();
-            for side in 0..cell.sides.len() {
-                for slew in 0..deck::SLEWS_NS.len() {
-                    for load in 0..deck::LOADS_PF.len() {
-                        jobs.push(Job::Delay { cell: index, side, slew, load });
-                    }
-                }
+            let netlist = cell.netlist.display().to_string();
+            let cell_runs = counted_runs(&cell.spec, &corner.name)?;
+            counts.push((cell.spec.name.to_string(), cell_runs.len(), cell.spec.runs));
+            for job in cell_runs {
+                let deck = match job {
+                    Run::Delay { side, slew, load } => deck::delay(&cell.spec, corner, &netlist, &cell.ports, &cell.sides[side], slew, load),
+                    Run::Leakage { state } => deck::leakage(&cell.spec, corner, &netlist, &cell.ports, &cell.states[state]),
+                };
+                decks.push((index, deck));
             }
-            for state in 0..cell.states.len() {
-                jobs.push(Job::Leakage { cell: index, state });
-            }
-            let count = jobs.len() - before;
-            println!("{} at {}: {count} ngspice runs (limit {})", cell.spec.name, corner.name, cell.spec.runs);
-            check_runs(cell.spec.name, &corner.name, count, cell.spec.runs)?;
-            counts.push((cell.spec.name.to_string(), count, cell.spec.runs));
         }
 
-        let decks: Vec<(usize, Deck)> = jobs
-            .iter()
-            .map(|job| match *job {
-                Job::Delay { cell, side, slew, load } => {
-                    let planned = &planned[cell].0;
-                    let netlist = planned.netlist.display().to_string();
-                    (cell, deck::delay(planned.spec, corner, &netlist, &planned.ports, &planned.sides[side], slew, load))
-                }
-                Job::Leakage { cell, state } => {
-                    let planned = &planned[cell].0;
-                    let netlist = planned.netlist.display().to_string();
-                    (cell, deck::leakage(planned.spec, corner, &netlist, &planned.ports, &planned.states[state]))
-                }
-            })
-            .collect();
         let outcomes: Vec<Result<Values>> = crate::proof::each_on(decks.len(), |worker, number| simulator.run(worker, &decks[number].1), |_| false);
 
         // Every failed run is named before the corner fails.
@@ -195,21 +191,21 @@ pub fn characterise(options: &Options) -> Result<Vec<CornerResult>> {
         let mut figures = Vec::new();
         let mut at = 0;
         for (cell, area) in &planned {
-            let named = |problem: Error, deck: &Deck| Error(format!("{}: deck {}: {}", cell.spec.name, deck.name, problem.0));
+            let named = |problem: Error, deck: &Deck| Error(format!("{}: deck {}.sp in {}: {}", cell.spec.name, deck.name, options.runs.display(), problem.0));
             let mut tables = Vec::new();
             for side in &cell.sides {
                 let runs = &values[at..at + 25];
-                let table = figures::side_tables(side, corner, runs).map_err(|problem| named(problem, &decks[at].1))?;
+                let table = figures::side_tables(side, corner, runs).map_err(|(place, problem)| named(problem, &decks[at + place].1))?;
                 tables.push(table);
                 at += 25;
             }
             let mut leakage = Vec::new();
             for state in &cell.states {
                 let power = figures::leakage_pw(&values[at], corner).map_err(|problem| named(problem, &decks[at].1))?;
-                leakage.push((state_when(cell.spec, state), power));
+                leakage.push((state_when(&cell.spec, state), power));
                 at += 1;
             }
-            figures.push(cell_figures(cell.spec, *area, &tables, leakage)?);
+            figures.push(cell_figures(&cell.spec, *area, &tables, leakage)?);
         }
 
         let text = writer::library(corner, &options.command, &figures, &bare);
@@ -225,6 +221,7 @@ pub fn characterise(options: &Options) -> Result<Vec<CornerResult>> {
 pub fn cell_figures(spec: &CellSpec, area: f64, tables: &[SideTables], leakage: Vec<(String, f64)>) -> Result<CellFigures> {
     let cell_leakage_pw = figures::worst(leakage.iter().map(|(_, power)| ((), *power)), &format!("{} leakage", spec.name))?.1;
     Ok(CellFigures {
+        spec: *spec,
         name: spec.name.to_string(),
         area_um2: area,
         arcs: figures::arcs(spec, tables)?,

@@ -6,6 +6,8 @@ use crate::{Error, Result};
 use std::fmt::Write;
 use std::path::Path;
 
+const BUDGET_SECONDS: u32 = 120;
+
 // KIT CELLS AND LIBERTY
 pub const KIT: &[(&str, &str)] = &[("fl_inv_1", "sg13g2_inv_1"), ("fl_xnor2_1", "sg13g2_xnor2_1"), ("fl_dly4_1", "sg13g2_dlygate4sd3_1")];
 
@@ -36,7 +38,7 @@ fn kit_table(library: &Group, group: Option<&Group>, kind: &str, what: &str) -> 
 
 /// Our middle grid entries beside the kit's tables read at the same point.
 pub fn rows(ours: &CellFigures, library: &Group, kit: &str) -> Result<Vec<Row>> {
-    let spec = super::cells::spec(&ours.name)?;
+    let spec = &ours.spec;
     let cell = library.child("cell", kit).ok_or_else(|| Error(format!("kit Liberty has no {kit}")))?;
     let mut found = Vec::new();
     let middle = |grid: &super::figures::Grid| grid[MIDDLE][MIDDLE];
@@ -94,7 +96,7 @@ pub fn write(results: &[CornerResult], pdk_root: &Path, command: &str, when: &st
     let _ = writeln!(text, "# Characterisation\n");
     let _ = writeln!(
         text,
-        "Written by `{command}` on {when}. Each cell's figures are ours at the middle point of the grid ({} ns input slew, {} pF load), from the netlists that `signoff extract` writes, beside the kit's own Liberty read at the same slew and load by bilinear interpolation. The ratio is ours over the kit's.\n",
+        "Written by `{command}`, the command of `make char-report`, on {when}. Each cell's figures are ours at the middle point of the grid ({} ns input slew, {} pF load), from the netlists that `signoff extract` writes, beside the kit's own Liberty read at the same slew and load by bilinear interpolation. The ratio is ours over the kit's.\n",
         SLEWS_NS[MIDDLE], LOADS_PF[MIDDLE]
     );
     let _ = writeln!(text, "## Runs\n\n| Corner | Cell | Runs | Limit |\n|---|---|---|---|");
@@ -105,7 +107,11 @@ pub fn write(results: &[CornerResult], pdk_root: &Path, command: &str, when: &st
     }
     let total: usize = results.iter().flat_map(|result| result.runs.iter().map(|(_, runs, _)| runs)).sum();
     let seconds: f64 = results.iter().map(|result| result.seconds).sum();
-    let _ = writeln!(text, "\n{total} ngspice runs in {seconds:.0} s on {} workers, one thread each.", crate::proof::workers());
+    let _ = writeln!(
+        text,
+        "\n{total} ngspice runs in {seconds:.0} s on {} workers, one thread each. The budget for the three combinational cells at both corners is {BUDGET_SECONDS} s on this machine.",
+        crate::proof::workers()
+    );
 
     for result in results {
         let path = kit_liberty(pdk_root, &result.corner.name)?;

@@ -40,13 +40,13 @@ impl Simulator {
         let text = format!("{}{}", String::from_utf8_lossy(&output.stdout), String::from_utf8_lossy(&output.stderr));
         let log = path.with_extension("log");
         std::fs::write(&log, &text).map_err(|problem| named(problem.to_string()))?;
-        checked(&text, output.status.success(), &deck.names).map_err(|problem| named(format!("{} (log {})", problem.0, log.display())))
+        checked(&text, output.status.success(), &deck.names, &deck.windows).map_err(|problem| named(format!("{} (log {})", problem.0, log.display())))
     }
 }
 
 /// The named values of one run's output. An error line, a failed exit, a value printed twice or
-/// not as a number, and a name not printed at all each fail.
-pub fn checked(output: &str, success: bool, names: &[&'static str]) -> Result<Values> {
+/// not as a number, a name not printed at all and a window that ngspice cut short each fail.
+pub fn checked(output: &str, success: bool, names: &[&'static str], windows: &[(&'static str, f64, f64)]) -> Result<Values> {
     for line in output.lines() {
         let trimmed = line.trim_start().to_ascii_lowercase();
         if trimmed.starts_with("error") || trimmed.contains("fatal") || trimmed.starts_with("doanalyses:") {
@@ -71,12 +71,33 @@ pub fn checked(output: &str, success: bool, names: &[&'static str]) -> Result<Va
         if found.insert(name, value).is_some() {
             return error(format!("{name} is printed twice"));
         }
+        if let Some((_, from, to)) = windows.iter().find(|(window, _, _)| *window == name) {
+            echoed_window(name, right, *from, *to)?;
+        }
     }
     let missing: Vec<&str> = names.iter().copied().filter(|name| !found.contains_key(name)).collect();
     if !missing.is_empty() {
         return error(format!("no value for {}", missing.join(", ")));
     }
     Ok(found)
+}
+
+/// ngspice echoes the bounds of a window measure, and clips them to the run without an error.
+/// One time step (1 ps) of difference is allowed.
+fn echoed_window(name: &str, line: &str, from: f64, to: f64) -> Result<()> {
+    let words: Vec<&str> = line.split_whitespace().collect();
+    let bound = |key: &str| -> Option<f64> {
+        let at = words.iter().position(|word| *word == key)?;
+        words.get(at + 1)?.parse().ok()
+    };
+    for (key, expected) in [("from=", from), ("to=", to)] {
+        match bound(key) {
+            Some(echoed) if (echoed - expected).abs() <= 1e-12 => {}
+            Some(echoed) => return error(format!("{name} ran {key} {echoed:e} s, not {expected:e} s")),
+            None => return error(format!("{name} does not echo its window ({key})")),
+        }
+    }
+    Ok(())
 }
 
 /// The subcircuit's ports in the extracted netlist's order.
@@ -97,27 +118,46 @@ mod tests {
 
     const NAMES: [&str; 2] = ["delay_rise_edge", "slew_rise_edge"];
 
+    fn read(output: &str, success: bool) -> Result<Values> {
+        checked(output, success, &NAMES, &[])
+    }
+
     #[test]
     fn values_read_from_measure_lines() {
         let output = "delay_rise_edge     =  1.578481e-11 targ=  1.24e-10 trig=  1.08e-10\nslew_rise_edge = 9.2e-12\n";
-        let values = checked(output, true, &NAMES).unwrap();
+        let values = read(output, true).unwrap();
         assert_eq!(values["delay_rise_edge"], 1.578481e-11);
         assert_eq!(values["slew_rise_edge"], 9.2e-12);
     }
 
     #[test]
     fn missing_garbled_twice_and_errors_fail() {
-        let missing = checked("delay_rise_edge = 1e-11\n", true, &NAMES).unwrap_err();
+        let missing = read("delay_rise_edge = 1e-11\n", true).unwrap_err();
         assert!(missing.0.contains("no value for slew_rise_edge"), "{missing}");
-        let garbled = checked("delay_rise_edge = failed\nslew_rise_edge = 1e-12\n", true, &NAMES).unwrap_err();
+        let garbled = read("delay_rise_edge = failed\nslew_rise_edge = 1e-12\n", true).unwrap_err();
         assert!(garbled.0.contains("is not a number"), "{garbled}");
-        let twice = checked("delay_rise_edge = 1e-11\ndelay_rise_edge = 2e-11\nslew_rise_edge = 1e-12\n", true, &NAMES).unwrap_err();
+        let twice = read("delay_rise_edge = 1e-11\ndelay_rise_edge = 2e-11\nslew_rise_edge = 1e-12\n", true).unwrap_err();
         assert!(twice.0.contains("printed twice"), "{twice}");
-        let failed = checked("Error on line 3 : unknown device\ndelay_rise_edge = 1e-11\nslew_rise_edge = 1e-12\n", true, &NAMES).unwrap_err();
+        let failed = read("Error on line 3 : unknown device\ndelay_rise_edge = 1e-11\nslew_rise_edge = 1e-12\n", true).unwrap_err();
         assert!(failed.0.contains("Error on line 3"), "{failed}");
-        let exit = checked("delay_rise_edge = 1e-11\nslew_rise_edge = 1e-12\n", false, &NAMES).unwrap_err();
+        let exit = read("delay_rise_edge = 1e-11\nslew_rise_edge = 1e-12\n", false).unwrap_err();
         assert!(exit.0.contains("exited"), "{exit}");
-        let step = checked("doAnalyses: TRAN:  Timestep too small\n", true, &NAMES).unwrap_err();
+        let step = read("doAnalyses: TRAN:  Timestep too small\n", true).unwrap_err();
         assert!(step.0.contains("Timestep too small"), "{step}");
+    }
+
+    #[test]
+    fn windows_cut_short_fail() {
+        const CHARGE: [&str; 1] = ["charge_vdd_rise_edge"];
+        let windows = [("charge_vdd_rise_edge", 1.0e-10, 3.216670e-9)];
+        let whole = "charge_vdd_rise_edge =   1.01654e-15 from=  1.00000e-10 to=  3.21667e-09\n";
+        assert!(checked(whole, true, &CHARGE, &windows).is_ok());
+        let short = "charge_vdd_rise_edge =   1.01654e-15 from=  1.00000e-10 to=  2.00000e-09\n";
+        let cut = checked(short, true, &CHARGE, &windows).unwrap_err();
+        assert!(cut.0.contains("ran to= 2e-9 s, not 3.21667e-9 s"), "{cut}");
+        let late = "charge_vdd_rise_edge =   1.01654e-15 from=  1.20000e-10 to=  3.21667e-09\n";
+        assert!(checked(late, true, &CHARGE, &windows).is_err());
+        let bare = "charge_vdd_rise_edge =   1.01654e-15\n";
+        assert!(checked(bare, true, &CHARGE, &windows).unwrap_err().0.contains("does not echo"));
     }
 }

@@ -1,4 +1,3 @@
-use super::cells::{spec, Kind};
 use super::deck::{ramp_ns, DELAY_THRESHOLD, LOADS_PF, SLEWS_NS, SLEW_HIGH, SLEW_LOW};
 use super::figures::{CellFigures, Grid};
 use super::Corner;
@@ -105,8 +104,7 @@ fn table(text: &mut String, kind: &str, template: &str, grid: &Grid) {
 }
 
 fn write_cell(text: &mut String, cell: &CellFigures) {
-    let spec = spec(&cell.name).expect("characterised cell");
-    debug_assert_eq!(spec.kind, Kind::Combinational);
+    let spec = &cell.spec;
     let _ = writeln!(text, "  cell ({}) {{", cell.name);
     let _ = writeln!(text, "    area : {};", number(cell.area_um2));
     let _ = writeln!(text, "    cell_leakage_power : {};", number(cell.cell_leakage_pw));

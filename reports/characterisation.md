@@ -1,6 +1,6 @@
 # Characterisation
 
-Written by `make char-report` on 2026-12-24 00:44 UTC. Each cell's figures are ours at the middle point of the grid (0.07 ns input slew, 0.008 pF load), from the netlists that `signoff extract` writes, beside the kit's own Liberty read at the same slew and load by bilinear interpolation. The ratio is ours over the kit's.
+Written by `flatch char --report reports/characterisation.md`, the command of `make char-report`, on 2026-12-24 01:15 UTC. Each cell's figures are ours at the middle point of the grid (0.07 ns input slew, 0.008 pF load), from the netlists that `signoff extract` writes, beside the kit's own Liberty read at the same slew and load by bilinear interpolation. The ratio is ours over the kit's.
 
 ## Runs
 
@@ -13,7 +13,7 @@ Written by `make char-report` on 2026-12-24 00:44 UTC. Each cell's figures are o
 | ss | `fl_xnor2_1` | 104 | 104 |
 | ss | `fl_dly4_1` | 27 | 27 |
 
-316 ngspice runs in 45 s on 8 workers, one thread each.
+316 ngspice runs in 41 s on 8 workers, one thread each. The budget for the three combinational cells at both corners is 120 s on this machine.
 
 ## Corner tt (1.2 V, 25 C)
 
@@ -36,18 +36,18 @@ The kit's figures are from `sg13g2_stdcell_typ_1p20V_25C.lib`.
 | Figure | Unit | Ours | Kit | Ratio |
 |---|---|---|---|---|
 | A to Y rise delay | ps | 118.80 | 114.75 | 1.035 |
-| A to Y fall delay | ps | 134.31 | 98.81 | 1.359 |
-| A to Y rise slew | ps | 128.89 | 98.91 | 1.303 |
-| A to Y fall slew | ps | 143.14 | 70.09 | 2.042 |
-| B to Y rise delay | ps | 137.45 | 108.96 | 1.261 |
-| B to Y fall delay | ps | 174.65 | 90.72 | 1.925 |
+| A to Y fall delay | ps | 134.30 | 98.81 | 1.359 |
+| A to Y rise slew | ps | 135.15 | 98.91 | 1.366 |
+| A to Y fall slew | ps | 143.13 | 70.09 | 2.042 |
+| B to Y rise delay | ps | 137.46 | 108.96 | 1.262 |
+| B to Y fall delay | ps | 178.53 | 90.72 | 1.968 |
 | B to Y rise slew | ps | 140.26 | 101.96 | 1.376 |
-| B to Y fall slew | ps | 146.93 | 63.07 | 2.329 |
-| A energy, rise plus fall, when !B | fJ | 11.29 | 9.67 | 1.168 |
-| A energy, rise plus fall, when B | fJ | 15.80 | 14.76 | 1.070 |
-| B energy, rise plus fall, when !A | fJ | 12.20 | 7.22 | 1.690 |
+| B to Y fall slew | ps | 146.91 | 63.07 | 2.329 |
+| A energy, rise plus fall, when !B | fJ | 11.75 | 9.67 | 1.216 |
+| A energy, rise plus fall, when B | fJ | 15.91 | 14.76 | 1.077 |
+| B energy, rise plus fall, when !A | fJ | 12.25 | 7.22 | 1.697 |
 | B energy, rise plus fall, when A | fJ | 15.58 | 14.69 | 1.061 |
-| A capacitance | fF | 6.49 | 5.62 | 1.155 |
+| A capacitance | fF | 6.52 | 5.62 | 1.160 |
 | B capacitance | fF | 7.54 | 5.09 | 1.483 |
 | leakage, worst state | pW | 280.28 | 225.81 | 1.241 |
 
@@ -55,12 +55,12 @@ The kit's figures are from `sg13g2_stdcell_typ_1p20V_25C.lib`.
 
 | Figure | Unit | Ours | Kit | Ratio |
 |---|---|---|---|---|
-| A to X rise delay | ps | 229.36 | 396.17 | 0.579 |
-| A to X fall delay | ps | 267.50 | 411.77 | 0.650 |
+| A to X rise delay | ps | 229.37 | 396.17 | 0.579 |
+| A to X fall delay | ps | 270.98 | 411.77 | 0.658 |
 | A to X rise slew | ps | 98.80 | 54.07 | 1.827 |
-| A to X fall slew | ps | 78.16 | 52.74 | 1.482 |
-| A energy, rise plus fall | fJ | 33.75 | 41.64 | 0.811 |
-| A capacitance | fF | 4.58 | 1.50 | 3.049 |
+| A to X fall slew | ps | 78.12 | 52.74 | 1.481 |
+| A energy, rise plus fall | fJ | 34.06 | 41.64 | 0.818 |
+| A capacitance | fF | 4.58 | 1.50 | 3.051 |
 | leakage, worst state | pW | 206.24 | 409.82 | 0.503 |
 
 ## Corner ss (1.08 V, 125 C)
@@ -83,19 +83,19 @@ The kit's figures are from `sg13g2_stdcell_slow_1p08V_125C.lib`.
 
 | Figure | Unit | Ours | Kit | Ratio |
 |---|---|---|---|---|
-| A to Y rise delay | ps | 173.82 | 168.10 | 1.034 |
-| A to Y fall delay | ps | 203.71 | 146.75 | 1.388 |
-| A to Y rise slew | ps | 203.15 | 149.29 | 1.361 |
-| A to Y fall slew | ps | 245.25 | 110.16 | 2.226 |
+| A to Y rise delay | ps | 176.21 | 168.10 | 1.048 |
+| A to Y fall delay | ps | 203.70 | 146.75 | 1.388 |
+| A to Y rise slew | ps | 212.82 | 149.29 | 1.425 |
+| A to Y fall slew | ps | 245.23 | 110.16 | 2.226 |
 | B to Y rise delay | ps | 204.42 | 157.46 | 1.298 |
-| B to Y fall delay | ps | 277.21 | 135.34 | 2.048 |
-| B to Y rise slew | ps | 218.62 | 151.40 | 1.444 |
-| B to Y fall slew | ps | 248.83 | 100.04 | 2.487 |
-| A energy, rise plus fall, when !B | fJ | 9.47 | 7.90 | 1.200 |
-| A energy, rise plus fall, when B | fJ | 12.92 | 11.83 | 1.093 |
-| B energy, rise plus fall, when !A | fJ | 10.00 | 5.99 | 1.670 |
-| B energy, rise plus fall, when A | fJ | 12.58 | 11.85 | 1.062 |
-| A capacitance | fF | 6.30 | 5.20 | 1.213 |
+| B to Y fall delay | ps | 284.32 | 135.34 | 2.101 |
+| B to Y rise slew | ps | 218.61 | 151.40 | 1.444 |
+| B to Y fall slew | ps | 248.82 | 100.04 | 2.487 |
+| A energy, rise plus fall, when !B | fJ | 9.85 | 7.90 | 1.247 |
+| A energy, rise plus fall, when B | fJ | 13.00 | 11.83 | 1.099 |
+| B energy, rise plus fall, when !A | fJ | 10.04 | 5.99 | 1.676 |
+| B energy, rise plus fall, when A | fJ | 12.62 | 11.85 | 1.065 |
+| A capacitance | fF | 6.33 | 5.20 | 1.218 |
 | B capacitance | fF | 7.34 | 4.79 | 1.532 |
 | leakage, worst state | pW | 1725.87 | 1222.57 | 1.412 |
 
@@ -104,9 +104,9 @@ The kit's figures are from `sg13g2_stdcell_slow_1p08V_125C.lib`.
 | Figure | Unit | Ours | Kit | Ratio |
 |---|---|---|---|---|
 | A to X rise delay | ps | 351.48 | 607.40 | 0.579 |
-| A to X fall delay | ps | 416.57 | 637.13 | 0.654 |
+| A to X fall delay | ps | 422.03 | 637.13 | 0.662 |
 | A to X rise slew | ps | 154.04 | 87.08 | 1.769 |
-| A to X fall slew | ps | 129.73 | 84.85 | 1.529 |
-| A energy, rise plus fall | fJ | 27.17 | 32.47 | 0.837 |
-| A capacitance | fF | 4.45 | 1.42 | 3.138 |
+| A to X fall slew | ps | 129.68 | 84.85 | 1.528 |
+| A energy, rise plus fall | fJ | 27.41 | 32.47 | 0.844 |
+| A capacitance | fF | 4.45 | 1.42 | 3.140 |
 | leakage, worst state | pW | 741.64 | 1928.58 | 0.385 |
