@@ -61,18 +61,20 @@ work. The FIFO is not placed yet, so the loads are estimated from pin
 capacitances and a wire allowance:
 
 * The smallest nets are one pin beside its driver, such as a latch's D input
-  (3.3 fF) or the input of ``fl_buf_2``, so the grid starts at 1 fF.
+  (3.3 fF) or the input of ``fl_buf_2``, so the grid starts below them at
+  1 fF.
 * A data latch's Q drives the next latch's D and, in the logic stage, an
   ``fl_xnor2_1`` input (6.5 to 7.5 fF), which puts the middle point at 8 fF
   and the next at 18 fF with wire.
 * The largest net is a stage's enable, with five EN pins of ``fl_dlhq_1``
   (4.7 fF each, 23.5 fF in all) and the wire over five cells. The last point,
-  40 fF, leaves room for twice the wire we expect.
+  40 fF, leaves 16.5 fF for that wire, which is not known until the block is
+  routed.
 
 The EN and D capacitances of ``fl_dlhq_1`` come from a probe run on its
-extracted netlist at tt (charge over swing with 70 ps slews, D with the latch closed). The latch is
-not characterised yet, and its own Liberty will replace these figures. The
-``fl_xnor2_1`` capacitances are from the report below.
+extracted netlist at tt (charge over swing with 70 ps slews, D with the latch
+closed). The latch is not characterised yet, and its own Liberty will replace
+these figures. The ``fl_xnor2_1`` capacitances are from the report below.
 
 The slews run from 10 ps, a strong driver into one pin, to 350 ps. The
 slowest edge the FIFO sees is the controller's output into ``fl_buf_2``.
@@ -105,9 +107,9 @@ Measurements
        slowest delay and the largest slew of its states.
    * - Pin capacitance
      - Charge drawn from the input's source from the start of the ramp to the
-       end of the run at the middle point of the grid, over the swing. ``rise_capacitance`` and
-       ``fall_capacitance`` take the largest of the side states, and
-       ``capacitance`` the larger of the two.
+       end of the run at the middle point of the grid, over the swing.
+       ``rise_capacitance`` and ``fall_capacitance`` take the largest of the
+       side states, and ``capacitance`` the larger of the two.
    * - Leakage
      - One operating point for every input state. The power is what the
        supply and the high inputs' sources deliver. ``cell_leakage_power``
@@ -123,9 +125,10 @@ A run that prints an error, exits with a failure, leaves a measure out,
 prints one that is not a number, or measures over a window that ngspice cut
 short fails its cell, and the message names the deck and its log.
 
-The second edge in one copy was tried first. There the stack nodes of
-``fl_xnor2_1`` start where the first edge left them, since they relax only
-by leakage, and the falling input read fast by up to 7.4%. The arc without a
+The first version ran the falling input as a second edge in the same copy.
+There the stack nodes of ``fl_xnor2_1`` start where the first edge left them,
+since they relax only by leakage, and the falling input read fast by up to
+7.4% (the design review, section Characterisation). The arc without a
 ``when`` then held the wrong side state at some points. Each edge now has a
 copy of its own, at the same run count.
 
@@ -181,12 +184,22 @@ no ``when``.
 Tests
 -----
 
-``make test`` runs ``tests/char.rs``. It covers the picks of the slowest side
-state, the largest slew and the worst leakage state, each with unequal values
-in both orders, and a missing output, a garbled measure and an ngspice error,
-each of which must fail the cell and name the deck. A run count at its limit
-passes and one past it fails. Two figures that ``signoff`` does not simulate
-again are checked a second way:
+``make test`` runs ``tests/char.rs`` and the unit tests in ``src/char/``.
+They cover:
+
+* the picks of the slowest side state, the largest slew and the worst
+  leakage state, each with unequal values in both orders;
+* a missing output, a garbled measure and an ngspice error, each of which
+  must fail the cell and name the deck, and a window that ngspice cut short;
+* a run count at its limit, which passes, and one past it, which fails
+  before any run starts;
+* each measure of a run mapped to its table entry, energy included, against
+  figures worked by hand for an inverting and a non-inverting cell;
+* one falling input of ``fl_xnor2_1`` against a deck with that edge alone,
+  within 1%.
+
+Two figures that ``signoff`` does not simulate again are checked a second
+way:
 
 * The run count of each cell against a count by hand of its grid and states.
 * Each ``specify`` delay against the Liberty table it came from, read by
@@ -207,8 +220,8 @@ middle point beside the kit's cell at the same slew and load. In the run of
   its input capacitance is 1.44 to 1.49 times the kit's.
 * ``fl_xnor2_1`` matches ``sg13g2_xnor2_1`` in rise delay from A (1.03 to
   1.05) but is slower on a falling output (1.36 to 2.10) and has slews of 1.4
-  to 2.5 times the kit's, because its output is driven straight from the
-  series stacks that the controller study sized for equal loop events.
+  to 2.5 times the kit's. Its output is driven straight from the series
+  stacks, which the controller study sized for equal loop events.
 * ``fl_dly4_1`` takes 0.58 to 0.66 of ``sg13g2_dlygate4sd3_1``'s delay, since
   it is sized to match our latch-plus-logic path and not the kit's gate. Its
   input capacitance is about three times the kit's.
