@@ -194,14 +194,16 @@ They cover:
 * a run count at its limit, which passes, and one past it, which fails
   before any run starts;
 * each measure of a run mapped to its table entry, energy included, against
-  figures worked by hand for an inverting and a non-inverting cell;
+  figures that the test derives from the definitions above, for an inverting
+  and a non-inverting cell;
 * one falling input of ``fl_xnor2_1`` against a deck with that edge alone,
   within 1%.
 
 Two figures that ``signoff`` does not simulate again are checked a second
 way:
 
-* The run count of each cell against a count by hand of its grid and states.
+* The run count of each cell against the product of its grid, side states
+  and input states, written out in the test.
 * Each ``specify`` delay against the Liberty table it came from, read by
   interpolation at the grid's middle point, which also tells rise from fall.
 

@@ -1441,10 +1441,11 @@ proof code beyond the worker pool.
      - No test could see a swapped edge or sense, a wrong sign of energy or
        a negative capacitance; reversing ``follows()`` passed every test.
      - medium
-     - Each measure given a distinct value and the tables checked by hand,
+     - Each measure given a distinct value, and the tables compared with
+       figures that the test derives from the definitions,
        energy included, for a negative and a positive cell. A charge over
        swing of zero or less fails the cell.
-     - ``edges_map_to_tables_by_hand``,
+     - ``edges_map_to_tables``,
        ``unsettled_outputs_and_negative_charges_fail``.
    * - 3
      - The run-count tests checked a formula apart from the job list that
@@ -1452,7 +1453,7 @@ proof code beyond the worker pool.
      - medium
      - One plan of runs (``runs``) feeds both the count and the decks. The
        limit is the cell's own, and a test lowers it on a copy of the cell.
-     - ``run_counts_by_hand``,
+     - ``run_counts_from_grid_and_states``,
        ``run_count_at_its_limit_passes_and_one_past_fails``,
        ``run_count_past_its_limit_fails_before_any_run`` (with a stand-in
        that would fail any run, and no run folder made).

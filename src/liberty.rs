@@ -462,6 +462,12 @@ pub fn table(library: &Group, group: &Group) -> Result<Table, String> {
     Ok(Table { index_1, index_2, values })
 }
 
+/// The table `kind` (cell_rise, rise_power, ...) of a timing or internal_power group.
+pub fn table_in(library: &Group, group: &Group, kind: &str) -> Result<Table, String> {
+    let found = group.children(kind).next().ok_or_else(|| format!("line {}: {} has no {kind}", group.line, group.label()))?;
+    table(library, found)
+}
+
 fn has_index(group: &Group, key: &str) -> bool {
     group.attrs.iter().any(|(name, _)| name == key)
 }

@@ -11,19 +11,6 @@ use std::time::Instant;
 
 const LIMITS: &str = "signoff/flatch.limits.toml";
 const PENDING: &str = "signoff/pending";
-const KIT_LIBERTY: &str = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib";
-
-// KIT CELLS COMPARED
-const KIT_CELLS: &[(&str, &str)] = &[
-    ("fl_inv_1", "sg13g2_inv_1"),
-    ("fl_dlhq_1", "sg13g2_dlhq_1"),
-    ("fl_xnor2_1", "sg13g2_xnor2_1"),
-    ("fl_dly4_1", "sg13g2_dlygate4sd3_1"),
-    ("fl_buf_2", "sg13g2_buf_2"),
-    ("fl_fill_1", "sg13g2_fill_1"),
-    ("fl_dlclkp_1", "sg13g2_lgcp_1"),
-    ("fl_ckmux2_1", "sg13g2_mux2_1"),
-];
 
 const USAGE: &str = "usage:
   flatch template [--lef FILE] [--tcl FILE]
@@ -385,20 +372,9 @@ fn rates_table(results: &[(String, Result<Built>, Attempt)]) -> String {
     text
 }
 
-fn kit_area(kit_cell: &str) -> Result<f64> {
-    let path = pdk_root()?.join(KIT_LIBERTY);
-    let text = std::fs::read_to_string(&path).map_err(|problem| Error(format!("{}: {problem}", path.display())))?;
-    let start = text
-        .find(&format!("cell ({kit_cell})"))
-        .ok_or_else(|| Error(format!("{}: no cell {kit_cell}", path.display())))?;
-    let rest = &text[start..];
-    let area = rest
-        .find("area :")
-        .map(|at| &rest[at + 6..])
-        .and_then(|value| value.split(';').next())
-        .and_then(|value| value.trim().parse::<f64>().ok())
-        .ok_or_else(|| Error(format!("{}: no area for {kit_cell}", path.display())))?;
-    Ok(area)
+fn kit_area(library: &flatch::liberty::Group, kit_cell: &str) -> Result<f64> {
+    let cell = library.child("cell", kit_cell).ok_or_else(|| Error(format!("the kit's typical Liberty has no cell {kit_cell}")))?;
+    cell.number("area").map_err(|problem| Error(format!("{kit_cell}: {problem}")))
 }
 
 fn cells_report(built: &[Built], template: &Template, wall: f64, workers: usize) -> Result<String> {
@@ -419,9 +395,10 @@ W - 1 decided by names the step that closed one site narrower: the relaxation al
         COMBINED_ENGINE.name()
     ));
     text.push_str("| Cell | Sites | Area (um2) | Kit cell | Kit area (um2) | Status at W | W - 1 decided by | Cuts | Spent | Seconds |\n|---|---|---|---|---|---|---|---|---|---|\n");
+    let kit_library = flatch::liberty::read(&flatch::char::report::kit_liberty(&pdk_root()?, "tt")?).map_err(Error)?;
     for cell in built {
-        let (kit, kit_area) = match KIT_CELLS.iter().find(|(ours, _)| *ours == cell.name) {
-            Some((_, kit)) => (kit.to_string(), format!("{:.4}", kit_area(kit)?)),
+        let (kit, kit_area) = match flatch::char::report::kit_cell(&cell.name) {
+            Some(kit) => (kit.to_string(), format!("{:.4}", kit_area(&kit_library, kit)?)),
             None => ("none".into(), "".into()),
         };
         text.push_str(&format!(
@@ -553,7 +530,7 @@ fn char_command(arguments: &[String]) -> Result<()> {
         runs: path("--runs", "build/char/run")?,
         limits: PathBuf::from(LIMITS),
         ngspice: option(arguments, "--ngspice")?.unwrap_or_else(|| "ngspice".into()),
-        pdk_root: PathBuf::from(std::env::var("PDK_ROOT").map_err(|_| Error("char: PDK_ROOT is not set".into()))?),
+        pdk_root: pdk_root()?,
         command: "flatch char (make char)".into(),
     };
     let started = chrono::Utc::now();

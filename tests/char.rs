@@ -28,16 +28,16 @@ fn options(name: &str, netlists: &str, ngspice: &str) -> Options {
 
 // RUN COUNTS
 #[test]
-fn run_counts_by_hand() {
+fn run_counts_from_grid_and_states() {
     // 25 grid points for each side state, and one run for each input state.
-    let by_hand = [("fl_inv_1", 25 + 2), ("fl_xnor2_1", 2 * 2 * 25 + 4), ("fl_dly4_1", 25 + 2)];
-    for (name, count) in by_hand {
+    let written_out = [("fl_inv_1", 25 + 2), ("fl_xnor2_1", 2 * 2 * 25 + 4), ("fl_dly4_1", 25 + 2)];
+    for (name, count) in written_out {
         let cell = spec(name).unwrap();
         assert_eq!(runs(cell).unwrap().len(), count, "{name}");
         assert_eq!(counted_runs(cell, "tt").unwrap().len(), count, "{name}");
         assert_eq!(cell.runs, count, "{name}: the stated limit");
     }
-    assert_eq!(CELLS.iter().filter(|cell| cell.kind == Kind::Combinational).count(), by_hand.len());
+    assert_eq!(CELLS.iter().filter(|cell| cell.kind == Kind::Combinational).count(), written_out.len());
 }
 
 #[test]
@@ -136,8 +136,8 @@ fn close(value: f64, expected: f64) -> bool {
 }
 
 #[test]
-fn edges_map_to_tables_by_hand() {
-    // By hand at 10 ps and 1 fF: a window of 0.01 / 0.6 + 3 = 3.016667 ns.
+fn edges_map_to_tables() {
+    // At 10 ps and 1 fF the window is 0.01 / 0.6 + 3 = 3.016667 ns.
     let window = 3.0166667e-9;
     let energy_of = |charge: f64, current: f64, load_share: f64| 1.2 * (charge - current * window - load_share) * 1e12;
 
@@ -193,7 +193,7 @@ fn falling_input_starts_from_its_operating_point() {
     let ours = deck::delay(cell, &tt, &netlist, &ports, &side, 0, 2);
     let hand = std::fs::read_to_string(format!("{CASES}/xnor_fall_from_dc.sp")).unwrap().replace("fl_xnor2_1.spice", &netlist);
     let alone = deck::Deck { name: "xnor_fall_from_dc".into(), text: hand, names: vec!["delay_fall_edge"], windows: Vec::new() };
-    let simulator = Simulator { program: "ngspice".into(), folder: scratch("char_from_dc"), pdk_root: pdk_root() };
+    let simulator = Simulator::new("ngspice", &scratch("char_from_dc"), &pdk_root()).unwrap();
     let both = simulator.run(0, &ours).unwrap()["delay_fall_edge"];
     let single = simulator.run(0, &alone).unwrap()["delay_fall_edge"];
     assert!((both - single).abs() < 0.01 * single, "{both:e} in the characterisation deck against {single:e} alone");
@@ -277,7 +277,7 @@ fn specify_delays_are_the_liberty_entries() {
         for delay in delays {
             // Read by interpolation at the grid's middle point, a second way to the same entry.
             let timing = liberty::timing(group, cell.output, &delay.pin, None).unwrap();
-            let at = |kind: &str| liberty::table(&library, timing.children(kind).next().unwrap()).unwrap().at(0.07, 0.008);
+            let at = |kind: &str| liberty::table_in(&library, timing, kind).unwrap().at(0.07, 0.008);
             let (rise, fall) = (at("cell_rise"), at("cell_fall"));
             assert!((delay.rise_ns - rise).abs() < 0.00006, "{} {}: {} against {rise}", cell.name, delay.pin, delay.rise_ns);
             assert!((delay.fall_ns - fall).abs() < 0.00006, "{} {}: {} against {fall}", cell.name, delay.pin, delay.fall_ns);

@@ -46,7 +46,6 @@ pub struct PinCapacitance {
 #[derive(Debug, Clone, PartialEq)]
 pub struct CellFigures {
     pub spec: CellSpec,
-    pub name: String,
     pub area_um2: f64,
     pub arcs: Vec<Arc>,
     pub pins: Vec<PinCapacitance>,

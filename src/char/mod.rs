@@ -155,7 +155,7 @@ pub fn characterise(options: &Options) -> Result<Vec<CornerResult>> {
         }
     }
 
-    let simulator = Simulator { program: options.ngspice.clone(), folder: options.runs.clone(), pdk_root: options.pdk_root.clone() };
+    let simulator = Simulator::new(&options.ngspice, &options.runs, &options.pdk_root)?;
     std::fs::create_dir_all(&options.out).map_err(|problem| Error(format!("{}: {problem}", options.out.display())))?;
     let mut results = Vec::new();
     for corner in &corners {
@@ -222,7 +222,6 @@ pub fn cell_figures(spec: &CellSpec, area: f64, tables: &[SideTables], leakage: 
     let cell_leakage_pw = figures::worst(leakage.iter().map(|(_, power)| ((), *power)), &format!("{} leakage", spec.name))?.1;
     Ok(CellFigures {
         spec: *spec,
-        name: spec.name.to_string(),
         area_um2: area,
         arcs: figures::arcs(spec, tables)?,
         pins: figures::pins(spec, tables)?,

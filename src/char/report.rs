@@ -9,7 +9,20 @@ use std::path::Path;
 const BUDGET_SECONDS: u32 = 120;
 
 // KIT CELLS AND LIBERTY
-pub const KIT: &[(&str, &str)] = &[("fl_inv_1", "sg13g2_inv_1"), ("fl_xnor2_1", "sg13g2_xnor2_1"), ("fl_dly4_1", "sg13g2_dlygate4sd3_1")];
+pub const KIT_CELLS: &[(&str, &str)] = &[
+    ("fl_inv_1", "sg13g2_inv_1"),
+    ("fl_dlhq_1", "sg13g2_dlhq_1"),
+    ("fl_xnor2_1", "sg13g2_xnor2_1"),
+    ("fl_dly4_1", "sg13g2_dlygate4sd3_1"),
+    ("fl_buf_2", "sg13g2_buf_2"),
+    ("fl_fill_1", "sg13g2_fill_1"),
+    ("fl_dlclkp_1", "sg13g2_lgcp_1"),
+    ("fl_ckmux2_1", "sg13g2_mux2_1"),
+];
+
+pub fn kit_cell(ours: &str) -> Option<&'static str> {
+    KIT_CELLS.iter().find(|(name, _)| *name == ours).map(|(_, kit)| *kit)
+}
 
 pub fn kit_liberty(pdk_root: &Path, corner: &str) -> Result<std::path::PathBuf> {
     let file = match corner {
@@ -31,8 +44,7 @@ pub struct Row {
 
 fn kit_table(library: &Group, group: Option<&Group>, kind: &str, what: &str) -> Result<f64> {
     let group = group.ok_or_else(|| Error(format!("kit: no {what}")))?;
-    let table_group = group.children(kind).next().ok_or_else(|| Error(format!("kit: {what} has no {kind}")))?;
-    let table = liberty::table(library, table_group).map_err(|problem| Error(format!("kit: {what} {kind}: {problem}")))?;
+    let table = liberty::table_in(library, group, kind).map_err(|problem| Error(format!("kit: {what}: {problem}")))?;
     Ok(table.at(SLEWS_NS[MIDDLE], LOADS_PF[MIDDLE]))
 }
 
@@ -81,12 +93,8 @@ pub fn rows(ours: &CellFigures, library: &Group, kit: &str) -> Result<Vec<Row>> 
         let kit_capacitance = kit_pin.number("capacitance").map_err(Error)?;
         found.push(Row { figure: format!("{} capacitance", pin.pin), unit: "fF", ours: pin.rise_pf.max(pin.fall_pf) * 1e3, kit: kit_capacitance * 1e3 });
     }
-    let mut kit_leakage: Option<f64> = None;
-    for group in cell.children("leakage_power") {
-        let value = group.number("value").map_err(Error)?;
-        kit_leakage = Some(kit_leakage.map_or(value, |held: f64| held.max(value)));
-    }
-    let kit_leakage = kit_leakage.ok_or_else(|| Error(format!("{kit}: no leakage_power states")))?;
+    let states = cell.children("leakage_power").map(|group| group.number("value").map(|value| ((), value)).map_err(Error)).collect::<Result<Vec<_>>>()?;
+    let kit_leakage = super::figures::worst(states, &format!("{kit} leakage"))?.1;
     found.push(Row { figure: "leakage, worst state".into(), unit: "pW", ours: ours.cell_leakage_pw, kit: kit_leakage });
     Ok(found)
 }
@@ -125,8 +133,8 @@ pub fn write(results: &[CornerResult], pdk_root: &Path, command: &str, when: &st
             path.file_name().and_then(|name| name.to_str()).unwrap_or("?")
         );
         for ours in &result.cells {
-            let Some((_, kit)) = KIT.iter().find(|(name, _)| *name == ours.name) else { continue };
-            let _ = writeln!(text, "\n### `{}` beside `{kit}`\n\n| Figure | Unit | Ours | Kit | Ratio |\n|---|---|---|---|---|", ours.name);
+            let Some(kit) = kit_cell(ours.spec.name) else { continue };
+            let _ = writeln!(text, "\n### `{}` beside `{kit}`\n\n| Figure | Unit | Ours | Kit | Ratio |\n|---|---|---|---|---|", ours.spec.name);
             for row in rows(ours, &library, kit)? {
                 let _ = writeln!(text, "| {} | {} | {:.2} | {:.2} | {:.3} |", row.figure, row.unit, row.ours, row.kit, row.ours / row.kit);
             }

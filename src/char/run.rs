@@ -7,12 +7,20 @@ use std::process::Command;
 pub type Values = BTreeMap<&'static str, f64>;
 
 pub struct Simulator {
-    pub program: String,
-    pub folder: PathBuf,
-    pub pdk_root: PathBuf,
+    program: String,
+    folder: PathBuf,
+    pdk_root: PathBuf,
+    init: String,
 }
 
 impl Simulator {
+    /// The kit's .spiceinit, with one thread a run, is read once here for every run.
+    pub fn new(program: &str, folder: &Path, pdk_root: &Path) -> Result<Simulator> {
+        let kit_init = pdk_root.join("ihp-sg13g2/libs.tech/ngspice/.spiceinit");
+        let init = std::fs::read_to_string(&kit_init).map_err(|problem| Error(format!("{}: {problem}", kit_init.display())))?;
+        Ok(Simulator { program: program.into(), folder: folder.into(), pdk_root: pdk_root.into(), init: format!("set num_threads=1\n{init}") })
+    }
+
     pub fn worker_folder(&self, worker: usize) -> PathBuf {
         self.folder.join(worker.to_string())
     }
@@ -23,9 +31,7 @@ impl Simulator {
         let path = folder.join(format!("{}.sp", deck.name));
         let named = |problem: String| Error(format!("deck {}: {problem}", path.display()));
         std::fs::create_dir_all(&folder).map_err(|problem| named(problem.to_string()))?;
-        let kit_init = self.pdk_root.join("ihp-sg13g2/libs.tech/ngspice/.spiceinit");
-        let init = std::fs::read_to_string(&kit_init).map_err(|problem| named(format!("{}: {problem}", kit_init.display())))?;
-        std::fs::write(folder.join(".spiceinit"), format!("set num_threads=1\n{init}")).map_err(|problem| named(problem.to_string()))?;
+        std::fs::write(folder.join(".spiceinit"), &self.init).map_err(|problem| named(problem.to_string()))?;
         std::fs::write(&path, &deck.text).map_err(|problem| named(problem.to_string()))?;
 
         let output = Command::new(&self.program)

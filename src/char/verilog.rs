@@ -20,8 +20,7 @@ pub fn middle_delays(library: &Group, cell: &CellSpec) -> Result<Vec<PathDelay>>
     for pin in cell.inputs {
         let timing = liberty::timing(group, cell.output, pin, None).ok_or_else(|| Error(format!("{}: no arc from {pin} to {} without a when", cell.name, cell.output)))?;
         let entry = |kind: &str| -> Result<f64> {
-            let table_group = timing.children(kind).next().ok_or_else(|| Error(format!("{}: {pin} arc has no {kind}", cell.name)))?;
-            let table = liberty::table(library, table_group).map_err(|problem| Error(format!("{}: {kind}: {problem}", cell.name)))?;
+            let table = liberty::table_in(library, timing, kind).map_err(|problem| Error(format!("{}: {pin} arc: {problem}", cell.name)))?;
             let same = |index: &[f64], expected: f64| index.get(MIDDLE).map_or(false, |value| (value - expected).abs() <= 1e-9);
             if !same(&table.index_1, SLEWS_NS[MIDDLE]) || !same(&table.index_2, LOADS_PF[MIDDLE]) {
                 return error(format!("{}: {kind} of {pin} is not on the characterisation grid", cell.name));

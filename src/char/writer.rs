@@ -105,7 +105,7 @@ fn table(text: &mut String, kind: &str, template: &str, grid: &Grid) {
 
 fn write_cell(text: &mut String, cell: &CellFigures) {
     let spec = &cell.spec;
-    let _ = writeln!(text, "  cell ({}) {{", cell.name);
+    let _ = writeln!(text, "  cell ({}) {{", cell.spec.name);
     let _ = writeln!(text, "    area : {};", number(cell.area_um2));
     let _ = writeln!(text, "    cell_leakage_power : {};", number(cell.cell_leakage_pw));
     for (when, value) in &cell.leakage_pw {
