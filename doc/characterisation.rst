@@ -67,14 +67,17 @@ capacitances and a wire allowance:
   ``fl_xnor2_1`` input (6.5 to 7.5 fF), which puts the middle point at 8 fF
   and the next at 18 fF with wire.
 * The largest net is a stage's enable, with five EN pins of ``fl_dlhq_1``
-  (4.7 fF each, 23.5 fF in all) and the wire over five cells. The last point,
-  40 fF, leaves 16.5 fF for that wire, which is not known until the block is
-  routed.
+  (4.7 fF each with EN rising and D low; EN falling and D high draw more, so
+  more than 23.5 fF in all) and the wire over five cells. The last point,
+  40 fF, leaves less than 16.5 fF for that wire, which is not known until the
+  block is routed.
 
 The EN and D capacitances of ``fl_dlhq_1`` come from a probe run on its
 extracted netlist at tt (charge over swing with 70 ps slews, D with the latch
-closed). The latch is not characterised yet, and its own Liberty will replace
-these figures. The ``fl_xnor2_1`` capacitances are from the report below.
+closed). The EN figure is the smallest case, and the latch's own Liberty will
+take the larger. The latch is not characterised yet, and its own Liberty will
+replace these figures. The ``fl_xnor2_1`` capacitances are from the report
+below.
 
 The slews run from 10 ps, a strong driver into one pin, to 350 ps. The
 slowest edge the FIFO sees is the controller's output into ``fl_buf_2``.

@@ -1200,6 +1200,13 @@ are its findings, and rows 8 and 9 turned up while building.
        B_N are true complements, each a series pair of one width.
      - ``tests/cases/scale/logic.py`` on ``cells/fl_xnor2_1.spice``; the
        cell's drc and lvs in ``signoff run``.
+   * - 10
+     - Driven by the request latches, the controller's spread exceeds 15% at
+       tt and ss, against the note's claim. The 4.7 fF EN pin of
+       Characterisation was the smallest case.
+     - medium
+     - Notes and pending row corrected.
+     - row ``flatch:spec:xnor_skew``.
 
 Metal1 wide lines and records held to their own solves
 ------------------------------------------------------

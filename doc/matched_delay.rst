@@ -161,14 +161,16 @@ sites instead of 8.
      - 7.2
      - 1.7
 
-The spread is within the specification's 15% at both corners. The 5% aim is
-met at ss and missed at tt by 2.2 points. The one-stage event
-``xnor_a_rise`` is still the fastest at tt, and its devices are already
-0.37 um; the sweep's 0.30 um point came out worse at ss. The sizing that
-minimises the tt spread alone is not the one chosen, because the one-stage
-and two-stage events scale differently from tt to ss. The events are slower
-than the kit's (59 to 84 ps at tt in the same bench), the price of weak
-one-stage branches.
+With these drivers the spread is within 15% at both corners. Driven by the
+request latches, as A and B are in the chain, the same sizing fails the
+specification's 15% at tt and ss, because ``xnor_a_rise`` slows most on the
+latch's rising Q. The 5% aim is met at ss and missed at tt by 2.2 points. The
+one-stage event ``xnor_a_rise`` is still the fastest at tt, and its devices
+are already 0.37 um; the sweep's 0.30 um point came out worse at ss. The
+sizing that minimises the tt spread alone is not the one chosen, because the
+one-stage and two-stage events scale differently from tt to ss. The events
+are slower than the kit's (59 to 84 ps at tt in the same bench), the price of
+weak one-stage branches.
 
 Latch
 -----
