@@ -75,8 +75,8 @@ capacitances and a wire allowance:
 The EN and D capacitances of ``fl_dlhq_1`` come from a probe run on its
 extracted netlist at tt (charge over swing with 70 ps slews, D with the latch
 closed). The EN figure is the smallest case, and the latch's own Liberty will
-take the larger. The latch is not characterised yet, and its own Liberty will
-replace these figures. The ``fl_xnor2_1`` capacitances are from the report
+take the larger. The latch is not characterised yet, and its Liberty will also
+replace the D figure. The ``fl_xnor2_1`` capacitances are from the report
 below.
 
 The slews run from 10 ps, a strong driver into one pin, to 350 ps. The
